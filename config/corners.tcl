@@ -1,0 +1,25 @@
+# CORNER TABLE
+# name section vdd temperature kit_liberty
+# typ_1p20V_125C has no kit library; its header comes from the 1.2 V typical file
+# and its conditions from this table.
+set corners {
+    typ_1p20V_25C   {section mos_tt vdd 1.20 temp 25  process tt kit sg13g2_stdcell_typ_1p20V_25C.lib   unlike_kit {}}
+    typ_1p50V_25C   {section mos_tt vdd 1.50 temp 25  process tt kit sg13g2_stdcell_typ_1p50V_25C.lib   unlike_kit {}}
+    slow_1p08V_125C {section mos_ss vdd 1.08 temp 125 process ss kit sg13g2_stdcell_slow_1p08V_125C.lib unlike_kit {}}
+    slow_1p35V_125C {section mos_ss vdd 1.35 temp 125 process ss kit sg13g2_stdcell_slow_1p35V_125C.lib unlike_kit {}}
+    fast_1p32V_m40C {section mos_ff vdd 1.32 temp -40 process ff kit sg13g2_stdcell_fast_1p32V_m40C.lib unlike_kit {}}
+    fast_1p65V_m40C {section mos_ff vdd 1.65 temp -40 process ff kit sg13g2_stdcell_fast_1p65V_m40C.lib unlike_kit {}}
+    typ_1p20V_125C  {section mos_tt vdd 1.20 temp 125 process tt kit sg13g2_stdcell_typ_1p20V_25C.lib   unlike_kit {ageing at temperature; the kit ships no 1.2 V 125 C library}}
+}
+
+set default_corner typ_1p20V_25C
+
+# CELLS
+set cells {
+    sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1
+    sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
+}
+
+# CI SAMPLE
+set ci_cells {sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1}
+set ci_corners {typ_1p20V_25C}

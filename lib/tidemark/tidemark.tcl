@@ -1,0 +1,13 @@
+package require Tcl 8.6
+package provide tidemark 0.1
+
+namespace eval tidemark {
+    variable home [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+foreach part {util spice pool cdl switch function arcs liberty tables report} {
+    set path [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
