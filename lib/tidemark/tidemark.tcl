@@ -5,7 +5,7 @@ namespace eval tidemark {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {util spice pool cdl switch function arcs liberty tables report} {
+foreach part {util spice pool cdl switch logic function arcs liberty tables report} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -1,0 +1,7 @@
+* Device line with its source, bulk and model missing
+
+.SUBCKT cdl_garbled Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 Y A
+.ENDS

@@ -1,0 +1,7 @@
+* Inverter whose NMOS names a high-voltage model
+
+.SUBCKT cdl_unknown_model Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS

@@ -1,0 +1,7 @@
+library (extra) {
+  delay_model : table_lookup;
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+  }
+  }
+}

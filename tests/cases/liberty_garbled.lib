@@ -1,0 +1,10 @@
+library (garbled) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  cell (sg13g2_inv_1) {
+    area : 5.4432
+    pin (A) {
+      direction : "input";
+    }
+  }
+}

@@ -1,0 +1,5 @@
+library (garbled_complex) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf)
+  time_unit : "1ns";
+}

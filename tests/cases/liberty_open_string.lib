@@ -1,0 +1,10 @@
+library (open_string) {
+  delay_model : table_lookup;
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (Y) {
+      function : "!A;
+      direction : "output";
+    }
+  }
+}
