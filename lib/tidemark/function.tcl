@@ -104,6 +104,8 @@ proc tidemark::function::points {netlist output} {
                 dict set record idd [expr {-[tidemark::spice::number $value]}]
             } elseif {$name eq "vvss#branch"} {
                 dict set record iss [tidemark::spice::number $value]
+            } elseif {[regexp {^vin_(.+)#branch$} $name -> input]} {
+                dict set record iin $input [expr {-[tidemark::spice::number $value]}]
             } elseif {[dict exists $names $name]} {
                 dict set record nets [dict get $names $name] [tidemark::spice::number $value]
             }
@@ -216,15 +218,23 @@ proc tidemark::function::liberty {netlist states} {
 }
 
 # LEAKAGE
-# Supply current of the untied point, or the mean of the two held points where
-# the output is released, times VDD, in pW.
+# Power delivered by the supply and by every input source, in pW, from the
+# untied point, or the mean of the two held points where the output is
+# released. The input sources count because gate current is drawn from them.
 proc tidemark::function::leakage {state vdd} {
-    if {[dict exists $state held0]} {
-        set current [expr {([dict get $state held0 idd] + [dict get $state held1 idd]) / 2.0}]
-    } else {
-        set current [dict get $state untied idd]
+    set points [expr {[dict exists $state held0] ? {held0 held1} : {untied}}]
+    set total 0.0
+    foreach point $points {
+        set record [dict get $state $point]
+        set power [expr {$vdd * [dict get $record idd]}]
+        dict for {pin value} [dict get $state inputs] {
+            if {$value} {
+                set power [expr {$power + $vdd * [dict get $record iin [string tolower $pin]]}]
+            }
+        }
+        set total [expr {$total + $power}]
     }
-    return [expr {$vdd * $current * 1e12}]
+    return [expr {$total / [llength $points] * 1e12}]
 }
 
 # STEP

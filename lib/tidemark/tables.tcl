@@ -2,8 +2,9 @@ namespace eval tidemark::tables {
     variable start 100e-12   ;# first input edge
     variable settle 0.01     ;# settled within 1% of VDD before each edge
     variable doublings 3
-    variable stepdiv 20
-    variable stepcap 20e-12
+    variable guess 1e-9      ;# settling allowed at the first point of a session
+    variable finest 0.2e-12  ;# bounds on the largest time step
+    variable coarsest 50e-12
 }
 
 # THRESHOLDS
@@ -28,11 +29,6 @@ proc tidemark::tables::ramp {levels slew edge} {
     return [expr {$slew / ([dict get $levels derate] * [dict get $levels span_$edge])}]
 }
 
-# Time allowed after an edge before the next one; unsettled points double it.
-proc tidemark::tables::wait {ramp load} {
-    return [expr {2.0 * $ramp + 1e-9 + $load * 5e4}]
-}
-
 proc tidemark::tables::edge {sense inputEdge} {
     if {$sense eq "positive_unate"} {
         return $inputEdge
@@ -40,48 +36,374 @@ proc tidemark::tables::edge {sense inputEdge} {
     return [expr {$inputEdge eq "rise" ? "fall" : "rise"}]
 }
 
-# POINT CONTROL BLOCK
-# Times are in seconds and loads in farads. The output is judged settled just
-# before the second edge and at the stop time; only then are the measures run,
-# so an unsettled point never prints an ngspice error.
-proc tidemark::tables::point {id slew load wait levels sense vdd} {
+# POINT CONTROL BLOCKS
+# Points run slew by slew, loads rising. The time after each edge and the
+# largest time step follow the settling time and output slew measured at the
+# nearest point already run (the lighter load in the first row, the same load
+# in the row before), so quiet stretches cost few steps while every output
+# edge gets at least fifteen. The output must sit within 1% of its rail before
+# the second edge and at the stop time, and only then are the measures run, so
+# an unsettled point never prints an ngspice error and is rerun with the time
+# after each edge doubled.
+proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
     variable start
     variable settle
-    set rampRise [ramp $levels $slew rise]
-    set rampFall [ramp $levels $slew fall]
-    set second [expr {$start + $rampRise + $wait}]
-    set stop [expr {$second + $rampFall + $wait}]
-    set step [expr {min(max($rampRise / $::tidemark::tables::stepdiv, 0.2e-12), $::tidemark::tables::stepcap)}]
+    variable guess
+    variable finest
+    variable coarsest
+    set tolerance [expr {$settle * $vdd}]
     set first [edge $sense rise]
     set final [expr {$first eq "rise" ? $vdd : 0.0}]
     set initial [expr {$first eq "rise" ? 0.0 : $vdd}]
-    set tolerance [expr {$settle * $vdd}]
 
-    set lines [list \
-        "alterparam ramp=$rampRise" "alterparam rampfall=$rampFall" "alterparam wait=$wait" "alterparam cload=$load" reset \
-        "tran $step $stop 0 $step" \
-        "meas tran s1 find v(out) at=$second" \
-        "meas tran s2 find v(out) at=[expr {$stop - $step}]" \
-        "if (abs(s1 - $final) < $tolerance) & (abs(s2 - $initial) < $tolerance)"]
+    set lines {}
+    dict for {id wait} [points $slews $loads $fixed] {
+        lassign $id i j
+        set slew [lindex $slews $i]
+        set load [lindex $loads $j]
+        set rampRise [ramp $levels $slew rise]
+        set rampFall [ramp $levels $slew fall]
+        set resolution [expr {max($finest, min($coarsest, min($rampRise, $rampFall) / 20.0))}]
 
-    foreach {name inputEdge from} [list 1 rise 0 2 fall $second] {
-        set outputEdge [edge $sense $inputEdge]
-        set inputVolts [dict get $levels input_$inputEdge]
-        set outputVolts [dict get $levels output_$outputEdge]
-        set low [dict get $levels lower_$outputEdge]
-        set high [dict get $levels upper_$outputEdge]
-        set delay "d$name trig v(in) val=$inputVolts $inputEdge=1 td=$from targ v(out) val=$outputVolts $outputEdge=1 td=$from"
-        if {$outputEdge eq "rise"} {
-            set transition "t$name trig v(out) val=$low rise=1 td=$from targ v(out) val=$high rise=1 td=$from"
+        # time after each edge and largest step
+        if {$wait ne {}} {
+            lappend lines "let tm_wait = $wait" "let tm_step = $resolution"
+        } elseif {$i == 0 && $j == 0} {
+            lappend lines "let tm_wait = [expr {2.0 * $rampRise + $guess}]" \
+                "let tm_step = $finest"
         } else {
-            set transition "t$name trig v(out) val=$high fall=1 td=$from targ v(out) val=$low fall=1 td=$from"
+            if {$i == 0} {
+                set reference [expr {$j - 1}]
+                set scale [expr {max(1.0, $load / [lindex $loads $reference])}]
+            } else {
+                set reference $j
+                set scale 1.0
+            }
+            lappend lines \
+                "let tm_wait = [expr {2.0 * max($rampRise, $rampFall)}] + 3 * \$tm_settle_$reference * $scale + 1e-10" \
+                "let tm_step = max($finest, min($resolution, \$tm_slew_$reference / 15))"
         }
-        set edgeStart [expr {$name == 1 ? $start : $second}]
-        set edgeEnd [expr {$edgeStart + ($name == 1 ? $rampRise : $rampFall)}]
-        lappend lines "meas tran $delay" "meas tran $transition" \
-            "meas tran q$name integ i(vin) from=$edgeStart to=$edgeEnd"
+        lappend lines \
+            "let tm_second = $start + $rampRise + tm_wait" \
+            "let tm_stop = tm_second + $rampFall + tm_wait" \
+            "let tm_check = tm_stop - tm_step" \
+            "set tm_second = \"\$&tm_second\"" "set tm_stop = \"\$&tm_stop\"" \
+            "set tm_check = \"\$&tm_check\"" "set tm_step = \"\$&tm_step\"" \
+            "set tm_wait = \"\$&tm_wait\"" \
+            "alterparam ramp = $rampRise" "alterparam rampfall = $rampFall" \
+            "alterparam wait = \$tm_wait" "alterparam cload = $load" reset \
+            "tran \$tm_step \$tm_stop 0 \$tm_step" \
+            "meas tran s1 find v(out) at=\$tm_second" \
+            "meas tran s2 find v(out) at=\$tm_check" \
+            "if (abs(s1 - $final) < $tolerance) & (abs(s2 - $initial) < $tolerance)"
+
+        foreach name {1 2} inputEdge {rise fall} from [list 0 "\$tm_second"] \
+                edgeStart [list 0 "\$tm_second"] {
+            set outputEdge [edge $sense $inputEdge]
+            set inputVolts [dict get $levels input_$inputEdge]
+            set outputVolts [dict get $levels output_$outputEdge]
+            set low [dict get $levels lower_$outputEdge]
+            set high [dict get $levels upper_$outputEdge]
+            lappend lines "meas tran d$name trig v(in) val=$inputVolts $inputEdge=1 td=$from targ v(out) val=$outputVolts $outputEdge=1 td=$from"
+            if {$outputEdge eq "rise"} {
+                lappend lines "meas tran t$name trig v(out) val=$low rise=1 td=$from targ v(out) val=$high rise=1 td=$from"
+            } else {
+                lappend lines "meas tran t$name trig v(out) val=$high fall=1 td=$from targ v(out) val=$low fall=1 td=$from"
+            }
+            set edgeEnd [expr {$name == 1 ? "\$tm_second" : "\$tm_check"}]
+            lappend lines "meas tran q$name integ i(vin) from=$edgeStart to=$edgeEnd"
+        }
+        lappend lines \
+            "let tm_x = max(abs(d1), abs(d2)) + max(t1, t2)" "set tm_settle_$j = \"\$&tm_x\"" \
+            "let tm_x = min(t1, t2)" "set tm_slew_$j = \"\$&tm_x\"" \
+            "echo TM point $i $j ok \$&d1 \$&t1 \$&d2 \$&t2 \$&q1 \$&q2" \
+            else "echo TM point $i $j unsettled \$tm_wait" end
     }
-    lappend lines "echo TM point $id ok \$&d1 \$&t1 \$&d2 \$&t2 \$&q1 \$&q2" else \
-        "echo TM point $id unsettled \$&s1 \$&s2" end
     return [join $lines \n]
+}
+
+# Every grid point, or only those of a rerun, each with its fixed wait.
+proc tidemark::tables::points {slews loads fixed} {
+    if {[dict size $fixed] > 0} {
+        return $fixed
+    }
+    set result {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            dict set result [list $i $j] {}
+        }
+    }
+    return $result
+}
+
+# INDEX GRIDS
+# A committed refined grid (config/grids/CELL.tcl) wins over the kit cell's own
+# index. Values are in the library's units (ns and pF).
+proc tidemark::tables::grid {cell kit} {
+    set path [file join $::tidemark::home config grids $cell.tcl]
+    if {[file exists $path]} {
+        set grid [tidemark::read_dict $path]
+        foreach key {index_1 index_2} {
+            if {![dict exists $grid $key] || [llength [dict get $grid $key]] < 2} {
+                tidemark::fail "$path: no $key"
+            }
+        }
+        return [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] source $path]
+    }
+    foreach table [tidemark::liberty::tables $kit $cell] {
+        if {[dict get $table table] eq "cell_rise"} {
+            return [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] source kit]
+        }
+    }
+    tidemark::fail "$cell: the kit library has no cell_rise table to take the index from"
+}
+
+# ARC STATES
+# One transient session per related pin and side state, shared by every arc
+# that covers the state.
+proc tidemark::tables::arc_states {arcs} {
+    set result {}
+    foreach arc [dict get $arcs arcs] {
+        if {[dict get $arc timing_type] ne "combinational"} continue
+        foreach state [dict get $arc states] {
+            set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side]]
+            dict set result $key [dict get $state sense]
+        }
+    }
+    return $result
+}
+
+proc tidemark::tables::state_name {key} {
+    lassign $key pin related side
+    set name ${related}_$pin
+    dict for {input value} $side {
+        append name _$input$value
+    }
+    return $name
+}
+
+# DECK
+proc tidemark::tables::deck {netlist corner netlistPath key sense levels slews loads {fixed {}}} {
+    lassign $key pin related side
+    set vdd [dict get $corner vdd]
+    set nodes {}
+    foreach port [dict get $netlist ports] {
+        if {$port eq [dict get $netlist power]} {
+            lappend nodes vdd
+        } elseif {$port eq [dict get $netlist ground]} {
+            lappend nodes vss
+        } elseif {$port eq $related} {
+            lappend nodes in
+        } elseif {$port eq $pin} {
+            lappend nodes out
+        } elseif {[dict exists $side $port]} {
+            lappend nodes side_[string tolower $port]
+        } else {
+            tidemark::fail "[dict get $netlist cell]: port $port has no level in side state $side"
+        }
+    }
+    set sides {}
+    dict for {input value} $side {
+        lappend sides "VSIDE_$input side_[string tolower $input] 0 [expr {$value ? $vdd : 0}]"
+    }
+    variable start
+    return [tidemark::spice::fill [tidemark::spice::template arc.sp] [dict create \
+        CELL [dict get $netlist cell] RELATED $related \
+        SIDE [expr {[dict size $side] ? [join [lmap {k v} $side {string cat $k = $v}]] : "no side inputs"}] \
+        CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
+        TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] INPUT in OUTPUT out \
+        START $start RAMP [ramp $levels [lindex $slews 0] rise] WAIT 1e-9 CLOAD [lindex $loads 0] \
+        PORTS [join $nodes] POINTS [session $slews $loads $levels $sense $vdd $fixed]]]
+}
+
+# RESULTS
+proc tidemark::tables::results {output dir} {
+    set done {}
+    set unsettled {}
+    foreach record [tidemark::spice::records $output] {
+        if {[lindex $record 0] ne "point"} continue
+        lassign $record - i j status
+        set id [list $i $j]
+        if {$status eq "ok"} {
+            set values [lrange $record 4 end]
+            if {[llength $values] != 6} {
+                tidemark::fail "$dir: point $id has [llength $values] values, not 6"
+            }
+            dict set done $id [lmap value $values {tidemark::spice::number $value}]
+        } elseif {$status eq "unsettled"} {
+            dict set unsettled $id [tidemark::spice::number [lindex $record 4]]
+        } else {
+            tidemark::fail "$dir: point $id: unparsed status '$status'"
+        }
+    }
+    return [list $done $unsettled]
+}
+
+# CELL
+# Runs every arc state of one cell over its grid and returns the per-state
+# tables (ns) and input charges. Unsettled points go round again with twice
+# the time after each edge, at most three times; a point still unsettled then
+# fails the cell.
+proc tidemark::tables::simulate {netlist corner netlistPath header arcs grid} {
+    variable doublings
+    set cell [dict get $netlist cell]
+    set vdd [dict get $corner vdd]
+    set levels [levels $header $vdd]
+    set slews [lmap value [dict get $grid index_1] {expr {$value * 1e-9}}]
+    set loads [lmap value [dict get $grid index_2] {expr {$value * 1e-12}}]
+    set states [arc_states $arcs]
+    set pending {}
+    dict for {key sense} $states {
+        dict set pending $key {}
+    }
+
+    set measured {}
+    set runs 0
+    for {set round 0} {[dict size $pending] > 0} {incr round} {
+        if {$round > $doublings} {
+            tidemark::fail "$cell: [dict keys $pending] still unsettled after $doublings doublings"
+        }
+        set dirs {}
+        dict for {key fixed} $pending {
+            set dir [tidemark::build_dir runs tables [dict get $corner name] $cell [state_name $key] round$round]
+            tidemark::spice::prepare $dir [deck $netlist $corner $netlistPath $key \
+                [dict get $states $key] $levels $slews $loads $fixed]
+            dict set dirs $dir $key
+        }
+        set outcomes [tidemark::pool::run [dict keys $dirs]]
+        set next {}
+        dict for {dir key} $dirs {
+            lassign [dict get $outcomes $dir] code output
+            tidemark::spice::check $dir $output $code
+            lassign [results $output $dir] done unsettled
+            incr runs [dict size $done]
+            dict for {id values} $done {
+                dict set measured $key $id $values
+            }
+            dict for {id wait} $unsettled {
+                dict set next $key $id [expr {2.0 * $wait}]
+            }
+        }
+        set pending $next
+    }
+
+    set result {}
+    dict for {key sense} $states {
+        set expected [expr {[llength $slews] * [llength $loads]}]
+        if {[dict size [dict get $measured $key]] != $expected} {
+            tidemark::fail "$cell: [state_name $key] has [dict size [dict get $measured $key]] of $expected points"
+        }
+        dict set result $key [assemble [dict get $measured $key] $sense $slews $loads $levels $vdd]
+    }
+    return [list $result $runs]
+}
+
+# Delay and slew matrices by output edge, in ns, and input capacitance in pF
+# from the first point's input charge.
+proc tidemark::tables::assemble {measured sense slews loads levels vdd} {
+    set derate [dict get $levels derate]
+    set tables {}
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        dict set tables $name {}
+    }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set rows {cell_rise {} rise_transition {} cell_fall {} fall_transition {}}
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lassign [dict get $measured [list $i $j]] d1 t1 d2 t2
+            foreach delay [list $d1 $d2] transition [list $t1 $t2] inputEdge {rise fall} {
+                set outputEdge [edge $sense $inputEdge]
+                dict lappend rows cell_$outputEdge [expr {$delay * 1e9}]
+                dict lappend rows ${outputEdge}_transition [expr {$transition * $derate * 1e9}]
+            }
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+    }
+    lassign [dict get $measured {0 0}] - - - - q1 q2
+    return [dict create tables $tables \
+        rise_capacitance [expr {abs($q1) / $vdd * 1e12}] \
+        fall_capacitance [expr {abs($q2) / $vdd * 1e12}]]
+}
+
+# LIBERTY CELL
+proc tidemark::tables::cell_entry {netlist states arcs simulated grid area} {
+    set vdd [dict get $states vdd]
+    set inputs [dict get $netlist inputs]
+    set entry [dict create area $area]
+
+    # leakage per state
+    set leakage {}
+    set total 0.0
+    dict for {values state} [dict get $states states] {
+        set power [tidemark::function::leakage $state $vdd]
+        lappend leakage [dict create when [join [lmap pin $inputs value $values {expr {$value ? $pin : "!$pin"}}] &] value $power]
+        set total [expr {$total + $power}]
+    }
+    dict set entry cell_leakage_power [expr {$total / [dict size [dict get $states states]]}]
+    dict set entry leakage $leakage
+
+    # input pins
+    set pins {}
+    foreach pin $inputs {
+        set rise 0.0
+        set fall 0.0
+        dict for {key result} $simulated {
+            if {[lindex $key 1] ne $pin} continue
+            set rise [expr {max($rise, [dict get $result rise_capacitance])}]
+            set fall [expr {max($fall, [dict get $result fall_capacitance])}]
+        }
+        if {$rise == 0.0 || $fall == 0.0} {
+            tidemark::fail "[dict get $netlist cell]: input $pin has no measured capacitance"
+        }
+        dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2.0}] \
+            rise_capacitance $rise fall_capacitance $fall]
+    }
+
+    # output pins and arcs
+    foreach pin [dict get $netlist outputs] {
+        set logic [dict get $states logic $pin]
+        set attributes [dict create direction output function [dict get $logic function] \
+            max_capacitance [lindex [dict get $grid index_2] end]]
+        if {[dict exists $logic three_state]} {
+            dict set attributes three_state [dict get $logic three_state]
+        }
+        set timing {}
+        foreach arc [dict get $arcs arcs] {
+            if {[dict get $arc pin] ne $pin} continue
+            set tables {}
+            foreach state [dict get $arc states] {
+                set key [list $pin [dict get $arc related_pin] [dict get $state side]]
+                lappend tables [dict get $simulated $key tables]
+            }
+            lappend timing [dict create related_pin [dict get $arc related_pin] \
+                timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
+                when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] \
+                index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
+                tables [tidemark::arcs::greatest $tables]]
+        }
+        dict set attributes timing $timing
+        dict set pins $pin $attributes
+    }
+    dict set entry pins $pins
+    return $entry
+}
+
+# LIBRARY HEADER
+# The kit's header of the same corner, renamed, with the corner's own
+# conditions (typ_1p20V_125C borrows the 25 C file and must not say 25 C).
+proc tidemark::tables::library_header {kit corner} {
+    set header [tidemark::liberty::header $kit]
+    set name [dict get $corner name]
+    dict set header nom_temperature [dict get $corner temp]
+    dict set header nom_voltage [dict get $corner vdd]
+    dict set header operating_conditions name $name
+    dict set header operating_conditions temperature [dict get $corner temp]
+    dict set header operating_conditions voltage [dict get $corner vdd]
+    dict set header default_operating_conditions $name
+    return $header
+}
+
+proc tidemark::tables::library_name {corner} {
+    return tidemark_sg13g2_[dict get $corner name]
 }
