@@ -255,7 +255,9 @@ proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
     set target [tidemark::build_dir cells $cell $cornerName states.dict]
     file delete -force $target
     tidemark::spice::prepare $dir [deck $netlist $corner [file normalize $netlistPath] $released]
-    set output [tidemark::spice::run $dir]
+    if {[catch {tidemark::spice::run $dir} output]} {
+        tidemark::fail "$cell: $output"
+    }
     set states [states $netlist $corner $output]
     compare $netlist $states $truth
     set result [dict create cell $cell corner $cornerName vdd [dict get $corner vdd] \

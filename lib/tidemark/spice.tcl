@@ -33,7 +33,7 @@ proc tidemark::spice::command {dir} {
     if {[info exists ::env(TIDEMARK_NGSPICE)]} {
         set binary $::env(TIDEMARK_NGSPICE)
     }
-    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 $binary -b deck.sp]
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f "TM cpu %U %S" $binary -b deck.sp]
 }
 
 # OUTPUT CHECKS
@@ -68,6 +68,16 @@ proc tidemark::spice::run {dir} {
     }
     tidemark::write_file [file join $dir output.txt] $output
     return [check $dir $output $code]
+}
+
+# CPU seconds of one run, from the time wrapper's line
+proc tidemark::spice::cpu {output} {
+    foreach record [records $output] {
+        if {[lindex $record 0] eq "cpu"} {
+            return [expr {[number [lindex $record 1]] + [number [lindex $record 2]]}]
+        }
+    }
+    tidemark::fail "run output has no CPU time line"
 }
 
 # RESULT LINES

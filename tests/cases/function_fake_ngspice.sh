@@ -1,0 +1,8 @@
+#!/bin/sh
+# Stand-in for ngspice in the function tests; FAKE_MODE picks the fault.
+case "$FAKE_MODE" in
+    error)   ngspice "$@"; echo "Error: no such vector"; exit 0 ;;
+    exit)    ngspice "$@"; exit 1 ;;
+    missing) ngspice "$@" | sed '/^TM begin untied 1$/,/^TM end$/d'; exit 0 ;;
+    *)       exec ngspice "$@" ;;
+esac

@@ -1,0 +1,129 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+
+# A table of q = x*y + 3x + y on an uneven grid. Every corner differs, the
+# function is bilinear within each cell, so interpolation must return it
+# exactly, and a swapped axis or corner gives another number.
+set index1 {1 2 4}
+set index2 {10 20 40}
+set matrix [lmap x $index1 {lmap y $index2 {expr {$x * $y + 3 * $x + $y}}}]
+
+# INTERPOLATION
+test tables-bilinear-1 {off the grid in both axes, first interval} -body {
+    tidemark::tables::bilinear $index1 $index2 $matrix 1.5 15
+} -result 42.0
+
+test tables-bilinear-2 {off the grid in both axes, last interval of both} -body {
+    tidemark::tables::bilinear $index1 $index2 $matrix 3 30
+} -result 129.0
+
+test tables-bilinear-3 {off the grid in one axis, on it in the other} -body {
+    list [tidemark::tables::bilinear $index1 $index2 $matrix 2 25] [tidemark::tables::bilinear $index1 $index2 $matrix 1.25 40]
+} -result {81.0 93.75}
+
+test tables-bilinear-4 {on the last grid point} -body {
+    tidemark::tables::bilinear $index1 $index2 $matrix 4 40
+} -result 212.0
+
+test tables-bilinear-5 {a point past the index fails} -body {
+    tidemark::tables::bilinear $index1 $index2 $matrix 4.01 20
+} -returnCodes error -result {4.01 lies outside the index 1 to 4}
+
+test tables-bilinear-6 {a point below the index fails} -body {
+    tidemark::tables::bilinear $index1 $index2 $matrix 2 9
+} -returnCodes error -result {9 lies outside the index 10 to 40}
+
+# REFINEMENT THRESHOLD
+# One state whose centre table differs from the interpolated value by a chosen
+# error. The grid 0..1 ns by 0..1 pF has one cell with centre (0.5, 0.5).
+proc one_cell {corner centre} {
+    set grid {index_1 {0 1} index_2 {0 1}}
+    set tables [dict create cell_rise [list [list $corner $corner] [list $corner $corner]]]
+    set states [dict create key [dict create tables $tables]]
+    set centres [dict create key [dict create tables [dict create cell_rise [list [list $centre]]]]]
+    return [llength [tidemark::tables::misses $grid $states $centres]]
+}
+
+test tables-misses-1 {2.5% just inside and just past, on a 100 ps value} -body {
+    list [one_cell 0.1 0.1024] [one_cell 0.1 0.1026]
+} -result {0 1}
+
+test tables-misses-2 {1 ps just inside and just past, on a 10 ps value} -body {
+    list [one_cell 0.010 0.0109] [one_cell 0.010 0.0111]
+} -result {0 1}
+
+test tables-misses-3 {the error is taken against the simulated centre on either side} -body {
+    list [one_cell 0.1026 0.1] [one_cell 0.1 0.0974]
+} -result {1 1}
+
+# Two cells that miss by unequal amounts; the worse one's midpoints come first
+# whatever the order of the list, and the axis cap stops at six added points.
+test tables-refine-1 {worst miss first, given first or last} -body {
+    set kit {index_1 {0 1 2} index_2 {0 1 2}}
+    set small {0 0 1.5 2.0 cell_rise key}
+    set large {1 1 9.0 6.0 cell_rise key}
+    set first [tidemark::tables::refine $kit $kit [list $large $small] 1]
+    set last [tidemark::tables::refine $kit $kit [list $small $large] 1]
+    list [dict get $first index_1] [dict get $last index_1] [dict get $last index_2]
+} -result {{0 1 1.5 2} {0 1 1.5 2} {0 1 1.5 2}}
+
+test tables-refine-2 {no axis gains more than six points over the kit grid} -body {
+    set kit {index_1 {0 1} index_2 {0 1}}
+    set grid {index_1 {0 0.125 0.25 0.375 0.5 0.75 1} index_2 {0 1}}
+    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise key} {5 0 2.0 3.0 cell_rise key}}]
+    list [llength [dict get $refined index_1]] [dict get $refined index_2]
+} -result {8 {0 0.5 1}}
+
+# GRID FILES
+test tables-grid-1 {a garbled committed grid fails} -setup {
+    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
+    tidemark::write_file $path "set index_1 {0.1 0.05}\nset index_2 {0.001 0.01}\n"
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*index_1 is not a rising list of numbers}
+
+# RESULT LINES
+test tables-results-1 {a point line with a missing value fails} -body {
+    tidemark::tables::results "TM point 0 0 ok 1e-10 2e-11 1e-10 2e-11 1e-15" run
+} -returnCodes error -result {run: point 0 0 has 5 values, not 6}
+
+test tables-results-2 {an unparsed status fails} -body {
+    tidemark::tables::results "TM point 0 1 maybe" run
+} -returnCodes error -result {run: point 0 1: unparsed status 'maybe'}
+
+test tables-results-3 {unsettled points come back with their wait} -body {
+    set unsettled [lindex [tidemark::tables::results "TM point 0 0 ok 1 2 3 4 5 6\nTM point 2 3 unsettled 4E-09" run] 1]
+    list [dict keys $unsettled] [expr {[dict get $unsettled {2 3}] == 4e-9}]
+} -result {{{2 3}} 1}
+
+# EDGES AND RAMPS
+test tables-assemble-1 {a negative-unate state puts the rising input edge in the fall tables} -body {
+    set levels [tidemark::tables::levels {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+        slew_derate_from_library 1} 1.2]
+    set state [tidemark::tables::assemble {{0 0} {1e-10 2e-11 3e-10 4e-11 -1.2e-15 2.4e-15}} \
+        negative_unate {1e-11} {1e-15} $levels 1.2]
+    list [dict get $state tables cell_fall] [dict get $state tables cell_rise] \
+        [dict get $state tables fall_transition] [dict get $state rise_capacitance] [dict get $state fall_capacitance]
+} -result {0.1 0.3 0.02 0.001 0.002}
+
+test tables-ramp-1 {a 60 ps slew between 20% and 80% is a 100 ps rail-to-rail ramp} -body {
+    set levels {derate 1 span_rise 0.6 span_fall 0.6}
+    format %.4g [tidemark::tables::ramp $levels 60e-12 rise]
+} -result 1e-10
+
+# RUN CHECKS
+test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
+    list [catch {tidemark::spice::check run "x\nError: measure d1 out of interval\n" 0}] \
+        [catch {tidemark::spice::check run " meas tran d1 trig v(in) failed!\n" 0}] \
+        [catch {tidemark::spice::check run "fine\n" 3}] \
+        [catch {tidemark::spice::check run "fine\n" 0}]
+} -result {1 1 1 0}
+
+cleanupTests
