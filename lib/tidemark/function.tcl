@@ -264,5 +264,5 @@ proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
         inputs [dict get $netlist inputs] outputs [dict get $netlist outputs] \
         logic [liberty $netlist $states] states $states]
     tidemark::write_dict $target $result
-    return $result
+    return [dict merge $result [dict create cpu [tidemark::spice::cpu $output]]]
 }

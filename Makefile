@@ -1,0 +1,55 @@
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CORNER ?= typ_1p20V_25C
+CELLS := sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
+SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
+TIDEMARK := bin/tidemark
+STEP := bin/step
+
+.PHONY: main netlist function arcs tables grids test unit sample signoff pending clean
+
+# MAIN JOB ON THE DEFAULT CORNER
+main: tables
+
+netlist:
+	$(TIDEMARK) netlist --corner $(CORNER) $(CELLS)
+
+function: netlist
+	$(TIDEMARK) function --corner $(CORNER) $(CELLS)
+
+arcs: function
+	$(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS)
+
+tables: arcs
+	$(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS)
+
+# GRID REFINEMENT, OUTSIDE CI
+grids: arcs
+	$(TIDEMARK) grids --corner $(CORNER) $(SAMPLE_CELLS)
+
+# EVERY TEST
+# Signoff runs even when an earlier step failed, so its verdict is always
+# printed; the target fails if any step failed.
+test:
+	@status=0; \
+	$(STEP) unit tclsh tests/all.tcl || status=1; \
+	$(STEP) netlist $(TIDEMARK) netlist --corner $(CORNER) $(CELLS) || status=1; \
+	$(STEP) function $(TIDEMARK) function --corner $(CORNER) $(CELLS) || status=1; \
+	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
+	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
+	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
+	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/tide-mark.toml
+
+pending:
+	$(TIDEMARK) pending signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+# tide-mark
+
+tide-mark characterises the IHP SG13G2 standard cells from their transistor netlists. It reads the kit's CDL and SPICE views, finds each cell's function and timing arcs, and writes NLDM Liberty whose every number comes from our own ngspice 45 runs. The kit's shipped Liberty is read for its header and for comparison only. The method and its limits are in `doc/method.rst`, and the design review in `doc/design_review.rst`.
+
+## Commands
+
+On a fresh machine with the tools below, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of the CI sample, written to `build/lib/typ_1p20V_25C.lib` |
+| `make test` | Every test: the tcltest suite, a fresh build of the CI sample, `signoff run signoff/tide-mark.toml` in full, and the pending list |
+
+`make grids` refines the index grids of the sample cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Tcl 8.6 with tcltest | the characteriser and its tests |
+| ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE view, LEF, Liberty header and `cornerMOSlv.lib` |
+| OpenSTA (`sta`) and Yosys | read the written libraries (through signoff) |
+| `signoff` | the project's sign-off, which the project needs and does not contain |
+| GNU make and GNU time | the build and the CPU time of each ngspice run |
+
+`.ci/run` installs the Debian packages it needs, checks that the rest is present and names anything missing, and calls `make test`.
+
+## Sign-off
+
+`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks typ_1p20V_25C with sg13g2_buf_8, sg13g2_nand3b_1 and sg13g2_xor2_1 on every landing. No other corner or cell is checked yet, and `signoff/pending` lists everything of the brief that is not built or not met, with its reason.
