@@ -2,15 +2,15 @@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.param ramp=@RAMP@ rampfall=@RAMP@ wait=@WAIT@ cload=@CLOAD@
+.param from=0 to=@VDD@ ramp=@RAMP@ cload=@CLOAD@
 
 * SUPPLIES AND SIDE INPUTS
 VVDD vdd 0 @VDD@
 VVSS vss 0 0
 @SIDES@
 
-* RELATED INPUT, ONE RISING AND ONE FALLING RAMP
-VIN @INPUT@ 0 pwl(0 0 @START@ 0 '@START@+ramp' @VDD@ '@START@+ramp+wait' @VDD@ '@START@+ramp+wait+rampfall' 0)
+* RELATED INPUT, ONE RAMP FROM ITS DC LEVEL
+VIN @INPUT@ 0 pwl(0 'from' @START@ 'from' '@START@+ramp' 'to')
 
 XDUT @PORTS@ @CELL@
 CLOAD @OUTPUT@ 0 'cload'

@@ -127,3 +127,37 @@ test tables-check-1 {an error line, a failed measure and a non-zero exit each fa
 } -result {1 1 1 0}
 
 cleanupTests
+
+# INPUT CAPACITANCE AGAINST A SECOND DECK
+# inv_1 at the fastest slew and lightest load, from a one-point table run and
+# from a deck written apart (tests/cases/capacitance_inv_1.sp) that ramps A up
+# and down with literal times and integrates the source current. The two
+# must agree within 1%, which catches a lost factor of 2 in the swing or the
+# charge. Over a settled edge the charge is the difference of two DC states,
+# so rise and fall agree here and a swapped edge cannot be told apart.
+test tables-capacitance-1 {inv_1 input capacitance against a separately written deck} -setup {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : {/tmp}}] tidemark-capacitance-[pid]]
+    set ::env(TIDEMARK_BUILD) $scratch
+    set netlist [tidemark::cdl::load sg13g2_inv_1]
+    set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
+    tidemark::cdl::write_netlist $netlist $path
+} -body {
+    set corner [tidemark::corner typ_1p20V_25C]
+    set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
+    set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
+    set job [dict create tag inv netlist $netlist path $path arcs $arcs grid {index_1 {0.0186} index_2 {0.001}}]
+    set result [dict get [tidemark::tables::simulate [list $job] $corner $header] inv states {Y A {}}]
+
+    set dir [file join $scratch second]
+    set deck [string map [list @NETLIST@ $path] [tidemark::read_file [file join $::here cases capacitance_inv_1.sp]]]
+    tidemark::spice::prepare $dir $deck
+    set record [lindex [tidemark::spice::records [tidemark::spice::run $dir]] 0]
+    set rise [expr {abs([lindex $record 1]) / 1.2 * 1e12}]
+    set fall [expr {abs([lindex $record 2]) / 1.2 * 1e12}]
+    list [expr {abs([dict get $result rise_capacitance] / $rise - 1) < 0.01}] \
+        [expr {abs([dict get $result fall_capacitance] / $fall - 1) < 0.01}] \
+        [expr {$rise > 0.003 && $rise < 0.006}]
+} -cleanup {
+    file delete -force $scratch
+    unset ::env(TIDEMARK_BUILD)
+} -result {1 1 1}

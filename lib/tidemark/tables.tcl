@@ -37,14 +37,16 @@ proc tidemark::tables::edge {sense inputEdge} {
 }
 
 # POINT CONTROL BLOCKS
-# Points run slew by slew, loads rising. The time after each edge and the
-# largest time step follow the settling time and output slew measured at the
-# nearest point already run (the lighter load in the first row, the same load
-# in the row before), so quiet stretches cost few steps while every output
-# edge gets at least fifteen. The output must sit within 1% of its rail before
-# the second edge and at the stop time, and only then are the measures run, so
-# an unsettled point never prints an ngspice error and is rerun with the time
-# after each edge doubled.
+# Each point runs two transients, one per input edge, and each starts from
+# the DC operating point of its initial input level, so floating stack nodes
+# carry no charge left over from an earlier edge. Points run slew by slew,
+# loads rising. The time after the edge and the largest time step follow the
+# settling time and output slew measured at the nearest point already run
+# (the lighter load in the first row, the same load in the row before), so
+# quiet stretches cost few steps while every output edge gets at least
+# fifteen. The output must sit within 1% of its rail at the stop time, and
+# only then are the measures run, so an unsettled edge never prints an
+# ngspice error and is rerun with the time after the edge doubled.
 proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
     variable start
     variable settle
@@ -52,25 +54,24 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
     variable finest
     variable coarsest
     set tolerance [expr {$settle * $vdd}]
-    set first [edge $sense rise]
-    set final [expr {$first eq "rise" ? $vdd : 0.0}]
-    set initial [expr {$first eq "rise" ? 0.0 : $vdd}]
 
     set lines {}
     dict for {id wait} [points $slews $loads $fixed] {
-        lassign $id i j
+        lassign $id i j inputEdge
         set slew [lindex $slews $i]
         set load [lindex $loads $j]
-        set rampRise [ramp $levels $slew rise]
-        set rampFall [ramp $levels $slew fall]
-        set resolution [expr {max($finest, min($coarsest, min($rampRise, $rampFall) / 20.0))}]
+        set ramp [ramp $levels $slew $inputEdge]
+        set resolution [expr {max($finest, min($coarsest, $ramp / 20.0))}]
+        set outputEdge [edge $sense $inputEdge]
+        set final [expr {$outputEdge eq "rise" ? $vdd : 0.0}]
+        set from [expr {$inputEdge eq "rise" ? 0.0 : $vdd}]
+        set to [expr {$vdd - $from}]
 
-        # time after each edge and largest step
+        # time after the edge and largest step
         if {$wait ne {}} {
             lappend lines "let tm_wait = $wait" "let tm_step = $resolution"
         } elseif {$i == 0 && $j == 0} {
-            lappend lines "let tm_wait = [expr {2.0 * $rampRise + $guess}]" \
-                "let tm_step = $finest"
+            lappend lines "let tm_wait = [expr {2.0 * $ramp + $guess}]" "let tm_step = $finest"
         } else {
             if {$i == 0} {
                 set reference [expr {$j - 1}]
@@ -80,49 +81,41 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
                 set scale 1.0
             }
             lappend lines \
-                "let tm_wait = [expr {2.0 * max($rampRise, $rampFall)}] + 3 * \$tm_settle_$reference * $scale + 1e-10" \
-                "let tm_step = max($finest, min($resolution, \$tm_slew_$reference / 15))"
+                "let tm_wait = [expr {2.0 * $ramp}] + 3 * \$tm_settle_${inputEdge}_$reference * $scale + 1e-10" \
+                "let tm_step = max($finest, min($resolution, \$tm_slew_${inputEdge}_$reference / 15))"
         }
-        lappend lines \
-            "let tm_second = $start + $rampRise + tm_wait" \
-            "let tm_stop = tm_second + $rampFall + tm_wait" \
-            "let tm_check = tm_stop - tm_step" \
-            "set tm_second = \"\$&tm_second\"" "set tm_stop = \"\$&tm_stop\"" \
-            "set tm_check = \"\$&tm_check\"" "set tm_step = \"\$&tm_step\"" \
-            "set tm_wait = \"\$&tm_wait\"" \
-            "alterparam ramp = $rampRise" "alterparam rampfall = $rampFall" \
-            "alterparam wait = \$tm_wait" "alterparam cload = $load" reset \
-            "tran \$tm_step \$tm_stop 0 \$tm_step" \
-            "meas tran s1 find v(out) at=\$tm_second" \
-            "meas tran s2 find v(out) at=\$tm_check" \
-            "if (abs(s1 - $final) < $tolerance) & (abs(s2 - $initial) < $tolerance)"
 
-        foreach name {1 2} inputEdge {rise fall} from [list 0 "\$tm_second"] \
-                edgeStart [list 0 "\$tm_second"] {
-            set outputEdge [edge $sense $inputEdge]
-            set inputVolts [dict get $levels input_$inputEdge]
-            set outputVolts [dict get $levels output_$outputEdge]
-            set low [dict get $levels lower_$outputEdge]
-            set high [dict get $levels upper_$outputEdge]
-            lappend lines "meas tran d$name trig v(in) val=$inputVolts $inputEdge=1 td=$from targ v(out) val=$outputVolts $outputEdge=1 td=$from"
-            if {$outputEdge eq "rise"} {
-                lappend lines "meas tran t$name trig v(out) val=$low rise=1 td=$from targ v(out) val=$high rise=1 td=$from"
-            } else {
-                lappend lines "meas tran t$name trig v(out) val=$high fall=1 td=$from targ v(out) val=$low fall=1 td=$from"
-            }
-            set edgeEnd [expr {$name == 1 ? "\$tm_second" : "\$tm_check"}]
-            lappend lines "meas tran q$name integ i(vin) from=$edgeStart to=$edgeEnd"
+        set inputVolts [dict get $levels input_$inputEdge]
+        set outputVolts [dict get $levels output_$outputEdge]
+        set low [dict get $levels lower_$outputEdge]
+        set high [dict get $levels upper_$outputEdge]
+        if {$outputEdge eq "rise"} {
+            set transition "trig v(out) val=$low rise=1 targ v(out) val=$high rise=1"
+        } else {
+            set transition "trig v(out) val=$high fall=1 targ v(out) val=$low fall=1"
         }
         lappend lines \
-            "let tm_x = max(abs(d1), abs(d2)) + max(t1, t2)" "set tm_settle_$j = \"\$&tm_x\"" \
-            "let tm_x = min(t1, t2)" "set tm_slew_$j = \"\$&tm_x\"" \
-            "echo TM point $i $j ok \$&d1 \$&t1 \$&d2 \$&t2 \$&q1 \$&q2" \
-            else "echo TM point $i $j unsettled \$tm_wait" end
+            "let tm_stop = $start + $ramp + tm_wait" \
+            "let tm_check = tm_stop - tm_step" \
+            "set tm_stop = \"\$&tm_stop\"" "set tm_check = \"\$&tm_check\"" \
+            "set tm_step = \"\$&tm_step\"" "set tm_wait = \"\$&tm_wait\"" \
+            "alterparam from = $from" "alterparam to = $to" "alterparam ramp = $ramp" \
+            "alterparam cload = $load" reset \
+            "tran \$tm_step \$tm_stop 0 \$tm_step" \
+            "meas tran ending find v(out) at=\$tm_check" \
+            "if abs(ending - $final) < $tolerance" \
+            "meas tran delay trig v(in) val=$inputVolts $inputEdge=1 targ v(out) val=$outputVolts $outputEdge=1" \
+            "meas tran transition $transition" \
+            "meas tran charge integ i(vin) from=0 to=\$tm_check" \
+            "let tm_x = abs(delay) + transition" "set tm_settle_${inputEdge}_$j = \"\$&tm_x\"" \
+            "set tm_slew_${inputEdge}_$j = \"\$&transition\"" \
+            "echo TM point $i $j $inputEdge ok \$&delay \$&transition \$&charge" \
+            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end
     }
     return [join $lines \n]
 }
 
-# Every grid point, or only those of a rerun, each with its fixed wait.
+# Every grid point and edge, or only those of a rerun, each with its fixed wait.
 proc tidemark::tables::points {slews loads fixed} {
     if {[dict size $fixed] > 0} {
         return $fixed
@@ -130,7 +123,9 @@ proc tidemark::tables::points {slews loads fixed} {
     set result {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            dict set result [list $i $j] {}
+            foreach edge {rise fall} {
+                dict set result [list $i $j $edge] {}
+            }
         }
     }
     return $result
@@ -329,28 +324,32 @@ proc tidemark::tables::deck {netlist corner netlistPath key sense levels slews l
         SIDE [expr {[dict size $side] ? [join [lmap {k v} $side {string cat $k = $v}]] : "no side inputs"}] \
         CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
         TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] INPUT in OUTPUT out \
-        START $start RAMP [ramp $levels [lindex $slews 0] rise] WAIT 1e-9 CLOAD [lindex $loads 0] \
+        START $start RAMP [ramp $levels [lindex $slews 0] rise] CLOAD [lindex $loads 0] \
         PORTS [join $nodes] POINTS [session $slews $loads $levels $sense $vdd $fixed]]]
 }
 
 # RESULTS
+# Returns {done unsettled}: done maps {i j} to {delay transition charge} per
+# edge, unsettled maps {i j edge} to the wait it had.
 proc tidemark::tables::results {output dir} {
     set done {}
     set unsettled {}
     foreach record [tidemark::spice::records $output] {
         if {[lindex $record 0] ne "point"} continue
-        lassign $record - i j status
-        set id [list $i $j]
+        lassign $record - i j edge status
+        if {$edge ni {rise fall}} {
+            tidemark::fail "$dir: point $i $j: unparsed edge '$edge'"
+        }
         if {$status eq "ok"} {
-            set values [lrange $record 4 end]
-            if {[llength $values] != 6} {
-                tidemark::fail "$dir: point $id has [llength $values] values, not 6"
+            set values [lrange $record 5 end]
+            if {[llength $values] != 3} {
+                tidemark::fail "$dir: point $i $j $edge has [llength $values] values, not 3"
             }
-            dict set done $id [lmap value $values {tidemark::spice::number $value}]
+            dict set done [list $i $j] $edge [lmap value $values {tidemark::spice::number $value}]
         } elseif {$status eq "unsettled"} {
-            dict set unsettled $id [tidemark::spice::number [lindex $record 4]]
+            dict set unsettled [list $i $j $edge] [tidemark::spice::number [lindex $record 5]]
         } else {
-            tidemark::fail "$dir: point $id: unparsed status '$status'"
+            tidemark::fail "$dir: point $i $j $edge: unparsed status '$status'"
         }
     }
     return [list $done $unsettled]
@@ -412,11 +411,15 @@ proc tidemark::tables::simulate {jobs corner header} {
                 continue
             }
             lassign $outcome done unsettled
-            dict set info $tag transients [expr {[dict get $info $tag transients] + [dict size $done] + [dict size $unsettled]}]
-            dict set info $tag cpu [expr {[dict get $info $tag cpu] + [tidemark::spice::cpu $output]}]
-            dict for {id values} $done {
-                dict set info $tag measured $key $id $values
+            set count [dict size $unsettled]
+            dict for {id edges} $done {
+                incr count [dict size $edges]
+                dict for {edge values} $edges {
+                    dict set info $tag measured $key $id $edge $values
+                }
             }
+            dict set info $tag transients [expr {[dict get $info $tag transients] + $count}]
+            dict set info $tag cpu [expr {[dict get $info $tag cpu] + [tidemark::spice::cpu $output]}]
             dict for {id wait} $unsettled {
                 dict set next [list $tag $key] $id [expr {2.0 * $wait}]
             }
@@ -459,8 +462,11 @@ proc tidemark::tables::assemble {measured sense slews loads levels vdd} {
     for {set i 0} {$i < [llength $slews]} {incr i} {
         set rows {cell_rise {} rise_transition {} cell_fall {} fall_transition {}}
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            lassign [dict get $measured [list $i $j]] d1 t1 d2 t2
-            foreach delay [list $d1 $d2] transition [list $t1 $t2] inputEdge {rise fall} {
+            foreach inputEdge {rise fall} {
+                if {![dict exists $measured [list $i $j] $inputEdge]} {
+                    tidemark::fail "point $i $j has no $inputEdge edge"
+                }
+                lassign [dict get $measured [list $i $j] $inputEdge] delay transition
                 set outputEdge [edge $sense $inputEdge]
                 dict lappend rows cell_$outputEdge [expr {$delay * 1e9}]
                 dict lappend rows ${outputEdge}_transition [expr {$transition * $derate * 1e9}]
@@ -470,10 +476,11 @@ proc tidemark::tables::assemble {measured sense slews loads levels vdd} {
             dict lappend tables $name $row
         }
     }
-    lassign [dict get $measured {0 0}] - - - - q1 q2
+    set rise [lindex [dict get $measured {0 0} rise] 2]
+    set fall [lindex [dict get $measured {0 0} fall] 2]
     return [dict create tables $tables \
-        rise_capacitance [expr {abs($q1) / $vdd * 1e12}] \
-        fall_capacitance [expr {abs($q2) / $vdd * 1e12}]]
+        rise_capacitance [expr {abs($rise) / $vdd * 1e12}] \
+        fall_capacitance [expr {abs($fall) / $vdd * 1e12}]]
 }
 
 # LIBERTY CELL
