@@ -89,17 +89,21 @@ test tables-grid-1 {a garbled committed grid fails} -setup {
 
 # RESULT LINES
 test tables-results-1 {a point line with a missing value fails} -body {
-    tidemark::tables::results "TM point 0 0 ok 1e-10 2e-11 1e-10 2e-11 1e-15" run
-} -returnCodes error -result {run: point 0 0 has 5 values, not 6}
+    tidemark::tables::results "TM point 0 0 rise ok 1e-10 2e-11" run
+} -returnCodes error -result {run: point 0 0 rise has 2 values, not 3}
 
 test tables-results-2 {an unparsed status fails} -body {
-    tidemark::tables::results "TM point 0 1 maybe" run
-} -returnCodes error -result {run: point 0 1: unparsed status 'maybe'}
+    tidemark::tables::results "TM point 0 1 fall maybe" run
+} -returnCodes error -result {run: point 0 1 fall: unparsed status 'maybe'}
 
-test tables-results-3 {unsettled points come back with their wait} -body {
-    set unsettled [lindex [tidemark::tables::results "TM point 0 0 ok 1 2 3 4 5 6\nTM point 2 3 unsettled 4E-09" run] 1]
-    list [dict keys $unsettled] [expr {[dict get $unsettled {2 3}] == 4e-9}]
-} -result {{{2 3}} 1}
+test tables-results-3 {an unparsed edge fails} -body {
+    tidemark::tables::results "TM point 0 1 up ok 1 2 3" run
+} -returnCodes error -result {run: point 0 1: unparsed edge 'up'}
+
+test tables-results-4 {unsettled edges come back with their wait} -body {
+    set unsettled [lindex [tidemark::tables::results "TM point 0 0 rise ok 1 2 3\nTM point 2 3 fall unsettled 4E-09" run] 1]
+    list [dict keys $unsettled] [expr {[dict get $unsettled {2 3 fall}] == 4e-9}]
+} -result {{{2 3 fall}} 1}
 
 # EDGES AND RAMPS
 test tables-assemble-1 {a negative-unate state puts the rising input edge in the fall tables} -body {
@@ -107,11 +111,15 @@ test tables-assemble-1 {a negative-unate state puts the rising input edge in the
         output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20
         slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
         slew_derate_from_library 1} 1.2]
-    set state [tidemark::tables::assemble {{0 0} {1e-10 2e-11 3e-10 4e-11 -1.2e-15 2.4e-15}} \
+    set state [tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15} fall {3e-10 4e-11 2.4e-15}}} \
         negative_unate {1e-11} {1e-15} $levels 1.2]
     list [dict get $state tables cell_fall] [dict get $state tables cell_rise] \
         [dict get $state tables fall_transition] [dict get $state rise_capacitance] [dict get $state fall_capacitance]
 } -result {0.1 0.3 0.02 0.001 0.002}
+
+test tables-assemble-2 {a point without its falling edge fails} -body {
+    tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15}}} positive_unate {1e-11} {1e-15} {derate 1} 1.2
+} -returnCodes error -result {point 0 0 has no fall edge}
 
 test tables-ramp-1 {a 60 ps slew between 20% and 80% is a 100 ps rail-to-rail ramp} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6}
@@ -161,3 +169,12 @@ test tables-capacitance-1 {inv_1 input capacitance against a separately written 
     file delete -force $scratch
     unset ::env(TIDEMARK_BUILD)
 } -result {1 1 1}
+
+# LIBRARY HEADER
+test tables-header-1 {typ_1p20V_125C borrows the 25 C header but states its own conditions} -body {
+    set kit [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_125C]]
+    set header [tidemark::tables::library_header $kit [tidemark::corner typ_1p20V_125C]]
+    list [dict get $header nom_temperature] [dict get $header nom_voltage] \
+        [dict get $header operating_conditions name] [dict get $header operating_conditions temperature] \
+        [dict get $header default_operating_conditions] [dict get $header input_threshold_pct_rise]
+} -result {125 1.20 typ_1p20V_125C 125 typ_1p20V_125C 50}

@@ -1,0 +1,57 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. The table keeps each fault they showed, with its failing case, severity, the fix in the plan, and the test or run that covers it. Where the covering part is not built yet, the row names its pending row in ``signoff/pending``.
+
+First review
+------------
+
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+#    Failing case                                                                Severity  Fix                                                                         Covered by
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+1    One alpha-power factor per arc cannot follow the table: on buf_8 the        high      Fit per point of a 4 x 4 sub-grid on delay, interpolate over the grid, and  Not built. Pending row ``brief:step6:alpha-power-fit``.
+     falling output slows by 31% at the slow, light corner and by 4.2% at the            check the four table corners, two grid points off the sub-grid and two
+     fast, heavy one.                                                                     off-grid points.
+2    Leakage read at the tied point carries the 60 nA tie current, about a       high      Leakage from the untied point (tie altered to 1e15 ohm); the tied point     ``function-leakage-1`` in ``tests/function.test`` (inv_1, A low, against
+     thousand times the cell's own.                                                       decides the function only.                                                  VDD times the untied supply current), and signoff's ``arcs`` leakage items.
+3    The class rule split ebufn_2's enable and disable into ``when`` arcs the    high      No classes for three-state arcs. Enable from the opposite rail through a    Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``tests/arcs.test``).
+     kit lacks, the released Z rests near the rail it is about to reach, and              switch opened 100 ps before the edge. Disable to a 10% move with a 10 kohm  Tables not built: pending row ``brief:step3:three-state-tables``.
+     after disable Z never moves.                                                         pull and no load capacitor.
+4    typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state  medium    Header from the 1.2 V typical file with the corner's own ``nom_*`` values   ``tables-header-1`` in ``tests/tables.test``. The corner is not built:
+     25 C in a library judged at 125 C.                                                   and operating condition.                                                    pending row ``brief:corner:typ_1p20V_125C``.
+5    One signoff configuration cannot serve both CI and the full build.          medium    ``tide-mark.toml`` names exactly the CI sample and ``tide-mark-full.toml``  ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not
+                                                                                          every corner.                                                               written: pending row ``brief:signoff:full-configuration``.
+6    The fresh-table budget was about three times low, and CI on two cores       high      Refinement outside CI (``make grids``), committed grids, CI sized by count  ``reports/grids_typ_1p20V_25C.txt`` and the step times that ``.ci/run``
+     would reach 60 minutes.                                                              and its step times printed.                                                 prints.
+7    Aged libraries kept the fresh leakage, while a 15 mV gate shift at 125 C    medium    Leakage operating points rerun on every aged netlist.                       Not built. Pending row ``brief:step6:aged-libraries``.
+     moves an off current by more than 1.35.
+8    The CDL names devices ``MN3`` and the SPICE view ``XN3``, so a literal      low       Names compared without their leading element letter.                        ``tests/cdl.test``: all eight cells load with both views agreeing, and a
+     comparison rejected every cell.                                                                                                                                  width that differs is rejected.
+9    The exponent fault can escape the aged arc case when C.t is near 1.         medium    The case sets C.t of at least 1e4 and shows by hand arithmetic that each    Not built. Pending row ``brief:fault:exponent-quarter``.
+                                                                                          fault moves its value by more than three tolerances.
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+
+The ``index_2`` loads of the ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). The deck's convention will follow signoff's re-simulation once the three-state tables are built.
+
+Second review
+-------------
+
+A second set of cases came from reading the plan and the specification. We ran the shortest simulation that shows each one at typ_1p20V_25C.
+
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+#    Case and what our run showed                                                Severity  Fix                                                                         Status
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+1    A multiplicative ageing factor cannot cross zero, so an enable delay that   high      Fit the alpha-power law to delay from the start of the input ramp, which    Holds by arithmetic and was not simulated, because the enable arc is not
+     goes from -2 ps to +8 ps has no fit, and interpolating the log of a                  stays positive, subtract the fixed time to the input threshold, and         built. Not built: the rule stands in pending row
+     factor of 11 beside one of 1.24 gives 78 ps where a direct run gives                 interpolate the aged-minus-fresh difference in ps.                          ``brief:step6:alpha-power-fit``.
+     about 31 ps.
+2    With only the opposing device aged, the conducting devices' mean shift is   high      Take the pattern's common scale as the arc's shift (the largest shift of    Holds. ``review-opposing-1`` in ``tests/review.test``
+     zero and the factor is 1. ``tests/cases/review_opposing_shift.sp``: inv_1,           any device in its switching components, opposing devices included) and      (``tests/cases/review_opposing_shift.sp``). Not built: pending row
+     2 ns falling ramp, 1 fF, 5 mV on the NMOS only moves the rising delay from           let alpha take either sign.                                                 ``brief:step6:effective-shift``.
+     90.59 ps to 87.42 ps, and 16.7 mV to 80.13 ps (11.5%).
+3    The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge     medium    Compare one rise and one fall point with a separately written deck whose    Holds. ``review-disable-1`` in ``tests/review.test``
+     passes both, and the pull loads the driver before the edge.                          A level and TE_B edge are set literally, within a stated limit, and         (``tests/cases/review_disable_pull.sp``). Not built: pending row
+     ``tests/cases/review_disable_pull.sp``: ebufn_2 driving low sits at 0.117            measure the 10% move from Z's settled level before the edge.                ``brief:step3:three-state-tables``.
+     V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the
+     10% threshold before TE_B moves.
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================

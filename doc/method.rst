@@ -1,0 +1,62 @@
+Method notes
+============
+
+tide-mark takes each cell from the kit's transistor netlists to NLDM Liberty in three steps, each reading the previous step's files under ``build/``. Every number in a written library comes from our own ngspice 45 runs on the kit's SPICE view. The kit's Liberty gives the header, the starting index grids and the arcs to compare with, and never a table value.
+
+Netlist and function
+--------------------
+
+The CDL reader takes the cell's ``.SUBCKT``, ``*.PININFO`` and ``M`` lines. The SPICE view is read too, and a cell is used only when both views agree device by device (nets, model, w, l, ng and m, with the element letter dropped from the name). The SPICE view is written again to ``build/netlists/CORNER/CELL.sp``, and both our decks and signoff include that file.
+
+Devices joined through source and drain, with the rails cut, form channel-connected components. Each component output gets a pull-up and a pull-down expression (``(A1 | A2) & (B1 | B2) & C1``), and a network that is not series-parallel stops the cell. The switch-level evaluator gives 1, 0, Z or X per node.
+
+One ngspice session per cell and corner (``decks/states.sp``) runs every input state at three kinds of operating point:
+
+* tied, with the output tied to VDD/2 through 10 Mohm, which decides the function (within 10% of a rail is driven, within 10% of VDD/2 is released, anything else stops the cell);
+* untied, with the tie altered to 1e15 ohm, for leakage;
+* held, in released states only, with the output held at each rail through 1 kohm.
+
+The DC table must equal the switch-level table in every state. The Liberty ``function`` is a minimised sum of products in which released states are don't-cares, and ``three_state`` is the condition for release.
+
+Arcs
+----
+
+A side state sensitises an input when the output is driven at both input levels and differs between them. States fall into one class when the devices on conducting paths from each switching component output to a rail are the same before and after the edge. The count of a class is the number of side inputs that are high in every one of its states, and a class is kept when its count is at most one above the least count. Kept classes get ``when`` and ``sdf_cond``, and a default arc covers every sensitising state. Three-state arcs are single arcs. For the disable arc the rise tables come from A = 0 (Z goes from 0 to released) and the fall tables from A = 1, following the Liberty convention.
+
+``bin/tidemark arcs --kit`` compares the set of related pin, timing type, sense and ``when`` (as a Boolean function) with the kit's Liberty and prints every mismatch by cell and arc.
+
+Delay and slew tables
+---------------------
+
+The header comes from the kit's Liberty of the same corner, renamed, with the corner's own ``nom_*`` values and operating condition.
+
+=====================  =======================================================================
+Quantity               Definition
+=====================  =======================================================================
+input waveform         straight ramp from rail to rail, lasting index_1 / (slew_derate x (upper - lower) / 100)
+delay                  input at input_threshold_pct to output at output_threshold_pct
+slew                   output time between the slew thresholds, times slew_derate
+load                   capacitor from the output to ground of the index_2 value
+side inputs            DC sources at the state's levels
+input capacitance      charge from the input source over the whole settled edge, divided by VDD, at the fastest slew and lightest load, largest over the side states
+leakage                power from VDD and from every input source at the untied point (the mean of the two held points in released states)
+area                   SIZE of the cell in the kit's LEF
+=====================  =======================================================================
+
+One ngspice session serves one arc state over the whole grid (``decks/arc.sp``). Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps.
+
+Points run slew by slew with the load rising. The time after the edge and the largest time step follow the settling time and output slew of the nearest point already run, so quiet stretches cost few steps while every output edge gets at least fifteen. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
+
+The input charge is integrated over the whole settled edge rather than the ramp alone, because the Miller charge of the first stage flows after the ramp ends. Over a settled edge the charge is the difference of two DC states, so the rise and fall capacitance of one side state are equal.
+
+Default arcs take, at each grid point, the greatest delay and the greatest slew over their states.
+
+Index grids
+-----------
+
+``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. It stops after two passes or six added points per axis and checks the final grid with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is listed in ``signoff/pending``. A cell that misses 5% or 2 ps is left out. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
+
+Not built yet
+-------------
+
+Three-state tables and the Z pin capacitance of ``sg13g2_ebufn_2``, the other six corners, the stress map, threshold shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.
