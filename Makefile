@@ -7,7 +7,7 @@ SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids test unit sample signoff pending clean
+.PHONY: main netlist function arcs tables grids test unit signoff histograms pending clean
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: tables
@@ -39,6 +39,7 @@ test:
 	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
 	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
+	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
 	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \
 	exit $$status
 
@@ -47,6 +48,9 @@ unit:
 
 signoff:
 	signoff run signoff/tide-mark.toml
+
+histograms:
+	$(TIDEMARK) histograms --corner $(CORNER)
 
 pending:
 	$(TIDEMARK) pending signoff/pending

@@ -38,4 +38,49 @@ test report-pending-6 {a missing list fails} -body {
     tidemark::report::pending /nonexistent/pending
 } -returnCodes error -result {file /nonexistent/pending is missing}
 
+# KIT ERROR HISTOGRAMS
+proc reference_of {text} {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : {/tmp}}] tidemark-reference-[pid].csv]
+    tidemark::write_file $path $text
+    try {
+        return [tidemark::report::reference $path]
+    } finally {
+        file delete $path
+    }
+}
+
+set header "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+test report-reference-1 {bins just inside and just past 1% and 25%} -body {
+    set rows {}
+    foreach own {100.99 101.01 124.99 125.01} {
+        append rows "c,A-Y,combinational,cell_rise,0 0,$own,100\n"
+    }
+    dict get [reference_of $header$rows] {combinational cell_rise} histogram
+} -result {1 1 0 0 1 1}
+
+test report-reference-2 {the median of unequal errors, given in either order} -body {
+    set rows1 "c,A-Y,combinational,cell_fall,0 0,103,100\nc,A-Y,combinational,cell_fall,0 1,110,100\nc,A-Y,combinational,cell_fall,0 2,101,100\n"
+    set rows2 "c,A-Y,combinational,cell_fall,0 2,101,100\nc,A-Y,combinational,cell_fall,0 1,110,100\nc,A-Y,combinational,cell_fall,0 0,103,100\n"
+    list [format %.3f [dict get [reference_of $header$rows1] {combinational cell_fall} median]] \
+        [format %.3f [dict get [reference_of $header$rows2] {combinational cell_fall} median]]
+} -result {3.000 3.000}
+
+test report-reference-3 {errors are taken against the kit value, in both senses} -body {
+    set rows "c,A-Y,combinational,cell_rise,0 0,90,100\nc,A-Y,combinational,cell_rise,0 1,110,100\n"
+    format %.3f [dict get [reference_of $header$rows] {combinational cell_rise} median]
+} -result 10.000
+
+test report-reference-4 {a garbled row fails naming the line} -body {
+    reference_of "${header}c,A-Y,combinational,cell_rise,0 0,abc,100\n"
+} -returnCodes error -match glob -result {*line 2: own_ps 'abc' is not a number}
+
+test report-reference-5 {a missing column fails} -body {
+    reference_of "cell,arc,table,own_ps,kit_ps\nc,A-Y,cell_rise,1,1\n"
+} -returnCodes error -match glob -result {*no column 'timing_type'}
+
+test report-reference-6 {a table with no rows fails} -body {
+    reference_of $header
+} -returnCodes error -match glob -result {*no rows}
+
 cleanupTests
