@@ -7,7 +7,7 @@ SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids test unit signoff histograms pending clean
+.PHONY: main netlist function arcs tables grids reports test unit signoff histograms pending clean
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: tables
@@ -27,6 +27,14 @@ tables: arcs
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
 	$(TIDEMARK) grids --corner $(CORNER) $(SAMPLE_CELLS)
+
+# COMMITTED STEP 1 AND 2 REPORTS
+reports:
+	{ echo "Step 1 at $(CORNER), made by 'make reports' at commit $$(git rev-parse --short HEAD)."; echo; \
+	  $(TIDEMARK) netlist --corner $(CORNER) $(CELLS) && $(TIDEMARK) function --corner $(CORNER) $(CELLS); } \
+	  > reports/step1_$(CORNER).txt
+	{ echo "Step 2 arcs and the kit agreement check at $(CORNER), made by 'make reports' at commit $$(git rev-parse --short HEAD)."; echo; \
+	  $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS); } > reports/arcs_$(CORNER).txt
 
 # EVERY TEST
 # Signoff runs even when an earlier step failed, so its verdict is always
