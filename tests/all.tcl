@@ -16,7 +16,22 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::passed $numTests(Passed)
     set ::failed $numTests(Failed)
 }
+# A test file that stops with an error counts as a failure, because tcltest
+# only lists it.
+set fileErrors 0
+rename ::source ::tidemark_source
+proc ::source {args} {
+    set code [catch {uplevel 1 [list ::tidemark_source {*}$args]} result options]
+    if {$code == 1} {
+        incr ::fileErrors
+    }
+    return -options $options $result
+}
 runAllTests
+rename ::source {}
+rename ::tidemark_source ::source
+
+set failed [expr {$failed + $fileErrors}]
 puts "$passed passed, $failed failed"
 if {$failed > 0 || $passed == 0} {
     exit 1
