@@ -55,3 +55,36 @@ A second set of cases came from reading the plan and the specification. We ran t
      V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the
      10% threshold before TE_B moves.
 ===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+
+Changes made while building steps 1 to 3
+----------------------------------------
+
+Building and signing off the first three cells changed the plan in six places. One reviewer, given only the requirements, the plan and these changes, worked cases through them.
+
+* Each grid point runs one transient per input edge, each from the DC operating point of its initial input level. On ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge of a two-edge transient read 114.2 ps against 119.2 ps from signoff's DC start. The transient counts of the budget are now per edge, twice the plan's, at about the same CPU time.
+* Input capacitance is the charge over the whole settled edge. ``sg13g2_buf_8`` A read 7.16 fF over the ramp alone against signoff's 9.69 fF.
+* Leakage is the power of VDD and of every input source. ``sg13g2_buf_8`` with A high read 483.5 pW from VDD alone against signoff's 561.2 pW from all sources.
+* After two refinement passes a cell above the 2.5% or 1 ps target but within 5% or 2 ps at every centre stays in the library. After the first refinement all three sample cells were in that band (worst 8.03 ps, 3.19%).
+* Step 6 takes the second review's rules for the ageing fit and the effective shift.
+* The disable delay is measured to a 10% move from Z's settled level and checked with a separately written deck.
+
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+#    Failing case                                                                Severity  Fix                                                                         Covered by
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+1    Disable delay to a 10% move from the settled level, ebufn_2 with A = 1 and  high      Not settled. The candidate is the driver current with Z held at VDD/2       Not built. The open method stands in pending row
+     a 10 kohm pull: P2 is driven by TE_B itself and Z drops 0.12 V before TE_B           (25.6 to 134.6 ps over the same slews), with the check made by a            ``brief:step3:three-state-tables``.
+     reaches 50%, giving 16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns against            different method.
+     the kit's +27.6 to +95.6 ps. A deck of the same definition passes it.
+2    Rise tables of the disable arc from the state that drives Z high put the    high      Rise tables from A = 0 (0 to Z) and fall tables from A = 1, as the kit      Already handled in ``arcs.tcl``: ``arcs-kit-6`` in ``tests/arcs.test``
+     1 to Z edge in ``cell_rise``, where OpenSTA and the kit read 0 to Z (about           and OpenSTA have it. The check deck states A = 0 for its rise point.        checks the ebufn_2 disable states. The check deck is not built
+     43% off the kit at 2.5074 ns).                                                                                                                                   (``brief:step3:three-state-tables``).
+3    The claim that rise and fall capacitance are equal fails on the ebufn_2 Z   medium    Drop the claim and measure both edges. For Z, set the fall window by        The method notes no longer make the claim, and both edges are measured.
+     pin: net2 floats with A = 1 and the fall charge depends on the stop time             internal-node settling, and make the second method an AC capacitance        The Z pin is not built: pending row
+     (5.26 fF at 2 ns, 5.48 fF at 36 ns). A mid-rail AC check differs by 15 to            averaged over the swing (within 4.4% of the charge values).                 ``brief:step2:three-state-pin-capacitance``.
+     22%.
+4    Keeping cells between the refinement target and the bound put three         medium    Keep a miss of the 2.5% or 1 ps target in the grid report only. A centre    ``reports/grids_typ_1p20V_25C.txt`` lists the worst centre of each cell.
+     worst-centre rows on the pending list, which refinement outside CI never             that misses 5% or 2 ps leaves its cell out and goes on the pending list.    No sample cell misses 5% or 2 ps at a centre.
+     clears, so no release could be cut.
+===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+
+The reviewer found no fault in the per-edge transients, the leakage sources or the step 6 rules. A run on ``sg13g2_buf_8`` with 50 mV on the PMOS and 16.7 mV on the NMOS interpolated the aged-minus-fresh difference off the sub-grid within 3.1 ps (1.05%), and the rising difference changed sign with slew, so alpha must be free to take either sign.

@@ -47,14 +47,14 @@ One ngspice session serves one arc state over the whole grid (``decks/arc.sp``).
 
 Points run slew by slew with the load rising. The time after the edge and the largest time step follow the settling time and output slew of the nearest point already run, so quiet stretches cost few steps while every output edge gets at least fifteen. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
 
-The input charge is integrated over the whole settled edge rather than the ramp alone, because the Miller charge of the first stage flows after the ramp ends. Over a settled edge the charge is the difference of two DC states, so the rise and fall capacitance of one side state are equal.
+The input charge is integrated over the whole settled edge rather than the ramp alone, because the Miller charge of the first stage flows after the ramp ends. Where no internal node floats, the charge over a settled edge is the difference of two DC states and the rise and fall capacitance of one side state come out nearly equal. Both edges are still measured, because a floating stack node makes them differ.
 
 Default arcs take, at each grid point, the greatest delay and the greatest slew over their states.
 
 Index grids
 -----------
 
-``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. It stops after two passes or six added points per axis and checks the final grid with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is listed in ``signoff/pending``. A cell that misses 5% or 2 ps is left out. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
+``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. It stops after two passes or six added points per axis and checks the final grid with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is given in the grid report (``reports/grids_CORNER.txt``). A cell that misses 5% or 2 ps at a centre is left out of the library and listed in ``signoff/pending`` with its error. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
 
 Not built yet
 -------------

@@ -178,3 +178,13 @@ test tables-header-1 {typ_1p20V_125C borrows the 25 C header but states its own 
         [dict get $header operating_conditions name] [dict get $header operating_conditions temperature] \
         [dict get $header default_operating_conditions] [dict get $header input_threshold_pct_rise]
 } -result {125 1.20 typ_1p20V_125C 125 typ_1p20V_125C 50}
+
+test tables-grid-2 {a grid that refinement left out says so} -setup {
+    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
+    tidemark::write_file $path [tidemark::tables::grid_text tidemark_test_cell \
+        {index_1 {0.1 0.2} index_2 {0.001 0.01} left_out {a centre is 3 ps off}} typ_1p20V_25C]
+} -body {
+    dict get [tidemark::tables::grid tidemark_test_cell {}] left_out
+} -cleanup {
+    file delete $path
+} -result {a centre is 3 ps off}
