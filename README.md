@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of the CI sample, written to `build/lib/typ_1p20V_25C.lib` |
 | `make test` | Every test: the tcltest suite, a fresh build of the CI sample, `signoff run signoff/tide-mark.toml` in full, and the pending list |
 
-`make grids` refines the index grids of the sample cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids.
+`make grids` refines the index grids of the sample cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
 
 ## Tools
 
