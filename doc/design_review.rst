@@ -1,35 +1,64 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who were given only the requirements and the plan. The table keeps each fault they showed, with its failing case, severity, the fix in the plan, and the test or run that covers it. Where the covering part is not built yet, the row names its pending row in ``signoff/pending``.
+Before any design work the plan went to reviewers who were given only the requirements and the plan ("Design review of the architecture"). The tables keep each fault they showed, with its failing case, severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names its row in ``signoff/pending``.
 
 First review
 ------------
 
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-#    Failing case                                                                Severity  Fix                                                                         Covered by
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-1    One alpha-power factor per arc cannot follow the table: on buf_8 the        high      Fit per point of a 4 x 4 sub-grid on delay, interpolate over the grid, and  Not built. Pending row ``brief:step6:alpha-power-fit``.
-     falling output slows by 31% at the slow, light corner and by 4.2% at the            check the four table corners, two grid points off the sub-grid and two
-     fast, heavy one.                                                                     off-grid points.
-2    Leakage read at the tied point carries the 60 nA tie current, about a       high      Leakage from the untied point (tie altered to 1e15 ohm); the tied point     ``function-leakage-1`` in ``tests/function.test`` (inv_1, A low, against
-     thousand times the cell's own.                                                       decides the function only.                                                  VDD times the untied supply current), and signoff's ``arcs`` leakage items.
-3    The class rule split ebufn_2's enable and disable into ``when`` arcs the    high      No classes for three-state arcs. Enable from the opposite rail through a    Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``tests/arcs.test``).
-     kit lacks, the released Z rests near the rail it is about to reach, and              switch opened 100 ps before the edge. Disable to a 10% move with a 10 kohm  Tables not built: pending row ``brief:step3:three-state-tables``.
-     after disable Z never moves.                                                         pull and no load capacitor.
-4    typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state  medium    Header from the 1.2 V typical file with the corner's own ``nom_*`` values   ``tables-header-1`` in ``tests/tables.test``. The corner is not built:
-     25 C in a library judged at 125 C.                                                   and operating condition.                                                    pending row ``brief:corner:typ_1p20V_125C``.
-5    One signoff configuration cannot serve both CI and the full build.          medium    ``tide-mark.toml`` names exactly the CI sample and ``tide-mark-full.toml``  ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not
-                                                                                          every corner.                                                               written: pending row ``brief:signoff:full-configuration``.
-6    The fresh-table budget was about three times low, and CI on two cores       high      Refinement outside CI (``make grids``), committed grids, CI sized by count  ``reports/grids_typ_1p20V_25C.txt`` and the step times that ``.ci/run``
-     would reach 60 minutes.                                                              and its step times printed.                                                 prints.
-7    Aged libraries kept the fresh leakage, while a 15 mV gate shift at 125 C    medium    Leakage operating points rerun on every aged netlist.                       Not built. Pending row ``brief:step6:aged-libraries``.
-     moves an off current by more than 1.35.
-8    The CDL names devices ``MN3`` and the SPICE view ``XN3``, so a literal      low       Names compared without their leading element letter.                        ``tests/cdl.test``: all eight cells load with both views agreeing, and a
-     comparison rejected every cell.                                                                                                                                  width that differs is rejected.
-9    The exponent fault can escape the aged arc case when C.t is near 1.         medium    The case sets C.t of at least 1e4 and shows by hand arithmetic that each    Not built. Pending row ``brief:fault:exponent-quarter``.
-                                                                                          fault moves its value by more than three tolerances.
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One alpha-power factor per arc cannot follow the table. On buf_8 the falling output slows by 31% at the slow, light corner and by 4.2% at the fast, heavy one.
+     - high
+     - Fit per point of a 4 x 4 sub-grid on delay, interpolate over the grid, and check the four table corners, two grid points off the sub-grid and two off-grid points.
+     - Not built. Pending row ``brief:step6:alpha-power-fit``.
+   * - 2
+     - Leakage read at the tied point carries the 60 nA tie current, about a thousand times the cell's own.
+     - high
+     - Leakage from the untied point (tie altered to 1e15 ohm). The tied point decides the function only.
+     - ``function-leakage-1`` in ``tests/function.test`` (inv_1 with A low, against VDD times the untied supply current) and signoff's ``arcs`` leakage items.
+   * - 3
+     - The class rule split the enable and disable of ebufn_2 into ``when`` arcs that the kit lacks. The released Z rests near the rail it is about to reach, and after disable Z never moves.
+     - high
+     - No classes for three-state arcs. Enable from the opposite rail through a switch opened 100 ps before the edge. Disable to a 10% move with a 10 kohm pull and no load capacitor.
+     - Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``arcs-kit-6`` in ``tests/arcs.test``). Tables not built: pending row ``brief:step3:three-state-tables``.
+   * - 4
+     - typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state 25 C in a library judged at 125 C.
+     - medium
+     - Header from the 1.2 V typical file with the corner's own ``nom_*`` values and operating condition.
+     - ``tables-header-1`` in ``tests/tables.test``. The corner is not built: pending row ``brief:corner:typ_1p20V_125C``.
+   * - 5
+     - One signoff configuration cannot serve both CI and the full build.
+     - medium
+     - ``tide-mark.toml`` names exactly the CI sample, and ``tide-mark-full.toml`` every corner.
+     - ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not written: pending row ``brief:signoff:full-configuration``.
+   * - 6
+     - The fresh-table budget was about three times low, and CI on two cores would reach 60 minutes.
+     - high
+     - Refinement outside CI (``make grids``), committed grids, and a CI sample sized by count with its step times printed.
+     - ``reports/grids_typ_1p20V_25C.txt`` and the step times that ``.ci/run`` prints (``reports/step3_typ_1p20V_25C.md``).
+   * - 7
+     - Aged libraries kept the fresh leakage, while a 15 mV gate shift at 125 C moves an off current by more than 1.35.
+     - medium
+     - Leakage operating points rerun on every aged netlist.
+     - Not built. Pending row ``brief:step6:aged-libraries``.
+   * - 8
+     - The CDL names devices ``MN3`` and the SPICE view ``XN3``, so a literal comparison rejected every cell.
+     - low
+     - Names compared without their leading element letter.
+     - ``tests/cdl.test``: all eight cells load with both views agreeing, and a width that differs is rejected.
+   * - 9
+     - The exponent fault can escape the aged arc case when C.t is near 1.
+     - medium
+     - The case sets C.t of at least 1e4 and shows in closed form that each fault moves its value by more than three tolerances.
+     - Not built. Pending row ``brief:fault:exponent-quarter``.
 
 The ``index_2`` loads of the ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). The deck's convention will follow signoff's re-simulation once the three-state tables are built.
 
@@ -38,23 +67,29 @@ Second review
 
 A second set of cases came from reading the plan and the specification. We ran the shortest simulation that shows each one at typ_1p20V_25C.
 
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-#    Case and what our run showed                                                Severity  Fix                                                                         Status
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-1    A multiplicative ageing factor cannot cross zero, so an enable delay that   high      Fit the alpha-power law to delay from the start of the input ramp, which    Holds by arithmetic and was not simulated, because the enable arc is not
-     goes from -2 ps to +8 ps has no fit, and interpolating the log of a                  stays positive, subtract the fixed time to the input threshold, and         built. Not built: the rule stands in pending row
-     factor of 11 beside one of 1.24 gives 78 ps where a direct run gives                 interpolate the aged-minus-fresh difference in ps.                          ``brief:step6:alpha-power-fit``.
-     about 31 ps.
-2    With only the opposing device aged, the conducting devices' mean shift is   high      Take the pattern's common scale as the arc's shift (the largest shift of    Holds. ``review-opposing-1`` in ``tests/review.test``
-     zero and the factor is 1. ``tests/cases/review_opposing_shift.sp``: inv_1,           any device in its switching components, opposing devices included) and      (``tests/cases/review_opposing_shift.sp``). Not built: pending row
-     2 ns falling ramp, 1 fF, 5 mV on the NMOS only moves the rising delay from           let alpha take either sign.                                                 ``brief:step6:effective-shift``.
-     90.59 ps to 87.42 ps, and 16.7 mV to 80.13 ps (11.5%).
-3    The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge     medium    Compare one rise and one fall point with a separately written deck whose    Holds. ``review-disable-1`` in ``tests/review.test``
-     passes both, and the pull loads the driver before the edge.                          A level and TE_B edge are set literally, within a stated limit, and         (``tests/cases/review_disable_pull.sp``). Not built: pending row
-     ``tests/cases/review_disable_pull.sp``: ebufn_2 driving low sits at 0.117            measure the 10% move from Z's settled level before the edge.                ``brief:step3:three-state-tables``.
-     V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the
-     10% threshold before TE_B moves.
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Case and what our run showed
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - A multiplicative ageing factor cannot cross zero, so an enable delay that goes from -2 ps to +8 ps has no fit, and interpolating the log of a factor of 11 beside one of 1.24 gives 78 ps where a direct run gives about 31 ps.
+     - high
+     - Fit the alpha-power law to delay from the start of the input ramp, which stays positive, subtract the fixed time to the input threshold, and interpolate the aged-minus-fresh difference in ps.
+     - Holds by arithmetic. Not simulated, because the enable arc is not built. The rule stands in pending row ``brief:step6:alpha-power-fit``.
+   * - 2
+     - With only the opposing device aged, the mean shift of the conducting devices is zero and the factor is 1. With ``tests/cases/review_opposing_shift.sp`` (inv_1, 2 ns falling ramp, 1 fF), 5 mV on the NMOS only moves the rising delay from 90.59 ps to 87.42 ps, and 16.7 mV moves it to 80.13 ps (11.5%).
+     - high
+     - Take the pattern's common scale as the arc's shift (the largest shift of any device in its switching components, opposing devices included) and let alpha take either sign.
+     - Holds. ``review-opposing-1`` in ``tests/review.test``. Not built: pending row ``brief:step6:effective-shift``.
+   * - 3
+     - The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge passes both, and the pull loads the driver before the edge. With ``tests/cases/review_disable_pull.sp``, ebufn_2 driving low sits at 0.117 V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the 10% threshold before TE_B moves.
+     - medium
+     - Compare one rise and one fall point with a separately written deck whose A level and TE_B edge are set literally, within a stated limit, and measure the 10% move from the settled level of Z before the edge.
+     - Holds. ``review-disable-1`` in ``tests/review.test``. Not built, and the suggested measure fails in the review of changes below: pending row ``brief:step3:three-state-tables``.
 
 Changes made while building steps 1 to 3
 ----------------------------------------
@@ -66,25 +101,35 @@ Building and signing off the first three cells changed the plan in six places. O
 * Leakage is the power of VDD and of every input source. ``sg13g2_buf_8`` with A high read 483.5 pW from VDD alone against signoff's 561.2 pW from all sources.
 * After two refinement passes a cell above the 2.5% or 1 ps target but within 5% or 2 ps at every centre stays in the library. After the first refinement all three sample cells were in that band (worst 8.03 ps, 3.19%).
 * Step 6 takes the second review's rules for the ageing fit and the effective shift.
-* The disable delay is measured to a 10% move from Z's settled level and checked with a separately written deck.
+* The disable delay is measured to a 10% move from the settled level of Z and checked with a separately written deck.
 
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-#    Failing case                                                                Severity  Fix                                                                         Covered by
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
-1    Disable delay to a 10% move from the settled level, ebufn_2 with A = 1 and  high      Not settled. The candidate is the driver current with Z held at VDD/2       Not built. The open method stands in pending row
-     a 10 kohm pull: P2 is driven by TE_B itself and Z drops 0.12 V before TE_B           (25.6 to 134.6 ps over the same slews), with the check made by a            ``brief:step3:three-state-tables``.
-     reaches 50%, giving 16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns against            different method.
-     the kit's +27.6 to +95.6 ps. A deck of the same definition passes it.
-2    Rise tables of the disable arc from the state that drives Z high put the    high      Rise tables from A = 0 (0 to Z) and fall tables from A = 1, as the kit      Already handled in ``arcs.tcl``: ``arcs-kit-6`` in ``tests/arcs.test``
-     1 to Z edge in ``cell_rise``, where OpenSTA and the kit read 0 to Z (about           and OpenSTA have it. The check deck states A = 0 for its rise point.        checks the ebufn_2 disable states. The check deck is not built
-     43% off the kit at 2.5074 ns).                                                                                                                                   (``brief:step3:three-state-tables``).
-3    The claim that rise and fall capacitance are equal fails on the ebufn_2 Z   medium    Drop the claim and measure both edges. For Z, set the fall window by        The method notes no longer make the claim, and both edges are measured.
-     pin: net2 floats with A = 1 and the fall charge depends on the stop time             internal-node settling, and make the second method an AC capacitance        The Z pin is not built: pending row
-     (5.26 fF at 2 ns, 5.48 fF at 36 ns). A mid-rail AC check differs by 15 to            averaged over the swing (within 4.4% of the charge values).                 ``brief:step2:three-state-pin-capacitance``.
-     22%.
-4    Keeping cells between the refinement target and the bound put three         medium    Keep a miss of the 2.5% or 1 ps target in the grid report only. A centre    ``reports/grids_typ_1p20V_25C.txt`` lists the worst centre of each cell.
-     worst-centre rows on the pending list, which refinement outside CI never             that misses 5% or 2 ps leaves its cell out and goes on the pending list.    No sample cell misses 5% or 2 ps at a centre.
-     clears, so no release could be cut.
-===  ==========================================================================  ========  ==========================================================================  ==========================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Disable delay to a 10% move from the settled level, ebufn_2 with A = 1 and a 10 kohm pull. P2 is driven by TE_B itself, and Z drops 0.12 V before TE_B reaches 50%. The delay is 16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns, against the kit's +27.6 to +95.6 ps, and a deck of the same definition passes it.
+     - high
+     - Not settled. The candidate is the driver current with Z held at VDD/2 (25.6 to 134.6 ps over the same slews), with the check made by a different method.
+     - Not built. The open method stands in pending row ``brief:step3:three-state-tables``.
+   * - 2
+     - Rise tables of the disable arc from the state that drives Z high put the 1 to Z edge in ``cell_rise``, where OpenSTA and the kit read 0 to Z (about 43% off the kit at 2.5074 ns).
+     - high
+     - Rise tables from A = 0 (0 to Z) and fall tables from A = 1, as the kit and OpenSTA have it. The check deck states A = 0 for its rise point.
+     - Already handled in ``arcs.tcl``, and ``arcs-kit-6`` in ``tests/arcs.test`` checks the ebufn_2 disable states. The check deck is not built (``brief:step3:three-state-tables``).
+   * - 3
+     - The claim that rise and fall capacitance are equal fails on the ebufn_2 Z pin. net2 floats with A = 1, and the fall charge depends on the stop time (5.26 fF at 2 ns, 5.48 fF at 36 ns). A mid-rail AC check differs by 15 to 22%.
+     - medium
+     - Drop the claim and measure both edges. For Z, set the fall window by internal-node settling, and make the second method an AC capacitance averaged over the swing (within 4.4% of the charge values).
+     - The method notes no longer make the claim, and both edges are measured. The Z pin is not built: pending row ``brief:step2:three-state-pin-capacitance``.
+   * - 4
+     - Keeping cells between the refinement target and the bound put three worst-centre rows on the pending list, which refinement outside CI never clears, so no release could be cut.
+     - medium
+     - Keep a miss of the 2.5% or 1 ps target in the grid report only. A centre that misses 5% or 2 ps leaves its cell out and goes on the pending list.
+     - ``reports/grids_typ_1p20V_25C.txt`` gives the worst centre of each cell. No sample cell misses 5% or 2 ps at a centre.
 
 The reviewer found no fault in the per-edge transients, the leakage sources or the step 6 rules. A run on ``sg13g2_buf_8`` with 50 mV on the PMOS and 16.7 mV on the NMOS interpolated the aged-minus-fresh difference off the sub-grid within 3.1 ps (1.05%), and the rising difference changed sign with slew, so alpha must be free to take either sign.

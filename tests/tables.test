@@ -188,3 +188,30 @@ test tables-grid-2 {a grid that refinement left out says so} -setup {
 } -cleanup {
     file delete $path
 } -result {a centre is 3 ps off}
+
+# SESSION CONTROL
+test tables-session-1 {every reference variable is set before any point reads it} -body {
+    set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
+        output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
+    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels positive_unate 1.2]
+    set defined {}
+    set unset {}
+    foreach line [split $text \n] {
+        if {[regexp {^set (tm_(settle|slew)_\w+) =} $line -> name]} {
+            lappend defined $name
+        }
+        foreach {- name} [regexp -all -inline {\$(tm_(?:settle|slew)_\w+)} $line] {
+            if {$name ni $defined} {
+                lappend unset $name
+            }
+        }
+    }
+    list [llength $unset] [regexp -all -line {^tran } $text]
+} -result {0 8}
+
+test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at most} -body {
+    set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
+        output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
+    set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels positive_unate 1.2 {{1 1 fall} 8e-09}]
+    list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
+} -result {1 1 1}

@@ -7,7 +7,7 @@ test util-kit-1 {a wrong kit name fails} -body {
     tidemark::check_kit nokit
 } -returnCodes error -match glob -result {kit 'nokit' is not supported*}
 
-test util-kit-2 {the kit name of the brief is taken} -body {
+test util-kit-2 {the kit name ihp-sg13g2 is taken} -body {
     tidemark::check_kit ihp-sg13g2
 } -result ihp-sg13g2
 

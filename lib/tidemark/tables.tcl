@@ -55,7 +55,15 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
     variable coarsest
     set tolerance [expr {$settle * $vdd}]
 
+    # An edge whose reference point never settled starts from the first
+    # point's allowance and the finest step.
     set lines {}
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        foreach inputEdge {rise fall} {
+            lappend lines "set tm_settle_${inputEdge}_$j = $guess" \
+                "set tm_slew_${inputEdge}_$j = [expr {15.0 * $finest}]"
+        }
+    }
     dict for {id wait} [points $slews $loads $fixed] {
         lassign $id i j inputEdge
         set slew [lindex $slews $i]
@@ -69,7 +77,7 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
 
         # time after the edge and largest step
         if {$wait ne {}} {
-            lappend lines "let tm_wait = $wait" "let tm_step = $resolution"
+            lappend lines "let tm_wait = $wait" "let tm_step = [expr {min($resolution, 1e-12)}]"
         } elseif {$i == 0 && $j == 0} {
             lappend lines "let tm_wait = [expr {2.0 * $ramp + $guess}]" "let tm_step = $finest"
         } else {
