@@ -28,4 +28,4 @@ On a fresh machine with the tools below, from the repository's root:
 
 ## Sign-off
 
-`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks typ_1p20V_25C with sg13g2_buf_8, sg13g2_nand3b_1 and sg13g2_xor2_1 on every landing. No other corner or cell is checked yet, and `signoff/pending` lists everything of the brief that is not built or not met, with its reason.
+`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks typ_1p20V_25C with sg13g2_buf_8, sg13g2_nand3b_1 and sg13g2_xor2_1 on every landing. No other corner or cell is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
