@@ -36,8 +36,11 @@ proc tidemark::pool::start {dir} {
     variable state
     set old [pwd]
     cd $dir
-    set channel [open |[concat [tidemark::spice::command $dir] [list 2>@1]] r]
-    cd $old
+    try {
+        set channel [open |[concat [tidemark::spice::command $dir] [list 2>@1]] r]
+    } finally {
+        cd $old
+    }
     fconfigure $channel -blocking 0 -translation auto
     set state(output,$channel) {}
     incr state(running)

@@ -51,22 +51,7 @@ proc tidemark::spice::check {dir output code} {
 }
 
 proc tidemark::spice::run {dir} {
-    set old [pwd]
-    cd $dir
-    try {
-        set code [catch {exec {*}[command $dir] 2>@1} output options]
-        if {$code} {
-            set status [lindex [dict get $options -errorcode] 0]
-            if {$status eq "CHILDSTATUS"} {
-                set code [lindex [dict get $options -errorcode] 2]
-            } elseif {$status eq "NONE"} {
-                set code 0
-            }
-        }
-    } finally {
-        cd $old
-    }
-    tidemark::write_file [file join $dir output.txt] $output
+    lassign [dict get [tidemark::pool::run [list $dir]] $dir] code output
     return [check $dir $output $code]
 }
 

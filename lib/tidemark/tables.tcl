@@ -164,6 +164,10 @@ proc tidemark::tables::grid {cell kit} {
         }
         return $result
     }
+    return [kit_grid $cell $kit]
+}
+
+proc tidemark::tables::kit_grid {cell kit} {
     foreach table [tidemark::liberty::tables $kit $cell] {
         if {[dict get $table table] eq "cell_rise"} {
             return [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] source kit]
@@ -406,7 +410,6 @@ proc tidemark::tables::simulate {jobs corner header} {
                 continue
             }
             set job [dict get $info $tag job]
-            set cell [dict get $job netlist cell]
             set dir [tidemark::build_dir runs tables [dict get $corner name] $tag [state_name $key] round$round]
             tidemark::spice::prepare $dir [deck [dict get $job netlist] $corner [dict get $job path] $key \
                 [dict get $info $tag states $key] $levels [dict get $info $tag slews] \
@@ -453,12 +456,17 @@ proc tidemark::tables::simulate {jobs corner header} {
         set loads [dict get $entry loads]
         set expected [expr {[llength $slews] * [llength $loads]}]
         set states {}
-        dict for {key sense} [dict get $entry states] {
-            set measured [dict get $entry measured $key]
-            if {[dict size $measured] != $expected} {
-                tidemark::fail "$tag: [state_name $key] has [dict size $measured] of $expected points"
+        if {[catch {
+            dict for {key sense} [dict get $entry states] {
+                set measured [dict get $entry measured $key]
+                if {[dict size $measured] != $expected} {
+                    tidemark::fail "[state_name $key] has [dict size $measured] of $expected points"
+                }
+                dict set states $key [assemble $measured $sense $slews $loads $levels $vdd]
             }
-            dict set states $key [assemble $measured $sense $slews $loads $levels $vdd]
+        } message]} {
+            dict set result $tag [dict create failed "$tag: $message"]
+            continue
         }
         dict set result $tag [dict create states $states transients [dict get $entry transients] \
             cpu [dict get $entry cpu]]
