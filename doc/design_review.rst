@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the architecture went to reviewers who were given only the requirements and the architecture ("Design review of the architecture"). The tables keep each fault they showed, with its failing case, severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names its row in ``signoff/pending``.
+Before any design work the architecture went to reviewers who were given only the requirements and the architecture. The first table restates their findings and figures from "Design review of the architecture". The tables keep each fault they showed, with its failing case, severity, the fix, and the test or run that covers it. Where the covering part is not built yet, the row names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -65,7 +65,7 @@ The ``index_2`` loads of the ebufn_2 Z tables include the pin's own capacitance 
 Second review
 -------------
 
-A second set of cases came from reading the architecture and the specification. We ran the shortest simulation that shows each one at typ_1p20V_25C.
+A second set of cases came from reading the architecture and the specification. We ran the shortest simulation that shows each one at typ_1p20V_25C, with the committed decks named in the table, and ``tests/review.test`` runs them in CI. Case 1 quotes the case's own arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -94,12 +94,12 @@ A second set of cases came from reading the architecture and the specification. 
 Changes made while building steps 1 to 3
 ----------------------------------------
 
-Building and signing off the first three cells changed the architecture in six places. One reviewer, given only the requirements, the architecture and these changes, worked cases through them.
+Building and signing off the first three cells changed the architecture in six places. One reviewer, given only the requirements, the architecture and these changes, worked cases through them. The figures in the table below and the sentence after it come from the reviewer's own ngspice runs at mos_tt, 25 C and 1.2 V on the kit's SPICE view, compared with the kit's typ_1p20V_25C Liberty. They are not reproduced by a committed deck.
 
-* Each grid point runs one transient per input edge, each from the DC operating point of its initial input level. On ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge of a two-edge transient read 114.2 ps against 119.2 ps from signoff's DC start. The transient counts of the budget are now per edge, twice the earlier figure, at about the same CPU time.
-* Input capacitance is the charge over the whole settled edge. ``sg13g2_buf_8`` A read 7.16 fF over the ramp alone against signoff's 9.69 fF.
-* Leakage is the power of VDD and of every input source. ``sg13g2_buf_8`` with A high read 483.5 pW from VDD alone against signoff's 561.2 pW from all sources.
-* After two refinement passes a cell above the 2.5% or 1 ps target but within 5% or 2 ps at every centre stays in the library. After the first refinement all three sample cells were in that band (worst 8.03 ps, 3.19%).
+* Each grid point runs one transient per input edge, each from the DC operating point of its initial input level. On ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge of a two-edge transient read 114.2 ps against 119.2 ps from signoff's DC start (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93). The transient counts of the budget are now per edge, twice the earlier figure, at about the same CPU time.
+* Input capacitance is the charge over the whole settled edge. ``sg13g2_buf_8`` A read 7.16 fF over the ramp alone against signoff's 9.69 fF (the first ``signoff run`` of the sample, on the work that became commit bee794d, before this fix).
+* Leakage is the power of VDD and of every input source. ``sg13g2_buf_8`` with A high read 483.5 pW from VDD alone against signoff's 561.2 pW from all sources (the same first run).
+* After two refinement passes a cell above the 2.5% or 1 ps target but within 5% or 2 ps at every centre stays in the library. After the first refinement all three sample cells were in that band (worst 8.03 ps, 3.19%, from ``bin/tidemark grids`` at commit a7a8b97).
 * Step 6 takes the second review's rules for the ageing fit and the effective shift.
 * The disable delay is measured to a 10% move from the settled level of Z and checked with a separately written deck.
 

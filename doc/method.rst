@@ -43,7 +43,7 @@ leakage                power from VDD and from every input source at the untied 
 area                   SIZE of the cell in the kit's LEF
 =====================  =======================================================================
 
-One ngspice session serves one arc state over the whole grid (``decks/arc.sp``). Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps.
+One ngspice session serves one arc state over the whole grid (``decks/arc.sp``). Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
 
 Points run slew by slew with the load rising. The time after the edge and the largest time step follow the settling time and output slew of the nearest point already run, so quiet stretches cost few steps while every output edge gets at least fifteen. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
 
