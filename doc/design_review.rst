@@ -18,7 +18,7 @@ First review
      - One alpha-power factor per arc cannot follow the table. On buf_8 the falling output slows by 31% at the slow, light corner and by 4.2% at the fast, heavy one.
      - high
      - Fit per point of a 4 x 4 sub-grid on delay, interpolate over the grid, and check the four table corners, two grid points off the sub-grid and two off-grid points.
-     - Not built. Pending row ``brief:step6:alpha-power-fit``.
+     - Not built. Pending row ``todo:step6:alpha-power-fit``.
    * - 2
      - Leakage read at the tied point carries the 60 nA tie current, about a thousand times the cell's own.
      - high
@@ -28,17 +28,17 @@ First review
      - The class rule split the enable and disable of ebufn_2 into ``when`` arcs that the kit lacks. The released Z rests near the rail it is about to reach, and after disable Z never moves.
      - high
      - No classes for three-state arcs. Enable from the opposite rail through a switch opened 100 ps before the edge. Disable to a 10% move with a 10 kohm pull and no load capacitor.
-     - Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``arcs-kit-6`` in ``tests/arcs.test``). Tables not built: pending row ``brief:step3:three-state-tables``.
+     - Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``arcs-kit-6`` in ``tests/arcs.test``). Tables not built: pending row ``todo:step3:three-state-tables``.
    * - 4
      - typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state 25 C in a library judged at 125 C.
      - medium
      - Header from the 1.2 V typical file with the corner's own ``nom_*`` values and operating condition.
-     - ``tables-header-1`` in ``tests/tables.test``. The corner is not built: pending row ``brief:corner:typ_1p20V_125C``.
+     - ``tables-header-1`` in ``tests/tables.test``. The corner is not built: pending row ``todo:corner:typ_1p20V_125C``.
    * - 5
      - One signoff configuration cannot serve both CI and the full build.
      - medium
      - ``tide-mark.toml`` names exactly the CI sample, and ``tide-mark-full.toml`` every corner.
-     - ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not written: pending row ``brief:signoff:full-configuration``.
+     - ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not written: pending row ``todo:signoff:full-configuration``.
    * - 6
      - The fresh-table budget was about three times low, and CI on two cores would reach 60 minutes.
      - high
@@ -48,7 +48,7 @@ First review
      - Aged libraries kept the fresh leakage, while a 15 mV gate shift at 125 C moves an off current by more than 1.35.
      - medium
      - Leakage operating points rerun on every aged netlist.
-     - Not built. Pending row ``brief:step6:aged-libraries``.
+     - Not built. Pending row ``todo:step6:aged-libraries``.
    * - 8
      - The CDL names devices ``MN3`` and the SPICE view ``XN3``, so a literal comparison rejected every cell.
      - low
@@ -58,7 +58,7 @@ First review
      - The exponent fault can escape the aged arc case when C.t is near 1.
      - medium
      - The case sets C.t of at least 1e4 and shows in closed form that each fault moves its value by more than three tolerances.
-     - Not built. Pending row ``brief:fault:exponent-quarter``.
+     - Not built. Pending row ``todo:fault:exponent-quarter``.
 
 The ``index_2`` loads of the ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). The deck's convention will follow signoff's re-simulation once the three-state tables are built.
 
@@ -79,17 +79,17 @@ A second set of cases came from reading the architecture and the specification. 
      - A multiplicative ageing factor cannot cross zero, so an enable delay that goes from -2 ps to +8 ps has no fit, and interpolating the log of a factor of 11 beside one of 1.24 gives 78 ps where a direct run gives about 31 ps.
      - high
      - Fit the alpha-power law to delay from the start of the input ramp, which stays positive, subtract the fixed time to the input threshold, and interpolate the aged-minus-fresh difference in ps.
-     - Holds by arithmetic. Not simulated, because the enable arc is not built. The rule stands in pending row ``brief:step6:alpha-power-fit``.
+     - Holds by arithmetic. Not simulated, because the enable arc is not built. The rule stands in pending row ``todo:step6:alpha-power-fit``.
    * - 2
      - With only the opposing device aged, the mean shift of the conducting devices is zero and the factor is 1. With ``tests/cases/review_opposing_shift.sp`` (inv_1, 2 ns falling ramp, 1 fF), 5 mV on the NMOS only moves the rising delay from 90.59 ps to 87.42 ps, and 16.7 mV moves it to 80.13 ps (11.5%).
      - high
      - Take the pattern's common scale as the arc's shift (the largest shift of any device in its switching components, opposing devices included) and let alpha take either sign.
-     - Holds. ``review-opposing-1`` in ``tests/review.test``. Not built: pending row ``brief:step6:effective-shift``.
+     - Holds. ``review-opposing-1`` in ``tests/review.test``. Not built: pending row ``todo:step6:effective-shift``.
    * - 3
      - The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge passes both, and the pull loads the driver before the edge. With ``tests/cases/review_disable_pull.sp``, ebufn_2 driving low sits at 0.117 V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the 10% threshold before TE_B moves.
      - medium
      - Compare one rise and one fall point with a separately written deck whose A level and TE_B edge are set literally, within a stated limit, and measure the 10% move from the settled level of Z before the edge.
-     - Holds. ``review-disable-1`` in ``tests/review.test``. Not built, and the suggested measure fails in the review of changes below: pending row ``brief:step3:three-state-tables``.
+     - Holds. ``review-disable-1`` in ``tests/review.test``. Not built, and the suggested measure fails in the review of changes below: pending row ``todo:step3:three-state-tables``.
 
 Changes made while building steps 1 to 3
 ----------------------------------------
@@ -115,17 +115,17 @@ Building and signing off the first three cells changed the architecture in six p
      - Disable delay to a 10% move from the settled level, ebufn_2 with A = 1 and a 10 kohm pull. P2 is driven by TE_B itself, and Z drops 0.12 V before TE_B reaches 50%. The delay is 16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns, against the kit's +27.6 to +95.6 ps, and a deck of the same definition passes it.
      - high
      - Not settled. The candidate is the driver current with Z held at VDD/2 (25.6 to 134.6 ps over the same slews), with the check made by a different method.
-     - Not built. The open method stands in pending row ``brief:step3:three-state-tables``.
+     - Not built. The open method stands in pending row ``todo:step3:three-state-tables``.
    * - 2
      - Rise tables of the disable arc from the state that drives Z high put the 1 to Z edge in ``cell_rise``, where OpenSTA and the kit read 0 to Z (about 43% off the kit at 2.5074 ns).
      - high
      - Rise tables from A = 0 (0 to Z) and fall tables from A = 1, as the kit and OpenSTA have it. The check deck states A = 0 for its rise point.
-     - Already handled in ``arcs.tcl``, and ``arcs-kit-6`` in ``tests/arcs.test`` checks the ebufn_2 disable states. The check deck is not built (``brief:step3:three-state-tables``).
+     - Already handled in ``arcs.tcl``, and ``arcs-kit-6`` in ``tests/arcs.test`` checks the ebufn_2 disable states. The check deck is not built (``todo:step3:three-state-tables``).
    * - 3
      - The claim that rise and fall capacitance are equal fails on the ebufn_2 Z pin. net2 floats with A = 1, and the fall charge depends on the stop time (5.26 fF at 2 ns, 5.48 fF at 36 ns). A mid-rail AC check differs by 15 to 22%.
      - medium
      - Drop the claim and measure both edges. For Z, set the fall window by internal-node settling, and make the second method an AC capacitance averaged over the swing (within 4.4% of the charge values).
-     - The method notes no longer make the claim, and both edges are measured. The Z pin is not built: pending row ``brief:step2:three-state-pin-capacitance``.
+     - The method notes no longer make the claim, and both edges are measured. The Z pin is not built: pending row ``todo:step2:three-state-pin-capacitance``.
    * - 4
      - Keeping cells between the refinement target and the bound put three worst-centre rows on the pending list, which refinement outside CI never clears, so no release could be cut.
      - medium

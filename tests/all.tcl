@@ -1,8 +1,26 @@
 package require tcltest 2.5
-namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+
+# TEST NAMES
+# Every test's name is recorded, and failing ones kept, so that a failure
+# listed in signoff/pending counts as a listed miss.
+set ran {}
+set failedNames {}
+rename ::tcltest::test ::tcltest::TidemarkTest
+proc ::tcltest::test {name args} {
+    variable numTests
+    set before $numTests(Failed)
+    set code [catch {uplevel 1 [list ::tcltest::TidemarkTest $name {*}$args]} result options]
+    lappend ::ran $name
+    if {$numTests(Failed) > $before} {
+        lappend ::failedNames $name
+    }
+    return -options $options $result
+}
+namespace import ::tcltest::*
 
 configure -testdir $here -singleproc 1 {*}$argv
 
@@ -27,12 +45,29 @@ proc ::source {args} {
     }
     return -options $options $result
 }
+file mkdir [file join [file dirname $here] build tests]
 runAllTests
 rename ::source {}
 rename ::tidemark_source ::source
 
-set failed [expr {$failed + $fileErrors}]
-puts "$passed passed, $failed failed"
+# LISTED MISSES
+set pending [file join [file dirname $here] signoff pending]
+if {[catch {tidemark::report::pending $pending} rows]} {
+    puts "pending list: $rows"
+    exit 1
+}
+set outcome [tidemark::report::test_misses $rows $failedNames $ran]
+foreach name [dict get $outcome misses] {
+    puts "listed miss: $name ([dict get $rows todo:test:$name])"
+}
+foreach line [dict get $outcome stale] {
+    puts "pending list: $line"
+}
+
+# tcltest's own count stands where a failure escaped the name record
+set unlisted [expr {max([llength [dict get $outcome unlisted]], $failed - [llength [dict get $outcome misses]])}]
+set failed [expr {$unlisted + [llength [dict get $outcome stale]] + $fileErrors}]
+puts "$passed passed, $failed failed, [llength [dict get $outcome misses]] listed misses"
 if {$failed > 0 || $passed == 0} {
     exit 1
 }

@@ -4,7 +4,8 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require tidemark
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : {/tmp}}] tidemark-function-[pid]]
+source [file join $here support.tcl]
+set scratch [scratch function]
 file delete -force $scratch
 set env(TIDEMARK_BUILD) $scratch
 

@@ -4,7 +4,8 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require tidemark
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tidemark-liberty-[pid]]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+set scratch [scratch liberty]
 file mkdir $scratch
 
 # The kit file is large, so it is parsed once for the whole file.

@@ -3,9 +3,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require tidemark
+source [file join $here support.tcl]
 
 proc pending_of {text} {
-    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : {/tmp}}] tidemark-pending-[pid]]
+    set path [file join [scratch report] pending]
     tidemark::write_file $path $text
     try {
         return [tidemark::report::pending $path]
@@ -15,20 +16,20 @@ proc pending_of {text} {
 }
 
 test report-pending-1 {rows with their reasons} -body {
-    pending_of "brief:step5:vth  not built yet\n\ntide-mark:liberty:sg13g2_mux2_2/typ_1p20V_25C/present  not characterised yet\n"
-} -result {brief:step5:vth {not built yet} tide-mark:liberty:sg13g2_mux2_2/typ_1p20V_25C/present {not characterised yet}}
+    pending_of "todo:step5:vth  not built yet\n\ntide-mark:liberty:sg13g2_mux2_2/typ_1p20V_25C/present  not characterised yet\n"
+} -result {todo:step5:vth {not built yet} tide-mark:liberty:sg13g2_mux2_2/typ_1p20V_25C/present {not characterised yet}}
 
 test report-pending-2 {a row without a reason fails} -body {
-    pending_of "brief:step5:vth\n"
+    pending_of "todo:step5:vth\n"
 } -returnCodes error -match glob -result {*line 1: a row needs a key and a reason*}
 
 test report-pending-3 {the kit median cannot stand on the list} -body {
-    pending_of "brief:step1  ok\ntide-mark:reference  25% missed\n"
+    pending_of "todo:step1  ok\ntide-mark:reference  25% missed\n"
 } -returnCodes error -match glob -result {*line 2: tide-mark:reference is an accuracy gate*}
 
 test report-pending-4 {a held-out check cannot stand on the list} -body {
-    pending_of "brief:step6:held-out  not met\n"
-} -returnCodes error -match glob -result {*brief:step6:held-out is an accuracy gate*}
+    pending_of "todo:step6:held-out  not met\n"
+} -returnCodes error -match glob -result {*todo:step6:held-out is an accuracy gate*}
 
 test report-pending-5 {a repeated key fails} -body {
     pending_of "a:b  one\na:b  two\n"
@@ -38,9 +39,23 @@ test report-pending-6 {a missing list fails} -body {
     tidemark::report::pending /nonexistent/pending
 } -returnCodes error -result {file /nonexistent/pending is missing}
 
+# LISTED TEST MISSES
+test report-misses-1 {a listed failure is a miss, an unlisted one is not} -body {
+    set rows {todo:test:a-1 {open} todo:step4 {not built}}
+    dict get [tidemark::report::test_misses $rows {b-1 a-1} {a-1 b-1 c-1}] misses
+} -result a-1
+
+test report-misses-2 {an unlisted failure stays a failure} -body {
+    dict get [tidemark::report::test_misses {todo:test:a-1 open} {a-1 b-1} {a-1 b-1}] unlisted
+} -result b-1
+
+test report-misses-3 {a listed test that passed or never ran fails the list} -body {
+    dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {a-1 b-1}] stale
+} -result {{a-1 is listed in the pending list but passed} {d-1 is listed in the pending list but did not run}}
+
 # KIT ERROR HISTOGRAMS
 proc reference_of {text} {
-    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : {/tmp}}] tidemark-reference-[pid].csv]
+    set path [file join [scratch report] reference.csv]
     tidemark::write_file $path $text
     try {
         return [tidemark::report::reference $path]

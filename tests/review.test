@@ -6,7 +6,8 @@ package require tidemark
 
 # Cases of the second plan review, run on the kit's cells. They hold the
 # hazards that steps 3 and 6 must handle once built.
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : {/tmp}}] tidemark-review-[pid]]
+source [file join $here support.tcl]
+set scratch [scratch review]
 
 proc run_case {name cell} {
     set netlist [tidemark::cdl::load $cell]

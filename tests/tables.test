@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require tidemark
+source [file join $here support.tcl]
 
 # A table of q = x*y + 3x + y on an uneven grid. Every corner differs, the
 # function is bilinear within each cell, so interpolation must return it
@@ -144,7 +145,7 @@ cleanupTests
 # charge. Over a settled edge the charge is the difference of two DC states,
 # so rise and fall agree here and a swapped edge cannot be told apart.
 test tables-capacitance-1 {inv_1 input capacitance against a separately written deck} -setup {
-    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : {/tmp}}] tidemark-capacitance-[pid]]
+    set scratch [scratch capacitance]
     set ::env(TIDEMARK_BUILD) $scratch
     set netlist [tidemark::cdl::load sg13g2_inv_1]
     set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]

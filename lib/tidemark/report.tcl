@@ -30,6 +30,37 @@ proc tidemark::report::pending {path} {
     return $rows
 }
 
+# LISTED TEST MISSES
+# A failing test named by a todo:test:NAME row is a listed miss and does not
+# fail the suite. A listed test that passed or never ran fails it, so the row
+# goes once the case is mended.
+proc tidemark::report::test_misses {rows failed ran} {
+    set listed {}
+    foreach key [dict keys $rows] {
+        if {[regexp {^todo:test:(.+)$} $key -> name]} {
+            lappend listed $name
+        }
+    }
+    set misses {}
+    set unlisted {}
+    foreach name $failed {
+        if {$name in $listed} {
+            lappend misses $name
+        } else {
+            lappend unlisted $name
+        }
+    }
+    set stale {}
+    foreach name $listed {
+        if {$name ni $ran} {
+            lappend stale "$name is listed in the pending list but did not run"
+        } elseif {$name ni $failed} {
+            lappend stale "$name is listed in the pending list but passed"
+        }
+    }
+    return [dict create misses $misses unlisted $unlisted stale $stale]
+}
+
 # KIT ERROR HISTOGRAMS
 # Reads signoff's reference table (cell, arc, timing_type, table, index,
 # own_ps, kit_ps) and returns, per arc class (timing type and table), the
