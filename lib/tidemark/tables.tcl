@@ -143,7 +143,7 @@ proc tidemark::tables::points {slews loads fixed} {
 # A committed refined grid (config/grids/CELL.tcl) wins over the kit cell's own
 # index. Values are in the library's units (ns and pF).
 proc tidemark::tables::grid {cell kit} {
-    set path [file join $::tidemark::home config grids $cell.tcl]
+    set path [file join [tidemark::config_dir] grids $cell.tcl]
     if {[file exists $path]} {
         set grid [tidemark::config grids/$cell]
         foreach key {index_1 index_2} {

@@ -46,9 +46,18 @@ proc tidemark::kit_file {kind {corner {}}} {
 }
 
 # CONFIGURATION
-proc tidemark::config {name} {
+# TIDEMARK_CONFIG names another configuration folder (the tests use copies
+# under build/tests).
+proc tidemark::config_dir {} {
     variable home
-    set path [file join $home config $name.tcl]
+    if {[info exists ::env(TIDEMARK_CONFIG)] && $::env(TIDEMARK_CONFIG) ne ""} {
+        return $::env(TIDEMARK_CONFIG)
+    }
+    return [file join $home config]
+}
+
+proc tidemark::config {name} {
+    set path [file join [config_dir] $name.tcl]
     if {![file exists $path]} {
         fail "configuration file $path is missing"
     }
