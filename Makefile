@@ -38,8 +38,10 @@ reports:
 
 # EVERY TEST
 # Signoff runs even when an earlier step failed, so its verdict is always
-# printed; the target fails if any step failed.
+# printed; the target fails if any step failed. The build folder is emptied
+# first, so signoff never judges a library or netlist of an earlier run.
 test:
+	rm -rf build
 	@status=0; \
 	$(STEP) unit tclsh tests/all.tcl || status=1; \
 	$(STEP) netlist $(TIDEMARK) netlist --corner $(CORNER) $(CELLS) || status=1; \

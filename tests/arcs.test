@@ -76,6 +76,12 @@ test arcs-discover-7 {a truth table without the output fails} -body {
     tidemark::arcs::discover $nand2 $truth
 } -returnCodes error -result {hand_nand2: truth table state {1 1} has no value for Y}
 
+test arcs-truth-1 {a truth table state that is not a dictionary fails as a project error} -body {
+    set truth [tidemark::switch::truth $nand2]
+    dict set truth {1 1} {Y 0 Q}
+    list [catch {tidemark::arcs::discover $nand2 $truth} message options] [dict get $options -errorcode] $message
+} -result {1 TIDEMARK {hand_nand2: truth table state {1 1} has no value for Y}}
+
 test arcs-discover-8 {a netlist without inputs fails} -body {
     tidemark::arcs::discover [dict remove $nand2 inputs] {}
 } -returnCodes error -result {netlist has no 'inputs' entry}

@@ -21,7 +21,7 @@ test report-pending-1 {rows with their reasons} -body {
 
 test report-pending-2 {a row without a reason fails} -body {
     pending_of "todo:step5:vth\n"
-} -returnCodes error -match glob -result {*line 1: a row needs a key and a reason*}
+} -returnCodes error -match glob -result {*line 1: a row needs a key, two spaces and a reason*}
 
 test report-pending-3 {the kit median cannot stand on the list} -body {
     pending_of "todo:step1  ok\ntide-mark:reference  25% missed\n"
@@ -34,6 +34,18 @@ test report-pending-4 {a held-out check cannot stand on the list} -body {
 test report-pending-5 {a repeated key fails} -body {
     pending_of "a:b  one\na:b  two\n"
 } -returnCodes error -match glob -result {*line 2: a:b is listed twice}
+
+test report-pending-7 {a key and reason run together fail} -body {
+    pending_of "todo:step4:stress-mapnot built yet\n"
+} -returnCodes error -match glob -result {*line 1: a row needs a key, two spaces and a reason: 'todo:step4:stress-mapnot built yet'}
+
+test report-pending-8 {one space between key and reason fails, two pass} -body {
+    list [catch {pending_of "todo:step4:stress-map not built yet\n"}] [pending_of "todo:step4:stress-map  not built yet\n"]
+} -result {1 {todo:step4:stress-map {not built yet}}}
+
+test report-pending-9 {a key without a colon fails} -body {
+    pending_of "stressmap  not built yet\n"
+} -returnCodes error -match glob -result {*line 1: key 'stressmap' is not words joined by colons}
 
 test report-pending-6 {a missing list fails} -body {
     tidemark::report::pending /nonexistent/pending

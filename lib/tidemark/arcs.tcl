@@ -84,7 +84,7 @@ proc tidemark::arcs::check_truth {cell truth inputs outputs} {
         }
         set entry [dict get $truth $key]
         foreach output $outputs {
-            if {[catch {dict exists $entry $output} found] || !$found} {
+            if {![string is list $entry] || [llength $entry] % 2 || ![dict exists $entry $output]} {
                 tidemark::fail "$cell: truth table state {$row} has no value for $output"
             }
             set value [dict get $entry $output]
@@ -377,7 +377,9 @@ proc tidemark::arcs::key {cell arc} {
         set when [string trim [dict get $arc when]]
     }
     if {$when ne ""} {
-        if {[catch {tidemark::logic::parse $when} message]} {
+        try {
+            tidemark::logic::parse $when
+        } trap TIDEMARK {message} {
             tidemark::fail "$cell: [dict get $arc related_pin] -> [dict get $arc pin]: $message"
         }
     }

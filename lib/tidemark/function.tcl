@@ -255,8 +255,10 @@ proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
     set target [tidemark::build_dir cells $cell $cornerName states.dict]
     file delete -force $target
     tidemark::spice::prepare $dir [deck $netlist $corner [file normalize $netlistPath] $released]
-    if {[catch {tidemark::spice::run $dir} output]} {
-        tidemark::fail "$cell: $output"
+    try {
+        set output [tidemark::spice::run $dir]
+    } trap TIDEMARK {message} {
+        tidemark::fail "$cell: $message"
     }
     set states [states $netlist $corner $output]
     compare $netlist $states $truth

@@ -4,8 +4,10 @@ namespace eval tidemark::report {
 }
 
 # PENDING LIST
-# One row a line: a key, white space, and the reason. Returns the rows as
-# {key reason} pairs, or fails on a row without a reason, a repeated key or an
+# One row a line: a key, at least two spaces, and the reason. The key is
+# words joined by colons. A key and reason that have run together leave no
+# such gap, so the row fails rather than reading as a longer key. Returns the
+# rows as {key reason} pairs, or fails on a garbled row, a repeated key or an
 # accuracy gate.
 proc tidemark::report::pending {path} {
     variable gates
@@ -14,8 +16,11 @@ proc tidemark::report::pending {path} {
     foreach line [split [tidemark::read_file $path] \n] {
         incr number
         if {[string trim $line] eq ""} continue
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            tidemark::fail "$path line $number: a row needs a key and a reason: '$line'"
+        if {![regexp {^(\S+)(?: {2,}|\t)\s*(\S.*)$} $line -> key reason]} {
+            tidemark::fail "$path line $number: a row needs a key, two spaces and a reason: '$line'"
+        }
+        if {![regexp {^[A-Za-z0-9_.*/+-]+(?::[A-Za-z0-9_.*/+-]+)+$} $key]} {
+            tidemark::fail "$path line $number: key '$key' is not words joined by colons"
         }
         foreach pattern $gates {
             if {[string match -nocase $pattern $key]} {
@@ -25,7 +30,7 @@ proc tidemark::report::pending {path} {
         if {[dict exists $rows $key]} {
             tidemark::fail "$path line $number: $key is listed twice"
         }
-        dict set rows $key $reason
+        dict set rows $key [string trimright $reason]
     }
     return $rows
 }

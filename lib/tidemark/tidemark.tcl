@@ -6,8 +6,5 @@ namespace eval tidemark {
 }
 
 foreach part {util spice pool cdl switch logic function arcs liberty tables report} {
-    set path [file join [file dirname [info script]] $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+    source [file join [file dirname [info script]] $part.tcl]
 }

@@ -1,0 +1,145 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+source [file join $here support.tcl]
+
+set root [file dirname $here]
+set scratch [scratch cli]
+file delete -force $scratch
+
+# Runs bin/tidemark and returns {exit output} with stdout and stderr joined.
+proc tidemark {args} {
+    set code 0
+    if {[catch {exec env PDK=ihp-sg13g2 TIDEMARK_JOBS=2 [file join $::root bin tidemark] {*}$args 2>@1} output options]} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set code [lindex $errorcode 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# A build and configuration of their own, with a 2 x 2 grid for inv_1 and
+# nand2_1 so that their tables run in a few seconds.
+proc small_build {} {
+    global scratch
+    file delete -force $scratch
+    file mkdir $scratch
+    file copy [file join $::root config] [file join $scratch config]
+    foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
+        file copy [file join $::here cases grid_inv_1_small.tcl] [file join $scratch config grids $cell.tcl]
+    }
+    set ::env(TIDEMARK_BUILD) [file join $scratch build]
+    set ::env(TIDEMARK_CONFIG) [file join $scratch config]
+    foreach step {netlist function arcs} {
+        lassign [tidemark $step sg13g2_inv_1 sg13g2_nand2_1] code output
+        if {$code != 0} {
+            error "$step step failed: $output"
+        }
+    }
+}
+
+proc end_build {} {
+    foreach name {TIDEMARK_BUILD TIDEMARK_CONFIG TIDEMARK_NGSPICE FAIL_CELL} {
+        unset -nocomplain ::env($name)
+    }
+    file delete -force $::scratch
+}
+
+proc plant_earlier_run {} {
+    set library [tidemark::build_dir lib typ_1p20V_25C.lib]
+    tidemark::write_file $library "library (earlier) {\n}\n"
+    foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
+        tidemark::write_dict [tidemark::build_dir cells $cell typ_1p20V_25C tables.dict] {grid earlier}
+    }
+    return $library
+}
+
+# FAILED TABLES RUNS
+test cli-tables-1 {a failed cell is left out, and the library holds the cells that passed} -setup {
+    small_build
+} -body {
+    set library [plant_earlier_run]
+    set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
+    set ::env(FAIL_CELL) sg13g2_nand2_1
+    lassign [tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
+    set tree [tidemark::liberty::parse $library]
+    list $code [regexp {sg13g2_nand2_1: FAILED: .*ngspice exited with 1} $output] \
+        [tidemark::liberty::cell_names $tree] \
+        [file exists [tidemark::build_dir cells sg13g2_inv_1 typ_1p20V_25C tables.dict]] \
+        [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C tables.dict]]
+} -cleanup {
+    end_build
+} -result {1 1 sg13g2_inv_1 1 0}
+
+test cli-tables-2 {a run in which no cell passes writes no library and removes the earlier one} -setup {
+    small_build
+} -body {
+    set library [plant_earlier_run]
+    set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
+    set ::env(FAIL_CELL) sg13g2_
+    lassign [tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
+    list $code [regexp {no cell passed at typ_1p20V_25C, so no library is written} $output] [file exists $library] \
+        [file exists [tidemark::build_dir cells sg13g2_inv_1 typ_1p20V_25C tables.dict]] \
+        [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C tables.dict]]
+} -cleanup {
+    end_build
+} -result {1 1 0 0 0}
+
+# PENDING LIST
+test cli-pending-1 {a row whose key and reason ran together fails naming the file and line} -body {
+    tidemark pending [file join $here cases pending_run_together]
+} -match glob -result "1 {tidemark pending: */tests/cases/pending_run_together line 2: a row needs a key, two spaces and a reason: 'todo:step5:threshold-shiftnot built yet'}"
+
+test cli-pending-2 {the step prints the file it was given} -body {
+    set path [file join $here cases pending_one_row]
+    lassign [tidemark pending $path] code output
+    list $code [string equal [lindex [split $output \n] 0] "$path: 1 rows"]
+} -result {0 1}
+
+# PROGRAMMING ERRORS
+# A fault in tide-mark itself must stop the step with its trace, never turn
+# into one cell's FAILED line.
+test cli-function-1 {a programming error in the function step stops with its trace} -body {
+    set script [file join $scratch fault.tcl]
+    tidemark::write_file $script [string map [list @ROOT@ $root] {
+        lappend auto_path [file join @ROOT@ lib]
+        package require tidemark
+        proc tidemark::function::states {args} { error "deliberate programming error" }
+        set argv {function sg13g2_inv_1}
+        set argv0 [file join @ROOT@ bin tidemark]
+        source $argv0
+    }]
+    set ::env(TIDEMARK_BUILD) [file join $scratch build]
+    exec env PDK=ihp-sg13g2 [file join $root bin tidemark] netlist sg13g2_inv_1
+    set code [catch {exec env PDK=ihp-sg13g2 tclsh $script 2>@1} output]
+    list $code [regexp {FAILED} $output] [regexp {deliberate programming error\n    while executing} $output]
+} -cleanup {
+    unset -nocomplain ::env(TIDEMARK_BUILD)
+    file delete -force $scratch
+} -result {1 0 1}
+
+test cli-package-1 {a missing part of the package fails loading} -body {
+    set copy [file join $scratch lib]
+    file mkdir $scratch
+    file copy [file join $root lib] $copy
+    file delete [file join $copy tidemark report.tcl]
+    set script [file join $scratch load.tcl]
+    tidemark::write_file $script "lappend auto_path [list $copy]\npackage require tidemark\n"
+    set code [catch {exec tclsh $script 2>@1} output]
+    list $code [regexp {couldn't read file ".*/report.tcl"} $output]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1}
+
+# STALE BUILDS
+test cli-make-1 {make test empties the build folder before its first step} -body {
+    set lines [split [exec make --no-print-directory -C $root -n test] \n]
+    lindex $lines 0
+} -result {rm -rf build}
+
+cleanupTests
