@@ -283,6 +283,110 @@ test liberty-header-4 {a default operating condition that names no group fails} 
     tidemark::liberty::header [tidemark::liberty::parse [file join $cases liberty_unknown_conditions.lib]]
 } -returnCodes error -match glob -result {liberty */liberty_unknown_conditions.lib: default_operating_conditions names warm, which is not an operating_conditions group}
 
+# THRESHOLD CHECKS
+set threshold_tree [tidemark::liberty::parse [file join $cases liberty_thresholds.lib]]
+
+# Header of the threshold case with some attributes replaced, or the error
+# with the file's folder dropped
+proc threshold_header {settings} {
+    global threshold_tree
+    set tree $threshold_tree
+    foreach {name value} $settings {
+        dict set tree attributes $name $value
+    }
+    try {
+        tidemark::liberty::header $tree
+    } trap TIDEMARK {message} {
+        return [string map [list [file dirname [dict get $tree file]]/ {}] $message]
+    }
+    return ok
+}
+
+test liberty-header-5 {a kit threshold of 150 fails on reading the header} -body {
+    tidemark::liberty::header [tidemark::liberty::parse [file join $cases liberty_threshold_150.lib]]
+} -returnCodes error -errorCode TIDEMARK -match glob -result {liberty */liberty_threshold_150.lib: attribute output_threshold_pct_rise is 150, but must lie strictly between 0 and 100}
+
+test liberty-header-6 {the threshold case reads as written} -body {
+    set header [tidemark::liberty::header $threshold_tree]
+    set result {}
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+            output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+            slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        lappend result [dict get $header $name]
+    }
+    set result
+} -result {50 45 55 50 10 30 90 70 1}
+
+test liberty-header-7 {every threshold at 0 and at 100 fails} -body {
+    set result {}
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+            output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+            slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
+        foreach value {0 100} {
+            lappend result [threshold_header [list $name $value]]
+        }
+    }
+    join $result \n
+} -result {liberty liberty_thresholds.lib: attribute input_threshold_pct_rise is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute input_threshold_pct_rise is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute input_threshold_pct_fall is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute input_threshold_pct_fall is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute output_threshold_pct_rise is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute output_threshold_pct_rise is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute output_threshold_pct_fall is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute output_threshold_pct_fall is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_lower_threshold_pct_rise is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_lower_threshold_pct_rise is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_lower_threshold_pct_fall is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_lower_threshold_pct_fall is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_upper_threshold_pct_rise is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_upper_threshold_pct_rise is 100, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_upper_threshold_pct_fall is 0, but must lie strictly between 0 and 100
+liberty liberty_thresholds.lib: attribute slew_upper_threshold_pct_fall is 100, but must lie strictly between 0 and 100}
+
+# A lower slew threshold near 100 needs its upper one above it, and an upper
+# one near 0 its lower one below it.
+test liberty-header-8 {every threshold at 0.1 and at 99.9 is taken} -body {
+    set result {}
+    foreach edge {rise fall} {
+        foreach kind {input output} {
+            foreach value {0.1 99.9} {
+                lappend result [threshold_header [list ${kind}_threshold_pct_$edge $value]]
+            }
+        }
+        lappend result [threshold_header [list slew_lower_threshold_pct_$edge 0.1]] \
+            [threshold_header [list slew_lower_threshold_pct_$edge 99.9 slew_upper_threshold_pct_$edge 99.95]] \
+            [threshold_header [list slew_lower_threshold_pct_$edge 0.05 slew_upper_threshold_pct_$edge 0.1]] \
+            [threshold_header [list slew_upper_threshold_pct_$edge 99.9]]
+    }
+    lsort -unique $result
+} -result ok
+
+test liberty-header-9 {a lower slew threshold equal to the upper one of its edge fails} -body {
+    list [threshold_header {slew_lower_threshold_pct_rise 90}] [threshold_header {slew_upper_threshold_pct_rise 10}] \
+        [threshold_header {slew_lower_threshold_pct_fall 70}] [threshold_header {slew_upper_threshold_pct_fall 30}]
+} -result {{liberty liberty_thresholds.lib: slew_lower_threshold_pct_rise is 90, but must be below slew_upper_threshold_pct_rise (90)} {liberty liberty_thresholds.lib: slew_lower_threshold_pct_rise is 10, but must be below slew_upper_threshold_pct_rise (10)} {liberty liberty_thresholds.lib: slew_lower_threshold_pct_fall is 70, but must be below slew_upper_threshold_pct_fall (70)} {liberty liberty_thresholds.lib: slew_lower_threshold_pct_fall is 30, but must be below slew_upper_threshold_pct_fall (30)}}
+
+# The rise pair is 10 to 90 and the fall pair 30 to 70, so a lower threshold
+# checked against the other edge would fail here.
+test liberty-header-10 {a lower slew threshold just below the upper one of its edge is taken} -body {
+    list [threshold_header {slew_lower_threshold_pct_rise 89.9}] [threshold_header {slew_upper_threshold_pct_rise 10.1}] \
+        [threshold_header {slew_lower_threshold_pct_fall 69.9}] [threshold_header {slew_upper_threshold_pct_fall 30.1}]
+} -result {ok ok ok ok}
+
+test liberty-header-11 {a derate of 0 or just above 1 fails} -body {
+    list [threshold_header {slew_derate_from_library 0}] [threshold_header {slew_derate_from_library 1.001}]
+} -result {{liberty liberty_thresholds.lib: attribute slew_derate_from_library is 0, but must be above 0 and at most 1} {liberty liberty_thresholds.lib: attribute slew_derate_from_library is 1.001, but must be above 0 and at most 1}}
+
+test liberty-header-12 {a derate just above 0 and one of exactly 1 are taken} -body {
+    list [threshold_header {slew_derate_from_library 0.001}] [threshold_header {slew_derate_from_library 1}]
+} -result {ok ok}
+
+test liberty-header-13 {a threshold that is no number or NaN fails} -body {
+    list [threshold_header {output_threshold_pct_fall 50%}] [threshold_header {input_threshold_pct_rise NaN}] \
+        [threshold_header {slew_derate_from_library NaN}]
+} -result {{liberty liberty_thresholds.lib: attribute output_threshold_pct_fall is '50%', not a number} {liberty liberty_thresholds.lib: attribute input_threshold_pct_rise is NaN, but must lie strictly between 0 and 100} {liberty liberty_thresholds.lib: attribute slew_derate_from_library is NaN, but must be above 0 and at most 1}}
+
 # LEF
 test liberty-lef-1 {size and area of inv_1} -body {
     lassign [tidemark::liberty::lef_size [tidemark::kit_file lef] sg13g2_inv_1] width height

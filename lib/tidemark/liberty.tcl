@@ -394,6 +394,34 @@ proc tidemark::liberty::Required {tree group name} {
     return $value
 }
 
+# The checks are written so that a NaN fails them as well.
+proc tidemark::liberty::Thresholds {tree header} {
+    variable thresholds
+    set file [dict get $tree file]
+
+    foreach name $thresholds {
+        if {![string match *_threshold_pct_* $name]} continue
+        set value [dict get $header $name]
+        if {!($value > 0 && $value < 100)} {
+            tidemark::fail "liberty $file: attribute $name is $value, but must lie strictly between 0 and 100"
+        }
+    }
+
+    foreach edge {rise fall} {
+        set lower [dict get $header slew_lower_threshold_pct_$edge]
+        set upper [dict get $header slew_upper_threshold_pct_$edge]
+        if {!($lower < $upper)} {
+            tidemark::fail "liberty $file: slew_lower_threshold_pct_$edge is $lower, but must be below\
+                slew_upper_threshold_pct_$edge ($upper)"
+        }
+    }
+
+    set derate [dict get $header slew_derate_from_library]
+    if {!($derate > 0 && $derate <= 1)} {
+        tidemark::fail "liberty $file: attribute slew_derate_from_library is $derate, but must be above 0 and at most 1"
+    }
+}
+
 proc tidemark::liberty::header {tree} {
     variable units
     variable thresholds
@@ -415,6 +443,7 @@ proc tidemark::liberty::header {tree} {
         }
         dict set header $name $value
     }
+    Thresholds $tree $header
 
     # operating conditions
     set default [Attribute $tree default_operating_conditions]
