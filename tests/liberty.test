@@ -577,5 +577,136 @@ test liberty-write-19 {fall tables may carry a load index of their own} -body {
     list $result [lrange [table_templates $tree sg13g2_ebufn_2] 0 7]
 } -result {{cell_rise 0.001 rise_transition 0.001 cell_fall 0.0084 fall_transition 0.0084} {cell_rise TIMING_DELAY_7x7ds1 rise_transition TIMING_DELAY_7x7ds1 cell_fall delay_template_7x7_1 fall_transition delay_template_7x7_1}}
 
+# SECOND READER
+# OpenSTA reads one nand2_1 arc on a 2 x 3 grid whose every value differs.
+# The slew and load axes overlap, so the same points can also be looked up
+# in the transposed table. A point whose slew equals its load reads the same
+# in both, so the off-grid point keeps them apart.
+set sta_slews {0.02 0.3}
+set sta_loads {0.01 0.05 0.2}
+set sta_tables {
+    cell_rise       {{0.0312 0.0471 0.1093} {0.0685 0.0917 0.1642}}
+    rise_transition {{0.0226 0.0538 0.1847} {0.0751 0.1019 0.2263}}
+    cell_fall       {{0.0274 0.0395 0.0868} {0.0593 0.0779 0.1327}}
+    fall_transition {{0.0189 0.0416 0.1435} {0.0648 0.0836 0.1791}}
+}
+set sta_points {{0.02 0.05} {0.1 0.15}}
+set sta_tolerance 2e-6   ;# ns, six decimals of a single-precision table
+
+proc transposed {rows} {
+    set result {}
+    foreach column [lindex $rows 0] {
+        lappend result {}
+    }
+    foreach row $rows {
+        set number 0
+        foreach value $row {
+            lset result $number end+1 $value
+            incr number
+        }
+    }
+    return $result
+}
+
+proc sta_library {index_1 index_2 tables} {
+    global kit_header
+    set timing [dict create related_pin A timing_type combinational timing_sense negative_unate \
+        index_1 $index_1 index_2 $index_2 tables $tables]
+    set nand2 [dict create area 7.2576 pins [dict create \
+        A {direction input capacitance 0.0023} B {direction input capacitance 0.0025} \
+        Y [dict create direction output function "!(A&B)" timing [list $timing]]]]
+    return [dict create name tidemark_sta_trial header $kit_header cells [dict create sg13g2_nand2_1 $nand2]]
+}
+
+# Table values that report_dcalc gives for A to Y at each point, by table.
+# set_input_transition and set_load take command units, so these are set to
+# the library's own and each point is scaled by the unit's factor.
+proc sta_query {library points} {
+    global scratch cases
+    set path [file join $scratch sta_nand2.lib]
+    tidemark::liberty::write $library $path
+    set header [dict get $library header]
+    if {![regexp {^([0-9.]+)([a-z]+)$} [dict get $header time_unit] -> time_scale time_unit]} {
+        error "time_unit [dict get $header time_unit] is not a scale and a unit"
+    }
+    lassign [dict get $header capacitive_load_unit] load_scale load_unit
+
+    set lines [list "read_liberty $path" "read_verilog [file join $cases liberty_sta_nand2.v]" \
+        "link_design liberty_sta_nand2" "set_cmd_units -time $time_unit -capacitance $load_unit"]
+    set number 0
+    foreach point $points {
+        lassign $point slew load
+        lappend lines "set_input_transition [expr {$slew * $time_scale}] \[get_ports a\]" \
+            "set_load [expr {$load * $load_scale}] \[get_ports y\]" \
+            "puts \"point [incr number]\"" "report_dcalc -from gate/A -to gate/Y -digits 6"
+    }
+    set script [file join $scratch sta_nand2.tcl]
+    tidemark::write_file $script "[join $lines \n]\nexit\n"
+    set output [exec sta -no_init -exit $script 2>@1]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+        error "sta: $line"
+    }
+
+    # A falling output reads cell_fall and fall_transition
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^point (\d+)$} $line -> point]} continue
+        if {[regexp {^A [v^] -> Y ([v^])$} $line -> edge]} {
+            set edge [expr {$edge eq "v" ? "fall" : "rise"}]
+        } elseif {[regexp {^Delay = (\S+)$} $line -> value]} {
+            dict set values $point cell_$edge $value
+        } elseif {[regexp {^Slew = (\S+)$} $line -> value]} {
+            dict set values $point ${edge}_transition $value
+        }
+    }
+    return $values
+}
+
+test liberty-sta-1 {OpenSTA gives the table value at a grid point} -body {
+    set values [sta_query [sta_library $sta_slews $sta_loads $sta_tables] $sta_points]
+    set result [list [llength [lsort -unique [join [join [dict values $sta_tables]]]]] \
+        [dict get $kit_header time_unit] [dict get $kit_header capacitive_load_unit]]
+    dict for {table rows} $sta_tables {
+        lappend result $table [format %.6g [dict get $values 1 $table]] [lindex $rows 0 1]
+    }
+    set result
+} -result {24 1ns {1 pf} cell_rise 0.0471 0.0471 rise_transition 0.0538 0.0538 cell_fall 0.0395 0.0395 fall_transition 0.0416 0.0416}
+
+test liberty-sta-2 {OpenSTA interpolates off the grid in both axes as bilinear does} -body {
+    set values [sta_query [sta_library $sta_slews $sta_loads $sta_tables] $sta_points]
+    lassign [lindex $sta_points 1] slew load
+    set result {}
+    dict for {table rows} $sta_tables {
+        set expected [tidemark::tables::bilinear $sta_slews $sta_loads $rows $slew $load]
+        lappend result $table [format %.5f $expected] \
+            [expr {abs([dict get $values 2 $table] - $expected) <= $sta_tolerance}]
+    }
+    set result
+} -result {cell_rise 0.10327 1 rise_transition 0.15357 1 cell_fall 0.08343 1 fall_transition 0.12031 1}
+
+# The transposed table swaps rows and columns, each keeping its own index, so
+# OpenSTA looks the slew up among the loads. Every queried value must move by
+# far more than the tolerance, and OpenSTA must give the transposed lookup.
+test liberty-sta-3 {a transposed table moves every queried value} -body {
+    set flipped {}
+    dict for {table rows} $sta_tables {
+        dict set flipped $table [transposed $rows]
+    }
+    set values [sta_query [sta_library $sta_loads $sta_slews $flipped] $sta_points]
+    set result {}
+    set number 0
+    foreach point $sta_points {
+        incr number
+        lassign $point slew load
+        dict for {table rows} $sta_tables {
+            set right [tidemark::tables::bilinear $sta_slews $sta_loads $rows $slew $load]
+            set wrong [tidemark::tables::bilinear $sta_loads $sta_slews [dict get $flipped $table] $slew $load]
+            set read [dict get $values $number $table]
+            lappend result [expr {abs($wrong - $right) > 100 * $sta_tolerance && abs($read - $wrong) <= $sta_tolerance}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
 file delete -force $scratch
 cleanupTests
