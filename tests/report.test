@@ -11,7 +11,7 @@ proc pending_of {text} {
     try {
         return [tidemark::report::pending $path]
     } finally {
-        file delete $path
+        file delete -force [file dirname $path]
     }
 }
 
@@ -72,7 +72,7 @@ proc reference_of {text} {
     try {
         return [tidemark::report::reference $path]
     } finally {
-        file delete $path
+        file delete -force [file dirname $path]
     }
 }
 
