@@ -9,9 +9,15 @@ On a fresh machine with the tools below, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of the CI sample, written to `build/lib/typ_1p20V_25C.lib` |
-| `make test` | Every test: the tcltest suite, a fresh build of the CI sample, `signoff run signoff/tide-mark.toml` in full, and the pending list |
+| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample, `signoff run signoff/tide-mark.toml` in full, and the pending list |
 
 `make grids` refines the index grids of the sample cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
+
+A step that fails exits non-zero and leaves none of its own output behind for that cell. The tables step writes the library from the cells that passed and writes none when no cell passed, so signoff never judges a library of an earlier run.
+
+## Pending list
+
+`signoff/pending` holds one row a line: a key, at least two spaces, and the reason. Keys that begin with a signoff configuration's name are signoff's own, and keys that begin with `todo:` are ours. A failing test named by a `todo:test:NAME` row is a listed miss. It is still run and printed, and does not fail the suite, while a listed test that passes or is missing fails it until its row is removed.
 
 ## Tools
 
