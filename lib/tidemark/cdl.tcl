@@ -5,11 +5,12 @@ namespace eval tidemark::cdl {
 }
 
 # PARSING
-proc tidemark::cdl::Fail {cell view number message} {
+# A message about a line names the view, its file and the line.
+proc tidemark::cdl::Fail {cell view path number message} {
     if {$number eq ""} {
         tidemark::fail "$cell: $message"
     }
-    tidemark::fail "$cell: $view line $number: $message"
+    tidemark::fail "$cell: $view $path line $number: $message"
 }
 
 proc tidemark::cdl::Words {line} {
@@ -28,16 +29,21 @@ proc tidemark::cdl::Number {text} {
         incr exponent [dict get $scales [string tolower $suffix]]
     }
     set value [expr {double("${mantissa}e$exponent")}]
+    if {$value in {Inf -Inf}} {
+        return ""
+    }
     if {$value == floor($value) && abs($value) < 1e15} {
         return [expr {wide($value)}]
     }
     return $value
 }
 
-# A subcircuit without .ends stops at the next .subckt
+# A subcircuit runs to its .ends; reaching the next .subckt or the end of the
+# file first is an error.
 proc tidemark::cdl::Subckt {path cell view} {
+    tidemark::check_cell_name $cell
     if {![file exists $path]} {
-        Fail $cell $view "" "$view file $path is missing"
+        Fail $cell $view $path "" "$view file $path is missing"
     }
     set logical {}
     set last -1
@@ -67,7 +73,7 @@ proc tidemark::cdl::Subckt {path cell view} {
         incr index
     }
     if {$start < 0} {
-        Fail $cell $view "" "no subcircuit $cell in $view file $path"
+        Fail $cell $view $path "" "no subcircuit $cell in $view file $path"
     }
 
     set first [lindex $logical $start 0]
@@ -82,42 +88,60 @@ proc tidemark::cdl::Subckt {path cell view} {
             continue
         }
         if {[string index $word 0] eq "*"} continue
-        if {$word eq ".ends" || $word eq ".subckt"} {
+        if {$word eq ".subckt"} {
+            Fail $cell $view $path $first "no .ends before the .subckt on line $number"
+        }
+        if {$word eq ".ends"} {
             dict set result spice [join [concat $text .ends] \n]
             return $result
         }
         dict lappend result body [list $number $line]
         lappend text {*}$physical
     }
-    Fail $cell $view $first "no .ends before the end of the $view file"
+    Fail $cell $view $path $first "no .ends before the end of the $view file"
 }
 
-proc tidemark::cdl::Device {cell view number line} {
+# w and l must be positive, ng and m positive integers (ngspice crashes on a
+# zero width).
+proc tidemark::cdl::Device {cell view path number line} {
     variable models
     set garbled "garbled device line '$line'"
     set words [Words $line]
     set positional {}
     set params [dict create ng 1 m 1]
+    set texts [dict create]
     foreach word [lrange $words 1 end] {
         if {[string first = $word] < 0} {
             if {[info exists key]} {
-                Fail $cell $view $number $garbled
+                Fail $cell $view $path $number $garbled
             }
             lappend positional $word
             continue
         }
         if {![regexp {^([^=]+)=(.*)$} $word -> key text] || [set value [Number $text]] eq ""} {
-            Fail $cell $view $number $garbled
+            Fail $cell $view $path $number $garbled
         }
         dict set params [string tolower $key] $value
+        dict set texts [string tolower $key] $word
     }
     if {[string length [lindex $words 0]] < 2 || [llength $positional] != 5
             || ![dict exists $params w] || ![dict exists $params l]} {
-        Fail $cell $view $number $garbled
+        Fail $cell $view $path $number $garbled
     }
     lassign $positional d g s b model
     if {![dict exists $models $model]} {
-        Fail $cell $view $number "unknown model '$model' on device [lindex $words 0]"
+        Fail $cell $view $path $number "unknown model '$model' on device [lindex $words 0]"
+    }
+    foreach key {w l} {
+        if {[dict get $params $key] <= 0} {
+            Fail $cell $view $path $number "device [lindex $words 0]: [dict get $texts $key] is not positive"
+        }
+    }
+    foreach key {ng m} {
+        set value [dict get $params $key]
+        if {![string is wide -strict $value] || $value <= 0} {
+            Fail $cell $view $path $number "device [lindex $words 0]: [dict get $texts $key] is not a positive integer"
+        }
     }
     set record [dict create type [dict get $models $model] model $model d $d g $g s $s b $b]
     foreach key {w l ng m} {
@@ -126,20 +150,20 @@ proc tidemark::cdl::Device {cell view number line} {
     return [list [string range [lindex $words 0] 1 end] $record]
 }
 
-proc tidemark::cdl::Devices {cell view letter body} {
+proc tidemark::cdl::Devices {cell view path letter body} {
     set devices [dict create]
     foreach entry $body {
         lassign $entry number line
         set line [string trim $line]
         if {[string first . $line] == 0} {
-            Fail $cell $view $number "unsupported statement '$line'"
+            Fail $cell $view $path $number "unsupported statement '$line'"
         }
         if {![string equal -nocase [string index $line 0] $letter]} {
-            Fail $cell $view $number "unsupported element line '$line'"
+            Fail $cell $view $path $number "unsupported element line '$line'"
         }
-        lassign [Device $cell $view $number $line] name record
+        lassign [Device $cell $view $path $number $line] name record
         if {[dict exists $devices $name]} {
-            Fail $cell $view $number "device $name appears twice"
+            Fail $cell $view $path $number "device $name appears twice"
         }
         dict set devices $name $record
     }
@@ -151,10 +175,10 @@ proc tidemark::cdl::read_cdl {path cell} {
     variable directions
     set subckt [Subckt $path $cell cdl]
     set ports [dict get $subckt ports]
-    set devices [Devices $cell cdl M [dict get $subckt body]]
+    set devices [Devices $cell cdl $path M [dict get $subckt body]]
     set first [dict get $subckt line]
     if {[llength [dict get $subckt pininfo]] == 0} {
-        Fail $cell cdl $first "no *.PININFO for the subcircuit"
+        Fail $cell cdl $path $first "no *.PININFO for the subcircuit"
     }
 
     # pin directions
@@ -165,10 +189,10 @@ proc tidemark::cdl::read_cdl {path cell} {
         foreach word [lrange [Words $line] 1 end] {
             lassign [split $word :] name letter
             if {![regexp {^[^:]+:[A-Za-z]$} $word] || ![dict exists $directions [string toupper $letter]]} {
-                Fail $cell cdl $number "garbled *.PININFO entry '$word'"
+                Fail $cell cdl $path $number "garbled *.PININFO entry '$word'"
             }
             if {$name ni $ports} {
-                Fail $cell cdl $number "*.PININFO names $name, which is not a port"
+                Fail $cell cdl $path $number "*.PININFO names $name, which is not a port"
             }
             set direction [dict get $directions [string toupper $letter]]
             if {$direction eq "rail"} {
@@ -180,7 +204,7 @@ proc tidemark::cdl::read_cdl {path cell} {
     }
     foreach port $ports {
         if {![dict exists $pins $port] && $port ni $rails} {
-            Fail $cell cdl $first "port $port has no *.PININFO entry"
+            Fail $cell cdl $path $first "port $port has no *.PININFO entry"
         }
     }
 
@@ -195,19 +219,19 @@ proc tidemark::cdl::read_cdl {path cell} {
     foreach {type role} {pmos power nmos ground} {
         set nets [dict get $bulks $type]
         if {[llength $nets] == 0} {
-            Fail $cell cdl $first "no [string toupper $type] bulk to take the $role rail from"
+            Fail $cell cdl $path $first "no [string toupper $type] bulk to take the $role rail from"
         }
         if {[llength $nets] > 1} {
-            Fail $cell cdl $first "[string toupper $type] bulks tie to [join $nets {, }], not to one rail"
+            Fail $cell cdl $path $first "[string toupper $type] bulks tie to [join $nets {, }], not to one rail"
         }
         if {[lindex $nets 0] ni $rails} {
-            Fail $cell cdl $first "[string toupper $type] bulk net [lindex $nets 0] is not a B pin"
+            Fail $cell cdl $path $first "[string toupper $type] bulk net [lindex $nets 0] is not a B pin"
         }
         set $role [lindex $nets 0]
     }
     foreach rail $rails {
         if {$rail ne $power && $rail ne $ground} {
-            Fail $cell cdl $first "B pin $rail is neither the PMOS nor the NMOS bulk"
+            Fail $cell cdl $path $first "B pin $rail is neither the PMOS nor the NMOS bulk"
         }
     }
 
@@ -219,7 +243,7 @@ proc tidemark::cdl::read_cdl {path cell} {
 
 proc tidemark::cdl::read_spice {path cell} {
     set subckt [Subckt $path $cell spice]
-    set devices [Devices $cell spice X [dict get $subckt body]]
+    set devices [Devices $cell spice $path X [dict get $subckt body]]
     return [dict create cell $cell ports [dict get $subckt ports] devices $devices spice [dict get $subckt spice]]
 }
 
@@ -261,6 +285,7 @@ proc tidemark::cdl::compare {cdlView spiceView} {
 
 # NETLIST
 proc tidemark::cdl::load {cell {cdlPath {}} {spicePath {}}} {
+    tidemark::check_cell_name $cell
     foreach kind {cdl spice} {
         if {[set ${kind}Path] eq "" && [catch {tidemark::kit_file $kind} ${kind}Path]} {
             tidemark::fail "$cell: [set ${kind}Path]"

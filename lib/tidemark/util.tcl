@@ -56,6 +56,8 @@ proc tidemark::config_dir {} {
     return [file join $home config]
 }
 
+# A configuration file that Tcl cannot run fails with its path and, where
+# Tcl gives one, the line.
 proc tidemark::config {name} {
     set path [file join [config_dir] $name.tcl]
     if {![file exists $path]} {
@@ -63,7 +65,13 @@ proc tidemark::config {name} {
     }
     set interp [interp create -safe]
     try {
-        $interp invokehidden source $path
+        if {[catch {$interp invokehidden source $path} message options]} {
+            set where ""
+            if {[regexp {\(file "[^\n]*" line ([0-9]+)\)} [dict get $options -errorinfo] -> line]} {
+                set where " line $line"
+            }
+            fail "configuration $path$where: $message"
+        }
         set result {}
         foreach var [$interp eval {info vars}] {
             if {[$interp eval [list array exists $var]]} continue
@@ -75,8 +83,144 @@ proc tidemark::config {name} {
     return $result
 }
 
+# NAMES
+# Cell, corner, section and process names go into file names and decks, so
+# they are plain words.
+proc tidemark::plain_name {text} {
+    return [regexp {^[A-Za-z0-9_]+$} $text]
+}
+
+proc tidemark::check_cell_name {name} {
+    if {$name eq ""} {
+        fail "the cell name is empty"
+    }
+    if {![plain_name $name]} {
+        fail "cell name '$name' is not a plain name (letters, digits and underscores)"
+    }
+    return $name
+}
+
+# CORNER TABLE
+# config/corners.tcl is checked whole each time it is read: every corner, the
+# default corner, the cell list and the CI sample. Messages name the file,
+# the corner, the key and the value.
+namespace eval tidemark {
+    variable cornerKeys {section vdd temp process kit unlike_kit}
+}
+
+proc tidemark::ConfigFail {path message} {
+    fail "configuration $path: $message"
+}
+
+# A decimal number; no leading zero, which Tcl would read as octal
+proc tidemark::Decimal {text} {
+    if {![regexp {^[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {double($text) ni {Inf -Inf}}]
+}
+
+proc tidemark::corner_table {} {
+    variable cornerKeys
+    set path [file join [config_dir] corners.tcl]
+    set table [config corners]
+    set bad [list tidemark::ConfigFail $path]
+    foreach var {corners default_corner cells ci_cells ci_corners} {
+        if {![dict exists $table $var]} {
+            {*}$bad "$var is not set"
+        }
+        if {![string is list [dict get $table $var]]} {
+            {*}$bad "$var is not a Tcl list"
+        }
+    }
+
+    set corners [dict get $table corners]
+    if {[llength $corners] == 0} {
+        {*}$bad "corners is empty"
+    }
+    if {[llength $corners] % 2} {
+        {*}$bad "corners is not a list of corner names and settings"
+    }
+    set checked [dict create]
+    foreach {name settings} $corners {
+        if {![plain_name $name]} {
+            {*}$bad "corner name '$name' is not a plain name"
+        }
+        if {[dict exists $checked $name]} {
+            {*}$bad "corner $name is given twice"
+        }
+        if {![string is list $settings] || [llength $settings] % 2} {
+            {*}$bad "corner $name: settings '$settings' are not key and value pairs"
+        }
+        set record [dict create]
+        foreach {key value} $settings {
+            if {$key ni $cornerKeys} {
+                {*}$bad "corner $name: unknown key '$key' (value '$value'); the keys are [join $cornerKeys {, }]"
+            }
+            if {[dict exists $record $key]} {
+                {*}$bad "corner $name: key $key is given twice"
+            }
+            dict set record $key $value
+        }
+        foreach key $cornerKeys {
+            if {![dict exists $record $key]} {
+                {*}$bad "corner $name: key $key is missing"
+            }
+        }
+        set vdd [dict get $record vdd]
+        if {![Decimal $vdd] || $vdd <= 0} {
+            {*}$bad "corner $name: vdd '$vdd' is not a positive number of volts"
+        }
+        set temp [dict get $record temp]
+        if {![Decimal $temp] || $temp <= -273.15} {
+            {*}$bad "corner $name: temp '$temp' is not a number of degrees Celsius"
+        }
+        foreach key {section process} {
+            if {![plain_name [dict get $record $key]]} {
+                {*}$bad "corner $name: $key '[dict get $record $key]' is not a plain word"
+            }
+        }
+        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.+-]*\.lib$} [dict get $record kit]]} {
+            {*}$bad "corner $name: kit '[dict get $record kit]' is not a .lib file name"
+        }
+        dict set checked $name $record
+    }
+
+    set default [dict get $table default_corner]
+    if {![dict exists $checked $default]} {
+        {*}$bad "default_corner '$default' is not a corner of the table"
+    }
+    set cells [dict get $table cells]
+    if {[llength $cells] == 0} {
+        {*}$bad "cells is empty"
+    }
+    set seen {}
+    foreach cell $cells {
+        if {![plain_name $cell]} {
+            {*}$bad "cells: cell name '$cell' is not a plain name"
+        }
+        if {$cell in $seen} {
+            {*}$bad "cells: $cell is listed twice"
+        }
+        lappend seen $cell
+    }
+    foreach {var known what} [list ci_cells $cells cells ci_corners [dict keys $checked] corners] {
+        set names [dict get $table $var]
+        if {[llength $names] == 0} {
+            {*}$bad "$var is empty"
+        }
+        foreach name $names {
+            if {$name ni $known} {
+                {*}$bad "$var: '$name' is not in $what"
+            }
+        }
+    }
+    return [dict create corners $checked default_corner $default cells $cells \
+        ci_cells [dict get $table ci_cells] ci_corners [dict get $table ci_corners]]
+}
+
 proc tidemark::corner {name} {
-    set corners [dict get [config corners] corners]
+    set corners [dict get [corner_table] corners]
     if {![dict exists $corners $name]} {
         fail "unknown corner '$name'"
     }
