@@ -62,13 +62,18 @@ proc tidemark::cdl::Subckt {path cell view} {
         }
     }
 
+    # A second subcircuit of the same name would be ignored silently
     set start -1
     set index 0
     foreach entry $logical {
         set words [Words [lindex $entry 1]]
         if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            if {$start >= 0} {
+                Fail $cell $view $path [lindex $entry 0] \
+                    "subcircuit $cell is defined again (first on line [lindex $logical $start 0])"
+            }
             set start $index
-            break
+            set ports [lrange $words 2 end]
         }
         incr index
     }
@@ -77,7 +82,7 @@ proc tidemark::cdl::Subckt {path cell view} {
     }
 
     set first [lindex $logical $start 0]
-    set result [dict create line $first ports [lrange $words 2 end] body {} pininfo {}]
+    set result [dict create line $first ports $ports body {} pininfo {}]
     set text [lindex $logical $start 2]
     foreach entry [lrange $logical $start+1 end] {
         lassign $entry number line physical
@@ -287,8 +292,11 @@ proc tidemark::cdl::compare {cdlView spiceView} {
 proc tidemark::cdl::load {cell {cdlPath {}} {spicePath {}}} {
     tidemark::check_cell_name $cell
     foreach kind {cdl spice} {
-        if {[set ${kind}Path] eq "" && [catch {tidemark::kit_file $kind} ${kind}Path]} {
-            tidemark::fail "$cell: [set ${kind}Path]"
+        if {[set ${kind}Path] ne ""} continue
+        try {
+            set ${kind}Path [tidemark::kit_file $kind]
+        } trap TIDEMARK {message} {
+            tidemark::fail "$cell: $message"
         }
     }
     set cdlView [read_cdl $cdlPath $cell]

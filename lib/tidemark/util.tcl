@@ -266,7 +266,7 @@ proc tidemark::write_dict {path value} {
 
 proc tidemark::read_dict {path} {
     set text [read_file $path]
-    if {[catch {dict size $text}]} {
+    if {![string is list $text] || [llength $text] % 2} {
         fail "file $path does not hold a dictionary"
     }
     return $text

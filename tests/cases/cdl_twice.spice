@@ -1,0 +1,10 @@
+* Cell name: cdl_twice
+.subckt cdl_twice Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+* Cell name: cdl_twice, again with another width
+.subckt cdl_twice Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
