@@ -79,14 +79,101 @@ test tables-refine-2 {no axis gains more than six points over the kit grid} -bod
 } -result {8 {0 0.5 1}}
 
 # GRID FILES
+# Each test writes one grid file into a scratch copy of config/ and points
+# TIDEMARK_CONFIG at the copy.
+proc grid_config {name text} {
+    set folder [scratch $name]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy [file join $::tidemark::home config] $folder
+    tidemark::write_file [file join $folder grids tidemark_test_cell.tcl] $text
+    set ::env(TIDEMARK_CONFIG) $folder
+    return $folder
+}
+
+proc grid_cleanup {folder} {
+    file delete -force $folder
+    unset ::env(TIDEMARK_CONFIG)
+}
+
 test tables-grid-1 {a garbled committed grid fails} -setup {
-    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
-    tidemark::write_file $path "set index_1 {0.1 0.05}\nset index_2 {0.001 0.01}\n"
+    set folder [grid_config grid-falling "set index_1 {0.1 0.05}\nset index_2 {0.001 0.01}\n"]
 } -body {
     tidemark::tables::grid tidemark_test_cell {}
 } -cleanup {
-    file delete $path
-} -returnCodes error -match glob -result {*index_1 is not a rising list of numbers}
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_1 is not rising at 0.05}
+
+test tables-grid-3 {a negative load fails and names the file} -setup {
+    set folder [grid_config grid-negative [tidemark::read_file [file join $here cases grid_negative_load.tcl]]]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 holds -0.001, which is not a positive load}
+
+test tables-grid-4 {a slew of zero fails} -setup {
+    set folder [grid_config grid-zero "set index_1 {0 0.1}\nset index_2 {0.001 0.01}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_1 holds 0, which is not a positive slew}
+
+test tables-grid-5 {the least positive slew and load pass} -setup {
+    set folder [grid_config grid-least "set index_1 {1e-6 0.1}\nset index_2 {1e-6 0.01}\n"]
+} -body {
+    set grid [tidemark::tables::grid tidemark_test_cell {}]
+    list [dict get $grid index_1] [dict get $grid index_2]
+} -cleanup {
+    grid_cleanup $folder
+} -result {{1e-6 0.1} {1e-6 0.01}}
+
+test tables-grid-6 {a load that is not a number fails} -setup {
+    set folder [grid_config grid-word "set index_1 {0.1 0.2}\nset index_2 {0.001 heavy}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 holds 'heavy', which is not a number}
+
+test tables-grid-7 {a grid with one load fails} -setup {
+    set folder [grid_config grid-single "set index_1 {0.1 0.2}\nset index_2 {0.001}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 has fewer than two values}
+
+# The tables step stops on the negative load before any run, exits 1 and
+# writes no library.
+test tables-grid-8 {bin/tidemark tables on a negative load exits 1 and writes no library} -setup {
+    set folder [grid_config grid-command [tidemark::read_file [file join $here cases grid_negative_load.tcl]]]
+    set build [scratch grid-command-build]
+    file delete -force $build
+    set ::env(TIDEMARK_BUILD) $build
+    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : {}}]
+    set ::env(PDK) ihp-sg13g2
+} -body {
+    set program [file join $::tidemark::home bin tidemark]
+    try {
+        exec [info nameofexecutable] $program tables --corner typ_1p20V_25C tidemark_test_cell
+        set outcome "exit 0"
+    } trap CHILDSTATUS {message options} {
+        set outcome "exit [lindex [dict get $options -errorcode] 2]"
+    }
+    list $outcome [string match "tidemark tables: $folder/grids/tidemark_test_cell.tcl: index_2 holds -0.001, which is not a positive load*" $message] \
+        [file exists [file join $build lib typ_1p20V_25C.lib]]
+} -cleanup {
+    grid_cleanup $folder
+    file delete -force $build
+    unset ::env(TIDEMARK_BUILD)
+    if {$kit eq {}} {
+        unset ::env(PDK)
+    } else {
+        set ::env(PDK) $kit
+    }
+} -result {{exit 1} 1 0}
 
 # RESULT LINES
 test tables-results-1 {a point line with a missing value fails} -body {
@@ -181,13 +268,12 @@ test tables-header-1 {typ_1p20V_125C borrows the 25 C header but states its own 
 } -result {125 1.20 typ_1p20V_125C 125 typ_1p20V_125C 50}
 
 test tables-grid-2 {a grid that refinement left out says so} -setup {
-    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
-    tidemark::write_file $path [tidemark::tables::grid_text tidemark_test_cell \
-        {index_1 {0.1 0.2} index_2 {0.001 0.01} left_out {a centre is 3 ps off}} typ_1p20V_25C]
+    set folder [grid_config grid-left-out [tidemark::tables::grid_text tidemark_test_cell \
+        {index_1 {0.1 0.2} index_2 {0.001 0.01} left_out {a centre is 3 ps off}} typ_1p20V_25C]]
 } -body {
     dict get [tidemark::tables::grid tidemark_test_cell {}] left_out
 } -cleanup {
-    file delete $path
+    grid_cleanup $folder
 } -result {a centre is 3 ps off}
 
 # SESSION CONTROL

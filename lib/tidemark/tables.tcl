@@ -144,27 +144,39 @@ proc tidemark::tables::points {slews loads fixed} {
 # index. Values are in the library's units (ns and pF).
 proc tidemark::tables::grid {cell kit} {
     set path [file join [tidemark::config_dir] grids $cell.tcl]
-    if {[file exists $path]} {
-        set grid [tidemark::config grids/$cell]
-        foreach key {index_1 index_2} {
-            if {![dict exists $grid $key] || [llength [dict get $grid $key]] < 2} {
-                tidemark::fail "$path: no $key"
-            }
-            set previous -Inf
-            foreach value [dict get $grid $key] {
-                if {![string is double -strict $value] || $value <= $previous} {
-                    tidemark::fail "$path: $key is not a rising list of numbers"
-                }
-                set previous $value
-            }
-        }
-        set result [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] source $path]
-        if {[dict exists $grid left_out]} {
-            dict set result left_out [dict get $grid left_out]
-        }
-        return $result
+    if {![file exists $path]} {
+        return [kit_grid $cell $kit]
     }
-    return [kit_grid $cell $kit]
+    set grid [tidemark::config grids/$cell]
+    foreach key {index_1 index_2} quantity {slew load} {
+        if {![dict exists $grid $key]} {
+            tidemark::fail "$path: no $key"
+        }
+        if {![string is list [dict get $grid $key]]} {
+            tidemark::fail "$path: $key is not a list"
+        }
+        if {[llength [dict get $grid $key]] < 2} {
+            tidemark::fail "$path: $key has fewer than two values"
+        }
+        set previous 0.0
+        foreach value [dict get $grid $key] {
+            if {![string is double -strict $value]} {
+                tidemark::fail "$path: $key holds '$value', which is not a number"
+            }
+            if {!($value > 0.0 && $value < Inf)} {
+                tidemark::fail "$path: $key holds $value, which is not a positive $quantity"
+            }
+            if {$value <= $previous} {
+                tidemark::fail "$path: $key is not rising at $value"
+            }
+            set previous $value
+        }
+    }
+    set result [dict create index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] source $path]
+    if {[dict exists $grid left_out]} {
+        dict set result left_out [dict get $grid left_out]
+    }
+    return $result
 }
 
 proc tidemark::tables::kit_grid {cell kit} {
