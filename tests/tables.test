@@ -40,12 +40,16 @@ test tables-bilinear-6 {a point below the index fails} -body {
 # REFINEMENT THRESHOLD
 # One state whose centre table differs from the interpolated value by a chosen
 # error. The grid 0..1 ns by 0..1 pF has one cell with centre (0.5, 0.5).
-proc one_cell {corner centre} {
+proc one_cell_tables {corner centre} {
     set grid {index_1 {0 1} index_2 {0 1}}
     set tables [dict create cell_rise [list [list $corner $corner] [list $corner $corner]]]
-    set states [dict create key [dict create tables $tables]]
-    set centres [dict create key [dict create tables [dict create cell_rise [list [list $centre]]]]]
-    return [llength [tidemark::tables::misses $grid $states $centres]]
+    set states [dict create {X A {}} [dict create tables $tables]]
+    set centres [dict create {X A {}} [dict create tables [dict create cell_rise [list [list $centre]]]]]
+    return [list $grid $states $centres]
+}
+
+proc one_cell {corner centre {percent 2.5} {floor 0.001}} {
+    return [llength [tidemark::tables::misses {*}[one_cell_tables $corner $centre] $percent $floor]]
 }
 
 test tables-misses-1 {2.5% just inside and just past, on a 100 ps value} -body {
@@ -60,12 +64,61 @@ test tables-misses-3 {the error is taken against the simulated centre on either 
     list [one_cell 0.1026 0.1] [one_cell 0.1 0.0974]
 } -result {1 1}
 
+# Against an interpolated 100 ps, a centre of 102.53 ps is within 2.5% of
+# itself but past 2.5% of 100 ps, and 97.55 ps is past 2.5% of itself but
+# within 2.5% of 100 ps. The same holds at 5% for 105.25 ps and 95.2 ps.
+test tables-misses-4 {2.5% is of the simulated centre, not of the interpolated value} -body {
+    list [one_cell 0.1 0.10253] [one_cell 0.1 0.09755]
+} -result {0 1}
+
+test tables-misses-5 {5% is of the simulated centre, not of the interpolated value} -body {
+    list [one_cell 0.1 0.10525 5.0 0.002] [one_cell 0.1 0.0952 5.0 0.002]
+} -result {0 1}
+
+# Two tables of one grid cell: cell_rise 4% off a 100 ps centre (4 ps, 1.6
+# times its bound) and rise_transition 8% off a 40 ps centre (3.2 ps, 3.2
+# times its bound). The worst is rise_transition, although its error in ps
+# is the smaller.
+proc two_tables {order} {
+    set grid {index_1 {0 1} index_2 {0 1}}
+    set corners {cell_rise 0.104 rise_transition 0.0432}
+    set middles {cell_rise 0.1 rise_transition 0.04}
+    set tables {}
+    set centres {}
+    foreach name $order {
+        set value [dict get $corners $name]
+        dict set tables $name [list [list $value $value] [list $value $value]]
+        dict set centres $name [list [list [dict get $middles $name]]]
+    }
+    set misses [tidemark::tables::misses $grid [dict create {X A {}} [dict create tables $tables]] \
+        [dict create {X A {}} [dict create tables $centres]]]
+    return [lmap miss $misses {lindex $miss 4}]
+}
+
+test tables-misses-6 {the worst table of a grid cell is the one furthest over its bound, in either order} -body {
+    list [two_tables {cell_rise rise_transition}] [two_tables {rise_transition cell_rise}]
+} -result {rise_transition rise_transition}
+
+# RANKING OF MISSES
+# Three misses whose order by error over bound (c, b, a) differs from their
+# order by ps (a, c, b) and by percent (b, c, a). Each over value follows from
+# its ps and percent with a bound of 2.5% or 1 ps.
+set missA {0 0 10.0 3.0 cell_rise {X A {B 1}} 1.2}
+set missB {1 1 1.5 20.0 cell_fall {X A {B 1}} 1.5}
+set missC {2 2 3.0 5.0 rise_transition {X A {B 1}} 2.0}
+
+test tables-rank-1 {worst first by error over bound, whatever the order given} -body {
+    lmap order [list [list $missA $missB $missC] [list $missC $missB $missA] [list $missB $missA $missC]] {
+        lmap miss [tidemark::tables::rank $order] {lindex $miss 4}
+    }
+} -result {{rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise}}
+
 # Two cells that miss by unequal amounts; the worse one's midpoints come first
 # whatever the order of the list, and the axis cap stops at six added points.
 test tables-refine-1 {worst miss first, given first or last} -body {
     set kit {index_1 {0 1 2} index_2 {0 1 2}}
-    set small {0 0 1.5 2.0 cell_rise key}
-    set large {1 1 9.0 6.0 cell_rise key}
+    set small {0 0 1.5 2.0 cell_rise {X A {}} 1.5}
+    set large {1 1 9.0 6.0 cell_rise {X A {}} 2.4}
     set first [tidemark::tables::refine $kit $kit [list $large $small] 1]
     set last [tidemark::tables::refine $kit $kit [list $small $large] 1]
     list [dict get $first index_1] [dict get $last index_1] [dict get $last index_2]
@@ -74,9 +127,43 @@ test tables-refine-1 {worst miss first, given first or last} -body {
 test tables-refine-2 {no axis gains more than six points over the kit grid} -body {
     set kit {index_1 {0 1} index_2 {0 1}}
     set grid {index_1 {0 0.125 0.25 0.375 0.5 0.75 1} index_2 {0 1}}
-    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise key} {5 0 2.0 3.0 cell_rise key}}]
+    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise {X A {}} 2.0} {5 0 2.0 3.0 cell_rise {X A {}} 2.0}}]
     list [llength [dict get $refined index_1]] [dict get $refined index_2]
 } -result {8 {0 0.5 1}}
+
+test tables-refine-3 {with one point to add, the miss furthest over its bound wins over the largest in ps or percent} -body {
+    set kit {index_1 {0 1 2 3} index_2 {0 1 2 3}}
+    set forward [tidemark::tables::refine $kit $kit [list $missA $missB $missC] 1]
+    set backward [tidemark::tables::refine $kit $kit [list $missC $missB $missA] 1]
+    list [dict get $forward index_1] [dict get $forward index_2] [dict get $backward index_1] [dict get $backward index_2]
+} -result {{0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3}}
+
+test tables-report-1 {the grid report names the miss furthest over its bound, in either order} -body {
+    set grid {index_1 {0 1 2 3} index_2 {0 1 2 3}}
+    list [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missA $missB $missC]] \
+        [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missC $missB $missA]]
+} -result {{sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1} {sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1}}
+
+test tables-report-2 {a pass without misses says so} -body {
+    tidemark::tables::pass_line sg13g2_buf_8 2 {index_1 {0 1 2} index_2 {0 1}} {}
+} -result {sg13g2_buf_8: pass 2, grid 3 x 2, every centre within 2.5% or 1 ps}
+
+# LEAVE-OUT RULE
+proc left_out {corner centre} {
+    return [tidemark::tables::leave_out {*}[one_cell_tables $corner $centre]]
+}
+
+test tables-leave-1 {5% just past and just inside, on a 100 ps value} -body {
+    list [expr {[left_out 0.1 0.0952] ne {}}] [left_out 0.1 0.0953]
+} -result {1 {}}
+
+test tables-leave-2 {2 ps just past and just inside, on a 10 ps value} -body {
+    list [expr {[left_out 0.010 0.0121] ne {}}] [left_out 0.010 0.0119]
+} -result {1 {}}
+
+test tables-leave-3 {the reason names the centre, the error, the table and the state} -body {
+    left_out 0.1 0.0952
+} -result {the centre at 0.5 ns and 0.5 pF is 4.80 ps (5.04%) off bilinear interpolation in cell_rise of A_X, past 5% or 2 ps}
 
 # GRID FILES
 # Each test writes one grid file into a scratch copy of config/ and points

@@ -242,9 +242,10 @@ proc tidemark::tables::centres {index} {
 # REFINEMENT
 # A grid cell misses when bilinear interpolation of any delay or slew table
 # of any arc state is off its simulated centre by more than 2.5% or 1 ps,
-# whichever is larger (half the sign-off bound). Returns a list of
-# {i j error_ps error_pct table key} for every grid cell that misses, with the
-# worst table of each.
+# whichever is larger (half the sign-off bound). The percent is of the
+# simulated centre, not of the interpolated value. Returns a list of
+# {i j error_ps error_pct table key over} for every grid cell that misses,
+# with the worst table of each, where over is the error over its bound.
 proc tidemark::tables::misses {grid states centreStates {percent 2.5} {floor 0.001}} {
     set index1 [dict get $grid index_1]
     set index2 [dict get $grid index_2]
@@ -253,27 +254,45 @@ proc tidemark::tables::misses {grid states centreStates {percent 2.5} {floor 0.0
     set result {}
     for {set i 0} {$i < [llength $middles1]} {incr i} {
         for {set j 0} {$j < [llength $middles2]} {incr j} {
-            set worst {}
-            set worstRatio 0.0
+            set found {}
             dict for {key state} $states {
                 dict for {name matrix} [dict get $state tables] {
                     set simulated [lindex [dict get $centreStates $key tables $name] $i $j]
                     set value [bilinear $index1 $index2 $matrix [lindex $middles1 $i] [lindex $middles2 $j]]
                     set error [expr {abs($value - $simulated)}]
                     set bound [expr {max($percent / 100.0 * abs($simulated), $floor)}]
-                    if {$error > $bound && $error / $bound > $worstRatio} {
-                        set worstRatio [expr {$error / $bound}]
-                        set worst [list $i $j [expr {$error * 1000.0}] \
-                            [expr {100.0 * $error / abs($simulated)}] $name $key]
+                    if {$error > $bound} {
+                        lappend found [list $i $j [expr {$error * 1000.0}] \
+                            [expr {100.0 * $error / abs($simulated)}] $name $key [expr {$error / $bound}]]
                     }
                 }
             }
-            if {$worst ne {}} {
-                lappend result $worst
+            if {[llength $found] > 0} {
+                lappend result [lindex [rank $found] 0]
             }
         }
     }
     return $result
+}
+
+# Misses worst first by error over bound, the one order for the worst table
+# of a grid cell, the midpoints that refinement adds first and the grid report.
+proc tidemark::tables::rank {misses} {
+    return [lsort -real -decreasing -index 6 $misses]
+}
+
+# A centre past 5% or 2 ps, whichever is larger, leaves the cell out of the
+# library. Returns the reason, or nothing when the cell stays.
+proc tidemark::tables::leave_out {grid states centreStates} {
+    set beyond [misses $grid $states $centreStates 5.0 0.002]
+    if {[llength $beyond] == 0} {
+        return {}
+    }
+    lassign [lindex [rank $beyond] 0] i j ps percent name key
+    set slew [lindex [centres [dict get $grid index_1]] $i]
+    set load [lindex [centres [dict get $grid index_2]] $j]
+    return [format "the centre at %.6g ns and %.6g pF is %.2f ps (%.2f%%) off bilinear interpolation\
+        in %s of %s, past 5%% or 2 ps" $slew $load $ps $percent $name [state_name $key]]
 }
 
 # Adds the slew and load midpoints of every missed grid cell, worst first,
@@ -287,7 +306,7 @@ proc tidemark::tables::refine {grid kitGrid misses {limit 6}} {
     set added2 [expr {[llength $index2] - [llength [dict get $kitGrid index_2]]}]
     set new1 {}
     set new2 {}
-    foreach miss [lsort -real -decreasing -index 3 $misses] {
+    foreach miss [rank $misses] {
         lassign $miss i j
         set slew [lindex $middles1 $i]
         set load [lindex $middles2 $j]
@@ -300,6 +319,18 @@ proc tidemark::tables::refine {grid kitGrid misses {limit 6}} {
     }
     return [dict create index_1 [lsort -real [concat $index1 $new1]] \
         index_2 [lsort -real [concat $index2 $new2]] source refined]
+}
+
+# GRID REPORT
+# One line per cell and pass, naming the worst miss.
+proc tidemark::tables::pass_line {cell pass grid misses} {
+    set size "[llength [dict get $grid index_1]] x [llength [dict get $grid index_2]]"
+    if {[llength $misses] == 0} {
+        return "$cell: pass $pass, grid $size, every centre within 2.5% or 1 ps"
+    }
+    lassign [lindex [rank $misses] 0] i j ps percent name key
+    return [format "%s: pass %d, grid %s, %d grid cells miss, worst %.2f ps (%.2f%%) in %s of %s" \
+        $cell $pass $size [llength $misses] $ps $percent $name [state_name $key]]
 }
 
 # ARC STATES
