@@ -296,10 +296,102 @@ test tables-assemble-2 {a point without its falling edge fails} -body {
     tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15}}} positive_unate {1e-11} {1e-15} {derate 1} 1.2
 } -returnCodes error -result {point 0 0 has no fall edge}
 
+# On 2 slews by 3 loads every delay is 10 ps per slew step and 1 ps per load
+# step, and every slew twice the delay, so a swapped axis or a row that runs
+# along the wrong index gives other numbers.
+test tables-assemble-3 {a 2 x 3 grid gives a row of three values per slew} -body {
+    set measured {}
+    foreach i {0 1} {
+        foreach j {0 1 2} {
+            set delay [expr {(10 * $i + $j + 1) * 1e-12}]
+            dict set measured [list $i $j] rise [list $delay [expr {2 * $delay}] 1e-15]
+            dict set measured [list $i $j] fall [list [expr {$delay + 50e-12}] [expr {2 * $delay}] 1e-15]
+        }
+    }
+    set state [tidemark::tables::assemble $measured positive_unate {1e-11 2e-11} {1e-15 2e-15 3e-15} {derate 1} 1.0]
+    lmap name {cell_rise rise_transition cell_fall} {
+        lmap row [dict get $state tables $name] {lmap value $row {format %.4g $value}}
+    }
+} -result {{{0.001 0.002 0.003} {0.011 0.012 0.013}} {{0.002 0.004 0.006} {0.022 0.024 0.026}} {{0.051 0.052 0.053} {0.061 0.062 0.063}}}
+
 test tables-ramp-1 {a 60 ps slew between 20% and 80% is a 100 ps rail-to-rail ramp} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6}
     format %.4g [tidemark::tables::ramp $levels 60e-12 rise]
 } -result 1e-10
+
+# LIBRARY CELL
+# A two-input cell whose side states give each input unequal rise and fall
+# capacitance, the greatest of each from a different state, and whose four
+# input states leak 10, 30, 20 and 60 pW at VDD = 1 V.
+proc entry_cell {order} {
+    set netlist {cell tidemark_test_cell inputs {A B} outputs X}
+    set leaks {{0 0} 10e-12 {0 1} 30e-12 {1 0} 20e-12 {1 1} 60e-12}
+    set keys [dict keys $leaks]
+    if {$order eq "backward"} {
+        set keys [lreverse $keys]
+    }
+    set states {}
+    foreach values $keys {
+        lassign $values a b
+        dict set states $values [dict create inputs [list A $a B $b] \
+            untied [dict create idd [dict get $leaks $values] iin {a 0 b 0}]]
+    }
+    set states [dict create vdd 1.0 states $states logic {X {function {A^B}}}]
+    set capacitances {
+        {X A {B 0}} {0.002 0.004} {X A {B 1}} {0.003 0.001}
+        {X B {A 0}} {0.005 0.006} {X B {A 1}} {0.007 0.002}
+    }
+    set simulated {}
+    set arcs {}
+    foreach related {A B} side {B A} {
+        set arcStates {}
+        foreach level {0 1} {
+            set key [list X $related [list $side $level]]
+            lassign [dict get $capacitances $key] rise fall
+            dict set simulated $key [dict create tables {cell_rise {{0.1}}} rise_capacitance $rise fall_capacitance $fall]
+            lappend arcStates [dict create side [list $side $level]]
+        }
+        lappend arcs [dict create pin X related_pin $related timing_type combinational timing_sense non_unate \
+            when {} sdf_cond {} states $arcStates]
+    }
+    if {$order eq "backward"} {
+        set reversed {}
+        foreach key [lreverse [dict keys $simulated]] {
+            dict set reversed $key [dict get $simulated $key]
+        }
+        set simulated $reversed
+    }
+    return [list $netlist $states [dict create arcs $arcs] $simulated]
+}
+
+test tables-entry-1 {input capacitance is the greatest over side states, in either order} -body {
+    lmap order {forward backward} {
+        set entry [tidemark::tables::cell_entry {*}[entry_cell $order] {index_1 {0.1} index_2 {0.01}} 1.0]
+        lmap pin {A B} {
+            lmap name {rise_capacitance fall_capacitance capacitance} {
+                format %.4g [dict get $entry pins $pin $name]
+            }
+        }
+    }
+} -result {{{0.003 0.004 0.0035} {0.007 0.006 0.0065}} {{0.003 0.004 0.0035} {0.007 0.006 0.0065}}}
+
+test tables-entry-2 {leakage is the mean over input states, in either order} -body {
+    lmap order {forward backward} {
+        set entry [tidemark::tables::cell_entry {*}[entry_cell $order] {index_1 {0.1} index_2 {0.01}} 1.0]
+        set values [lmap item [dict get $entry leakage] {
+            list [dict get $item when] [format %.4g [dict get $item value]]
+        }]
+        list [format %.4g [dict get $entry cell_leakage_power]] [lsort -index 0 $values]
+    }
+} -result {{30 {{!A&!B 10} {!A&B 30} {A&!B 20} {A&B 60}}} {30 {{!A&!B 10} {!A&B 30} {A&!B 20} {A&B 60}}}}
+
+test tables-entry-3 {an input without a measured capacitance fails} -body {
+    lassign [entry_cell forward] netlist states arcs simulated
+    dict unset simulated {X B {A 0}}
+    dict unset simulated {X B {A 1}}
+    dict set arcs arcs [lrange [dict get $arcs arcs] 0 0]
+    tidemark::tables::cell_entry $netlist $states $arcs $simulated {index_1 {0.1} index_2 {0.01}} 1.0
+} -returnCodes error -result {tidemark_test_cell: input B has no measured capacitance}
 
 # RUN CHECKS
 test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
