@@ -40,12 +40,16 @@ test tables-bilinear-6 {a point below the index fails} -body {
 # REFINEMENT THRESHOLD
 # One state whose centre table differs from the interpolated value by a chosen
 # error. The grid 0..1 ns by 0..1 pF has one cell with centre (0.5, 0.5).
-proc one_cell {corner centre} {
+proc one_cell_tables {corner centre} {
     set grid {index_1 {0 1} index_2 {0 1}}
     set tables [dict create cell_rise [list [list $corner $corner] [list $corner $corner]]]
-    set states [dict create key [dict create tables $tables]]
-    set centres [dict create key [dict create tables [dict create cell_rise [list [list $centre]]]]]
-    return [llength [tidemark::tables::misses $grid $states $centres]]
+    set states [dict create {X A {}} [dict create tables $tables]]
+    set centres [dict create {X A {}} [dict create tables [dict create cell_rise [list [list $centre]]]]]
+    return [list $grid $states $centres]
+}
+
+proc one_cell {corner centre {percent 2.5} {floor 0.001}} {
+    return [llength [tidemark::tables::misses {*}[one_cell_tables $corner $centre] $percent $floor]]
 }
 
 test tables-misses-1 {2.5% just inside and just past, on a 100 ps value} -body {
@@ -60,12 +64,61 @@ test tables-misses-3 {the error is taken against the simulated centre on either 
     list [one_cell 0.1026 0.1] [one_cell 0.1 0.0974]
 } -result {1 1}
 
+# Against an interpolated 100 ps, a centre of 102.53 ps is within 2.5% of
+# itself but past 2.5% of 100 ps, and 97.55 ps is past 2.5% of itself but
+# within 2.5% of 100 ps. The same holds at 5% for 105.25 ps and 95.2 ps.
+test tables-misses-4 {2.5% is of the simulated centre, not of the interpolated value} -body {
+    list [one_cell 0.1 0.10253] [one_cell 0.1 0.09755]
+} -result {0 1}
+
+test tables-misses-5 {5% is of the simulated centre, not of the interpolated value} -body {
+    list [one_cell 0.1 0.10525 5.0 0.002] [one_cell 0.1 0.0952 5.0 0.002]
+} -result {0 1}
+
+# Two tables of one grid cell: cell_rise 4% off a 100 ps centre (4 ps, 1.6
+# times its bound) and rise_transition 8% off a 40 ps centre (3.2 ps, 3.2
+# times its bound). The worst is rise_transition, although its error in ps
+# is the smaller.
+proc two_tables {order} {
+    set grid {index_1 {0 1} index_2 {0 1}}
+    set corners {cell_rise 0.104 rise_transition 0.0432}
+    set middles {cell_rise 0.1 rise_transition 0.04}
+    set tables {}
+    set centres {}
+    foreach name $order {
+        set value [dict get $corners $name]
+        dict set tables $name [list [list $value $value] [list $value $value]]
+        dict set centres $name [list [list [dict get $middles $name]]]
+    }
+    set misses [tidemark::tables::misses $grid [dict create {X A {}} [dict create tables $tables]] \
+        [dict create {X A {}} [dict create tables $centres]]]
+    return [lmap miss $misses {lindex $miss 4}]
+}
+
+test tables-misses-6 {the worst table of a grid cell is the one furthest over its bound, in either order} -body {
+    list [two_tables {cell_rise rise_transition}] [two_tables {rise_transition cell_rise}]
+} -result {rise_transition rise_transition}
+
+# RANKING OF MISSES
+# Three misses whose order by error over bound (c, b, a) differs from their
+# order by ps (a, c, b) and by percent (b, c, a). Each over value follows from
+# its ps and percent with a bound of 2.5% or 1 ps.
+set missA {0 0 10.0 3.0 cell_rise {X A {B 1}} 1.2}
+set missB {1 1 1.5 20.0 cell_fall {X A {B 1}} 1.5}
+set missC {2 2 3.0 5.0 rise_transition {X A {B 1}} 2.0}
+
+test tables-rank-1 {worst first by error over bound, whatever the order given} -body {
+    lmap order [list [list $missA $missB $missC] [list $missC $missB $missA] [list $missB $missA $missC]] {
+        lmap miss [tidemark::tables::rank $order] {lindex $miss 4}
+    }
+} -result {{rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise}}
+
 # Two cells that miss by unequal amounts; the worse one's midpoints come first
 # whatever the order of the list, and the axis cap stops at six added points.
 test tables-refine-1 {worst miss first, given first or last} -body {
     set kit {index_1 {0 1 2} index_2 {0 1 2}}
-    set small {0 0 1.5 2.0 cell_rise key}
-    set large {1 1 9.0 6.0 cell_rise key}
+    set small {0 0 1.5 2.0 cell_rise {X A {}} 1.5}
+    set large {1 1 9.0 6.0 cell_rise {X A {}} 2.4}
     set first [tidemark::tables::refine $kit $kit [list $large $small] 1]
     set last [tidemark::tables::refine $kit $kit [list $small $large] 1]
     list [dict get $first index_1] [dict get $last index_1] [dict get $last index_2]
@@ -74,19 +127,140 @@ test tables-refine-1 {worst miss first, given first or last} -body {
 test tables-refine-2 {no axis gains more than six points over the kit grid} -body {
     set kit {index_1 {0 1} index_2 {0 1}}
     set grid {index_1 {0 0.125 0.25 0.375 0.5 0.75 1} index_2 {0 1}}
-    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise key} {5 0 2.0 3.0 cell_rise key}}]
+    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise {X A {}} 2.0} {5 0 2.0 3.0 cell_rise {X A {}} 2.0}}]
     list [llength [dict get $refined index_1]] [dict get $refined index_2]
 } -result {8 {0 0.5 1}}
 
+test tables-refine-3 {with one point to add, the miss furthest over its bound wins over the largest in ps or percent} -body {
+    set kit {index_1 {0 1 2 3} index_2 {0 1 2 3}}
+    set forward [tidemark::tables::refine $kit $kit [list $missA $missB $missC] 1]
+    set backward [tidemark::tables::refine $kit $kit [list $missC $missB $missA] 1]
+    list [dict get $forward index_1] [dict get $forward index_2] [dict get $backward index_1] [dict get $backward index_2]
+} -result {{0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3}}
+
+test tables-report-1 {the grid report names the miss furthest over its bound, in either order} -body {
+    set grid {index_1 {0 1 2 3} index_2 {0 1 2 3}}
+    list [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missA $missB $missC]] \
+        [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missC $missB $missA]]
+} -result {{sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1} {sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1}}
+
+test tables-report-2 {a pass without misses says so} -body {
+    tidemark::tables::pass_line sg13g2_buf_8 2 {index_1 {0 1 2} index_2 {0 1}} {}
+} -result {sg13g2_buf_8: pass 2, grid 3 x 2, every centre within 2.5% or 1 ps}
+
+# LEAVE-OUT RULE
+proc left_out {corner centre} {
+    return [tidemark::tables::leave_out {*}[one_cell_tables $corner $centre]]
+}
+
+test tables-leave-1 {5% just past and just inside, on a 100 ps value} -body {
+    list [expr {[left_out 0.1 0.0952] ne {}}] [left_out 0.1 0.0953]
+} -result {1 {}}
+
+test tables-leave-2 {2 ps just past and just inside, on a 10 ps value} -body {
+    list [expr {[left_out 0.010 0.0121] ne {}}] [left_out 0.010 0.0119]
+} -result {1 {}}
+
+test tables-leave-3 {the reason names the centre, the error, the table and the state} -body {
+    left_out 0.1 0.0952
+} -result {the centre at 0.5 ns and 0.5 pF is 4.80 ps (5.04%) off bilinear interpolation in cell_rise of A_X, past 5% or 2 ps}
+
 # GRID FILES
+# Each test writes one grid file into a scratch copy of config/ and points
+# TIDEMARK_CONFIG at the copy.
+proc grid_config {name text} {
+    set folder [scratch $name]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy [file join $::tidemark::home config] $folder
+    tidemark::write_file [file join $folder grids tidemark_test_cell.tcl] $text
+    set ::env(TIDEMARK_CONFIG) $folder
+    return $folder
+}
+
+proc grid_cleanup {folder} {
+    file delete -force $folder
+    unset ::env(TIDEMARK_CONFIG)
+}
+
 test tables-grid-1 {a garbled committed grid fails} -setup {
-    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
-    tidemark::write_file $path "set index_1 {0.1 0.05}\nset index_2 {0.001 0.01}\n"
+    set folder [grid_config grid-falling "set index_1 {0.1 0.05}\nset index_2 {0.001 0.01}\n"]
 } -body {
     tidemark::tables::grid tidemark_test_cell {}
 } -cleanup {
-    file delete $path
-} -returnCodes error -match glob -result {*index_1 is not a rising list of numbers}
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_1 is not rising at 0.05}
+
+test tables-grid-3 {a negative load fails and names the file} -setup {
+    set folder [grid_config grid-negative [tidemark::read_file [file join $here cases grid_negative_load.tcl]]]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 holds -0.001, which is not a positive load}
+
+test tables-grid-4 {a slew of zero fails} -setup {
+    set folder [grid_config grid-zero "set index_1 {0 0.1}\nset index_2 {0.001 0.01}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_1 holds 0, which is not a positive slew}
+
+test tables-grid-5 {the least positive slew and load pass} -setup {
+    set folder [grid_config grid-least "set index_1 {1e-6 0.1}\nset index_2 {1e-6 0.01}\n"]
+} -body {
+    set grid [tidemark::tables::grid tidemark_test_cell {}]
+    list [dict get $grid index_1] [dict get $grid index_2]
+} -cleanup {
+    grid_cleanup $folder
+} -result {{1e-6 0.1} {1e-6 0.01}}
+
+test tables-grid-6 {a load that is not a number fails} -setup {
+    set folder [grid_config grid-word "set index_1 {0.1 0.2}\nset index_2 {0.001 heavy}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 holds 'heavy', which is not a number}
+
+test tables-grid-7 {a grid with one load fails} -setup {
+    set folder [grid_config grid-single "set index_1 {0.1 0.2}\nset index_2 {0.001}\n"]
+} -body {
+    tidemark::tables::grid tidemark_test_cell {}
+} -cleanup {
+    grid_cleanup $folder
+} -returnCodes error -match glob -result {*/grids/tidemark_test_cell.tcl: index_2 has fewer than two values}
+
+# The tables step stops on the negative load before any run, exits 1 and
+# writes no library.
+test tables-grid-8 {bin/tidemark tables on a negative load exits 1 and writes no library} -setup {
+    set folder [grid_config grid-command [tidemark::read_file [file join $here cases grid_negative_load.tcl]]]
+    set build [scratch grid-command-build]
+    file delete -force $build
+    set ::env(TIDEMARK_BUILD) $build
+    set kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : {}}]
+    set ::env(PDK) ihp-sg13g2
+} -body {
+    set program [file join $::tidemark::home bin tidemark]
+    try {
+        exec [info nameofexecutable] $program tables --corner typ_1p20V_25C tidemark_test_cell
+        set outcome "exit 0"
+    } trap CHILDSTATUS {message options} {
+        set outcome "exit [lindex [dict get $options -errorcode] 2]"
+    }
+    list $outcome [string match "tidemark tables: $folder/grids/tidemark_test_cell.tcl: index_2 holds -0.001, which is not a positive load*" $message] \
+        [file exists [file join $build lib typ_1p20V_25C.lib]]
+} -cleanup {
+    grid_cleanup $folder
+    file delete -force $build
+    unset ::env(TIDEMARK_BUILD)
+    if {$kit eq {}} {
+        unset ::env(PDK)
+    } else {
+        set ::env(PDK) $kit
+    }
+} -result {{exit 1} 1 0}
 
 # RESULT LINES
 test tables-results-1 {a point line with a missing value fails} -body {
@@ -122,10 +296,102 @@ test tables-assemble-2 {a point without its falling edge fails} -body {
     tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15}}} positive_unate {1e-11} {1e-15} {derate 1} 1.2
 } -returnCodes error -result {point 0 0 has no fall edge}
 
+# On 2 slews by 3 loads every delay is 10 ps per slew step and 1 ps per load
+# step, and every slew twice the delay, so a swapped axis or a row that runs
+# along the wrong index gives other numbers.
+test tables-assemble-3 {a 2 x 3 grid gives a row of three values per slew} -body {
+    set measured {}
+    foreach i {0 1} {
+        foreach j {0 1 2} {
+            set delay [expr {(10 * $i + $j + 1) * 1e-12}]
+            dict set measured [list $i $j] rise [list $delay [expr {2 * $delay}] 1e-15]
+            dict set measured [list $i $j] fall [list [expr {$delay + 50e-12}] [expr {2 * $delay}] 1e-15]
+        }
+    }
+    set state [tidemark::tables::assemble $measured positive_unate {1e-11 2e-11} {1e-15 2e-15 3e-15} {derate 1} 1.0]
+    lmap name {cell_rise rise_transition cell_fall} {
+        lmap row [dict get $state tables $name] {lmap value $row {format %.4g $value}}
+    }
+} -result {{{0.001 0.002 0.003} {0.011 0.012 0.013}} {{0.002 0.004 0.006} {0.022 0.024 0.026}} {{0.051 0.052 0.053} {0.061 0.062 0.063}}}
+
 test tables-ramp-1 {a 60 ps slew between 20% and 80% is a 100 ps rail-to-rail ramp} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6}
     format %.4g [tidemark::tables::ramp $levels 60e-12 rise]
 } -result 1e-10
+
+# LIBRARY CELL
+# A two-input cell whose side states give each input unequal rise and fall
+# capacitance, the greatest of each from a different state, and whose four
+# input states leak 10, 30, 20 and 60 pW at VDD = 1 V.
+proc entry_cell {order} {
+    set netlist {cell tidemark_test_cell inputs {A B} outputs X}
+    set leaks {{0 0} 10e-12 {0 1} 30e-12 {1 0} 20e-12 {1 1} 60e-12}
+    set keys [dict keys $leaks]
+    if {$order eq "backward"} {
+        set keys [lreverse $keys]
+    }
+    set states {}
+    foreach values $keys {
+        lassign $values a b
+        dict set states $values [dict create inputs [list A $a B $b] \
+            untied [dict create idd [dict get $leaks $values] iin {a 0 b 0}]]
+    }
+    set states [dict create vdd 1.0 states $states logic {X {function {A^B}}}]
+    set capacitances {
+        {X A {B 0}} {0.002 0.004} {X A {B 1}} {0.003 0.001}
+        {X B {A 0}} {0.005 0.006} {X B {A 1}} {0.007 0.002}
+    }
+    set simulated {}
+    set arcs {}
+    foreach related {A B} side {B A} {
+        set arcStates {}
+        foreach level {0 1} {
+            set key [list X $related [list $side $level]]
+            lassign [dict get $capacitances $key] rise fall
+            dict set simulated $key [dict create tables {cell_rise {{0.1}}} rise_capacitance $rise fall_capacitance $fall]
+            lappend arcStates [dict create side [list $side $level]]
+        }
+        lappend arcs [dict create pin X related_pin $related timing_type combinational timing_sense non_unate \
+            when {} sdf_cond {} states $arcStates]
+    }
+    if {$order eq "backward"} {
+        set reversed {}
+        foreach key [lreverse [dict keys $simulated]] {
+            dict set reversed $key [dict get $simulated $key]
+        }
+        set simulated $reversed
+    }
+    return [list $netlist $states [dict create arcs $arcs] $simulated]
+}
+
+test tables-entry-1 {input capacitance is the greatest over side states, in either order} -body {
+    lmap order {forward backward} {
+        set entry [tidemark::tables::cell_entry {*}[entry_cell $order] {index_1 {0.1} index_2 {0.01}} 1.0]
+        lmap pin {A B} {
+            lmap name {rise_capacitance fall_capacitance capacitance} {
+                format %.4g [dict get $entry pins $pin $name]
+            }
+        }
+    }
+} -result {{{0.003 0.004 0.0035} {0.007 0.006 0.0065}} {{0.003 0.004 0.0035} {0.007 0.006 0.0065}}}
+
+test tables-entry-2 {leakage is the mean over input states, in either order} -body {
+    lmap order {forward backward} {
+        set entry [tidemark::tables::cell_entry {*}[entry_cell $order] {index_1 {0.1} index_2 {0.01}} 1.0]
+        set values [lmap item [dict get $entry leakage] {
+            list [dict get $item when] [format %.4g [dict get $item value]]
+        }]
+        list [format %.4g [dict get $entry cell_leakage_power]] [lsort -index 0 $values]
+    }
+} -result {{30 {{!A&!B 10} {!A&B 30} {A&!B 20} {A&B 60}}} {30 {{!A&!B 10} {!A&B 30} {A&!B 20} {A&B 60}}}}
+
+test tables-entry-3 {an input without a measured capacitance fails} -body {
+    lassign [entry_cell forward] netlist states arcs simulated
+    dict unset simulated {X B {A 0}}
+    dict unset simulated {X B {A 1}}
+    dict set arcs arcs [lrange [dict get $arcs arcs] 0 0]
+    tidemark::tables::cell_entry $netlist $states $arcs $simulated {index_1 {0.1} index_2 {0.01}} 1.0
+} -returnCodes error -result {tidemark_test_cell: input B has no measured capacitance}
 
 # RUN CHECKS
 test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
@@ -181,13 +447,12 @@ test tables-header-1 {typ_1p20V_125C borrows the 25 C header but states its own 
 } -result {125 1.20 typ_1p20V_125C 125 typ_1p20V_125C 50}
 
 test tables-grid-2 {a grid that refinement left out says so} -setup {
-    set path [file join $::tidemark::home config grids tidemark_test_cell.tcl]
-    tidemark::write_file $path [tidemark::tables::grid_text tidemark_test_cell \
-        {index_1 {0.1 0.2} index_2 {0.001 0.01} left_out {a centre is 3 ps off}} typ_1p20V_25C]
+    set folder [grid_config grid-left-out [tidemark::tables::grid_text tidemark_test_cell \
+        {index_1 {0.1 0.2} index_2 {0.001 0.01} left_out {a centre is 3 ps off}} typ_1p20V_25C]]
 } -body {
     dict get [tidemark::tables::grid tidemark_test_cell {}] left_out
 } -cleanup {
-    file delete $path
+    grid_cleanup $folder
 } -result {a centre is 3 ps off}
 
 # SESSION CONTROL
