@@ -393,6 +393,11 @@ test tables-entry-3 {an input without a measured capacitance fails} -body {
     tidemark::tables::cell_entry $netlist $states $arcs $simulated {index_1 {0.1} index_2 {0.01}} 1.0
 } -returnCodes error -result {tidemark_test_cell: input B has no measured capacitance}
 
+test tables-grid-text-1 {two slews equal to six digits fail, six digits apart pass} -body {
+    list [catch {tidemark::tables::grid_text c {index_1 {0.1 0.10000001} index_2 {0.001 0.01}} typ_1p20V_25C} message] $message \
+        [lindex [split [tidemark::tables::grid_text c {index_1 {0.1 0.100001} index_2 {0.001 0.01}} typ_1p20V_25C] \n] 1]
+} -result {1 {c: index_1 values 0.1 and 0.1 do not rise when written to six digits} {set index_1 {0.1 0.100001}}}
+
 # RUN CHECKS
 test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
     list [catch {tidemark::spice::check run "x\nError: measure d1 out of interval\n" 0}] \
