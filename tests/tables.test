@@ -128,14 +128,124 @@ test tables-ramp-1 {a 60 ps slew between 20% and 80% is a 100 ps rail-to-rail ra
 } -result 1e-10
 
 # RUN CHECKS
-test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
-    list [catch {tidemark::spice::check run "x\nError: measure d1 out of interval\n" 0}] \
-        [catch {tidemark::spice::check run " meas tran d1 trig v(in) failed!\n" 0}] \
-        [catch {tidemark::spice::check run "fine\n" 3}] \
-        [catch {tidemark::spice::check run "fine\n" 0}]
-} -result {1 1 1 0}
+# The fault lines are copied from ngspice 45 output: the two decks
+# tests/cases/runs_singular.sp and runs_timestep.sp, and a deck that names a
+# section missing from cornerMOSlv.lib.
+proc check_message {output code} {
+    try {
+        tidemark::spice::check run $output $code
+    } trap TIDEMARK {message} {
+        return $message
+    }
+    return ok
+}
 
-cleanupTests
+proc run_message {name deck} {
+    set dir [file join [scratch check] $name]
+    try {
+        tidemark::spice::prepare $dir $deck
+        tidemark::spice::run $dir
+    } trap TIDEMARK {message} {
+        return [string map [list $dir DIR] $message]
+    } finally {
+        file delete -force [scratch check]
+    }
+    return ok
+}
+
+test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run, and a clean run passes} -body {
+    list [check_message "x\nError: measure d1 out of interval\n" 0] \
+        [check_message " meas tran d1 trig v(in) failed!\n" 0] \
+        [check_message "fine\n" 3] [check_message "fine\n" 0]
+} -result {{run: ngspice: Error: measure d1 out of interval} {run: ngspice: meas tran d1 trig v(in) failed!} {run: ngspice exited with 3} ok}
+
+test tables-check-2 {singular-matrix and timestep lines fail the point they came under} -body {
+    lmap text {
+        {Warning: singular matrix:  check node v1#branch}
+        {doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"}
+        {Error: Transient op failed, timestep too small}
+        {tran simulation(s) aborted}
+    } {
+        check_message "TM start point 0 0 rise\nNote: x\nTM stop\nTM start point 1 0 fall\n$text\n\nTM stop\n" 0
+    }
+} -result {{run: point 1 0 fall: ngspice: Warning: singular matrix:  check node v1#branch} {run: point 1 0 fall: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"} {run: point 1 0 fall: ngspice: Error: Transient op failed, timestep too small} {run: point 1 0 fall: ngspice: tran simulation(s) aborted}}
+
+test tables-check-3 {fault lines match in any case, and notes of a good run pass} -body {
+    list [check_message "WARNING: SINGULAR MATRIX:  check node out\n" 0] \
+        [check_message "error: no such vector\n" 0] \
+        [check_message "Note: Starting dynamic gmin stepping\n Reference value :  1.18190e-09\nNote: Transient op finished successfully\nNote: Simulation executed from .control section \n" 0]
+} -result {{run: ngspice: WARNING: SINGULAR MATRIX:  check node out} {run: ngspice: error: no such vector} ok}
+
+test tables-check-4 {a fault outside every point is reported without one, and the first fault wins} -body {
+    list [check_message "Error: before\nTM start point 0 0 rise\nError: during\nTM stop\n" 0] \
+        [check_message "TM start point 0 0 rise\nTM stop\nError: after\n" 0]
+} -result {{run: ngspice: Error: before} {run: ngspice: Error: after}}
+
+test tables-check-5 {a non-zero exit carries ngspice's own error lines, each once, four at most} -body {
+    list [check_message "ERROR, library file cornerMOSlv.lib, section definition mos_xx not found\n\nERROR: fatal error in ngspice, exit(1)\nCommand exited with non-zero status 1\nTM cpu 0.12 0.01\n" 1] \
+        [check_message "Error: Could not find include file /x.sp\n    While reading deck.sp\n\nERROR: fatal error in ngspice, exit(1)\n" 1] \
+        [check_message "TM start point 0 1 rise\nhi\nCommand terminated by signal 11\nTM cpu 0.00 0.00\n" 139] \
+        [check_message "TM start point 0 1 rise\nError: a\nError: b\nError: a\nError: c\nError: d\n" 1] \
+        [check_message "Error: a\nError: b\nError: c\nError: d\nError: e\n" 1] \
+        [check_message "" "killed by SIGKILL"]
+} -result {{run: ngspice exited with 1: ERROR, library file cornerMOSlv.lib, section definition mos_xx not found; ERROR: fatal error in ngspice, exit(1)} {run: ngspice exited with 1: Error: Could not find include file /x.sp While reading deck.sp; ERROR: fatal error in ngspice, exit(1)} {run: point 0 1 rise: ngspice exited with 139: Command terminated by signal 11} {run: point 0 1 rise: ngspice exited with 1: Error: a; Error: b; Error: c; Error: d} {run: ngspice exited with 1: Error: a; Error: b; Error: c; Error: d; and 1 more} {run: ngspice was killed by SIGKILL}}
+
+test tables-check-6 {ngspice 45 warns of a singular matrix under the point that ran the operating point} -body {
+    run_message singular [tidemark::read_file [file join $here cases runs_singular.sp]]
+} -result {DIR: point 0 1 rise: ngspice: Warning: singular matrix:  check node b}
+
+test tables-check-7 {ngspice 45 stops a runaway transient on a too small timestep and goes on} -body {
+    run_message timestep [tidemark::read_file [file join $here cases runs_timestep.sp]]
+} -result {DIR: point 0 0 fall: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"}
+
+test tables-check-8 {ngspice 45 on a missing model section exits 1 and its reason reaches the message} -setup {
+    set dir [file join [scratch check] section]
+    file mkdir $dir
+    file copy [tidemark::kit_file spiceinit] [file join $dir .spiceinit]
+    tidemark::write_file [file join $dir deck.sp] "* missing section\n.lib cornerMOSlv.lib mos_xx\nV1 in 0 1\nR1 in 0 1k\n.control\nop\n.endc\n.end\n"
+} -body {
+    try {
+        tidemark::spice::run $dir
+    } trap TIDEMARK {message} {
+        string map [list $dir DIR] $message
+    }
+} -cleanup {
+    file delete -force [scratch check]
+} -result {DIR: ngspice exited with 1: ERROR, library file cornerMOSlv.lib, section definition mos_xx not found; ERROR: fatal error in ngspice, exit(1)}
+
+test tables-check-9 {a deck is refused before it runs when its model section or file is missing} -body {
+    set models [tidemark::kit_file models]
+    set body "V1 in 0 1\nR1 in 0 1k\n.control\nop\n.endc\n.end\n"
+    list [run_message missing "* x\n.lib cornerMOSlv.lib mos_xx\n$body"] \
+        [run_message file "* x\n.lib cornerMOSxx.lib mos_tt\n$body"] \
+        [run_message upper "* x\n.lib cornerMOSlv.lib MOS_TT\n$body"] \
+        [run_message mismatch "* x\n.lib cornerMOSlv.lib mos_tt_mismatch\n$body"] \
+        [run_message none "* x\n$body"]
+} -match glob -result {{DIR: model file */ngspice/models/cornerMOSlv.lib has no section mos_xx} {DIR: model file */ngspice/models/cornerMOSxx.lib is missing} ok ok ok}
+
+test tables-check-10 {a refused deck leaves no run folder} -body {
+    set dir [file join [scratch check] refused]
+    try {
+        tidemark::spice::prepare $dir "* x\n.lib cornerMOSlv.lib mos_xx\n.end\n"
+    } trap TIDEMARK {message} {
+        list [string match "*has no section mos_xx" $message] [file exists $dir]
+    }
+} -result {1 0}
+
+test tables-check-11 {only plain finite decimal numbers are read as values} -body {
+    lmap text {1.5e-11 -4.5E-15 .5 7 nan inf 0x10 1e400 failed {}} {
+        try {
+            tidemark::spice::number $text "delay"
+        } trap TIDEMARK {message} {
+            set message
+        }
+    }
+} -result {1.5e-11 -4.5e-15 0.5 7.0 {delay 'nan' is not a number} {delay 'inf' is not a number} {delay '0x10' is not a number} {delay '1e400' is not a number} {delay 'failed' is not a number} {delay '' is not a number}}
+
+test tables-check-12 {the CPU line is required and its absence names the run folder} -body {
+    list [tidemark::spice::cpu "x\nTM cpu 0.50 0.25\n" run] \
+        [catch {tidemark::spice::cpu "x\n" run} message] $message
+} -result {0.75 1 {run: run output has no CPU time line}}
 
 # INPUT CAPACITANCE AGAINST A SECOND DECK
 # inv_1 at the fastest slew and lightest load, from a one-point table run and
@@ -216,3 +326,5 @@ test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at
     set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels positive_unate 1.2 {{1 1 fall} 8e-09}]
     list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
 } -result {1 1 1}
+
+cleanupTests

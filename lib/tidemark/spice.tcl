@@ -19,6 +19,7 @@ proc tidemark::spice::fill {text fields} {
 # Each run gets its own folder with the kit's .spiceinit, because ngspice reads
 # it from the current directory only.
 proc tidemark::spice::prepare {dir deck} {
+    libraries $dir $deck
     file delete -force $dir
     file mkdir $dir
     file copy -force [tidemark::kit_file spiceinit] [file join $dir .spiceinit]
@@ -26,28 +27,130 @@ proc tidemark::spice::prepare {dir deck} {
     return $dir
 }
 
+# MODEL SECTIONS
+# ngspice stops on a missing .lib section with exit code 1 and its reason in the
+# output only, so every section a deck names is looked up first. ngspice finds
+# the file through the kit's sourcepath and matches section names without case.
+proc tidemark::spice::libraries {dir deck} {
+    set folder [file dirname [tidemark::kit_file models]]
+    foreach {- name section} [regexp -all -inline -line -nocase {^[ \t]*\.lib[ \t]+(\S+)[ \t]+(\S+)[ \t]*$} $deck] {
+        set path [file join $folder $name]
+        if {![file exists $path]} {
+            tidemark::fail "$dir: model file $path is missing"
+        }
+        if {[string tolower $section] ni [sections $path]} {
+            tidemark::fail "$dir: model file $path has no section $section"
+        }
+    }
+}
+
+proc tidemark::spice::sections {path} {
+    set result {}
+    foreach {- name} [regexp -all -inline -line -nocase {^[ \t]*\.lib[ \t]+(\S+)[ \t]*$} [tidemark::read_file $path]] {
+        lappend result [string tolower $name]
+    }
+    return $result
+}
+
 # TIDEMARK_NGSPICE names another simulator binary (the tests use a stand-in
-# that prints canned output).
+# that prints canned output). ngspice writes warnings to stderr unbuffered and
+# echo lines to stdout, so stdout is line-buffered to keep every warning after
+# the marker of the point that gave it.
 proc tidemark::spice::command {dir} {
     set binary ngspice
     if {[info exists ::env(TIDEMARK_NGSPICE)]} {
         set binary $::env(TIDEMARK_NGSPICE)
     }
-    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f "TM cpu %U %S" $binary -b deck.sp]
+    return [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f "TM cpu %U %S" stdbuf -oL $binary -b deck.sp]
 }
 
 # OUTPUT CHECKS
-proc tidemark::spice::check {dir output code} {
-    if {$code != 0} {
-        tidemark::fail "$dir: ngspice exited with $code"
+# Lines of ngspice 45 that mark a fault. The singular-matrix warning also comes
+# from runs that recover through gmin stepping and exit 0, and a transient cut
+# short by a too small timestep goes on to the next command.
+namespace eval tidemark::spice {
+    variable faults {
+        {^\s*(error|fatal)}
+        {failed!\s*$}
+        {^\s*warning: singular matrix}
+        {timestep too small}
+        {simulation\(s\) aborted}
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {failed!\s*$} $line]
-            || [regexp -nocase {^\s*warning: .*(singular|timestep too small)} $line]} {
-            tidemark::fail "$dir: ngspice: [string trim $line]"
+    variable wrapper {^(Command terminated by signal|/usr/bin/time: |stdbuf: )}
+}
+
+proc tidemark::spice::fault {line} {
+    variable faults
+    foreach pattern $faults {
+        if {[regexp -nocase $pattern $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A deck echoes 'TM start WHERE' before each analysis and 'TM stop' after it,
+# and a fault line is reported with the WHERE it came under. Indented lines
+# that follow a fault line belong to it.
+proc tidemark::spice::check {dir output code} {
+    variable wrapper
+    set where {}
+    set found {}
+    set lines [split $output \n]
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {[regexp {^TM start (.+)$} $line -> where]} continue
+        if {$line eq "TM stop"} {
+            set where {}
+            continue
+        }
+        if {[fault $line]} {
+            set kind fault
+        } elseif {[regexp $wrapper $line]} {
+            set kind exit
+        } else {
+            continue
+        }
+        set text [string trim $line]
+        while {[regexp {^\s+\S} [lindex $lines $k+1]] && ![fault [lindex $lines $k+1]]} {
+            incr k
+            append text " " [string trim [lindex $lines $k]]
+        }
+        lappend found [list $kind $where $text]
+    }
+
+    if {$code ne "0"} {
+        set reasons {}
+        set place {}
+        foreach entry $found {
+            lassign $entry kind at text
+            if {[llength $reasons] == 0} {
+                set place $at
+            }
+            if {$text ni $reasons} {
+                lappend reasons $text
+            }
+        }
+        set message "$dir: [place $place]ngspice [expr {[string is integer -strict $code] ? "exited with" : "was"}] $code"
+        if {[llength $reasons] > 4} {
+            set reasons [concat [lrange $reasons 0 3] [list "and [expr {[llength $reasons] - 4}] more"]]
+        }
+        if {[llength $reasons] > 0} {
+            append message ": " [join $reasons "; "]
+        }
+        tidemark::fail $message
+    }
+    foreach entry $found {
+        lassign $entry kind at text
+        if {$kind eq "fault"} {
+            tidemark::fail "$dir: [place $at]ngspice: $text"
         }
     }
     return $output
+}
+
+proc tidemark::spice::place {where} {
+    return [expr {$where eq {} ? {} : "$where: "}]
 }
 
 proc tidemark::spice::run {dir} {
@@ -56,30 +159,35 @@ proc tidemark::spice::run {dir} {
 }
 
 # CPU seconds of one run, from the time wrapper's line
-proc tidemark::spice::cpu {output} {
+proc tidemark::spice::cpu {output {dir {}}} {
     foreach record [records $output] {
         if {[lindex $record 0] eq "cpu"} {
             return [expr {[number [lindex $record 1]] + [number [lindex $record 2]]}]
         }
     }
-    tidemark::fail "run output has no CPU time line"
+    tidemark::fail "[expr {$dir eq {} ? {} : "$dir: "}]run output has no CPU time line"
 }
 
 # RESULT LINES
-# Decks echo 'TM key value ...' lines; everything else in the output is ngspice's.
+# Decks echo 'TM key value ...' lines, and everything else in the output is
+# ngspice's. Words are split on white space, so a stray brace or quote cannot
+# break the list.
 proc tidemark::spice::records {output} {
     set records {}
     foreach line [split $output \n] {
         if {[string match "TM *" $line]} {
-            lappend records [lrange $line 1 end]
+            lappend records [lrange [regexp -all -inline {\S+} $line] 1 end]
         }
     }
     return $records
 }
 
-proc tidemark::spice::number {text} {
-    if {![string is double -strict $text]} {
-        tidemark::fail "ngspice value '$text' is not a number"
+# A plain decimal number only. Tcl would read nan, inf and hexadecimal too, and
+# nan stops expr with an error of its own.
+proc tidemark::spice::number {text {what "ngspice value"}} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+        || abs(double($text)) == Inf} {
+        tidemark::fail "$what '$text' is not a number"
     }
     return [expr {double($text)}]
 }
