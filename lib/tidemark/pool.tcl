@@ -14,20 +14,37 @@ proc tidemark::pool::size {} {
 }
 
 # Runs ngspice in every folder of the list, at most [size] at a time, and
-# returns a dict folder -> {code output}. Checking is left to the caller.
+# returns a dict folder -> {code output}. Checking is left to the caller. An
+# error inside the read handler would only reach bgerror and leave the loop
+# waiting, so it is kept and raised here with its trace once the other runs
+# are closed.
 proc tidemark::pool::run {dirs} {
     variable state
+    array unset state
     set state(queue) $dirs
-    set state(running) 0
+    set state(running) {}
     set state(results) {}
     set limit [size]
-    while {[llength $state(queue)] > 0 || $state(running) > 0} {
-        while {$state(running) < $limit && [llength $state(queue)] > 0} {
-            set dir [lindex $state(queue) 0]
-            set state(queue) [lrange $state(queue) 1 end]
-            start $dir
+    try {
+        while {([llength $state(queue)] > 0 || [llength $state(running)] > 0) && ![info exists state(error)]} {
+            while {[llength $state(running)] < $limit && [llength $state(queue)] > 0} {
+                set dir [lindex $state(queue) 0]
+                set state(queue) [lrange $state(queue) 1 end]
+                start $dir
+            }
+            vwait ::tidemark::pool::state(event)
         }
-        vwait ::tidemark::pool::state(event)
+    } on error {message options} {
+        set state(error) [list $message $options]
+    }
+
+    if {[info exists state(error)]} {
+        lassign $state(error) message options
+        foreach channel $state(running) {
+            finish $channel
+        }
+        array unset state
+        return -options $options $message
     }
     return $state(results)
 }
@@ -43,29 +60,41 @@ proc tidemark::pool::start {dir} {
     }
     fconfigure $channel -blocking 0 -translation auto
     set state(output,$channel) {}
-    incr state(running)
+    lappend state(running) $channel
     fileevent $channel readable [list ::tidemark::pool::collect $channel $dir]
 }
 
 proc tidemark::pool::collect {channel dir} {
     variable state
-    append state(output,$channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set code 1
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
-            set code [lindex $errorcode 2]
+    try {
+        append state(output,$channel) [read $channel]
+        if {![eof $channel]} {
+            return
         }
+        set code [finish $channel]
+        set output $state(output,$channel)
+        unset state(output,$channel)
+        tidemark::write_file [file join $dir output.txt] $output
+        dict set state(results) $dir [list $code $output]
+    } on error {message options} {
+        set state(error) [list $message $options]
     }
-    set output $state(output,$channel)
-    unset state(output,$channel)
-    tidemark::write_file [file join $dir output.txt] $output
-    dict set state(results) $dir [list $code $output]
-    incr state(running) -1
     set state(event) $dir
+}
+
+# Closes a run's channel and returns the exit code of the time wrapper, or
+# 'killed by SIGNAL' when the wrapper itself was killed.
+proc tidemark::pool::finish {channel} {
+    variable state
+    set state(running) [lsearch -all -inline -exact -not $state(running) $channel]
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        return [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {message options} {
+        return "killed by [lindex [dict get $options -errorcode] 2]"
+    }
+    return 0
 }
