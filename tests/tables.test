@@ -327,4 +327,52 @@ test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at
     list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
 } -result {1 1 1}
 
+# The settle test at 1.5 V, so that a tolerance taken from a fixed 1.2 V shows.
+# Every point block must measure the ending level, test it against the rail of
+# its own output edge, and run the other measures only when it passes.
+set levels15 [tidemark::tables::levels {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+    output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+    slew_derate_from_library 1} 1.5]
+
+proc blocks {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^echo TM start (.+)$} $line -> where]} {
+            set steps {}
+        } elseif {$line eq "echo TM stop"} {
+            dict set result $where $steps
+        } elseif {[regexp {^(meas tran \w+|if .*|else|end|echo TM point \S+ \S+ \S+ \w+)} $line -> step]} {
+            lappend steps $step
+        }
+    }
+    return $result
+}
+
+test tables-session-3 {each point tests the 1% settle at its output rail before it measures} -body {
+    set positive [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 positive_unate 1.5]]
+    set negative [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 negative_unate 1.5]]
+    list [dict keys $positive] [dict get $positive {point 1 1 rise}] [dict get $negative {point 0 1 rise}] \
+        [lsort -unique [lmap {where steps} $positive {lindex $steps 1}]] \
+        [lsort -unique [lmap {where steps} $negative {lindex $steps 1}]]
+} -result {{{point 0 0 rise} {point 0 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 0 rise} {point 1 0 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
+
+test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 1.5 V at both rails} -setup {
+    set dir [file join [scratch session] settle]
+} -body {
+    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 positive_unate 1.5]]
+    set steps {}
+    foreach {edge ending} {rise 1.4851 rise 1.4849 fall 0.0149 fall 0.0151} {
+        lappend steps "let ending = $ending" [lindex [dict get $positive "point 0 0 $edge"] 1] \
+            "echo TM settle $edge $ending in" else "echo TM settle $edge $ending out" end
+    }
+    tidemark::spice::prepare $dir "* settle test\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n[join $steps \n]\n.endc\n.end\n"
+    lmap record [tidemark::spice::records [tidemark::spice::run $dir]] {
+        if {[lindex $record 0] ne "settle"} continue
+        lrange $record 1 end
+    }
+} -cleanup {
+    file delete -force [scratch session]
+} -result {{rise 1.4851 in} {rise 1.4849 out} {fall 0.0149 in} {fall 0.0151 out}}
+
 cleanupTests

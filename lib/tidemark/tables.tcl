@@ -46,7 +46,9 @@ proc tidemark::tables::edge {sense inputEdge} {
 # quiet stretches cost few steps while every output edge gets at least
 # fifteen. The output must sit within 1% of its rail at the stop time, and
 # only then are the measures run, so an unsettled edge never prints an
-# ngspice error and is rerun with the time after the edge doubled.
+# ngspice error and is rerun with the time after the edge doubled. Each point
+# is wrapped in 'TM start' and 'TM stop' lines, which place any ngspice warning
+# at its point.
 proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
     variable start
     variable settle
@@ -74,6 +76,8 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
         set final [expr {$outputEdge eq "rise" ? $vdd : 0.0}]
         set from [expr {$inputEdge eq "rise" ? 0.0 : $vdd}]
         set to [expr {$vdd - $from}]
+
+        lappend lines "echo TM start point $i $j $inputEdge"
 
         # time after the edge and largest step
         if {$wait ne {}} {
@@ -118,7 +122,7 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
             "let tm_x = abs(delay) + transition" "set tm_settle_${inputEdge}_$j = \"\$&tm_x\"" \
             "set tm_slew_${inputEdge}_$j = \"\$&transition\"" \
             "echo TM point $i $j $inputEdge ok \$&delay \$&transition \$&charge" \
-            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end
+            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end "echo TM stop"
     }
     return [join $lines \n]
 }
@@ -350,27 +354,49 @@ proc tidemark::tables::deck {netlist corner netlistPath key sense levels slews l
 
 # RESULTS
 # Returns {done unsettled}: done maps {i j} to {delay transition charge} per
-# edge, unsettled maps {i j edge} to the wait it had.
-proc tidemark::tables::results {output dir} {
+# edge, unsettled maps {i j edge} to the wait it had. Given the points the deck
+# asked for (keys {i j edge}), each of them must come back once and no other.
+proc tidemark::tables::results {output dir {asked {}}} {
     set done {}
     set unsettled {}
+    set seen {}
     foreach record [tidemark::spice::records $output] {
         if {[lindex $record 0] ne "point"} continue
         lassign $record - i j edge status
         if {$edge ni {rise fall}} {
             tidemark::fail "$dir: point $i $j: unparsed edge '$edge'"
         }
+        set id [list $i $j $edge]
+        if {[dict exists $seen $id]} {
+            tidemark::fail "$dir: point $id came back twice"
+        }
+        if {[dict size $asked] > 0 && ![dict exists $asked $id]} {
+            tidemark::fail "$dir: point $id came back but was not asked for"
+        }
+        dict set seen $id {}
         if {$status eq "ok"} {
             set values [lrange $record 5 end]
             if {[llength $values] != 3} {
-                tidemark::fail "$dir: point $i $j $edge has [llength $values] values, not 3"
+                tidemark::fail "$dir: point $id has [llength $values] values, not 3"
             }
-            dict set done [list $i $j] $edge [lmap value $values {tidemark::spice::number $value}]
+            dict set done [list $i $j] $edge [lmap name {delay transition charge} value $values {
+                tidemark::spice::number $value "$dir: point $id: $name"
+            }]
         } elseif {$status eq "unsettled"} {
-            dict set unsettled [list $i $j $edge] [tidemark::spice::number [lindex $record 5]]
+            dict set unsettled $id [tidemark::spice::number [lindex $record 5] "$dir: point $id: wait"]
         } else {
-            tidemark::fail "$dir: point $i $j $edge: unparsed status '$status'"
+            tidemark::fail "$dir: point $id: unparsed status '$status'"
         }
+    }
+
+    set missing {}
+    foreach id [dict keys $asked] {
+        if {![dict exists $seen $id]} {
+            lappend missing $id
+        }
+    }
+    if {[llength $missing] > 0} {
+        tidemark::fail "$dir: point [lindex $missing 0] did not come back ([llength $missing] of [dict size $asked] points missing)"
     }
     return [list $done $unsettled]
 }
@@ -381,9 +407,11 @@ proc tidemark::tables::results {output dir} {
 # or {failed MESSAGE} for a job with a failed run. A job is a dict {tag
 # netlist path arcs grid}. Unsettled points go round again with twice the time
 # after each edge, at most three times, and a point still unsettled then
-# fails the job.
+# fails the job. Only project errors fail a job. Any other error stops the
+# whole run with its trace.
 proc tidemark::tables::simulate {jobs corner header} {
     variable doublings
+    variable settle
     set vdd [dict get $corner vdd]
     set levels [levels $header $vdd]
     set pending {}
@@ -405,31 +433,45 @@ proc tidemark::tables::simulate {jobs corner header} {
         dict for {task fixed} $pending {
             lassign $task tag key
             if {[dict exists $failed $tag]} continue
-            if {$round > $doublings} {
-                dict set failed $tag "[state_name $key] still unsettled after $doublings doublings"
-                continue
-            }
             set job [dict get $info $tag job]
-            set dir [tidemark::build_dir runs tables [dict get $corner name] $tag [state_name $key] round$round]
+            set slews [dict get $info $tag slews]
+            set loads [dict get $info $tag loads]
+
+            # A folder of an earlier run that went more rounds would stand beside
+            # this run's folders, so the state's folder starts empty.
+            set folder [tidemark::build_dir runs tables [dict get $corner name] $tag [state_name $key]]
+            if {$round == 0} {
+                file delete -force $folder
+            }
+            set dir [file join $folder round$round]
             tidemark::spice::prepare $dir [deck [dict get $job netlist] $corner [dict get $job path] $key \
-                [dict get $info $tag states $key] $levels [dict get $info $tag slews] \
-                [dict get $info $tag loads] $fixed]
-            dict set dirs $dir $task
+                [dict get $info $tag states $key] $levels $slews $loads $fixed]
+            dict set dirs $dir [list $tag $key [points $slews $loads $fixed]]
         }
         set outcomes [tidemark::pool::run [dict keys $dirs]]
+
         set next {}
         dict for {dir task} $dirs {
-            lassign $task tag key
+            lassign $task tag key asked
             if {[dict exists $failed $tag]} continue
             lassign [dict get $outcomes $dir] code output
-            if {[catch {
+            try {
                 tidemark::spice::check $dir $output $code
-                results $output $dir
-            } outcome]} {
-                dict set failed $tag $outcome
+                lassign [results $output $dir $asked] done unsettled
+                set cpu [tidemark::spice::cpu $output $dir]
+                if {[dict size $unsettled] > 0 && $round >= $doublings} {
+                    set id [lindex [dict keys $unsettled] 0]
+                    set others [expr {[dict size $unsettled] - 1}]
+                    tidemark::fail [format "%s: arc state %s, point %s%s: the output is still more than %g%% of VDD\
+                        off its rail at the stop time after %d doublings of the time after the edge (%g s)" \
+                        $dir [state_name $key] $id [expr {$others > 0 ? " (and $others more)" : ""}] \
+                        [expr {100.0 * $settle}] $doublings [dict get $unsettled $id]]
+                }
+            } trap TIDEMARK {message} {
+                dict set failed $tag $message
                 continue
             }
-            lassign $outcome done unsettled
+
             set count [dict size $unsettled]
             dict for {id edges} $done {
                 incr count [dict size $edges]
@@ -438,7 +480,7 @@ proc tidemark::tables::simulate {jobs corner header} {
                 }
             }
             dict set info $tag transients [expr {[dict get $info $tag transients] + $count}]
-            dict set info $tag cpu [expr {[dict get $info $tag cpu] + [tidemark::spice::cpu $output]}]
+            dict set info $tag cpu [expr {[dict get $info $tag cpu] + $cpu}]
             dict for {id wait} $unsettled {
                 dict set next [list $tag $key] $id [expr {2.0 * $wait}]
             }
@@ -456,7 +498,7 @@ proc tidemark::tables::simulate {jobs corner header} {
         set loads [dict get $entry loads]
         set expected [expr {[llength $slews] * [llength $loads]}]
         set states {}
-        if {[catch {
+        try {
             dict for {key sense} [dict get $entry states] {
                 set measured [dict get $entry measured $key]
                 if {[dict size $measured] != $expected} {
@@ -464,7 +506,7 @@ proc tidemark::tables::simulate {jobs corner header} {
                 }
                 dict set states $key [assemble $measured $sense $slews $loads $levels $vdd]
             }
-        } message]} {
+        } trap TIDEMARK {message} {
             dict set result $tag [dict create failed "$tag: $message"]
             continue
         }
