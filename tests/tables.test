@@ -214,7 +214,6 @@ test tables-check-8 {ngspice 45 on a missing model section exits 1 and its reaso
 } -result {DIR: ngspice exited with 1: ERROR, library file cornerMOSlv.lib, section definition mos_xx not found; ERROR: fatal error in ngspice, exit(1)}
 
 test tables-check-9 {a deck is refused before it runs when its model section or file is missing} -body {
-    set models [tidemark::kit_file models]
     set body "V1 in 0 1\nR1 in 0 1k\n.control\nop\n.endc\n.end\n"
     list [run_message missing "* x\n.lib cornerMOSlv.lib mos_xx\n$body"] \
         [run_message file "* x\n.lib cornerMOSxx.lib mos_tt\n$body"] \
