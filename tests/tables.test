@@ -399,14 +399,123 @@ test tables-grid-text-1 {two slews equal to six digits fail, six digits apart pa
 } -result {1 {c: index_1 values 0.1 and 0.1 do not rise when written to six digits} {set index_1 {0.1 0.100001}}}
 
 # RUN CHECKS
-test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run} -body {
-    list [catch {tidemark::spice::check run "x\nError: measure d1 out of interval\n" 0}] \
-        [catch {tidemark::spice::check run " meas tran d1 trig v(in) failed!\n" 0}] \
-        [catch {tidemark::spice::check run "fine\n" 3}] \
-        [catch {tidemark::spice::check run "fine\n" 0}]
-} -result {1 1 1 0}
+# The fault lines are copied from ngspice 45 output: the two decks
+# tests/cases/runs_singular.sp and runs_timestep.sp, and a deck that names a
+# section missing from cornerMOSlv.lib.
+proc check_message {output code} {
+    try {
+        tidemark::spice::check run $output $code
+    } trap TIDEMARK {message} {
+        return $message
+    }
+    return ok
+}
 
-cleanupTests
+proc run_message {name deck} {
+    set dir [file join [scratch check] $name]
+    try {
+        tidemark::spice::prepare $dir $deck
+        tidemark::spice::run $dir
+    } trap TIDEMARK {message} {
+        return [string map [list $dir DIR] $message]
+    } finally {
+        file delete -force [scratch check]
+    }
+    return ok
+}
+
+test tables-check-1 {an error line, a failed measure and a non-zero exit each fail a run, and a clean run passes} -body {
+    list [check_message "x\nError: measure d1 out of interval\n" 0] \
+        [check_message " meas tran d1 trig v(in) failed!\n" 0] \
+        [check_message "fine\n" 3] [check_message "fine\n" 0]
+} -result {{run: ngspice: Error: measure d1 out of interval} {run: ngspice: meas tran d1 trig v(in) failed!} {run: ngspice exited with 3} ok}
+
+test tables-check-2 {singular-matrix and timestep lines fail the point they came under} -body {
+    lmap text {
+        {Warning: singular matrix:  check node v1#branch}
+        {doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"}
+        {Error: Transient op failed, timestep too small}
+        {tran simulation(s) aborted}
+    } {
+        check_message "TM start point 0 0 rise\nNote: x\nTM stop\nTM start point 1 0 fall\n$text\n\nTM stop\n" 0
+    }
+} -result {{run: point 1 0 fall: ngspice: Warning: singular matrix:  check node v1#branch} {run: point 1 0 fall: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"} {run: point 1 0 fall: ngspice: Error: Transient op failed, timestep too small} {run: point 1 0 fall: ngspice: tran simulation(s) aborted}}
+
+test tables-check-3 {fault lines match in any case, and notes of a good run pass} -body {
+    list [check_message "WARNING: SINGULAR MATRIX:  check node out\n" 0] \
+        [check_message "error: no such vector\n" 0] \
+        [check_message "Note: Starting dynamic gmin stepping\n Reference value :  1.18190e-09\nNote: Transient op finished successfully\nNote: Simulation executed from .control section \n" 0]
+} -result {{run: ngspice: WARNING: SINGULAR MATRIX:  check node out} {run: ngspice: error: no such vector} ok}
+
+test tables-check-4 {a fault outside every point is reported without one, and the first fault wins} -body {
+    list [check_message "Error: before\nTM start point 0 0 rise\nError: during\nTM stop\n" 0] \
+        [check_message "TM start point 0 0 rise\nTM stop\nError: after\n" 0]
+} -result {{run: ngspice: Error: before} {run: ngspice: Error: after}}
+
+test tables-check-5 {a non-zero exit carries ngspice's own error lines, each once, four at most} -body {
+    list [check_message "ERROR, library file cornerMOSlv.lib, section definition mos_xx not found\n\nERROR: fatal error in ngspice, exit(1)\nCommand exited with non-zero status 1\nTM cpu 0.12 0.01\n" 1] \
+        [check_message "Error: Could not find include file /x.sp\n    While reading deck.sp\n\nERROR: fatal error in ngspice, exit(1)\n" 1] \
+        [check_message "TM start point 0 1 rise\nhi\nCommand terminated by signal 11\nTM cpu 0.00 0.00\n" 139] \
+        [check_message "TM start point 0 1 rise\nError: a\nError: b\nError: a\nError: c\nError: d\n" 1] \
+        [check_message "Error: a\nError: b\nError: c\nError: d\nError: e\n" 1] \
+        [check_message "" "killed by SIGKILL"]
+} -result {{run: ngspice exited with 1: ERROR, library file cornerMOSlv.lib, section definition mos_xx not found; ERROR: fatal error in ngspice, exit(1)} {run: ngspice exited with 1: Error: Could not find include file /x.sp While reading deck.sp; ERROR: fatal error in ngspice, exit(1)} {run: point 0 1 rise: ngspice exited with 139: Command terminated by signal 11} {run: point 0 1 rise: ngspice exited with 1: Error: a; Error: b; Error: c; Error: d} {run: ngspice exited with 1: Error: a; Error: b; Error: c; Error: d; and 1 more} {run: ngspice was killed by SIGKILL}}
+
+test tables-check-6 {ngspice 45 warns of a singular matrix under the point that ran the operating point} -body {
+    run_message singular [tidemark::read_file [file join $here cases runs_singular.sp]]
+} -result {DIR: point 0 1 rise: ngspice: Warning: singular matrix:  check node b}
+
+test tables-check-7 {ngspice 45 stops a runaway transient on a too small timestep and goes on} -body {
+    run_message timestep [tidemark::read_file [file join $here cases runs_timestep.sp]]
+} -result {DIR: point 0 0 fall: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "a"}
+
+test tables-check-8 {ngspice 45 on a missing model section exits 1 and its reason reaches the message} -setup {
+    set dir [file join [scratch check] section]
+    file mkdir $dir
+    file copy [tidemark::kit_file spiceinit] [file join $dir .spiceinit]
+    tidemark::write_file [file join $dir deck.sp] "* missing section\n.lib cornerMOSlv.lib mos_xx\nV1 in 0 1\nR1 in 0 1k\n.control\nop\n.endc\n.end\n"
+} -body {
+    try {
+        tidemark::spice::run $dir
+    } trap TIDEMARK {message} {
+        string map [list $dir DIR] $message
+    }
+} -cleanup {
+    file delete -force [scratch check]
+} -result {DIR: ngspice exited with 1: ERROR, library file cornerMOSlv.lib, section definition mos_xx not found; ERROR: fatal error in ngspice, exit(1)}
+
+test tables-check-9 {a deck is refused before it runs when its model section or file is missing} -body {
+    set body "V1 in 0 1\nR1 in 0 1k\n.control\nop\n.endc\n.end\n"
+    list [run_message missing "* x\n.lib cornerMOSlv.lib mos_xx\n$body"] \
+        [run_message file "* x\n.lib cornerMOSxx.lib mos_tt\n$body"] \
+        [run_message upper "* x\n.lib cornerMOSlv.lib MOS_TT\n$body"] \
+        [run_message mismatch "* x\n.lib cornerMOSlv.lib mos_tt_mismatch\n$body"] \
+        [run_message none "* x\n$body"]
+} -match glob -result {{DIR: model file */ngspice/models/cornerMOSlv.lib has no section mos_xx} {DIR: model file */ngspice/models/cornerMOSxx.lib is missing} ok ok ok}
+
+test tables-check-10 {a refused deck leaves no run folder} -body {
+    set dir [file join [scratch check] refused]
+    try {
+        tidemark::spice::prepare $dir "* x\n.lib cornerMOSlv.lib mos_xx\n.end\n"
+    } trap TIDEMARK {message} {
+        list [string match "*has no section mos_xx" $message] [file exists $dir]
+    }
+} -result {1 0}
+
+test tables-check-11 {only plain finite decimal numbers are read as values} -body {
+    lmap text {1.5e-11 -4.5E-15 .5 7 nan inf 0x10 1e400 failed {}} {
+        try {
+            tidemark::spice::number $text "delay"
+        } trap TIDEMARK {message} {
+            set message
+        }
+    }
+} -result {1.5e-11 -4.5e-15 0.5 7.0 {delay 'nan' is not a number} {delay 'inf' is not a number} {delay '0x10' is not a number} {delay '1e400' is not a number} {delay 'failed' is not a number} {delay '' is not a number}}
+
+test tables-check-12 {the CPU line is required and its absence names the run folder} -body {
+    list [tidemark::spice::cpu "x\nTM cpu 0.50 0.25\n" run] \
+        [catch {tidemark::spice::cpu "x\n" run} message] $message
+} -result {0.75 1 {run: run output has no CPU time line}}
 
 # INPUT CAPACITANCE AGAINST A SECOND DECK
 # inv_1 at the fastest slew and lightest load, from a one-point table run and
@@ -486,3 +595,53 @@ test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at
     set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels positive_unate 1.2 {{1 1 fall} 8e-09}]
     list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
 } -result {1 1 1}
+
+# The settle test at 1.5 V, so that a tolerance taken from a fixed 1.2 V shows.
+# Every point block must measure the ending level, test it against the rail of
+# its own output edge, and run the other measures only when it passes.
+set levels15 [tidemark::tables::levels {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+    output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+    slew_derate_from_library 1} 1.5]
+
+proc blocks {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^echo TM start (.+)$} $line -> where]} {
+            set steps {}
+        } elseif {$line eq "echo TM stop"} {
+            dict set result $where $steps
+        } elseif {[regexp {^(meas tran \w+|if .*|else|end|echo TM point \S+ \S+ \S+ \w+)} $line -> step]} {
+            lappend steps $step
+        }
+    }
+    return $result
+}
+
+test tables-session-3 {each point tests the 1% settle at its output rail before it measures} -body {
+    set positive [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 positive_unate 1.5]]
+    set negative [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 negative_unate 1.5]]
+    list [dict keys $positive] [dict get $positive {point 1 1 rise}] [dict get $negative {point 0 1 rise}] \
+        [lsort -unique [lmap {where steps} $positive {lindex $steps 1}]] \
+        [lsort -unique [lmap {where steps} $negative {lindex $steps 1}]]
+} -result {{{point 0 0 rise} {point 0 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 0 rise} {point 1 0 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
+
+test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 1.5 V at both rails} -setup {
+    set dir [file join [scratch session] settle]
+} -body {
+    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 positive_unate 1.5]]
+    set steps {}
+    foreach {edge ending} {rise 1.4851 rise 1.4849 fall 0.0149 fall 0.0151} {
+        lappend steps "let ending = $ending" [lindex [dict get $positive "point 0 0 $edge"] 1] \
+            "echo TM settle $edge $ending in" else "echo TM settle $edge $ending out" end
+    }
+    tidemark::spice::prepare $dir "* settle test\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n[join $steps \n]\n.endc\n.end\n"
+    lmap record [tidemark::spice::records [tidemark::spice::run $dir]] {
+        if {[lindex $record 0] ne "settle"} continue
+        lrange $record 1 end
+    }
+} -cleanup {
+    file delete -force [scratch session]
+} -result {{rise 1.4851 in} {rise 1.4849 out} {fall 0.0149 in} {fall 0.0151 out}}
+
+cleanupTests
