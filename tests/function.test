@@ -54,6 +54,10 @@ test function-fail-1 {an ngspice error line fails the cell and writes nothing} -
     run_with error sg13g2_inv_1
 } -match glob -result {1 0 {sg13g2_inv_1: *: ngspice: Error: no such vector}}
 
+test function-fail-5 {a singular-matrix warning fails the cell naming the operating point} -body {
+    run_with singular sg13g2_inv_1
+} -match glob -result {1 0 {sg13g2_inv_1: *: untied state 1: ngspice: Warning: singular matrix:  check node y}}
+
 test function-fail-2 {a non-zero exit fails the cell and writes nothing} -body {
     run_with exit sg13g2_inv_1
 } -match glob -result {1 0 {sg13g2_inv_1: *: ngspice exited with 1}}

@@ -48,17 +48,20 @@ proc tidemark::function::deck {netlist corner netlistPath released} {
         foreach pin $outputs {
             lappend steps "alter rtie_$pin 10meg"
         }
-        lappend steps op "echo TM begin tied $index" "print all" "echo TM end"
+        lappend steps "echo TM start tied state $index" op "echo TM stop" \
+            "echo TM begin tied $index" "print all" "echo TM end"
         foreach pin $outputs {
             lappend steps "alter rtie_$pin 1e15"
         }
-        lappend steps op "echo TM begin untied $index" "print all" "echo TM end"
+        lappend steps "echo TM start untied state $index" op "echo TM stop" \
+            "echo TM begin untied $index" "print all" "echo TM end"
         if {$index in $released} {
             foreach rail {0 1} {
                 foreach pin $outputs {
                     lappend steps "alter rhold_$pin 1k" "alter vhold_$pin dc=[expr {$rail ? $vdd : 0}]"
                 }
-                lappend steps op "echo TM begin held$rail $index" "print all" "echo TM end"
+                lappend steps "echo TM start held$rail state $index" op "echo TM stop" \
+                    "echo TM begin held$rail $index" "print all" "echo TM end"
             }
             foreach pin $outputs {
                 lappend steps "alter rhold_$pin 1e15"

@@ -3,6 +3,7 @@
 case "$FAKE_MODE" in
     error)   ngspice "$@"; echo "Error: no such vector"; exit 0 ;;
     exit)    ngspice "$@"; exit 1 ;;
+    singular) ngspice "$@" | sed '/^TM start untied state 1$/a Warning: singular matrix:  check node y'; exit 0 ;;
     missing) ngspice "$@" | sed '/^TM begin untied 1$/,/^TM end$/d'; exit 0 ;;
     *)       exec ngspice "$@" ;;
 esac

@@ -28,7 +28,7 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE view, LEF, Liberty header and `cornerMOSlv.lib` |
 | OpenSTA (`sta`) and Yosys | read the written libraries (through signoff) |
 | `signoff` | the project's sign-off, which the project needs and does not contain |
-| GNU make and GNU time | the build and the CPU time of each ngspice run |
+| GNU make, GNU time and stdbuf (GNU coreutils) | the build, the CPU time of each ngspice run, and line-buffered ngspice output so that a warning is placed at its grid point |
 
 `.ci/run` installs the Debian packages it needs, checks that the rest is present and names anything missing, and calls `make test`.
 
