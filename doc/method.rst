@@ -56,6 +56,18 @@ Index grids
 
 ``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. Misses are ranked by their error over the bound. That one order picks the worst table of a grid cell, the midpoints that refinement adds first while an axis has room, and the worst miss that the grid report names. It stops after two passes or six added points per axis and checks the final grid with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is given in the grid report (``reports/grids_CORNER.txt``). A cell that misses 5% or 2 ps at a centre is left out of the library and listed in ``signoff/pending`` with its error. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
 
+Failed runs
+-----------
+
+A run fails on any of these, and the message names the run folder and the grid point or DC state that was being simulated, because every deck echoes a marker before each analysis:
+
+* an ngspice line that starts with ``Error`` or ``Fatal``, a measure that prints ``failed!``, ``Warning: singular matrix``, ``Timestep too small`` or ``simulation(s) aborted``;
+* a non-zero exit, reported with ngspice's own error lines;
+* a point that the deck asked for and did not get back, or a value that is not a plain decimal number;
+* a ``.lib`` section that ``cornerMOSlv.lib`` does not hold, which is looked up before the deck runs.
+
+The singular-matrix warning fails a run even when ngspice recovers and exits 0. A failed step exits non-zero and leaves none of its own output for the failed cell. The tables step first deletes the corner's library and the cells' ``tables.dict``, then writes the library from the cells that passed, and writes none when no cell passed. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
+
 Not built yet
 -------------
 
