@@ -2,6 +2,7 @@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
+.option method=gear
 .param from=0 to=@VDD@ ramp=@RAMP@ cload=@CLOAD@
 
 * SUPPLIES AND SIDE INPUTS
