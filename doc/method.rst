@@ -45,7 +45,7 @@ area                   SIZE of the cell in the kit's LEF
 
 One ngspice session serves one arc state over the whole grid (``decks/arc.sp``). Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
 
-Every transient uses Gear integration (``.option method=gear``). With the default trapezoidal method, one centre run of ``make grids`` at commit fee93bb (``sg13g2_nand3b_1``, A_N falling with B = C = 1, 38.1 ps and 0.24 pF) reached its stop time and was then aborted by ``Timestep too small`` on a 6e-24 s remainder, which the run check rightly fails. With Gear the same grids came out unchanged with no such line, in 744 s of CPU against 1067 s, and the delay of that point moved by 0.02 ps.
+Every transient uses Gear integration (``.option method=gear``). With the default trapezoidal method, one centre run of ``make grids`` at commit fee93bb (``sg13g2_nand3b_1``, A_N falling with B = C = 1, 57.6 ps and 0.24 pF) reached its stop time and was then aborted by ``Timestep too small`` on a 6e-24 s remainder, which the run check fails. With Gear, ``make grids`` at commit ba664db gave the same grids with no such line, in 749 s of CPU against 1067 s at commit a14b13f, and a rerun of that one point moved its delay by 0.02 ps.
 
 Points run slew by slew with the load rising. The time after the edge and the largest time step follow the settling time and output slew of the nearest point already run, so quiet stretches cost few steps while every output edge gets at least fifteen. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
 
