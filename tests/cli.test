@@ -9,34 +9,19 @@ set root [file dirname $here]
 set scratch [scratch cli]
 file delete -force $scratch
 
-# Runs bin/tidemark and returns {exit output} with stdout and stderr joined.
-proc tidemark {args} {
-    set code 0
-    if {[catch {exec env PDK=ihp-sg13g2 TIDEMARK_JOBS=2 [file join $::root bin tidemark] {*}$args 2>@1} output options]} {
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set code [lindex $errorcode 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output]
-}
-
 # A build and configuration of their own, with a 2 x 2 grid for inv_1 and
 # nand2_1 so that their tables run in a few seconds.
 proc small_build {} {
     global scratch
     file delete -force $scratch
-    file mkdir $scratch
-    file copy [file join $::root config] [file join $scratch config]
+    config_copy [file join $scratch config]
     foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
         file copy [file join $::here cases grid_inv_1_small.tcl] [file join $scratch config grids $cell.tcl]
     }
     set ::env(TIDEMARK_BUILD) [file join $scratch build]
     set ::env(TIDEMARK_CONFIG) [file join $scratch config]
     foreach step {netlist function arcs} {
-        lassign [tidemark $step sg13g2_inv_1 sg13g2_nand2_1] code output
+        lassign [run_tidemark $step sg13g2_inv_1 sg13g2_nand2_1] code output
         if {$code != 0} {
             error "$step step failed: $output"
         }
@@ -66,7 +51,7 @@ test cli-tables-1 {a failed cell is left out, and the library holds the cells th
     set library [plant_earlier_run]
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
     set ::env(FAIL_CELL) sg13g2_nand2_1
-    lassign [tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
+    lassign [run_tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
     set tree [tidemark::liberty::parse $library]
     list $code [regexp {sg13g2_nand2_1: FAILED: .*ngspice exited with 1} $output] \
         [tidemark::liberty::cell_names $tree] \
@@ -82,7 +67,7 @@ test cli-tables-2 {a run in which no cell passes writes no library and removes t
     set library [plant_earlier_run]
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
     set ::env(FAIL_CELL) sg13g2_
-    lassign [tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
+    lassign [run_tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
     list $code [regexp {no cell passed at typ_1p20V_25C, so no library is written} $output] [file exists $library] \
         [file exists [tidemark::build_dir cells sg13g2_inv_1 typ_1p20V_25C tables.dict]] \
         [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C tables.dict]]
@@ -92,12 +77,12 @@ test cli-tables-2 {a run in which no cell passes writes no library and removes t
 
 # PENDING LIST
 test cli-pending-1 {a row whose key and reason ran together fails naming the file and line} -body {
-    tidemark pending [file join $here cases pending_run_together]
+    run_tidemark pending [file join $here cases pending_run_together]
 } -match glob -result "1 {tidemark pending: */tests/cases/pending_run_together line 2: a row needs a key, two spaces and a reason: 'todo:step5:threshold-shiftnot built yet'}"
 
 test cli-pending-2 {the step prints the file it was given} -body {
     set path [file join $here cases pending_one_row]
-    lassign [tidemark pending $path] code output
+    lassign [run_tidemark pending $path] code output
     list $code [string equal [lindex [split $output \n] 0] "$path: 1 rows"]
 } -result {0 1}
 

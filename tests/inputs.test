@@ -12,7 +12,6 @@ package require tidemark
 source [file join $here support.tcl]
 set cases [file join $here cases]
 set scratch [scratch inputs]
-set bin [file join [file dirname $here] bin tidemark]
 set runs 0
 
 # A run's folders: corners is a case's corner table or "" for the committed
@@ -20,11 +19,7 @@ set runs 0
 proc setup {corners kit} {
     global scratch cases here runs
     set dir [file join $scratch [incr runs]]
-    set config [file join $dir config]
-    file mkdir $config
-    foreach path [glob -directory [file join [file dirname $here] config] *] {
-        file copy $path $config
-    }
+    set config [config_copy [file join $dir config]]
     if {$corners ne ""} {
         file copy -force [file join $cases inputs_corners_$corners.tcl] [file join $config corners.tcl]
     }
@@ -61,7 +56,7 @@ proc run {run args} {
         set ::env(PDK_ROOT) [dict get $run pdk]
     }
     try {
-        set code [catch {exec [info nameofexecutable] $::bin {*}$args 2>@1} output options]
+        return [run_tidemark {*}$args]
     } finally {
         foreach name $names {
             if {[dict exists $saved $name]} {
@@ -71,15 +66,6 @@ proc run {run args} {
             }
         }
     }
-    if {!$code} {
-        return [list 0 $output]
-    }
-    set status [dict get $options -errorcode]
-    if {[lindex $status 0] ne "CHILDSTATUS"} {
-        return -options $options $output
-    }
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list [lindex $status 2] $output]
 }
 
 # Outputs of the netlist step under a build folder

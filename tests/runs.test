@@ -138,8 +138,7 @@ test runs-results-1 {a point that comes back twice or unasked, or with a garbled
 # A corner table whose typical section is misspelt: both steps refuse to run
 # and no ngspice folder is made.
 test runs-section-1 {a corner section missing from cornerMOSlv.lib stops both steps before ngspice runs} -setup {
-    set config [file join $scratch config]
-    file copy [file join $::tidemark::home config] $config
+    set config [config_copy [file join $scratch config]]
     set table [tidemark::read_file [file join $config corners.tcl]]
     tidemark::write_file [file join $config corners.tcl] [string map {"section mos_tt vdd 1.20 temp 25 " "section mos_xx vdd 1.20 temp 25 "} $table]
     set ::env(TIDEMARK_CONFIG) $config

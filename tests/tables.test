@@ -169,10 +169,7 @@ test tables-leave-3 {the reason names the centre, the error, the table and the s
 # Each test writes one grid file into a scratch copy of config/ and points
 # TIDEMARK_CONFIG at the copy.
 proc grid_config {name text} {
-    set folder [scratch $name]
-    file delete -force $folder
-    file mkdir [file dirname $folder]
-    file copy [file join $::tidemark::home config] $folder
+    set folder [config_copy [scratch $name]]
     tidemark::write_file [file join $folder grids tidemark_test_cell.tcl] $text
     set ::env(TIDEMARK_CONFIG) $folder
     return $folder
