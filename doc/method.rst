@@ -70,6 +70,13 @@ A run fails on any of these, and the message names the run folder and the grid p
 
 The singular-matrix warning fails a run even when ngspice recovers and exits 0. A failed step exits non-zero and leaves none of its own output for the failed cell. The tables step first deletes the corner's library and the cells' ``tables.dict``, then writes the library from the cells that passed, and writes none when no cell passed. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
 
+Error against the kit
+---------------------
+
+``bin/tidemark histograms`` reports the error of our tables against the kit's per arc class, that is per timing type and table. Most classes come from signoff's reference table of the last run (``build/signoff/tide-mark/models/reference.CORNER.csv``). Signoff does not simulate ``three_state_disable`` and leaves it out of that table, so we measure every class of our library that the table lacks ourselves. Each of our grid points that lies inside the kit table's index is compared with the kit's table of the same cell, arc and table, interpolated bilinearly at that point. Each kit table is read on its own index, because a cell's fall tables can have another load index than its rise tables (``sg13g2_ebufn_2``). Points outside the kit's index are never extrapolated. They are left out and counted in the report. Our library and the kit's must agree in time and load units and in every threshold, and a missing or garbled file fails the step.
+
+The report (``reports/reference_CORNER.txt``) lists the two sources apart.
+
 Not built yet
 -------------
 

@@ -110,4 +110,125 @@ test report-reference-6 {a table with no rows fails} -body {
     reference_of $header
 } -returnCodes error -match glob -result {*no rows}
 
+test report-reference-7 {a missing reference table fails naming the file} -body {
+    tidemark::report::reference /nonexistent/reference.typ_1p20V_25C.csv
+} -returnCodes error -result {file /nonexistent/reference.typ_1p20V_25C.csv is missing}
+
+# OWN COMPARISON WITH THE KIT
+# report_own.lib holds our tables of tribuf_1 on a grid off the kit's, and
+# report_kit.lib the kit-like tables, whose fall tables start their load
+# index above the rise tables.
+set own [file join $here cases report_own.lib]
+set kit [file join $here cases report_kit.lib]
+set combinational {{combinational cell_rise} {combinational rise_transition}
+    {combinational cell_fall} {combinational fall_transition}}
+
+# A case file with some text replaced, under build/tests
+proc variant {name map} {
+    set path [file join [scratch report-own] $name]
+    set text [tidemark::read_file [file join $::here cases $name]]
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "variant of $name changes nothing"
+    }
+    tidemark::write_file $path $changed
+    return $path
+}
+
+proc end_variants {} {
+    file delete -force [scratch report-own]
+}
+
+proc table_of {index1 index2 values} {
+    dict create index_1 $index1 index_2 $index2 values $values
+}
+
+# At slew 1.1 and load 0.14 (the last interval of both kit axes, u = v = 0.6)
+# the kit's corners 0.160, 0.310, 0.250 and 0.420 give
+# 0.4*0.4*0.160 + 0.4*0.6*0.310 + 0.6*0.4*0.250 + 0.6*0.6*0.420 = 0.3112,
+# and our 0.330 is off it by 0.0188 / 0.3112 = 6.0411%.
+test report-own-1 {the error at a point off the kit grid in both axes, by hand} -body {
+    set measured [tidemark::report::own_comparison $own $kit $combinational]
+    format %.4f [lindex [dict get $measured {three_state_disable cell_rise} errors] end]
+} -result 6.0411
+
+test report-own-2 {fall tables are read on the kit's own fall index} -body {
+    set measured [tidemark::report::own_comparison $own $kit $combinational]
+    lmap class {{three_state_disable cell_rise} {three_state_disable cell_fall}} {
+        list [dict get $measured $class count] [dict get $measured $class skipped]
+    }
+} -result {{9 0} {6 3}}
+
+test report-own-3 {a class in signoff's table is not measured again, every other class is} -body {
+    dict keys [tidemark::report::own_comparison $own $kit {{combinational cell_rise} {combinational cell_fall}}]
+} -result {{combinational rise_transition} {combinational fall_transition} {three_state_disable cell_rise} {three_state_disable rise_transition} {three_state_disable cell_fall} {three_state_disable fall_transition}}
+
+test report-own-4 {skipped points are counted in the report text} -body {
+    set measured [tidemark::report::own_comparison $own $kit $combinational]
+    set text [tidemark::report::own_text $measured build/lib/typ_1p20V_25C.lib report_kit.lib]
+    list [regexp {not in signoff's reference table} $text] [regexp {three_state_disable cell_rise \| 9 \| } $text] \
+        [lindex [split $text \n] end]
+} -result {1 1 {Grid points outside the kit's index, left out: three_state_disable cell_fall 3, three_state_disable fall_transition 3.}}
+
+test report-own-5 {a library with no class outside signoff's table adds none and says so in one line} -body {
+    set known [concat $combinational {{three_state_disable cell_rise} {three_state_disable rise_transition}
+        {three_state_disable cell_fall} {three_state_disable fall_transition}}]
+    set measured [tidemark::report::own_comparison $own /nonexistent/kit.lib $known]
+    list [dict size $measured] [tidemark::report::own_text $measured build/lib/typ_1p20V_25C.lib kit.lib]
+} -result {0 {Every class of build/lib/typ_1p20V_25C.lib is in signoff's reference table, so no class is added from our own comparison.}}
+
+test report-own-6 {a cell the kit lacks fails naming the cell} -body {
+    tidemark::report::own_comparison [variant report_own.lib {tribuf_1 tribuf_2}] $kit $combinational
+} -cleanup end_variants -returnCodes error -match glob -result {liberty */report_kit.lib: cell tribuf_2 is missing}
+
+test report-own-7 {an arc the kit lacks fails naming the cell and arc} -body {
+    tidemark::report::own_comparison $own [variant report_kit.lib {three_state_disable three_state_enable}] $combinational
+} -cleanup end_variants -returnCodes error -match glob \
+    -result {tribuf_1: TE_B -> Z three_state_disable positive_unate cell_rise is missing from the kit's */report_kit.lib}
+
+test report-own-8 {an arc that stands twice in the kit fails} -body {
+    tidemark::report::own_comparison $own [file join $here cases report_kit_twice.lib] $combinational
+} -returnCodes error -match glob \
+    -result {tribuf_1: TE_B -> Z three_state_disable positive_unate cell_rise stands 2 times in the kit's */report_kit_twice.lib}
+
+test report-own-9 {a garbled library fails naming the file and line} -body {
+    tidemark::report::own_comparison [variant report_own.lib {{area : 10;} {area : 10}}] $kit $combinational
+} -cleanup end_variants -returnCodes error -match glob -result {liberty */report_own.lib line 4*: ';' missing after attribute area}
+
+test report-own-10 {a missing library fails naming the file} -body {
+    tidemark::report::own_comparison /nonexistent/typ_1p20V_25C.lib $kit $combinational
+} -returnCodes error -result {liberty file /nonexistent/typ_1p20V_25C.lib is missing}
+
+test report-own-11 {thresholds that differ from the kit's fail} -body {
+    tidemark::report::own_comparison $own [variant report_kit.lib {{output_threshold_pct_rise : 50} {output_threshold_pct_rise : 55}}] $combinational
+} -cleanup end_variants -returnCodes error -match glob \
+    -result {output_threshold_pct_rise is '50' in */report_own.lib but '55' in */report_kit.lib}
+
+test report-own-12 {a point on the end of the kit index is compared, one just past it is skipped} -body {
+    set kitTable [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}]
+    list [lindex [tidemark::report::compare_table t [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}] $kitTable] 1] \
+        [lindex [tidemark::report::compare_table t [table_of {0.1 1.5000001} {0.01 0.2} {{1 2} {3 4}}] $kitTable] 1] \
+        [lindex [tidemark::report::compare_table t [table_of {0.1 1.5} {0.0099999 0.2} {{1 2} {3 4}}] $kitTable] 1]
+} -result {0 2 2}
+
+test report-own-13 {a kit table whose rows do not fit its index fails} -body {
+    tidemark::report::compare_table t [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}] \
+        [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3}}]
+} -returnCodes error -result {t: the kit's table has a row of 1 values for a 2x2 index}
+
+test report-own-14 {a kit index that is not increasing fails} -body {
+    tidemark::report::compare_table t [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}] \
+        [table_of {0.1 1.5} {0.2 0.01} {{1 2} {3 4}}]
+} -returnCodes error -result {t: the kit's index_2 (0.2 0.01) is not increasing}
+
+test report-own-15 {a table with no point inside the kit index fails} -body {
+    tidemark::report::compare_table t [table_of {2 3} {0.01 0.2} {{1 2} {3 4}}] \
+        [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}]
+} -returnCodes error -result {t: none of our 4 grid points lies inside the kit's index}
+
+test report-own-16 {a kit value of zero fails} -body {
+    tidemark::report::compare_table t [table_of {0.1 1.5} {0.01 0.2} {{1 2} {3 4}}] \
+        [table_of {0.1 1.5} {0.01 0.2} {{1 2} {0 4}}]
+} -returnCodes error -result {t: the kit's table is zero at 1.5, 0.01}
+
 cleanupTests

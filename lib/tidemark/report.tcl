@@ -75,7 +75,6 @@ namespace eval tidemark::report {
 }
 
 proc tidemark::report::reference {path} {
-    variable edges
     set lines [split [string trim [tidemark::read_file $path]] \n]
     set columns [split [lindex $lines 0] ,]
     foreach name {cell timing_type table own_ps kit_ps} {
@@ -110,20 +109,25 @@ proc tidemark::report::reference {path} {
     }
     set result {}
     dict for {class values} $errors {
-        set counts [lrepeat [expr {[llength $edges] + 1}] 0]
-        foreach value $values {
-            set bin [llength $edges]
-            foreach edge $edges position [lsearch -all $edges *] {
-                if {$value < $edge} {
-                    set bin $position
-                    break
-                }
-            }
-            lset counts $bin [expr {[lindex $counts $bin] + 1}]
-        }
-        dict set result $class [dict create count [llength $values] median [median $values] histogram $counts]
+        dict set result $class [summary $values]
     }
     return $result
+}
+
+proc tidemark::report::summary {values} {
+    variable edges
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach value $values {
+        set bin [llength $edges]
+        foreach edge $edges position [lsearch -all $edges *] {
+            if {$value < $edge} {
+                set bin $position
+                break
+            }
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return [dict create count [llength $values] median [median $values] histogram $counts]
 }
 
 proc tidemark::report::median {values} {
@@ -139,15 +143,20 @@ proc tidemark::report::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-proc tidemark::report::histogram_text {classes} {
+proc tidemark::report::bin_labels {} {
     variable edges
-    set heading [list "arc class" rows "median %"]
+    set labels {}
     set previous 0
     foreach edge $edges {
-        lappend heading "$previous-$edge%"
+        lappend labels "$previous-$edge%"
         set previous $edge
     }
-    lappend heading ">=$previous%"
+    lappend labels ">=$previous%"
+    return $labels
+}
+
+proc tidemark::report::histogram_text {classes} {
+    set heading [list "arc class" rows "median %" {*}[bin_labels]]
     set lines [list [join $heading " | "]]
     dict for {class entry} $classes {
         lappend lines [join [concat [list $class [dict get $entry count] [format %.2f [dict get $entry median]]] \
@@ -155,3 +164,158 @@ proc tidemark::report::histogram_text {classes} {
     }
     return [join $lines \n]
 }
+
+# OWN COMPARISON WITH THE KIT
+# Signoff's reference table has no rows of a timing type it does not
+# simulate (three_state_disable). Every class of our library that the table
+# lacks is measured here instead: each of our grid points inside the kit
+# table's index against the kit table interpolated bilinearly at that point.
+# Points outside the kit's index are counted, never extrapolated. Returns,
+# per class, the errors, the skipped count and the summary.
+proc tidemark::report::own_comparison {ownPath kitPath known} {
+    set ours [tidemark::liberty::parse $ownPath]
+    set kit {}
+    set kitTables {}
+    set measured {}
+    foreach cell [tidemark::liberty::cell_names $ours] {
+        foreach table [tidemark::liberty::tables $ours $cell] {
+            set class "[dict get $table timing_type] [dict get $table table]"
+            if {$class in $known} continue
+            if {$kit eq ""} {
+                set kit [tidemark::liberty::parse $kitPath]
+                same_measure $ours $kit
+            }
+            if {![dict exists $kitTables $cell]} {
+                dict set kitTables $cell [tidemark::liberty::tables $kit $cell]
+            }
+            set what "[tidemark::arcs::describe_arc $cell [tidemark::arcs::key $cell $table]] [dict get $table table]"
+            set match [kit_table $what $table [dict get $kitTables $cell] $cell $kitPath]
+            lassign [compare_table $what $table $match] points outside
+            if {![dict exists $measured $class]} {
+                dict set measured $class [dict create errors {} skipped 0]
+            }
+            dict with measured $class {
+                lappend errors {*}$points
+                incr skipped $outside
+            }
+        }
+    }
+    dict for {class entry} $measured {
+        dict set measured $class [dict merge $entry [summary [dict get $entry errors]]]
+    }
+    return $measured
+}
+
+# Index values only mean the same slew and load, and delays the same
+# crossing, where units and thresholds agree.
+proc tidemark::report::same_measure {ours kit} {
+    set names [list time_unit capacitive_load_unit {*}$::tidemark::liberty::thresholds]
+    set ownHeader [tidemark::liberty::header $ours]
+    set kitHeader [tidemark::liberty::header $kit]
+    foreach name $names {
+        set own [dict get $ownHeader $name]
+        set theirs [dict get $kitHeader $name]
+        if {[string is double -strict $own] && [string is double -strict $theirs]} {
+            set differ [expr {$own != $theirs}]
+        } else {
+            set differ [expr {$own ne $theirs}]
+        }
+        if {$differ} {
+            tidemark::fail "$name is '$own' in [dict get $ours file] but '$theirs' in [dict get $kit file]"
+        }
+    }
+}
+
+proc tidemark::report::kit_table {what table candidates cell kitPath} {
+    set wanted [tidemark::arcs::key $cell $table]
+    set found {}
+    foreach candidate $candidates {
+        if {[dict get $candidate table] eq [dict get $table table]
+                && [tidemark::arcs::same $wanted [tidemark::arcs::key $cell $candidate]]} {
+            lappend found $candidate
+        }
+    }
+    switch -- [llength $found] {
+        0 { tidemark::fail "$what is missing from the kit's $kitPath" }
+        1 { return [lindex $found 0] }
+        default { tidemark::fail "$what stands [llength $found] times in the kit's $kitPath" }
+    }
+}
+
+proc tidemark::report::check_shape {what whose table} {
+    foreach name {index_1 index_2} {
+        set index [dict get $table $name]
+        if {[llength $index] < 2} {
+            tidemark::fail "$what: $whose $name has [llength $index] values, not two or more"
+        }
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            if {!($low < $high)} {
+                tidemark::fail "$what: $whose $name ($index) is not increasing"
+            }
+        }
+    }
+    set rows [dict get $table values]
+    set size [llength [dict get $table index_1]]x[llength [dict get $table index_2]]
+    if {[llength $rows] != [llength [dict get $table index_1]]} {
+        tidemark::fail "$what: $whose table has [llength $rows] rows for a $size index"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength [dict get $table index_2]]} {
+            tidemark::fail "$what: $whose table has a row of [llength $row] values for a $size index"
+        }
+    }
+}
+
+# Returns the percent errors in our table's row order and the number of our
+# points outside the kit's index.
+proc tidemark::report::compare_table {what own kit} {
+    check_shape $what our $own
+    check_shape $what "the kit's" $kit
+    set index1 [dict get $kit index_1]
+    set index2 [dict get $kit index_2]
+    set errors {}
+    set outside 0
+    foreach x [dict get $own index_1] row [dict get $own values] {
+        foreach y [dict get $own index_2] value $row {
+            if {$x < [lindex $index1 0] || $x > [lindex $index1 end]
+                    || $y < [lindex $index2 0] || $y > [lindex $index2 end]} {
+                incr outside
+                continue
+            }
+            set reference [tidemark::tables::bilinear $index1 $index2 [dict get $kit values] $x $y]
+            if {$reference == 0} {
+                tidemark::fail "$what: the kit's table is zero at $x, $y"
+            }
+            lappend errors [expr {100.0 * abs($value - $reference) / abs($reference)}]
+        }
+    }
+    if {[llength $errors] == 0} {
+        tidemark::fail "$what: none of our $outside grid points lies inside the kit's index"
+    }
+    return [list $errors $outside]
+}
+
+# Report lines for the measured classes; library and kit are the names to
+# print for the two files.
+proc tidemark::report::own_text {measured library kit} {
+    if {[dict size $measured] == 0} {
+        return "Every class of $library is in signoff's reference table, so no class is added from our own comparison."
+    }
+    set lines [list "The classes below are not in signoff's reference table. They come from our own comparison of $library\
+        with the kit's tables in $kit: each of our grid points inside the kit table's index is compared with the kit\
+        table interpolated bilinearly there." ""]
+    lappend lines [histogram_text $measured] ""
+    set skipped {}
+    dict for {class entry} $measured {
+        if {[dict get $entry skipped] > 0} {
+            lappend skipped "$class [dict get $entry skipped]"
+        }
+    }
+    if {[llength $skipped] == 0} {
+        lappend lines "Every one of our grid points lies inside the kit's index."
+    } else {
+        lappend lines "Grid points outside the kit's index, left out: [join $skipped {, }]."
+    }
+    return [join $lines \n]
+}
+
