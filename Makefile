@@ -7,7 +7,7 @@ SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids reports test unit signoff histograms pending clean
+.PHONY: main netlist function arcs tables grids reports test unit signoff histograms plots pending clean
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: tables
@@ -50,6 +50,7 @@ test:
 	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
 	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
+	$(STEP) plots $(TIDEMARK) plots --corner $(CORNER) || status=1; \
 	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \
 	exit $$status
 
@@ -61,6 +62,10 @@ signoff:
 
 histograms:
 	$(TIDEMARK) histograms --corner $(CORNER)
+
+# One PNG per arc class under build/plots, drawn with gnuplot
+plots:
+	$(TIDEMARK) plots --corner $(CORNER)
 
 pending:
 	$(TIDEMARK) pending signoff/pending

@@ -75,7 +75,7 @@ Error against the kit
 
 ``bin/tidemark histograms`` reports the error of our tables against the kit's per arc class, that is per timing type and table. Most classes come from signoff's reference table of the last run (``build/signoff/tide-mark/models/reference.CORNER.csv``). Signoff does not simulate ``three_state_disable`` and leaves it out of that table, so we measure every class of our library that the table lacks ourselves. Each of our grid points that lies inside the kit table's index is compared with the kit's table of the same cell, arc and table, interpolated bilinearly at that point. Each kit table is read on its own index, because a cell's fall tables can have another load index than its rise tables (``sg13g2_ebufn_2``). Points outside the kit's index are never extrapolated. They are left out and counted in the report. Our library and the kit's must agree in time and load units and in every threshold, and a missing or garbled file fails the step.
 
-The report (``reports/reference_CORNER.txt``) lists the two sources apart.
+The report (``reports/reference_CORNER.txt``) lists the two sources apart. ``bin/tidemark plots`` draws one histogram per class with gnuplot, as ``build/plots/CLASS.png`` with the timing type and table joined by an underscore (``combinational_cell_rise.png``), and writes each class's data file and script beside it. gnuplot runs without ``HOME``, because gnuplot 6.0 crashes at start when ``HOME`` is set but empty.
 
 Not built yet
 -------------

@@ -319,3 +319,61 @@ proc tidemark::report::own_text {measured library kit} {
     return [join $lines \n]
 }
 
+# HISTOGRAM PLOTS
+proc tidemark::report::gnuplot {} {
+    set path [auto_execok gnuplot]
+    if {$path eq ""} {
+        tidemark::fail "gnuplot is not on PATH (Debian package gnuplot-nox), so the histograms cannot be drawn"
+    }
+    return [lindex $path 0]
+}
+
+# One PNG per class, each from a data file and a gnuplot script of its own
+# in folder. Returns the PNG paths.
+proc tidemark::report::plot {gnuplot reference measured folder corner} {
+    set images {}
+    foreach {classes source} [list $reference "signoff's reference table" $measured "our own comparison with the kit's tables"] {
+        dict for {class entry} $classes {
+            set name [string map {" " _} $class]
+            if {![tidemark::plain_name $name]} {
+                tidemark::fail "arc class '$class' does not make a plain file name"
+            }
+            set data [file join $folder $name.dat]
+            set script [file join $folder $name.gp]
+            set image [file join $folder $name.png]
+
+            set lines {}
+            foreach label [bin_labels] count [dict get $entry histogram] {
+                lappend lines "\"$label\" $count"
+            }
+            tidemark::write_file $data "[join $lines \n]\n"
+
+            set title [format "%s at %s, from %s\\n%d points, median %.2f%%" \
+                $class $corner $source [dict get $entry count] [dict get $entry median]]
+            tidemark::write_file $script [join [list \
+                "set terminal pngcairo size 800,500 noenhanced" \
+                "set output '$image'" \
+                "set title \"$title\"" \
+                "set style data histograms" \
+                "set style fill solid 0.6 border -1" \
+                "set xlabel 'error against the kit'" \
+                "set ylabel 'table points'" \
+                "set yrange \[0:*\]" \
+                "set grid ytics" \
+                "plot '$data' using 2:xtic(1) notitle linecolor rgb '#3060a0'" ""] \n]
+
+            # gnuplot 6.0 crashes at start when HOME is set but empty, as in
+            # the tests, so it runs without HOME. A user's ~/.gnuplot then
+            # stays out of the plots as well.
+            file delete $image
+            if {[catch {exec env -u HOME $gnuplot $script 2>@1} output]} {
+                tidemark::fail "gnuplot failed on $script: $output"
+            }
+            if {![file isfile $image] || [file size $image] == 0} {
+                tidemark::fail "gnuplot wrote no $image from $script"
+            }
+            lappend images $image
+        }
+    }
+    return $images
+}
