@@ -15,6 +15,7 @@ VIN @INPUT@ 0 pwl(0 'from' @START@ 'from' '@START@+ramp' 'to')
 
 XDUT @PORTS@ @CELL@
 CLOAD @OUTPUT@ 0 'cload'
+@HOLD@
 
 .control
 set num_threads=1

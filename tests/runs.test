@@ -54,7 +54,7 @@ proc rounds {} {
 # others as 1 ns, so round 3 waits 8.496 ns and 8 ns.
 test runs-settle-1 {edges that settle at once give tables from round 0 alone} -body {
     set outcome [simulate_with {SETTLE 0}]
-    list [dict get $outcome transients] [dict get $outcome states {Y A {}} tables cell_fall] [rounds]
+    list [dict get $outcome transients] [dict get $outcome states {Y A {} combinational} tables cell_fall] [rounds]
 } -result {8 {{0.015 0.015} {0.015 0.015}} round0}
 
 test runs-settle-2 {edges that settle on the third doubling pass after rounds 0 to 3} -body {

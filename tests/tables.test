@@ -284,13 +284,13 @@ test tables-assemble-1 {a negative-unate state puts the rising input edge in the
         slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
         slew_derate_from_library 1} 1.2]
     set state [tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15} fall {3e-10 4e-11 2.4e-15}}} \
-        negative_unate {1e-11} {1e-15} $levels 1.2]
+        {sense negative_unate type combinational} {1e-11} {1e-15} $levels 1.2]
     list [dict get $state tables cell_fall] [dict get $state tables cell_rise] \
         [dict get $state tables fall_transition] [dict get $state rise_capacitance] [dict get $state fall_capacitance]
 } -result {0.1 0.3 0.02 0.001 0.002}
 
 test tables-assemble-2 {a point without its falling edge fails} -body {
-    tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15}}} positive_unate {1e-11} {1e-15} {derate 1} 1.2
+    tidemark::tables::assemble {{0 0} {rise {1e-10 2e-11 -1.2e-15}}} {sense positive_unate type combinational} {1e-11} {1e-15} {derate 1} 1.2
 } -returnCodes error -result {point 0 0 has no fall edge}
 
 # On 2 slews by 3 loads every delay is 10 ps per slew step and 1 ps per load
@@ -305,7 +305,7 @@ test tables-assemble-3 {a 2 x 3 grid gives a row of three values per slew} -body
             dict set measured [list $i $j] fall [list [expr {$delay + 50e-12}] [expr {2 * $delay}] 1e-15]
         }
     }
-    set state [tidemark::tables::assemble $measured positive_unate {1e-11 2e-11} {1e-15 2e-15 3e-15} {derate 1} 1.0]
+    set state [tidemark::tables::assemble $measured {sense positive_unate type combinational} {1e-11 2e-11} {1e-15 2e-15 3e-15} {derate 1} 1.0]
     lmap name {cell_rise rise_transition cell_fall} {
         lmap row [dict get $state tables $name] {lmap value $row {format %.4g $value}}
     }
@@ -343,8 +343,8 @@ proc entry_cell {order} {
     foreach related {A B} side {B A} {
         set arcStates {}
         foreach level {0 1} {
-            set key [list X $related [list $side $level]]
-            lassign [dict get $capacitances $key] rise fall
+            set key [list X $related [list $side $level] combinational]
+            lassign [dict get $capacitances [lrange $key 0 2]] rise fall
             dict set simulated $key [dict create tables {cell_rise {{0.1}}} rise_capacitance $rise fall_capacitance $fall]
             lappend arcStates [dict create side [list $side $level]]
         }
@@ -384,8 +384,8 @@ test tables-entry-2 {leakage is the mean over input states, in either order} -bo
 
 test tables-entry-3 {an input without a measured capacitance fails} -body {
     lassign [entry_cell forward] netlist states arcs simulated
-    dict unset simulated {X B {A 0}}
-    dict unset simulated {X B {A 1}}
+    dict unset simulated {X B {A 0} combinational}
+    dict unset simulated {X B {A 1} combinational}
     dict set arcs arcs [lrange [dict get $arcs arcs] 0 0]
     tidemark::tables::cell_entry $netlist $states $arcs $simulated {index_1 {0.1} index_2 {0.01}} 1.0
 } -returnCodes error -result {tidemark_test_cell: input B has no measured capacitance}
@@ -532,7 +532,7 @@ test tables-capacitance-1 {inv_1 input capacitance against a separately written 
     set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
     set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
     set job [dict create tag inv netlist $netlist path $path arcs $arcs grid {index_1 {0.0186} index_2 {0.001}}]
-    set result [dict get [tidemark::tables::simulate [list $job] $corner $header] inv states {Y A {}}]
+    set result [dict get [tidemark::tables::simulate [list $job] $corner $header] inv states {Y A {} combinational}]
 
     set dir [file join $scratch second]
     set deck [string map [list @NETLIST@ $path] [tidemark::read_file [file join $::here cases capacitance_inv_1.sp]]]
@@ -570,7 +570,7 @@ test tables-grid-2 {a grid that refinement left out says so} -setup {
 test tables-session-1 {every reference variable is set before any point reads it} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
         output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
-    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels positive_unate 1.2]
+    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2]
     set defined {}
     set unset {}
     foreach line [split $text \n] {
@@ -589,7 +589,7 @@ test tables-session-1 {every reference variable is set before any point reads it
 test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at most} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
         output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
-    set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels positive_unate 1.2 {{1 1 fall} 8e-09}]
+    set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2 {{1 1 fall} 8e-09}]
     list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
 } -result {1 1 1}
 
@@ -616,8 +616,8 @@ proc blocks {text} {
 }
 
 test tables-session-3 {each point tests the 1% settle at its output rail before it measures} -body {
-    set positive [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 positive_unate 1.5]]
-    set negative [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 negative_unate 1.5]]
+    set positive [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 {sense positive_unate type combinational} 1.5]]
+    set negative [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 {sense negative_unate type combinational} 1.5]]
     list [dict keys $positive] [dict get $positive {point 1 1 rise}] [dict get $negative {point 0 1 rise}] \
         [lsort -unique [lmap {where steps} $positive {lindex $steps 1}]] \
         [lsort -unique [lmap {where steps} $negative {lindex $steps 1}]]
@@ -626,7 +626,7 @@ test tables-session-3 {each point tests the 1% settle at its output rail before 
 test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 1.5 V at both rails} -setup {
     set dir [file join [scratch session] settle]
 } -body {
-    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 positive_unate 1.5]]
+    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 {sense positive_unate type combinational} 1.5]]
     set steps {}
     foreach {edge ending} {rise 1.4851 rise 1.4849 fall 0.0149 fall 0.0151} {
         lappend steps "let ending = $ending" [lindex [dict get $positive "point 0 0 $edge"] 1] \

@@ -15,6 +15,15 @@ proc tidemark::spice::fill {text fields} {
     return $text
 }
 
+# TRANSIENT TO A STOP TIME
+# ngspice 45 can end a transient on a last step of a few 1e-24 s just short of
+# its final time and then abort it with "Timestep too small". The run is
+# therefore paused by a breakpoint once it passes the stop time, with the final
+# time further on, and the breakpoint is cleared before the next run.
+proc tidemark::spice::transient {step stop end} {
+    return [list "delete all" "stop when time > $stop" "tran $step $end 0 $step"]
+}
+
 # RUN FOLDERS
 # Each run gets its own folder with the kit's .spiceinit, because ngspice reads
 # it from the current directory only.

@@ -49,7 +49,7 @@ proc tidemark::tables::edge {sense inputEdge} {
 # ngspice error and is rerun with the time after the edge doubled. Each point
 # is wrapped in 'TM start' and 'TM stop' lines, which place any ngspice warning
 # at its point.
-proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
+proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
     variable start
     variable settle
     variable guess
@@ -66,13 +66,14 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
                 "set tm_slew_${inputEdge}_$j = [expr {15.0 * $finest}]"
         }
     }
-    dict for {id wait} [points $slews $loads $fixed] {
+    set type [dict get $state type]
+    dict for {id wait} [points $slews $loads $fixed $state] {
         lassign $id i j inputEdge
         set slew [lindex $slews $i]
         set load [lindex $loads $j]
         set ramp [ramp $levels $slew $inputEdge]
         set resolution [expr {max($finest, min($coarsest, $ramp / 20.0))}]
-        set outputEdge [edge $sense $inputEdge]
+        set outputEdge [output_edge $state $inputEdge]
         set final [expr {$outputEdge eq "rise" ? $vdd : 0.0}]
         set from [expr {$inputEdge eq "rise" ? 0.0 : $vdd}]
         set to [expr {$vdd - $from}]
@@ -113,34 +114,84 @@ proc tidemark::tables::session {slews loads levels sense vdd {fixed {}}} {
             "set tm_step = \"\$&tm_step\"" "set tm_wait = \"\$&tm_wait\"" \
             "alterparam from = $from" "alterparam to = $to" "alterparam ramp = $ramp" \
             "alterparam cload = $load" reset \
-            "tran \$tm_step \$tm_stop 0 \$tm_step" \
-            "meas tran ending find v(out) at=\$tm_check" \
-            "if abs(ending - $final) < $tolerance" \
-            "meas tran delay trig v(in) val=$inputVolts $inputEdge=1 targ v(out) val=$outputVolts $outputEdge=1" \
-            "meas tran transition $transition" \
+            "let tm_end = 2 * tm_stop" "set tm_end = \"\$&tm_end\"" \
+            {*}[tidemark::spice::transient \$tm_step \$tm_stop \$tm_end]
+
+        # The disable edge is timed on the driver current into Z held at
+        # VDD/2, which must fall below 1% of its value before the edge.
+        set measures {}
+        if {$type eq "three_state_disable"} {
+            lappend measures \
+                "let tm_drive = abs(i(vhold))" \
+                "meas tran tm_on find tm_drive at=[expr {$start / 2.0}]" \
+                "meas tran ending find tm_drive at=\$tm_check" \
+                "if ending < $settle * tm_on" \
+                "let tm_cut = 0.1 * tm_on" \
+                "meas tran delay trig v(in) val=$inputVolts $inputEdge=1 targ tm_drive val=\$&tm_cut fall=1" \
+                "let transition = delay"
+        } else {
+            lappend measures \
+                "meas tran ending find v(out) at=\$tm_check" \
+                "if abs(ending - $final) < $tolerance" \
+                "meas tran delay trig v(in) val=$inputVolts $inputEdge=1 targ v(out) val=$outputVolts $outputEdge=1" \
+                "meas tran transition $transition"
+        }
+        lappend measures \
             "meas tran charge integ i(vin) from=0 to=\$tm_check" \
             "let tm_x = abs(delay) + transition" "set tm_settle_${inputEdge}_$j = \"\$&tm_x\"" \
             "set tm_slew_${inputEdge}_$j = \"\$&transition\"" \
             "echo TM point $i $j $inputEdge ok \$&delay \$&transition \$&charge" \
-            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end "echo TM stop"
+            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end
+
+        # An enable must start from the rail opposite its enabled level.
+        if {$type eq "three_state_enable"} {
+            set measures [list "meas tran tm_begin find v(out) at=$start" \
+                "if abs(tm_begin - [expr {$vdd - $final}]) < $tolerance" {*}$measures \
+                else "echo TM point $i $j $inputEdge unheld \$&tm_begin" end]
+        }
+        lappend lines {*}$measures "echo TM stop"
     }
     return [join $lines \n]
 }
 
 # Every grid point and edge, or only those of a rerun, each with its fixed wait.
-proc tidemark::tables::points {slews loads fixed} {
+# A three-state state runs its enabling or releasing edge only, and a disable
+# runs the lightest load alone, because Z is held and the load plays no part.
+proc tidemark::tables::points {slews loads fixed state} {
     if {[dict size $fixed] > 0} {
         return $fixed
     }
+    set edges [input_edges $state]
+    set columns [llength $loads]
+    if {[dict get $state type] eq "three_state_disable"} {
+        set columns 1
+    }
     set result {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            foreach edge {rise fall} {
+        for {set j 0} {$j < $columns} {incr j} {
+            foreach edge $edges {
                 dict set result [list $i $j $edge] {}
             }
         }
     }
     return $result
+}
+
+# EDGES OF A STATE
+# The enabling edge of a negative_unate enable is a fall, and a positive_unate
+# disable releases on a rise, so the sense alone names a three-state edge.
+proc tidemark::tables::input_edges {state} {
+    if {[dict get $state type] eq "combinational"} {
+        return {rise fall}
+    }
+    return [expr {[dict get $state sense] eq "positive_unate" ? "rise" : "fall"}]
+}
+
+proc tidemark::tables::output_edge {state inputEdge} {
+    if {[dict get $state type] eq "combinational"} {
+        return [edge [dict get $state sense] $inputEdge]
+    }
+    return [dict get $state output]
 }
 
 # INDEX GRIDS
@@ -346,31 +397,42 @@ proc tidemark::tables::pass_line {cell pass grid misses} {
 }
 
 # ARC STATES
-# One transient session per related pin and side state, shared by every arc
-# that covers the state.
+# One transient session per related pin, side state and timing type, shared
+# by every arc that covers the state. Keys are {pin related side type}.
 proc tidemark::tables::arc_states {arcs} {
     set result {}
     foreach arc [dict get $arcs arcs] {
-        if {[dict get $arc timing_type] ne "combinational"} continue
+        set type [dict get $arc timing_type]
+        if {$type ni {combinational three_state_enable three_state_disable}} {
+            tidemark::fail "[dict get $arcs cell]: no deck for timing type $type"
+        }
         foreach state [dict get $arc states] {
-            set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side]]
-            dict set result $key [dict get $state sense]
+            set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side] $type]
+            set entry [dict create sense [dict get $state sense] type $type]
+            if {$type ne "combinational"} {
+                dict set entry output [dict get $state output]
+            }
+            dict set result $key $entry
         }
     }
     return $result
 }
 
 proc tidemark::tables::state_name {key} {
-    lassign $key pin related side
+    lassign $key pin related side type
     set name ${related}_$pin
     dict for {input value} $side {
         append name _$input$value
+    }
+    switch -- $type {
+        three_state_enable { append name _enable }
+        three_state_disable { append name _disable }
     }
     return $name
 }
 
 # DECK
-proc tidemark::tables::deck {netlist corner netlistPath key sense levels slews loads {fixed {}}} {
+proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {fixed {}}} {
     lassign $key pin related side
     set vdd [dict get $corner vdd]
     set nodes {}
@@ -394,13 +456,30 @@ proc tidemark::tables::deck {netlist corner netlistPath key sense levels slews l
         lappend sides "VSIDE_$input side_[string tolower $input] 0 [expr {$value ? $vdd : 0}]"
     }
     variable start
+    switch -- [dict get $state type] {
+        combinational {
+            set hold "* no hold on the output"
+        }
+        three_state_enable {
+            # The released output starts at the rail opposite its enabled level,
+            # held through 1 kohm that lets go in the first picosecond.
+            set rail [expr {[dict get $state output] eq "rise" ? 0 : $vdd}]
+            set hold "VHOLD hold 0 pwl(0 1 1e-12 0)\nBHOLD out 0 i=v(hold)*(v(out)-$rail)/1000"
+        }
+        three_state_disable {
+            set hold "VHOLD out 0 [expr {$vdd / 2.0}]"
+        }
+    }
+    if {$start < 100e-12} {
+        tidemark::fail "the input edge at $start s leaves no 100 ps after the hold lets go"
+    }
     return [tidemark::spice::fill [tidemark::spice::template arc.sp] [dict create \
         CELL [dict get $netlist cell] RELATED $related \
         SIDE [expr {[dict size $side] ? [join [lmap {k v} $side {string cat $k = $v}]] : "no side inputs"}] \
         CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
         TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] INPUT in OUTPUT out \
         START $start RAMP [ramp $levels [lindex $slews 0] rise] CLOAD [lindex $loads 0] \
-        PORTS [join $nodes] POINTS [session $slews $loads $levels $sense $vdd $fixed]]]
+        PORTS [join $nodes] HOLD $hold POINTS [session $slews $loads $levels $state $vdd $fixed]]]
 }
 
 # RESULTS
@@ -435,6 +514,9 @@ proc tidemark::tables::results {output dir {asked {}}} {
             }]
         } elseif {$status eq "unsettled"} {
             dict set unsettled $id [tidemark::spice::number [lindex $record 5] "$dir: point $id: wait"]
+        } elseif {$status eq "unheld"} {
+            tidemark::fail "$dir: point $id: the released output sat at [lindex $record 5] V when the enable edge began,\
+                not within [expr {100.0 * $::tidemark::tables::settle}]% of VDD of the opposite rail"
         } else {
             tidemark::fail "$dir: point $id: unparsed status '$status'"
         }
@@ -473,7 +555,7 @@ proc tidemark::tables::simulate {jobs corner header} {
         set loads [lmap value [dict get $job grid index_2] {expr {$value * 1e-12}}]
         dict set info $tag [dict create job $job slews $slews loads $loads \
             states [arc_states [dict get $job arcs]] measured {} transients 0 cpu 0.0]
-        dict for {key sense} [dict get $info $tag states] {
+        dict for {key state} [dict get $info $tag states] {
             dict set pending [list $tag $key] {}
         }
     }
@@ -497,7 +579,7 @@ proc tidemark::tables::simulate {jobs corner header} {
             set dir [file join $folder round$round]
             tidemark::spice::prepare $dir [deck [dict get $job netlist] $corner [dict get $job path] $key \
                 [dict get $info $tag states $key] $levels $slews $loads $fixed]
-            dict set dirs $dir [list $tag $key [points $slews $loads $fixed]]
+            dict set dirs $dir [list $tag $key [points $slews $loads $fixed [dict get $info $tag states $key]]]
         }
         set outcomes [tidemark::pool::run [dict keys $dirs]]
 
@@ -547,15 +629,17 @@ proc tidemark::tables::simulate {jobs corner header} {
         }
         set slews [dict get $entry slews]
         set loads [dict get $entry loads]
-        set expected [expr {[llength $slews] * [llength $loads]}]
         set states {}
         try {
-            dict for {key sense} [dict get $entry states] {
+            dict for {key state} [dict get $entry states] {
                 set measured [dict get $entry measured $key]
+                set expected [llength [lsort -unique [lmap id [dict keys [points $slews $loads {} $state]] {
+                    lrange $id 0 1
+                }]]]
                 if {[dict size $measured] != $expected} {
                     tidemark::fail "[state_name $key] has [dict size $measured] of $expected points"
                 }
-                dict set states $key [assemble $measured $sense $slews $loads $levels $vdd]
+                dict set states $key [assemble $measured $state $slews $loads $levels $vdd]
             }
         } trap TIDEMARK {message} {
             dict set result $tag [dict create failed "$tag: $message"]
@@ -570,21 +654,29 @@ proc tidemark::tables::simulate {jobs corner header} {
 # Delay and slew matrices by output edge, in ns, and input capacitance in pF
 # from the charge of each whole edge at the first point (fastest slew,
 # lightest load), so the Miller charge that flows after the ramp is counted.
-proc tidemark::tables::assemble {measured sense slews loads levels vdd} {
+# A disable is measured at the lightest load only and written at every load,
+# with its transition equal to its delay, as the kit's disable tables are.
+proc tidemark::tables::assemble {measured state slews loads levels vdd} {
     set derate [dict get $levels derate]
+    set edges [input_edges $state]
+    set disable [expr {[dict get $state type] eq "three_state_disable"}]
     set tables {}
-    foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        dict set tables $name {}
+    foreach inputEdge $edges {
+        set outputEdge [output_edge $state $inputEdge]
+        dict set tables cell_$outputEdge {}
+        dict set tables ${outputEdge}_transition {}
     }
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        set rows {cell_rise {} rise_transition {} cell_fall {} fall_transition {}}
+        set rows [lmap name [dict keys $tables] {list $name {}}]
+        set rows [concat {*}$rows]
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            foreach inputEdge {rise fall} {
-                if {![dict exists $measured [list $i $j] $inputEdge]} {
-                    tidemark::fail "point $i $j has no $inputEdge edge"
+            set point [list $i [expr {$disable ? 0 : $j}]]
+            foreach inputEdge $edges {
+                if {![dict exists $measured $point $inputEdge]} {
+                    tidemark::fail "point $point has no $inputEdge edge"
                 }
-                lassign [dict get $measured [list $i $j] $inputEdge] delay transition
-                set outputEdge [edge $sense $inputEdge]
+                lassign [dict get $measured $point $inputEdge] delay transition
+                set outputEdge [output_edge $state $inputEdge]
                 dict lappend rows cell_$outputEdge [expr {$delay * 1e9}]
                 dict lappend rows ${outputEdge}_transition [expr {$transition * $derate * 1e9}]
             }
@@ -593,15 +685,16 @@ proc tidemark::tables::assemble {measured sense slews loads levels vdd} {
             dict lappend tables $name $row
         }
     }
-    set rise [lindex [dict get $measured {0 0} rise] 2]
-    set fall [lindex [dict get $measured {0 0} fall] 2]
-    return [dict create tables $tables \
-        rise_capacitance [expr {abs($rise) / $vdd * 1e12}] \
-        fall_capacitance [expr {abs($fall) / $vdd * 1e12}]]
+    set result [dict create tables $tables]
+    foreach inputEdge $edges {
+        set charge [lindex [dict get $measured {0 0} $inputEdge] 2]
+        dict set result ${inputEdge}_capacitance [expr {abs($charge) / $vdd * 1e12}]
+    }
+    return $result
 }
 
 # LIBERTY CELL
-proc tidemark::tables::cell_entry {netlist states arcs simulated grid area} {
+proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outputs {}}} {
     set vdd [dict get $states vdd]
     set inputs [dict get $netlist inputs]
     set entry [dict create area $area]
@@ -624,8 +717,11 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area} {
         set fall 0.0
         dict for {key result} $simulated {
             if {[lindex $key 1] ne $pin} continue
-            set rise [expr {max($rise, [dict get $result rise_capacitance])}]
-            set fall [expr {max($fall, [dict get $result fall_capacitance])}]
+            foreach edge {rise fall} {
+                if {[dict exists $result ${edge}_capacitance]} {
+                    set $edge [expr {max([set $edge], [dict get $result ${edge}_capacitance])}]
+                }
+            }
         }
         if {$rise == 0.0 || $fall == 0.0} {
             tidemark::fail "[dict get $netlist cell]: input $pin has no measured capacitance"
@@ -641,26 +737,59 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area} {
             max_capacitance [lindex [dict get $grid index_2] end]]
         if {[dict exists $logic three_state]} {
             dict set attributes three_state [dict get $logic three_state]
+            foreach edge {rise fall} {
+                if {![dict exists $outputs $pin ${edge}_capacitance]} {
+                    tidemark::fail "[dict get $netlist cell]: three-state output $pin has no measured $edge capacitance"
+                }
+                dict set attributes ${edge}_capacitance [dict get $outputs $pin ${edge}_capacitance]
+            }
+            dict set attributes capacitance [expr {([dict get $attributes rise_capacitance]
+                + [dict get $attributes fall_capacitance]) / 2.0}]
         }
         set timing {}
         foreach arc [dict get $arcs arcs] {
             if {[dict get $arc pin] ne $pin} continue
+            set type [dict get $arc timing_type]
             set tables {}
             foreach state [dict get $arc states] {
-                set key [list $pin [dict get $arc related_pin] [dict get $state side]]
+                set key [list $pin [dict get $arc related_pin] [dict get $state side] $type]
                 lappend tables [dict get $simulated $key tables]
             }
+            if {$type eq "combinational"} {
+                set tables [tidemark::arcs::greatest $tables]
+            } else {
+                set tables [three_state_tables $tables "[dict get $netlist cell] $type [dict get $arc related_pin]"]
+            }
             lappend timing [dict create related_pin [dict get $arc related_pin] \
-                timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
+                timing_type $type timing_sense [dict get $arc timing_sense] \
                 when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] \
-                index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] \
-                tables [tidemark::arcs::greatest $tables]]
+                index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] tables $tables]
         }
         dict set attributes timing $timing
         dict set pins $pin $attributes
     }
     dict set entry pins $pins
     return $entry
+}
+
+# The rise tables of a three-state arc come from the state whose output
+# rises and the fall tables from the one whose output falls.
+proc tidemark::tables::three_state_tables {tables what} {
+    set result {}
+    foreach state $tables {
+        dict for {name matrix} $state {
+            if {[dict exists $result $name]} {
+                tidemark::fail "$what: two states give $name"
+            }
+            dict set result $name $matrix
+        }
+    }
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        if {![dict exists $result $name]} {
+            tidemark::fail "$what: no state gives $name"
+        }
+    }
+    return $result
 }
 
 # LIBRARY HEADER
@@ -680,4 +809,150 @@ proc tidemark::tables::library_header {kit corner} {
 
 proc tidemark::tables::library_name {corner} {
     return tidemark_sg13g2_[dict get $corner name]
+}
+
+# RELEASED OUTPUT CAPACITANCE
+# Another driver ramps the released output rail to rail at the fastest slew,
+# once per edge and each from a DC point. The charge counts until the current
+# has fallen below 1% of its peak for the last time, which takes in the
+# internal nodes that follow the pin through a conducting device and leaves
+# out their subthreshold creep (net2 of sg13g2_ebufn_2 with A = 1 moves for
+# tens of nanoseconds). The current at the stop time must already be below
+# that level, or the state fails.
+namespace eval tidemark::tables {
+    variable pin_window 2e-9
+}
+
+proc tidemark::tables::released_states {states pin} {
+    set result {}
+    dict for {values state} [dict get $states states] {
+        if {[dict get $state outputs $pin] eq "Z"} {
+            lappend result [dict create {*}[concat {*}[lmap input [dict get $states inputs] value $values {
+                list $input $value
+            }]]]
+        }
+    }
+    return $result
+}
+
+proc tidemark::tables::pin_deck {netlist corner netlistPath pin side levels slew} {
+    variable start
+    variable pin_window
+    variable settle
+    set vdd [dict get $corner vdd]
+    set nodes {}
+    foreach port [dict get $netlist ports] {
+        if {$port eq [dict get $netlist power]} {
+            lappend nodes vdd
+        } elseif {$port eq [dict get $netlist ground]} {
+            lappend nodes vss
+        } elseif {$port eq $pin} {
+            lappend nodes out
+        } elseif {[dict exists $side $port]} {
+            lappend nodes side_[string tolower $port]
+        } else {
+            tidemark::fail "[dict get $netlist cell]: port $port has no level in released state $side"
+        }
+    }
+    set sides {}
+    dict for {input value} $side {
+        lappend sides "VSIDE_$input side_[string tolower $input] 0 [expr {$value ? $vdd : 0}]"
+    }
+    set lines {}
+    foreach edge {rise fall} {
+        set ramp [ramp $levels $slew $edge]
+        set stop [expr {$start + $ramp + $pin_window}]
+        set step [expr {min($ramp / 20.0, 1e-12)}]
+        set from [expr {$edge eq "rise" ? 0.0 : $vdd}]
+        lappend lines "echo TM start pin $edge" \
+            "alterparam from = $from" "alterparam to = [expr {$vdd - $from}]" reset \
+            {*}[tidemark::spice::transient $step $stop [expr {2.0 * $stop}]] \
+            "let tm_current = abs(i(vpin))" \
+            "meas tran tm_peak max tm_current" \
+            "let tm_floor = $settle * tm_peak" \
+            "meas tran ending find tm_current at=[expr {$stop - $step}]" \
+            "if ending < tm_floor" \
+            "meas tran tm_end when tm_current=\$&tm_floor fall=last" \
+            "meas tran charge integ i(vpin) from=0 to=\$&tm_end" \
+            "echo TM pin $edge ok \$&charge" \
+            else "echo TM pin $edge unsettled" end "echo TM stop"
+    }
+    return [tidemark::spice::fill [tidemark::spice::template pin.sp] [dict create \
+        CELL [dict get $netlist cell] PIN $pin \
+        SIDE [join [lmap {k v} $side {string cat $k = $v}]] \
+        CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
+        TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] \
+        START $start END [expr {$start + [ramp $levels $slew rise]}] \
+        PORTS [join $nodes] EDGES [join $lines \n]]]
+}
+
+# Charges per edge, in C, from one released state's output.
+proc tidemark::tables::pin_results {output dir} {
+    set result {}
+    foreach record [tidemark::spice::records $output] {
+        if {[lindex $record 0] ne "pin"} continue
+        lassign $record - edge status value
+        if {$edge ni {rise fall}} {
+            tidemark::fail "$dir: unparsed edge '$edge'"
+        }
+        if {[dict exists $result $edge]} {
+            tidemark::fail "$dir: the $edge edge came back twice"
+        }
+        if {$status eq "unsettled"} {
+            tidemark::fail "$dir: the current into the released output is still above [expr {100.0 * $::tidemark::tables::settle}]%\
+                of its peak at the stop time of the $edge edge"
+        }
+        if {$status ne "ok"} {
+            tidemark::fail "$dir: $edge edge: unparsed status '$status'"
+        }
+        dict set result $edge [tidemark::spice::number $value "$dir: $edge charge"]
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $result $edge]} {
+            tidemark::fail "$dir: the $edge edge did not come back"
+        }
+    }
+    return $result
+}
+
+# Rise and fall capacitance in pF of every three-state output of a job, the
+# largest over the released states, or nothing for a cell without one.
+proc tidemark::tables::output_capacitance {job states corner header} {
+    set netlist [dict get $job netlist]
+    set cell [dict get $netlist cell]
+    set vdd [dict get $corner vdd]
+    set levels [levels $header $vdd]
+    set slew [expr {[lindex [dict get $job grid index_1] 0] * 1e-9}]
+    set dirs {}
+    foreach pin [dict get $netlist outputs] {
+        if {![dict exists $states logic $pin three_state]} continue
+        set released [released_states $states $pin]
+        if {[llength $released] == 0} {
+            tidemark::fail "$cell: $pin has a three_state condition but no released state"
+        }
+        foreach side $released {
+            set name ${pin}[join [lmap {k v} $side {string cat _ $k $v}] ""]
+            set dir [tidemark::build_dir runs tables [dict get $corner name] $cell pin_$name]
+            tidemark::spice::prepare $dir [pin_deck $netlist $corner [dict get $job path] $pin $side $levels $slew]
+            dict set dirs $dir $pin
+        }
+    }
+    if {[dict size $dirs] == 0} {
+        return {}
+    }
+    set outcomes [tidemark::pool::run [dict keys $dirs]]
+    set result {}
+    set cpu 0.0
+    dict for {dir pin} $dirs {
+        lassign [dict get $outcomes $dir] code output
+        tidemark::spice::check $dir $output $code
+        set cpu [expr {$cpu + [tidemark::spice::cpu $output $dir]}]
+        dict for {edge charge} [pin_results $output $dir] {
+            set value [expr {abs($charge) / $vdd * 1e12}]
+            if {![dict exists $result $pin ${edge}_capacitance] || $value > [dict get $result $pin ${edge}_capacitance]} {
+                dict set result $pin ${edge}_capacitance $value
+            }
+        }
+    }
+    return [dict create pins $result transients [expr {2 * [dict size $dirs]}] cpu $cpu]
 }
