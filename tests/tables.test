@@ -641,4 +641,100 @@ test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 
     file delete -force [scratch session]
 } -result {{rise 1.4851 in} {rise 1.4849 out} {fall 0.0149 in} {fall 0.0151 out}}
 
+# DEFAULT ARCS OF THE WHEN CELLS
+# Every state of every arc of a221oi_1 and mux2_2 gets its own 2 x 2 tables.
+# The delay grows with the state's place in its arc and the slew falls with
+# it, so a different state is slowest in each, and one point of each table
+# is raised in another state. Each default arc must equal the greatest over
+# its states at every point, whether its slowest state is listed first or
+# last, and each when arc keeps its own state's tables.
+proc default_case {cell order} {
+    set netlist [tidemark::cdl::load $cell]
+    set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
+    set simulated {}
+    set expected {}
+    set ordered {}
+    foreach arc [dict get $arcs arcs] {
+        set states [dict get $arc states]
+        set count [llength $states]
+        set number 0
+        foreach state $states {
+            set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side] combinational]
+            set delay [expr {0.1 * ($number + 1)}]
+            set slew [expr {0.1 * ($count - $number)}]
+            set bump [expr {$number == $count / 2 ? 1.0 : 0.0}]
+            dict set simulated $key tables [dict create \
+                cell_rise [list [list $delay [expr {$delay + 0.01}]] [list [expr {$delay + 0.02}] [expr {$delay + 0.03 + $bump}]]] \
+                rise_transition [list [list [expr {$slew + $bump}] $slew] [list $slew $slew]] \
+                cell_fall [list [list $delay $delay] [list $delay $delay]] \
+                fall_transition [list [list $slew $slew] [list $slew $slew]]]
+            dict set simulated $key rise_capacitance 0.001
+            dict set simulated $key fall_capacitance 0.001
+            incr number
+        }
+        if {[dict get $arc kind] eq "default"} {
+            set greatest {}
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                set rows {}
+                foreach i {0 1} {
+                    set row {}
+                    foreach j {0 1} {
+                        set top -Inf
+                        foreach state $states {
+                            set key [list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side] combinational]
+                            set top [expr {max($top, [lindex [dict get $simulated $key tables $name] $i $j])}]
+                        }
+                        lappend row $top
+                    }
+                    lappend rows $row
+                }
+                dict set greatest $name $rows
+            }
+            dict set expected [dict get $arc related_pin] $greatest
+            set slowest [lindex $states end]
+            set others [lrange $states 0 end-1]
+            dict set arc states [expr {$order eq "first" ? [concat [list $slowest] $others] : [concat $others [list $slowest]]}]
+        }
+        lappend ordered $arc
+    }
+    dict set arcs arcs $ordered
+
+    set states {}
+    set inputs [dict get $netlist inputs]
+    for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
+        set values [lmap pin $inputs {expr {($code >> [lsearch $inputs $pin]) & 1}}]
+        dict set states $values [dict create inputs [concat {*}[lmap pin $inputs value $values {list $pin $value}]] \
+            untied [dict create idd 1e-11 iin [concat {*}[lmap pin $inputs {list [string tolower $pin] 0}]]]]
+    }
+    set logic [dict create [dict get $netlist outputs] {function x}]
+    set entry [tidemark::tables::cell_entry $netlist [dict create vdd 1.0 states $states logic $logic] $arcs \
+        $simulated {index_1 {0.1 0.2} index_2 {0.01 0.02}} 1.0]
+    set result {}
+    foreach timing [dict get $entry pins [dict get $netlist outputs] timing] {
+        if {[dict get $timing when] ne ""} continue
+        set related [dict get $timing related_pin]
+        if {![dict exists $expected $related]} continue
+        set same 1
+        dict for {name rows} [dict get $expected $related] {
+            foreach row $rows got [dict get $timing tables $name] {
+                foreach value $row other $got {
+                    if {abs($value - $other) > 1e-12} {
+                        set same 0
+                    }
+                }
+            }
+        }
+        lappend result $related $same
+    }
+    return $result
+}
+
+test tables-default-1 {a221oi_1 and mux2_2 default arcs are the greatest over their states, slowest first} -body {
+    list [default_case sg13g2_a221oi_1 first] [default_case sg13g2_mux2_2 first]
+} -result {{A1 1 A2 1 B1 1 B2 1 C1 1} {S 1}}
+
+test tables-default-2 {a221oi_1 and mux2_2 default arcs are the greatest over their states, slowest last} -body {
+    list [default_case sg13g2_a221oi_1 last] [default_case sg13g2_mux2_2 last]
+} -result {{A1 1 A2 1 B1 1 B2 1 C1 1} {S 1}}
+
 cleanupTests

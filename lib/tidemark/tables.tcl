@@ -685,6 +685,9 @@ proc tidemark::tables::assemble {measured state slews loads levels vdd} {
             dict lappend tables $name $row
         }
     }
+    if {$disable} {
+        disable_check $tables [lmap slew $slews {expr {$slew * 1e9}}]
+    }
     set result [dict create tables $tables]
     foreach inputEdge $edges {
         set charge [lindex [dict get $measured {0 0} $inputEdge] 2]
@@ -770,6 +773,23 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outp
     }
     dict set entry pins $pins
     return $entry
+}
+
+# A disable delay must be positive and must not fall as the slew grows.
+proc tidemark::tables::disable_check {tables slews} {
+    dict for {name rows} $tables {
+        set previous {}
+        foreach row $rows slew $slews {
+            set value [lindex $row 0]
+            if {!($value > 0.0)} {
+                tidemark::fail "$name holds $value ns at slew $slew ns, which is not a positive delay"
+            }
+            if {$previous ne {} && $value < [lindex $previous 0]} {
+                tidemark::fail "$name falls from [lindex $previous 0] to $value ns between slews [lindex $previous 1] and $slew ns"
+            }
+            set previous [list $value $slew]
+        }
+    }
 }
 
 # The rise tables of a three-state arc come from the state whose output
