@@ -1,0 +1,11 @@
+// Two outputs of three inputs, small enough to map by hand.
+module pair (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    output wire y,
+    output wire z
+);
+    assign y = (a & b) | c;
+    assign z = ~a;
+endmodule
