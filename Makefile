@@ -7,7 +7,7 @@ SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids reports test unit signoff histograms plots pending clean
+.PHONY: main netlist function arcs tables grids reports test unit map signoff histograms plots pending clean
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: tables
@@ -48,6 +48,7 @@ test:
 	$(STEP) function $(TIDEMARK) function --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
+	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
 	$(STEP) plots $(TIDEMARK) plots --corner $(CORNER) || status=1; \
@@ -56,6 +57,10 @@ test:
 
 unit:
 	tclsh tests/all.tcl
+
+# Maps designs/small.v onto the library of the last tables run
+map:
+	$(TIDEMARK) map --corner $(CORNER) designs/small.v
 
 signoff:
 	signoff run signoff/tide-mark.toml
