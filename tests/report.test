@@ -231,4 +231,166 @@ test report-own-16 {a kit value of zero fails} -body {
         [table_of {0.1 1.5} {0.01 0.2} {{1 2} {0 4}}]
 } -returnCodes error -result {t: the kit's table is zero at 1.5, 0.01}
 
+# WORST SIGNOFF ITEMS
+# report_items.lib holds xor_1, whose three A-X arcs differ only by when
+# (one written "! B"), and tribuf_1, whose TE_B-Z enable and disable arcs
+# differ only by type and sense. The canned report_items.json also holds an
+# item of another corner that no arc of the library matches.
+set itemsLibrary [file join $here cases report_items.lib]
+set itemsReport [file join $here cases report_items.json]
+set x xor_1/typ_1p20V_25C
+set t tribuf_1/typ_1p20V_25C
+
+proc report_json {text} {
+    set path [file join [scratch report-items] report.json]
+    tidemark::write_file $path $text
+    return $path
+}
+
+proc end_items {} {
+    file delete -force [scratch report-items]
+}
+
+# Each item is {name table_ps ngspice_ps}
+proc items_of {items {library {}}} {
+    if {$library eq ""} {
+        set library $::itemsLibrary
+    }
+    set rows {}
+    foreach item $items {
+        lassign $item name table ngspice
+        lappend rows [format {{"name": "%s", "status": "pass", "gate": true, "table_ps": %s, "ngspice_ps": [%s]}} \
+            $name $table [join $ngspice ", "]]
+    }
+    set path [report_json "{\"checks\": {\"arcs\": {\"items\": \[\n[join $rows ",\n"]\n\], \"notes\": \[\]}}}\n"]
+    try {
+        return [tidemark::report::signoff_items $path $library typ_1p20V_25C]
+    } finally {
+        end_items
+    }
+}
+
+proc worst_of {result} {
+    set rows {}
+    dict for {class points} [dict get $result classes] {
+        foreach point {grid between} {
+            if {[dict exists $points $point]} {
+                lappend rows [list $class $point [dict get $points $point name]]
+            }
+        }
+    }
+    return $rows
+}
+
+test report-items-1 {the worst grid and between item of each class, a bend item counted as grid, another corner left out} -body {
+    worst_of [tidemark::report::signoff_items $itemsReport $itemsLibrary typ_1p20V_25C]
+} -result [list \
+    [list {combinational cell_rise} grid $x/delay/A-X/rise] \
+    [list {combinational cell_rise} between $x/delay/A-X@!B/rise/between] \
+    [list {combinational rise_transition} grid $x/slew/A-X/rise] \
+    [list {combinational cell_fall} grid $x/delay/A-X@!B/fall/bend1] \
+    [list {combinational fall_transition} grid $x/slew/A-X@B/fall] \
+    [list {three_state_enable cell_rise} grid $t/delay/TE_B-Z~neg/rise] \
+    [list {three_state_enable cell_rise} between $t/delay/TE_B-Z~neg/rise/between] \
+    [list {three_state_enable fall_transition} grid $t/slew/TE_B-Z~neg/fall]]
+
+test report-items-2 {the sense suffix takes the enable arc of TE_B-Z} -body {
+    dict keys [dict get [items_of [list [list $t/delay/TE_B-Z~neg/fall 126 {125.2 125.2}]]] classes]
+} -result {{three_state_enable cell_fall}}
+
+test report-items-3 {the disable arc of the same pins is never matched} -body {
+    items_of [list [list $t/delay/TE_B-Z~pos/rise 61 {60.5 60.5}]]
+} -returnCodes error -match glob -result "*/report.json: item $t/delay/TE_B-Z~pos/rise matches no arc of */report_items.lib"
+
+test report-items-4 {each @when item and the plain item match their own arc} -body {
+    worst_of [items_of [list [list $x/delay/A-X@!B/rise 121 {120 120}] [list $x/delay/A-X@B/rise 133 {133.5 133.5}] \
+        [list $x/delay/A-X/rise 133 {131 131}]]]
+} -result [list [list {combinational cell_rise} grid $x/delay/A-X/rise]]
+
+test report-items-5 {a when that no arc has matches nothing} -body {
+    items_of [list [list $x/delay/A-X@A/rise 121 {120 120}]]
+} -returnCodes error -match glob -result "*/report.json: item $x/delay/A-X@A/rise matches no arc of */report_items.lib"
+
+test report-items-6 {an item that matches two arcs fails} -body {
+    items_of [list [list $x/delay/A-X@!B/rise 121 {120 120}]] [variant report_items.lib {{when : "B";} {when : "!B";}}]
+} -cleanup end_variants -returnCodes error -match glob \
+    -result "*/report.json: item $x/delay/A-X@!B/rise matches 2 arcs of */report_items.lib"
+
+test report-items-7 {an item whose related pin has no arc fails naming it} -body {
+    items_of [list [list $x/delay/B-X/rise 90 {89 89}]]
+} -returnCodes error -match glob -result "*/report.json: item $x/delay/B-X/rise matches no arc of */report_items.lib"
+
+test report-items-8 {the worst of two unequal items, given in either order} -body {
+    set items [list [list $x/delay/A-X@!B/rise 110 {100 100}] [list $x/delay/A-X@B/rise 103 {100 100}] \
+        [list $x/delay/A-X@B/rise/between 98 {100 100}] [list $x/delay/A-X@!B/rise/between 91 {100 100}]]
+    list [worst_of [items_of $items]] [worst_of [items_of [lreverse $items]]]
+} -result [lrepeat 2 [list [list {combinational cell_rise} grid $x/delay/A-X@!B/rise] \
+    [list {combinational cell_rise} between $x/delay/A-X@!B/rise/between]]]
+
+# 5% of 100 ps and the 2 ps floor under 5% of 20 ps
+test report-items-9 {an item just past the bound and one just inside} -body {
+    set result [items_of [list [list $x/delay/A-X/rise 105.01 {100 100}] [list $x/delay/A-X/fall 104.99 {100 100}] \
+        [list $x/slew/A-X/rise 22.01 {20 20}] [list $x/slew/A-X/fall 21.99 {20 20}]]]
+    lmap class {{combinational cell_rise} {combinational cell_fall} {combinational rise_transition} {combinational fall_transition}} {
+        format %.4f [dict get $result classes $class grid ratio]
+    }
+} -result {1.0020 0.9980 1.0050 0.9950}
+
+test report-items-10 {the error is taken at the ngspice value farthest from the table} -body {
+    set worst [dict get [items_of [list [list $x/delay/A-X/rise 101 {90 100}]]] classes {combinational cell_rise} grid]
+    lmap name {ps pct ratio} { format %.4f [dict get $worst $name] }
+} -result {11.0000 12.2222 2.4444}
+
+test report-items-11 {an item with table_ps but no ngspice_ps fails naming the file} -body {
+    set path [report_json "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"$x/delay/A-X/rise\", \"table_ps\": 100}\]}}}"]
+    set empty [report_json "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"$x/delay/A-X/rise\", \"table_ps\": 100, \"ngspice_ps\": \[\]}\]}}}"]
+    lmap file [list $path $empty] {
+        catch {tidemark::report::signoff_items $file $itemsLibrary typ_1p20V_25C} message
+        string map [list $file REPORT] $message
+    }
+} -cleanup end_items -result [lrepeat 2 "REPORT: item $x/delay/A-X/rise has table_ps but no ngspice_ps"]
+
+test report-items-12 {a missing report.json fails naming the file} -body {
+    tidemark::report::signoff_items /nonexistent/report.json $itemsLibrary typ_1p20V_25C
+} -returnCodes error -result {file /nonexistent/report.json is missing}
+
+test report-items-13 {a garbled report.json fails naming the file} -body {
+    set path [report_json [string range [tidemark::read_file $itemsReport] 0 400]]
+    tidemark::report::signoff_items $path $itemsLibrary typ_1p20V_25C
+} -cleanup end_items -returnCodes error -match glob -result {*/report.json: garbled JSON: *}
+
+test report-items-14 {an arcs check without items, or none at all, fails} -body {
+    lmap text {{{"checks": {"arcs": {"items": [], "notes": []}}}} {{"checks": {"liberty": {"items": []}}}}} {
+        set path [report_json $text]
+        catch {tidemark::report::signoff_items $path $itemsLibrary typ_1p20V_25C} message
+        string map [list $path REPORT] $message
+    }
+} -cleanup end_items -result {{REPORT: the arcs check has no items} {REPORT: no checks.arcs.items}}
+
+test report-items-15 {a report with no delay or slew item at the corner fails} -body {
+    items_of [list [list xor_1/fast_1p32V_m40C/delay/A-X/rise 90 {89 89}]]
+} -returnCodes error -match glob -result {*/report.json: the arcs check has no delay or slew item at typ_1p20V_25C}
+
+test report-items-16 {an item with table_ps under a name of another form fails} -body {
+    items_of [list [list $x/delay/A-X 100 {100 100}]]
+} -returnCodes error -match glob -result "*/report.json: item $x/delay/A-X is not CELL/CORNER/delay|slew/ARC/rise|fall"
+
+test report-items-17 {the report section: a row per class and point, the notes as given, the timing types} -body {
+    set lines [split [tidemark::report::items_text \
+        [tidemark::report::signoff_items $itemsReport $itemsLibrary typ_1p20V_25C]] \n]
+    list [lindex $lines 0] \
+        [lsearch -inline -glob $lines {three_state_enable cell_rise | between | *}] \
+        [lsearch -inline -glob $lines {combinational cell_fall | between | *}] \
+        {*}[lrange $lines end-7 end]
+} -result [list {Worst signoff items per arc class} \
+    "three_state_enable cell_rise | between | $t/delay/TE_B-Z~neg/rise/between | pass | 2.20 | 1.39 | 0.278" \
+    {combinational cell_fall | between | none | - | - | - | -} \
+    {signoff's notes on the arcs check:} \
+    {- entry types that are not simulated: three_state_disable} \
+    {- compared only roughly, so a tighter bound is the project's to prove: capacitance, leakage} {} \
+    {timing type | simulated | classes without items} \
+    {combinational | yes | -} \
+    {three_state_enable | partly | rise_transition, cell_fall} \
+    {three_state_disable | no | cell_rise, cell_fall}]
+
 cleanupTests

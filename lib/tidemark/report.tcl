@@ -319,6 +319,263 @@ proc tidemark::report::own_text {measured library kit} {
     return [join $lines \n]
 }
 
+# WORST SIGNOFF ITEMS
+# signoff's arcs check simulates each delay and slew table at one grid point
+# and one point between grid points (and at the grid points about a sharp
+# bend), and gives each item the table's figure and the lowest and highest
+# ngspice value. Its bound is arc_error_pct and arc_error_ps of
+# signoff/tide-mark.limits.toml.
+namespace eval tidemark::report {
+    variable bound_pct 5
+    variable bound_ps 2
+    variable item_tables {delay/rise cell_rise delay/fall cell_fall slew/rise rise_transition slew/fall fall_transition}
+}
+
+proc tidemark::report::json_package {} {
+    try {
+        package require json
+    } on error {} {
+        tidemark::fail "tcllib's json package is missing (Debian package tcllib), so signoff's report cannot be read"
+    }
+}
+
+# A value from nested JSON objects, or a failure naming the file and the keys
+proc tidemark::report::member {path value args} {
+    if {![dict exists $value {*}$args]} {
+        tidemark::fail "$path: no [join $args .]"
+    }
+    return [dict get $value {*}$args]
+}
+
+# Returns the worst grid and between item of each arc class (classes), the
+# arcs check's notes (notes) and, per timing type of the library, its
+# classes and those that have items (types).
+proc tidemark::report::signoff_items {path libraryPath corner} {
+    json_package
+    set text [tidemark::read_file $path]
+    try {
+        set report [json::json2dict $text]
+    } on error {message} {
+        tidemark::fail "$path: garbled JSON: $message"
+    }
+    set items [member $path $report checks arcs items]
+    if {[llength $items] == 0} {
+        tidemark::fail "$path: the arcs check has no items"
+    }
+    set notes {}
+    if {[dict exists $report checks arcs notes]} {
+        set notes [dict get $report checks arcs notes]
+    }
+
+    # Library classes
+    set library [tidemark::liberty::parse $libraryPath]
+    set tables {}
+    set known {}
+    foreach cell [tidemark::liberty::cell_names $library] {
+        dict set tables $cell [tidemark::liberty::tables $library $cell]
+        foreach table [dict get $tables $cell] {
+            set type [dict get $table timing_type]
+            if {![dict exists $known $type] || [dict get $table table] ni [dict get $known $type]} {
+                dict lappend known $type [dict get $table table]
+            }
+        }
+    }
+
+    # Items of this corner
+    set worst {}
+    set count 0
+    foreach item $items {
+        if {![dict exists $item name]} {
+            tidemark::fail "$path: an item of the arcs check has no name"
+        }
+        set name [dict get $item name]
+        set kind [lindex [split $name /] 2]
+        if {$kind ni {delay slew} && ![dict exists $item table_ps]} continue
+        set parsed [item_name $path $name]
+        if {[dict get $parsed corner] ne $corner} continue
+        incr count
+
+        set match [item_table $path $name $parsed $tables $libraryPath]
+        set class "[dict get $match timing_type] [dict get $match table]"
+        set error [item_error $path $item]
+        set point [dict get $parsed point]
+        if {![dict exists $worst $class $point]
+                || [dict get $error ratio] > [dict get $worst $class $point ratio]} {
+            set status -
+            if {[dict exists $item status]} {
+                set status [dict get $item status]
+            }
+            dict set worst $class $point [dict merge [list name $name status $status] $error]
+        }
+    }
+    if {$count == 0} {
+        tidemark::fail "$path: the arcs check has no delay or slew item at $corner"
+    }
+
+    # Classes in library order
+    set classes {}
+    set types {}
+    dict for {type tableNames} $known {
+        set simulated {}
+        foreach table $tableNames {
+            if {[dict exists $worst "$type $table"]} {
+                dict set classes "$type $table" [dict get $worst "$type $table"]
+                lappend simulated $table
+            }
+        }
+        dict set types $type [dict create classes $tableNames simulated $simulated]
+    }
+    return [dict create classes $classes notes $notes types $types]
+}
+
+# CELL/CORNER/delay|slew/ARC/rise|fall, then /between or /bendN. ARC is
+# RELATED-PIN, then @WHEN and ~SEN (the sense's first three letters) where
+# signoff needs them to tell arcs apart.
+proc tidemark::report::item_name {path name} {
+    if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(?:/(between|bend[0-9]+))?$} $name \
+            -> cell corner kind arc edge where]} {
+        tidemark::fail "$path: item $name is not CELL/CORNER/delay|slew/ARC/rise|fall"
+    }
+    if {![regexp {^([^-@~]+)-([^-@~]+)(?:@([^~]+))?(~(pos|neg|non|))?$} $arc \
+            -> related pin when suffix sense]} {
+        tidemark::fail "$path: item $name does not name its arc as RELATED-PIN@WHEN~SENSE"
+    }
+    set point grid
+    if {$where eq "between"} {
+        set point between
+    }
+    return [dict create cell $cell corner $corner kind $kind edge $edge point $point \
+        related $related pin $pin when $when sensed [expr {$suffix ne ""}] sense $sense]
+}
+
+# Disable arcs are left out of the candidates because signoff never
+# simulates them, and an enable and a disable arc of one pin pair can share
+# a sense.
+proc tidemark::report::item_table {path name parsed tables libraryPath} {
+    variable item_tables
+    set cell [dict get $parsed cell]
+    if {![dict exists $tables $cell]} {
+        tidemark::fail "$path: item $name matches no arc of $libraryPath, which has no cell $cell"
+    }
+    set wanted [dict get $item_tables [dict get $parsed kind]/[dict get $parsed edge]]
+    set found {}
+    foreach table [dict get $tables $cell] {
+        if {[dict get $table table] ne $wanted
+                || [string match *disable* [dict get $table timing_type]]
+                || [dict get $table pin] ne [dict get $parsed pin]
+                || [dict get $parsed related] ni [dict get $table related_pin]} continue
+        if {[dict get $parsed sensed]
+                && [string range [dict get $table timing_sense] 0 2] ne [dict get $parsed sense]} continue
+        set ours [string trim [dict get $parsed when]]
+        set theirs [string trim [dict get $table when]]
+        if {$ours eq "" || $theirs eq ""} {
+            if {$ours ne $theirs} continue
+        } else {
+            try {
+                if {![tidemark::logic::equal $ours $theirs]} continue
+            } trap TIDEMARK {message} {
+                tidemark::fail "$path: item $name against $libraryPath: $message"
+            }
+        }
+        lappend found $table
+    }
+    switch -- [llength $found] {
+        0 { tidemark::fail "$path: item $name matches no arc of $libraryPath" }
+        1 { return [lindex $found 0] }
+        default { tidemark::fail "$path: item $name matches [llength $found] arcs of $libraryPath" }
+    }
+}
+
+# The error is taken at the ngspice value farthest from the table, and the
+# bound at that same value.
+proc tidemark::report::item_error {path item} {
+    variable bound_pct
+    variable bound_ps
+    set name [dict get $item name]
+    if {![dict exists $item table_ps]} {
+        tidemark::fail "$path: item $name has no table_ps"
+    }
+    if {![dict exists $item ngspice_ps] || [llength [dict get $item ngspice_ps]] == 0} {
+        tidemark::fail "$path: item $name has table_ps but no ngspice_ps"
+    }
+    set table [dict get $item table_ps]
+    if {![string is double -strict $table]} {
+        tidemark::fail "$path: item $name: table_ps '$table' is not a number"
+    }
+    set result {}
+    foreach value [dict get $item ngspice_ps] {
+        if {![string is double -strict $value]} {
+            tidemark::fail "$path: item $name: ngspice_ps value '$value' is not a number"
+        }
+        if {$value == 0} {
+            tidemark::fail "$path: item $name: an ngspice value is zero"
+        }
+        set ps [expr {abs($table - $value)}]
+        if {$result eq "" || $ps > [dict get $result ps]} {
+            set bound [expr {max($bound_pct / 100.0 * abs($value), $bound_ps)}]
+            set result [dict create ps $ps pct [expr {100.0 * $ps / abs($value)}] ratio [expr {$ps / $bound}]]
+        }
+    }
+    return $result
+}
+
+proc tidemark::report::items_text {result} {
+    variable bound_pct
+    variable bound_ps
+    set lines [list "Worst signoff items per arc class" ""]
+    lappend lines "The items come from the arcs check in signoff's report.json. An item's error is taken at the ngspice\
+        value farthest from the table, and its bound is $bound_pct% of that value or $bound_ps ps, whichever is larger.\
+        signoff gives the lowest and highest value over the side states it tried, and for an arc without a when\
+        beside arcs with one it passes a table anywhere between them, widened by the bound at each end. Such an\
+        item can show a large error here although signoff passed it." ""
+    lappend lines [join {"arc class" point item signoff "error ps" "error %" "error / bound"} " | "]
+    dict for {class points} [dict get $result classes] {
+        foreach point {grid between} {
+            if {[dict exists $points $point]} {
+                set worst [dict get $points $point]
+                lappend lines [join [list $class $point [dict get $worst name] [dict get $worst status] \
+                    [format %.2f [dict get $worst ps]] [format %.2f [dict get $worst pct]] \
+                    [format %.3f [dict get $worst ratio]]] " | "]
+            } else {
+                lappend lines [join [list $class $point none - - - -] " | "]
+            }
+        }
+    }
+    lappend lines ""
+
+    if {[llength [dict get $result notes]] == 0} {
+        lappend lines "signoff gave no notes on the arcs check."
+    } else {
+        lappend lines "signoff's notes on the arcs check:"
+        foreach note [dict get $result notes] {
+            lappend lines "- $note"
+        }
+    }
+    lappend lines ""
+
+    lappend lines [join {"timing type" simulated "classes without items"} " | "]
+    dict for {type entry} [dict get $result types] {
+        set missing {}
+        foreach table [dict get $entry classes] {
+            if {$table ni [dict get $entry simulated]} {
+                lappend missing $table
+            }
+        }
+        if {[llength $missing] == 0} {
+            set state yes
+        } elseif {[llength [dict get $entry simulated]] == 0} {
+            set state no
+        } else {
+            set state partly
+        }
+        if {[llength $missing] == 0} {
+            set missing -
+        }
+        lappend lines [join [list $type $state [join $missing {, }]] " | "]
+    }
+    return [join $lines \n]
+}
+
 # HISTOGRAM PLOTS
 proc tidemark::report::gnuplot {} {
     set path [auto_execok gnuplot]
