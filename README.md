@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of the CI sample, written to `build/lib/typ_1p20V_25C.lib` |
 | `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample, the mapping of `designs/small.v` onto it, `signoff run signoff/tide-mark.toml` in full, the error histograms against the kit and their plots, and the pending list |
 
-`make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
+`make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last tables run with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
@@ -28,6 +28,7 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 | Tool | Use |
 |---|---|
 | Tcl 8.6 with tcltest | the characteriser and its tests |
+| tcllib (Debian `tcllib`) | the `json` package, which reads signoff's `report.json` |
 | ngspice 45 | every simulation, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | CDL, SPICE view, LEF, Liberty header and `cornerMOSlv.lib` |
 | OpenSTA (`sta`) and Yosys | read the written libraries (through signoff), and Yosys maps `designs/small.v` onto them |
