@@ -79,7 +79,7 @@ The report (``reports/reference_CORNER.txt``) lists the two sources apart. ``bin
 
 The report ends with the worst items of signoff's arcs check per arc class, read from ``build/signoff/tide-mark/report.json``. Signoff simulates each delay and slew table at one grid point and at one point between grid points, and each item names its cell, arc and edge (``sg13g2_xor2_1/typ_1p20V_25C/delay/A-X@!B/rise/between``). An arc name carries ``@`` and the arc's ``when`` where the pins alone do not tell arcs apart, and ``~`` with the first three letters of the sense where one related pin has arcs of two senses (``TE_B-Z~neg`` of ``sg13g2_ebufn_2``). Each item is matched to exactly one table of the written library by cell, pins, ``when`` (compared as Boolean functions) and sense, and an item that matches none or several fails the step. Disable arcs are never candidates, because signoff does not simulate them. Items at the grid points about a sharp bend (``/bend1``) count as grid items.
 
-For each item we take the ngspice value farthest from the table. The error is given in ps, in percent of that value and as a ratio to signoff's bound, which is 5% of that value or 2 ps, whichever is larger. The worst grid item and the worst between item of each class have the largest ratio. Note that signoff gives the lowest and highest ngspice value over the side states it tried. For an arc without a ``when`` beside arcs with one (``A-X`` of ``sg13g2_xor2_1``), signoff passes a table anywhere between the two values, widened by the bound at each end, so such an item can show a ratio well above 1 here although signoff passed it.
+For each item we take the slowest ngspice value that signoff gives, because a default arc's tables follow the slowest of its side states and an arc with a ``when`` has one state. The error is given in ps, in percent of that value and as a ratio to signoff's bound, which is 5% of that value or 2 ps, whichever is larger. The worst grid item and the worst between item of each class have the largest ratio.
 
 Below the table the report lists signoff's notes on the arcs check as given, and for each timing type of the library whether every, some or none of its classes have items. A missing or garbled ``report.json``, an arcs check without items and an item with a table value but no ngspice value fail the step.
 

@@ -285,7 +285,7 @@ proc worst_of {result} {
 test report-items-1 {the worst grid and between item of each class, a bend item counted as grid, another corner left out} -body {
     worst_of [tidemark::report::signoff_items $itemsReport $itemsLibrary typ_1p20V_25C]
 } -result [list \
-    [list {combinational cell_rise} grid $x/delay/A-X/rise] \
+    [list {combinational cell_rise} grid $x/delay/A-X@B/rise] \
     [list {combinational cell_rise} between $x/delay/A-X@!B/rise/between] \
     [list {combinational rise_transition} grid $x/slew/A-X/rise] \
     [list {combinational cell_fall} grid $x/delay/A-X@!B/fall/bend1] \
@@ -336,10 +336,12 @@ test report-items-9 {an item just past the bound and one just inside} -body {
     }
 } -result {1.0020 0.9980 1.0050 0.9950}
 
-test report-items-10 {the error is taken at the ngspice value farthest from the table} -body {
-    set worst [dict get [items_of [list [list $x/delay/A-X/rise 101 {90 100}]]] classes {combinational cell_rise} grid]
-    lmap name {ps pct ratio} { format %.4f [dict get $worst $name] }
-} -result {11.0000 12.2222 2.4444}
+test report-items-10 {the error is taken at the slowest side state, given first or last} -body {
+    lmap values {{90 100} {100 90}} {
+        set worst [dict get [items_of [list [list $x/delay/A-X/rise 101 $values]]] classes {combinational cell_rise} grid]
+        lmap name {ps pct ratio} { format %.4f [dict get $worst $name] }
+    }
+} -result {{1.0000 1.0000 0.2000} {1.0000 1.0000 0.2000}}
 
 test report-items-11 {an item with table_ps but no ngspice_ps fails naming the file} -body {
     set path [report_json "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"$x/delay/A-X/rise\", \"table_ps\": 100}\]}}}"]

@@ -486,8 +486,9 @@ proc tidemark::report::item_table {path name parsed tables libraryPath} {
     }
 }
 
-# The error is taken at the ngspice value farthest from the table, and the
-# bound at that same value.
+# signoff gives the lowest and highest ngspice value over the side states it
+# tried. Our default arcs take the greatest over their states, so the error is
+# taken at the slowest value, and the bound at that same value.
 proc tidemark::report::item_error {path item} {
     variable bound_pct
     variable bound_ps
@@ -502,32 +503,30 @@ proc tidemark::report::item_error {path item} {
     if {![string is double -strict $table]} {
         tidemark::fail "$path: item $name: table_ps '$table' is not a number"
     }
-    set result {}
+    set slowest {}
     foreach value [dict get $item ngspice_ps] {
         if {![string is double -strict $value]} {
             tidemark::fail "$path: item $name: ngspice_ps value '$value' is not a number"
         }
-        if {$value == 0} {
-            tidemark::fail "$path: item $name: an ngspice value is zero"
-        }
-        set ps [expr {abs($table - $value)}]
-        if {$result eq "" || $ps > [dict get $result ps]} {
-            set bound [expr {max($bound_pct / 100.0 * abs($value), $bound_ps)}]
-            set result [dict create ps $ps pct [expr {100.0 * $ps / abs($value)}] ratio [expr {$ps / $bound}]]
+        if {$slowest eq "" || $value > $slowest} {
+            set slowest $value
         }
     }
-    return $result
+    if {$slowest == 0} {
+        tidemark::fail "$path: item $name: the slowest ngspice value is zero"
+    }
+    set ps [expr {abs($table - $slowest)}]
+    set bound [expr {max($bound_pct / 100.0 * abs($slowest), $bound_ps)}]
+    return [dict create ps $ps pct [expr {100.0 * $ps / abs($slowest)}] ratio [expr {$ps / $bound}]]
 }
 
 proc tidemark::report::items_text {result} {
     variable bound_pct
     variable bound_ps
     set lines [list "Worst signoff items per arc class" ""]
-    lappend lines "The items come from the arcs check in signoff's report.json. An item's error is taken at the ngspice\
-        value farthest from the table, and its bound is $bound_pct% of that value or $bound_ps ps, whichever is larger.\
-        signoff gives the lowest and highest value over the side states it tried, and for an arc without a when\
-        beside arcs with one it passes a table anywhere between them, widened by the bound at each end. Such an\
-        item can show a large error here although signoff passed it." ""
+    lappend lines "The items come from the arcs check in signoff's report.json. signoff gives the lowest and highest\
+        ngspice value over the side states it tried, and an item's error is taken at the highest, the slowest state\
+        that a default arc's tables follow. Its bound is $bound_pct% of that value or $bound_ps ps, whichever is larger." ""
     lappend lines [join {"arc class" point item signoff "error ps" "error %" "error / bound"} " | "]
     dict for {class points} [dict get $result classes] {
         foreach point {grid between} {
