@@ -3,7 +3,7 @@ export TMPDIR := /tmp
 
 CORNER ?= typ_1p20V_25C
 CELLS := sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
-SAMPLE_CELLS := sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1
+SAMPLE_CELLS := $(CELLS)
 TIDEMARK := bin/tidemark
 STEP := bin/step
 

@@ -103,13 +103,13 @@ test threestate-points-1 {points of each kind of state} -body {
 } -result {{{0 0 rise} {0 0 fall} {0 1 rise} {0 1 fall} {1 0 rise} {1 0 fall} {1 1 rise} {1 1 fall}} {{0 0 fall} {0 1 fall} {1 0 fall} {1 1 fall}} {{0 0 rise} {1 0 rise}}}
 
 # DISABLE TABLES ALONG THE SLEW
-test threestate-monotonic-1 {a disable delay that drops with slew fails, in either row order} -body {
+test threestate-slew-1 {a disable delay that drops with slew is reported, in either row order} -body {
     lmap rows {{{0.03 0.03} {0.0299999 0.0299999}} {{0.0299999 0.0299999} {0.03 0.03}}} {
-        list [catch {tidemark::tables::disable_check [dict create cell_rise $rows rise_transition $rows] {0.01 0.1}} message] $message
+        tidemark::tables::disable_check [dict create cell_rise $rows] {0.01 0.1}
     }
-} -result {{1 {cell_rise falls from 0.03 to 0.0299999 ns between slews 0.01 and 0.1 ns}} {0 {}}}
+} -result {{{cell_rise falls from 0.03 to 0.0299999 ns between slews 0.01 and 0.1 ns}} {}}
 
-test threestate-monotonic-2 {a disable delay of zero or less fails} -body {
+test threestate-slew-2 {a disable delay of zero or less fails, one just above zero passes} -body {
     list [catch {tidemark::tables::disable_check {cell_fall {{0.0 0.0} {0.01 0.01}}} {0.01 0.1}} message] $message \
         [catch {tidemark::tables::disable_check {cell_fall {{1e-7 1e-7} {0.01 0.01}}} {0.01 0.1}}]
 } -result {1 {cell_fall holds 0.0 ns at slew 0.01 ns, which is not a positive delay} 0}

@@ -685,10 +685,10 @@ proc tidemark::tables::assemble {measured state slews loads levels vdd} {
             dict lappend tables $name $row
         }
     }
-    if {$disable} {
-        disable_check $tables [lmap slew $slews {expr {$slew * 1e9}}]
-    }
     set result [dict create tables $tables]
+    if {$disable} {
+        dict set result drops [disable_check $tables [lmap slew $slews {expr {$slew * 1e9}}]]
+    }
     foreach inputEdge $edges {
         set charge [lindex [dict get $measured {0 0} $inputEdge] 2]
         dict set result ${inputEdge}_capacitance [expr {abs($charge) / $vdd * 1e12}]
@@ -775,8 +775,12 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outp
     return $entry
 }
 
-# A disable delay must be positive and must not fall as the slew grows.
+# A disable delay must be positive. Where it falls as the slew grows, the
+# circuit does so (ebufn_2 with A = 1 at fast TE_B, where P2 turns off along
+# the ramp), so each fall is returned for the step to print and is never
+# smoothed over.
 proc tidemark::tables::disable_check {tables slews} {
+    set drops {}
     dict for {name rows} $tables {
         set previous {}
         foreach row $rows slew $slews {
@@ -785,11 +789,12 @@ proc tidemark::tables::disable_check {tables slews} {
                 tidemark::fail "$name holds $value ns at slew $slew ns, which is not a positive delay"
             }
             if {$previous ne {} && $value < [lindex $previous 0]} {
-                tidemark::fail "$name falls from [lindex $previous 0] to $value ns between slews [lindex $previous 1] and $slew ns"
+                lappend drops "$name falls from [lindex $previous 0] to $value ns between slews [lindex $previous 1] and $slew ns"
             }
             set previous [list $value $slew]
         }
     }
+    return $drops
 }
 
 # The rise tables of a three-state arc come from the state whose output
