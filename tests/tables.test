@@ -737,4 +737,18 @@ test tables-default-2 {a221oi_1 and mux2_2 default arcs are the greatest over th
     list [default_case sg13g2_a221oi_1 last] [default_case sg13g2_mux2_2 last]
 } -result {{A1 1 A2 1 B1 1 B2 1 C1 1} {S 1}}
 
+# STARTING GRID
+# A pin whose smallest legal load lies below the kit's index gets that load as
+# its first point, one at the first point or above adds nothing.
+test tables-kitgrid-1 {min_capacitance below the index is prepended, at or above it is not} -body {
+    set kit [tidemark::liberty::parse [file join $::here cases grid_min_load.lib]]
+    list [dict get [tidemark::tables::kit_grid below $kit] index_2] [dict get [tidemark::tables::kit_grid above $kit] index_2] \
+        [catch {tidemark::tables::kit_grid garbled $kit} message] $message
+} -result {{0.002 0.006 0.06} {0.006 0.06} 1 {garbled: pin Y of the kit library has min_capacitance 'small'}}
+
+test tables-kitgrid-2 {the Z grid of ebufn_2 starts at 0.001 pF below the kit's first load} -body {
+    set kit [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]
+    lrange [dict get [tidemark::tables::kit_grid sg13g2_ebufn_2 $kit] index_2] 0 1
+} -result {0.001 0.0054993}
+
 cleanupTests

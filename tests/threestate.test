@@ -67,21 +67,26 @@ test threestate-enable-2 {a hold on the wrong rail fails the point as unheld} -b
 # The product times the cut of the driver current into Z held at VDD/2. The
 # deck in tests/cases/disable_ebufn_2.sp holds Z through 100 ohm instead,
 # reads the current as the drop across it, takes the 50% time of TE_B from
-# its literal ramp and runs with ngspice's default integration. At 329.4 ps
-# the two edges differ by about 65 ps, so a swapped edge or a factor of 2
-# lies far past the limit of 5% or 2 ps.
+# its literal ramp and runs with ngspice's default integration. The two
+# must agree within 5% or 2 ps at 0.3294 ns and at 2.5074 ns. The edges
+# differ by more than 60 ps at both slews, so a swapped edge or a factor of
+# 2 lies far past the limit.
 test threestate-disable-1 {rise (A = 0) and fall (A = 1) against a separately written deck} -body {
-    set states [one_arc three_state_disable 0.3294 0.0054993]
-    set rise [expr {[dict get $states {Z TE_B {A 0} three_state_disable} tables cell_rise] * 1e3}]
-    set fall [expr {[dict get $states {Z TE_B {A 1} three_state_disable} tables cell_fall] * 1e3}]
+    set states [one_arc three_state_disable {0.3294 2.5074} 0.0054993]
     set second [second_deck disable_ebufn_2]
-    set riseCheck [expr {[lindex [dict get $second {disable A0}] 0] * 1e12}]
-    set fallCheck [expr {[lindex [dict get $second {disable A1}] 0] * 1e12}]
     set within {{value check} {expr {abs($value - $check) <= max(0.05 * $check, 2.0)}}}
-    list [apply $within $rise $riseCheck] [apply $within $fall $fallCheck] \
-        [apply $within $rise $fallCheck] [apply $within $fall $riseCheck] \
-        [apply $within [expr {2 * $rise}] $riseCheck] [apply $within [expr {2 * $fall}] $fallCheck]
-} -result {1 1 0 0 0 0}
+    set result {}
+    foreach row {0 1} name {disable slow} {
+        set rise [expr {[lindex [dict get $states {Z TE_B {A 0} three_state_disable} tables cell_rise] $row 0] * 1e3}]
+        set fall [expr {[lindex [dict get $states {Z TE_B {A 1} three_state_disable} tables cell_fall] $row 0] * 1e3}]
+        set riseCheck [expr {[lindex [dict get $second [list $name A0]] 0] * 1e12}]
+        set fallCheck [expr {[lindex [dict get $second [list $name A1]] 0] * 1e12}]
+        lappend result [list [apply $within $rise $riseCheck] [apply $within $fall $fallCheck] \
+            [apply $within $rise $fallCheck] [apply $within $fall $riseCheck] \
+            [apply $within [expr {2 * $rise}] $riseCheck] [apply $within [expr {2 * $fall}] $fallCheck]]
+    }
+    set result
+} -result {{1 1 0 0 0 0} {1 1 0 0 0 0}}
 
 test threestate-disable-2 {a disable runs one load and writes its value and slew at every load} -body {
     set states [one_arc three_state_disable {0.0186 0.3294} {0.0054993 0.1}]

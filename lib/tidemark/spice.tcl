@@ -19,7 +19,8 @@ proc tidemark::spice::fill {text fields} {
 # ngspice 45 can end a transient on a last step of a few 1e-24 s just short of
 # its final time and then abort it with "Timestep too small". The run is
 # therefore paused by a breakpoint once it passes the stop time, with the final
-# time further on, and the breakpoint is cleared before the next run.
+# time further on, and the breakpoint is cleared before the next run. Note
+# that 'delete all' drops 'save' lines too, and our decks have none.
 proc tidemark::spice::transient {step stop end} {
     return [list "delete all" "stop when time > $stop" "tran $step $end 0 $step"]
 }

@@ -234,11 +234,25 @@ proc tidemark::tables::grid {cell kit} {
     return $result
 }
 
+# Our index_2 is the load outside the pin, as signoff's decks place it. The
+# kit's index of a three-state output starts at its smallest load plus the
+# pin's own capacitance (0.0054993 pF for sg13g2_ebufn_2 Z), so the grid
+# starts at the output's min_capacitance where that lies below the index.
 proc tidemark::tables::kit_grid {cell kit} {
     foreach table [tidemark::liberty::tables $kit $cell] {
-        if {[dict get $table table] eq "cell_rise"} {
-            return [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] source kit]
+        if {[dict get $table table] ne "cell_rise"} continue
+        set loads [dict get $table index_2]
+        dict for {pin attributes} [tidemark::liberty::pin_attributes $kit $cell] {
+            if {![dict exists $attributes min_capacitance]} continue
+            set least [dict get $attributes min_capacitance]
+            if {![string is double -strict $least] || $least <= 0.0} {
+                tidemark::fail "$cell: pin $pin of the kit library has min_capacitance '$least'"
+            }
+            if {$least < [lindex $loads 0]} {
+                set loads [linsert $loads 0 $least]
+            }
         }
+        return [dict create index_1 [dict get $table index_1] index_2 $loads source kit]
     }
     tidemark::fail "$cell: the kit library has no cell_rise table to take the index from"
 }
