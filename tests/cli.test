@@ -16,7 +16,7 @@ proc small_build {} {
     file delete -force $scratch
     config_copy [file join $scratch config]
     foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
-        file copy [file join $::here cases grid_inv_1_small.tcl] [file join $scratch config grids $cell.tcl]
+        file copy -force [file join $::here cases grid_inv_1_small.tcl] [file join $scratch config grids $cell.tcl]
     }
     set ::env(TIDEMARK_BUILD) [file join $scratch build]
     set ::env(TIDEMARK_CONFIG) [file join $scratch config]

@@ -751,4 +751,35 @@ test tables-kitgrid-2 {the Z grid of ebufn_2 starts at 0.001 pF below the kit's 
     lrange [dict get [tidemark::tables::kit_grid sg13g2_ebufn_2 $kit] index_2] 0 1
 } -result {0.001 0.0054993}
 
+# AXIS OF A MISS
+# One grid cell of one table with corners 0.1, 0.2 (first slew) and 0.3, 0.4
+# (second slew), whose edge midpoints are linear (0.15, 0.35 along load and
+# 0.2, 0.3 along slew) unless a case moves one of them.
+proc axes_case {loadMiddles slewMiddles} {
+    set key {X A {} combinational}
+    set states [dict create $key [dict create tables {cell_rise {{0.1 0.2} {0.3 0.4}}}]]
+    set loads [dict create $key [dict create tables [list cell_rise $loadMiddles]]]
+    set slews [dict create $key [dict create tables [list cell_rise $slewMiddles]]]
+    set miss {0 0 9.0 4.0 cell_rise {X A {}} 1.8}
+    lindex [tidemark::tables::miss_axes {index_1 {0.1 0.2} index_2 {0.01 0.02}} $states $loads $slews [list $miss]] 0 7
+}
+
+test tables-axes-1 {the bending axis alone is refined, both when neither edge bends} -body {
+    list [axes_case {{0.16} {0.35}} {{0.2 0.3}}] [axes_case {{0.15} {0.35}} {{0.2 0.28}}] \
+        [axes_case {{0.15} {0.35}} {{0.2 0.3}}] [axes_case {{0.15} {0.33}} {{0.19 0.3}}]
+} -result {load slew {load slew} {load slew}}
+
+# Along load at the first slew the midpoint 0.15 is linear. A simulated
+# 0.1463 is 2.53% off it (past half the bound) and 0.1464 is 2.46% (inside).
+test tables-axes-2 {an edge just past half the bound bends, one just inside does not} -body {
+    list [axes_case {{0.1463} {0.35}} {{0.2 0.3}}] [axes_case {{0.1464} {0.35}} {{0.2 0.3}}]
+} -result {load {load slew}}
+
+test tables-refine-4 {a miss with its axes adds the midpoint of those axes only} -body {
+    set grid {index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.04}}
+    set kit $grid
+    list [tidemark::tables::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 load}}] \
+        [tidemark::tables::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 slew}}]
+} -result {{index_1 {0.1 0.2 0.4} index_2 {0.01 0.015 0.02 0.04} source refined} {index_1 {0.1 0.2 0.30000000000000004 0.4} index_2 {0.01 0.02 0.04} source refined}}
+
 cleanupTests

@@ -385,17 +385,64 @@ proc tidemark::tables::refine {grid kitGrid misses {limit 6}} {
     set new2 {}
     foreach miss [rank $misses] {
         lassign $miss i j
+        set axes {slew load}
+        if {[llength $miss] > 7} {
+            set axes [lindex $miss 7]
+        }
         set slew [lindex $middles1 $i]
         set load [lindex $middles2 $j]
-        if {$slew ni $new1 && $added1 + [llength $new1] < $limit} {
+        if {"slew" in $axes && $slew ni $new1 && $added1 + [llength $new1] < $limit} {
             lappend new1 $slew
         }
-        if {$load ni $new2 && $added2 + [llength $new2] < $limit} {
+        if {"load" in $axes && $load ni $new2 && $added2 + [llength $new2] < $limit} {
             lappend new2 $load
         }
     }
     return [dict create index_1 [lsort -real [concat $index1 $new1]] \
         index_2 [lsort -real [concat $index2 $new2]] source refined]
+}
+
+# AXIS OF A MISS
+# For each missed grid cell, the midpoints along one axis at the cell's two
+# grid values of the other (edges holds the states of the grid with load
+# midpoints, then of the grid with slew midpoints) tell which axis bends. An
+# axis is refined where linear interpolation along it misses by more than
+# half the bound at either edge, and both are refined when neither does,
+# because then the miss lies in the twist between them. Returns the misses
+# with their axes appended.
+proc tidemark::tables::miss_axes {grid states loadEdges slewEdges misses {percent 2.5} {floor 0.001}} {
+    set result {}
+    foreach miss $misses {
+        lassign $miss i j
+        set bends {}
+        dict for {key state} $states {
+            dict for {name matrix} [dict get $state tables] {
+                foreach axis {load slew} edges [list $loadEdges $slewEdges] {
+                    set middle [dict get $edges $key tables $name]
+                    foreach side {0 1} {
+                        if {$axis eq "load"} {
+                            set row [expr {$i + $side}]
+                            set simulated [lindex $middle $row $j]
+                            set linear [expr {([lindex $matrix $row $j] + [lindex $matrix $row $j+1]) / 2.0}]
+                        } else {
+                            set column [expr {$j + $side}]
+                            set simulated [lindex $middle $i $column]
+                            set linear [expr {([lindex $matrix $i $column] + [lindex $matrix $i+1 $column]) / 2.0}]
+                        }
+                        if {abs($linear - $simulated) > max($percent / 100.0 * abs($simulated), $floor)
+                                && $axis ni $bends} {
+                            lappend bends $axis
+                        }
+                    }
+                }
+            }
+        }
+        if {[llength $bends] == 0} {
+            set bends {slew load}
+        }
+        lappend result [concat [lrange $miss 0 6] [list [lsort $bends]]]
+    }
+    return $result
 }
 
 # GRID REPORT
