@@ -67,21 +67,26 @@ test threestate-enable-2 {a hold on the wrong rail fails the point as unheld} -b
 # The product times the cut of the driver current into Z held at VDD/2. The
 # deck in tests/cases/disable_ebufn_2.sp holds Z through 100 ohm instead,
 # reads the current as the drop across it, takes the 50% time of TE_B from
-# its literal ramp and runs with ngspice's default integration. At 329.4 ps
-# the two edges differ by about 65 ps, so a swapped edge or a factor of 2
-# lies far past the limit of 5% or 2 ps.
+# its literal ramp and runs with ngspice's default integration. The two
+# must agree within 5% or 2 ps at 0.3294 ns and at 2.5074 ns. The edges
+# differ by more than 60 ps at both slews, so a swapped edge or a factor of
+# 2 lies far past the limit.
 test threestate-disable-1 {rise (A = 0) and fall (A = 1) against a separately written deck} -body {
-    set states [one_arc three_state_disable 0.3294 0.0054993]
-    set rise [expr {[dict get $states {Z TE_B {A 0} three_state_disable} tables cell_rise] * 1e3}]
-    set fall [expr {[dict get $states {Z TE_B {A 1} three_state_disable} tables cell_fall] * 1e3}]
+    set states [one_arc three_state_disable {0.3294 2.5074} 0.0054993]
     set second [second_deck disable_ebufn_2]
-    set riseCheck [expr {[lindex [dict get $second {disable A0}] 0] * 1e12}]
-    set fallCheck [expr {[lindex [dict get $second {disable A1}] 0] * 1e12}]
     set within {{value check} {expr {abs($value - $check) <= max(0.05 * $check, 2.0)}}}
-    list [apply $within $rise $riseCheck] [apply $within $fall $fallCheck] \
-        [apply $within $rise $fallCheck] [apply $within $fall $riseCheck] \
-        [apply $within [expr {2 * $rise}] $riseCheck] [apply $within [expr {2 * $fall}] $fallCheck]
-} -result {1 1 0 0 0 0}
+    set result {}
+    foreach row {0 1} name {disable slow} {
+        set rise [expr {[lindex [dict get $states {Z TE_B {A 0} three_state_disable} tables cell_rise] $row 0] * 1e3}]
+        set fall [expr {[lindex [dict get $states {Z TE_B {A 1} three_state_disable} tables cell_fall] $row 0] * 1e3}]
+        set riseCheck [expr {[lindex [dict get $second [list $name A0]] 0] * 1e12}]
+        set fallCheck [expr {[lindex [dict get $second [list $name A1]] 0] * 1e12}]
+        lappend result [list [apply $within $rise $riseCheck] [apply $within $fall $fallCheck] \
+            [apply $within $rise $fallCheck] [apply $within $fall $riseCheck] \
+            [apply $within [expr {2 * $rise}] $riseCheck] [apply $within [expr {2 * $fall}] $fallCheck]]
+    }
+    set result
+} -result {{1 1 0 0 0 0} {1 1 0 0 0 0}}
 
 test threestate-disable-2 {a disable runs one load and writes its value and slew at every load} -body {
     set states [one_arc three_state_disable {0.0186 0.3294} {0.0054993 0.1}]
@@ -103,13 +108,13 @@ test threestate-points-1 {points of each kind of state} -body {
 } -result {{{0 0 rise} {0 0 fall} {0 1 rise} {0 1 fall} {1 0 rise} {1 0 fall} {1 1 rise} {1 1 fall}} {{0 0 fall} {0 1 fall} {1 0 fall} {1 1 fall}} {{0 0 rise} {1 0 rise}}}
 
 # DISABLE TABLES ALONG THE SLEW
-test threestate-monotonic-1 {a disable delay that drops with slew fails, in either row order} -body {
+test threestate-slew-1 {a disable delay that drops with slew is reported, in either row order} -body {
     lmap rows {{{0.03 0.03} {0.0299999 0.0299999}} {{0.0299999 0.0299999} {0.03 0.03}}} {
-        list [catch {tidemark::tables::disable_check [dict create cell_rise $rows rise_transition $rows] {0.01 0.1}} message] $message
+        tidemark::tables::disable_check [dict create cell_rise $rows] {0.01 0.1}
     }
-} -result {{1 {cell_rise falls from 0.03 to 0.0299999 ns between slews 0.01 and 0.1 ns}} {0 {}}}
+} -result {{{cell_rise falls from 0.03 to 0.0299999 ns between slews 0.01 and 0.1 ns}} {}}
 
-test threestate-monotonic-2 {a disable delay of zero or less fails} -body {
+test threestate-slew-2 {a disable delay of zero or less fails, one just above zero passes} -body {
     list [catch {tidemark::tables::disable_check {cell_fall {{0.0 0.0} {0.01 0.01}}} {0.01 0.1}} message] $message \
         [catch {tidemark::tables::disable_check {cell_fall {{1e-7 1e-7} {0.01 0.01}}} {0.01 0.1}}]
 } -result {1 {cell_fall holds 0.0 ns at slew 0.01 ns, which is not a positive delay} 0}

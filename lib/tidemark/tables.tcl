@@ -234,11 +234,25 @@ proc tidemark::tables::grid {cell kit} {
     return $result
 }
 
+# Our index_2 is the load outside the pin, as signoff's decks place it. The
+# kit's index of a three-state output starts at its smallest load plus the
+# pin's own capacitance (0.0054993 pF for sg13g2_ebufn_2 Z), so the grid
+# starts at the output's min_capacitance where that lies below the index.
 proc tidemark::tables::kit_grid {cell kit} {
     foreach table [tidemark::liberty::tables $kit $cell] {
-        if {[dict get $table table] eq "cell_rise"} {
-            return [dict create index_1 [dict get $table index_1] index_2 [dict get $table index_2] source kit]
+        if {[dict get $table table] ne "cell_rise"} continue
+        set loads [dict get $table index_2]
+        dict for {pin attributes} [tidemark::liberty::pin_attributes $kit $cell] {
+            if {![dict exists $attributes min_capacitance]} continue
+            set least [dict get $attributes min_capacitance]
+            if {![string is double -strict $least] || $least <= 0.0} {
+                tidemark::fail "$cell: pin $pin of the kit library has min_capacitance '$least'"
+            }
+            if {$least < [lindex $loads 0]} {
+                set loads [linsert $loads 0 $least]
+            }
         }
+        return [dict create index_1 [dict get $table index_1] index_2 $loads source kit]
     }
     tidemark::fail "$cell: the kit library has no cell_rise table to take the index from"
 }
@@ -371,17 +385,64 @@ proc tidemark::tables::refine {grid kitGrid misses {limit 6}} {
     set new2 {}
     foreach miss [rank $misses] {
         lassign $miss i j
+        set axes {slew load}
+        if {[llength $miss] > 7} {
+            set axes [lindex $miss 7]
+        }
         set slew [lindex $middles1 $i]
         set load [lindex $middles2 $j]
-        if {$slew ni $new1 && $added1 + [llength $new1] < $limit} {
+        if {"slew" in $axes && $slew ni $new1 && $added1 + [llength $new1] < $limit} {
             lappend new1 $slew
         }
-        if {$load ni $new2 && $added2 + [llength $new2] < $limit} {
+        if {"load" in $axes && $load ni $new2 && $added2 + [llength $new2] < $limit} {
             lappend new2 $load
         }
     }
     return [dict create index_1 [lsort -real [concat $index1 $new1]] \
         index_2 [lsort -real [concat $index2 $new2]] source refined]
+}
+
+# AXIS OF A MISS
+# For each missed grid cell, the midpoints along one axis at the cell's two
+# grid values of the other (edges holds the states of the grid with load
+# midpoints, then of the grid with slew midpoints) tell which axis bends. An
+# axis is refined where linear interpolation along it misses by more than
+# half the bound at either edge, and both are refined when neither does,
+# because then the miss lies in the twist between them. Returns the misses
+# with their axes appended.
+proc tidemark::tables::miss_axes {grid states loadEdges slewEdges misses {percent 2.5} {floor 0.001}} {
+    set result {}
+    foreach miss $misses {
+        lassign $miss i j
+        set bends {}
+        dict for {key state} $states {
+            dict for {name matrix} [dict get $state tables] {
+                foreach axis {load slew} edges [list $loadEdges $slewEdges] {
+                    set middle [dict get $edges $key tables $name]
+                    foreach side {0 1} {
+                        if {$axis eq "load"} {
+                            set row [expr {$i + $side}]
+                            set simulated [lindex $middle $row $j]
+                            set linear [expr {([lindex $matrix $row $j] + [lindex $matrix $row $j+1]) / 2.0}]
+                        } else {
+                            set column [expr {$j + $side}]
+                            set simulated [lindex $middle $i $column]
+                            set linear [expr {([lindex $matrix $i $column] + [lindex $matrix $i+1 $column]) / 2.0}]
+                        }
+                        if {abs($linear - $simulated) > max($percent / 100.0 * abs($simulated), $floor)
+                                && $axis ni $bends} {
+                            lappend bends $axis
+                        }
+                    }
+                }
+            }
+        }
+        if {[llength $bends] == 0} {
+            set bends {slew load}
+        }
+        lappend result [concat [lrange $miss 0 6] [list [lsort $bends]]]
+    }
+    return $result
 }
 
 # GRID REPORT
@@ -685,10 +746,10 @@ proc tidemark::tables::assemble {measured state slews loads levels vdd} {
             dict lappend tables $name $row
         }
     }
-    if {$disable} {
-        disable_check $tables [lmap slew $slews {expr {$slew * 1e9}}]
-    }
     set result [dict create tables $tables]
+    if {$disable} {
+        dict set result drops [disable_check $tables [lmap slew $slews {expr {$slew * 1e9}}]]
+    }
     foreach inputEdge $edges {
         set charge [lindex [dict get $measured {0 0} $inputEdge] 2]
         dict set result ${inputEdge}_capacitance [expr {abs($charge) / $vdd * 1e12}]
@@ -775,8 +836,12 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outp
     return $entry
 }
 
-# A disable delay must be positive and must not fall as the slew grows.
+# A disable delay must be positive. Where it falls as the slew grows, the
+# circuit does so (ebufn_2 with A = 1 at fast TE_B, where P2 turns off along
+# the ramp), so each fall is returned for the step to print and is never
+# smoothed over.
 proc tidemark::tables::disable_check {tables slews} {
+    set drops {}
     dict for {name rows} $tables {
         set previous {}
         foreach row $rows slew $slews {
@@ -785,11 +850,12 @@ proc tidemark::tables::disable_check {tables slews} {
                 tidemark::fail "$name holds $value ns at slew $slew ns, which is not a positive delay"
             }
             if {$previous ne {} && $value < [lindex $previous 0]} {
-                tidemark::fail "$name falls from [lindex $previous 0] to $value ns between slews [lindex $previous 1] and $slew ns"
+                lappend drops "$name falls from [lindex $previous 0] to $value ns between slews [lindex $previous 1] and $slew ns"
             }
             set previous [list $value $slew]
         }
     }
+    return $drops
 }
 
 # The rise tables of a three-state arc come from the state whose output
