@@ -21,5 +21,8 @@ set cells {
 }
 
 # CI SAMPLE
-set ci_cells {sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1}
+set ci_cells {
+    sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1
+    sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
+}
 set ci_corners {typ_1p20V_25C}

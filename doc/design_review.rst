@@ -28,7 +28,7 @@ First review
      - The class rule split the enable and disable of ebufn_2 into ``when`` arcs that the kit lacks. The released Z rests near the rail it is about to reach, and after disable Z never moves.
      - high
      - No classes for three-state arcs. Enable from the opposite rail through a switch opened 100 ps before the edge. Disable to a 10% move with a 10 kohm pull and no load capacitor.
-     - Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``arcs-kit-6`` in ``tests/arcs.test``). Tables not built: pending row ``todo:step3:three-state-tables``.
+     - Arcs: ``bin/tidemark arcs --kit`` agrees on ebufn_2 (``arcs-kit-6`` in ``tests/arcs.test``). Tables: ``threestate-enable-1`` and ``-2`` and ``threestate-disable-1`` in ``tests/threestate.test``, and signoff's ``arcs`` items on the enable tables. The disable measure became the driver current (third review below).
    * - 4
      - typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state 25 C in a library judged at 125 C.
      - medium
@@ -60,7 +60,7 @@ First review
      - The case sets C.t of at least 1e4 and shows in closed form that each fault moves its value by more than three tolerances.
      - Not built. Pending row ``todo:fault:exponent-quarter``.
 
-The ``index_2`` loads of the ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). The deck's convention will follow signoff's re-simulation once the three-state tables are built.
+The ``index_2`` loads of the kit's ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). Our Z tables follow signoff's re-simulation instead, with ``index_2`` the load outside the pin (``doc/method.rst``, three-state arcs).
 
 Second review
 -------------
@@ -89,7 +89,7 @@ A second set of cases came from reading the architecture and the specification. 
      - The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge passes both, and the pull loads the driver before the edge. With ``tests/cases/review_disable_pull.sp``, ebufn_2 driving low sits at 0.117 V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the 10% threshold before TE_B moves.
      - medium
      - Compare one rise and one fall point with a separately written deck whose A level and TE_B edge are set literally, within a stated limit, and measure the 10% move from the settled level of Z before the edge.
-     - Holds. ``review-disable-1`` in ``tests/review.test``. Not built, and the suggested measure fails in the review of changes below: pending row ``todo:step3:three-state-tables``.
+     - Holds. ``review-disable-1`` in ``tests/review.test``. The settled-level measure was dropped (review of changes below), and the driver-current measure is checked at one rise and one fall point, at two slews, by a deck written apart (``threestate-disable-1``).
 
 Changes made while building steps 1 to 3
 ----------------------------------------
@@ -115,17 +115,17 @@ Building and signing off the first three cells changed the architecture in six p
      - Disable delay to a 10% move from the settled level, ebufn_2 with A = 1 and a 10 kohm pull. P2 is driven by TE_B itself, and Z drops 0.12 V before TE_B reaches 50%. The delay is 16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns, against the kit's +27.6 to +95.6 ps, and a deck of the same definition passes it.
      - high
      - Not settled. The candidate is the driver current with Z held at VDD/2 (25.6 to 134.6 ps over the same slews), with the check made by a different method.
-     - Not built. The open method stands in pending row ``todo:step3:three-state-tables``.
+     - Settled: the driver current with Z held at VDD/2, to 10% of its value before the edge (``doc/method.rst``, three-state arcs), checked by ``threestate-disable-1``.
    * - 2
      - Rise tables of the disable arc from the state that drives Z high put the 1 to Z edge in ``cell_rise``, where OpenSTA and the kit read 0 to Z (about 43% off the kit at 2.5074 ns).
      - high
      - Rise tables from A = 0 (0 to Z) and fall tables from A = 1, as the kit and OpenSTA have it. The check deck states A = 0 for its rise point.
-     - Already handled in ``arcs.tcl``, and ``arcs-kit-6`` in ``tests/arcs.test`` checks the ebufn_2 disable states. The check deck is not built (``todo:step3:three-state-tables``).
+     - Already handled in ``arcs.tcl``, and ``arcs-kit-6`` in ``tests/arcs.test`` checks the ebufn_2 disable states. The check deck sets A = 0 for its rise point (``tests/cases/disable_ebufn_2.sp``).
    * - 3
      - The claim that rise and fall capacitance are equal fails on the ebufn_2 Z pin. net2 floats with A = 1, and the fall charge depends on the stop time (5.26 fF at 2 ns, 5.48 fF at 36 ns). A mid-rail AC check differs by 15 to 22%.
      - medium
      - Drop the claim and measure both edges. For Z, set the fall window by internal-node settling, and make the second method an AC capacitance averaged over the swing (within 4.4% of the charge values).
-     - The method notes no longer make the claim, and both edges are measured. The Z pin is not built: pending row ``todo:step2:three-state-pin-capacitance``.
+     - The method notes no longer make the claim, and both edges are measured. The Z pin window ends where the current falls below 1% of its peak, and ``threestate-capacitance-1`` compares it with the AC average.
    * - 4
      - Keeping cells between the refinement target and the bound put three worst-centre rows on the pending list, which refinement outside CI never clears, so no release could be cut.
      - medium
@@ -133,3 +133,77 @@ Building and signing off the first three cells changed the architecture in six p
      - ``reports/grids_typ_1p20V_25C.txt`` gives the worst centre of each cell. No sample cell misses 5% or 2 ps at a centre.
 
 The reviewer found no fault in the per-edge transients, the leakage sources or the step 6 rules. A run on ``sg13g2_buf_8`` with 50 mV on the PMOS and 16.7 mV on the NMOS interpolated the aged-minus-fresh difference off the sub-grid within 3.1 ps (1.05%), and the rising difference changed sign with slew, so alpha must be free to take either sign.
+
+Changes made for the three-state arcs and the full sample
+---------------------------------------------------------
+
+Building the three-state tables and the five further cells changed the method in seven places: the disable measure, the enable start, the Z capacitance window and its AC check, the ``index_2`` convention of Z, the pause of each transient past its stop time, further refinement passes for cells past 5% or 2 ps, and a CI sample of all eight cells. One reviewer, given only the issue's requirements and these changes, ran ngspice decks of their own at mos_tt, 25 C and 1.2 V on the written netlists. The figures in the table come from those runs and are not reproduced by a committed deck unless the last column names one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The enable decks take their DC point with Z held, while signoff's take it with Z floating and pull Z for about 1.5 ns. net2 of ebufn_2 then starts at 0.189 V against 0.428 V, and with A = 1 at 1.263 ns and 0.0055 pF the enable delay is 88.5 ps against 75.1 ps (17.8%), at 2.5074 ns -43.1 ps against -65.6 ps. The reviewer rebuilt signoff's sequence from its description and did not read signoff's deck.
+     - high
+     - Kept. Our start is the settled bus, reproducible and the slower of the two at every point the reviewer ran. The difference is written in the method notes, and signoff's verdict on the points it re-simulates decides the cell.
+     - Signoff's ``arcs`` items on the enable tables, given in ``reports/step3_typ_1p20V_25C.md``.
+   * - 2
+     - The AC check of Z gives one value per state and is compared with the mean of rise and fall, so a swap of ``rise_capacitance`` and ``fall_capacitance`` (5.70 and 4.95 fF) passes. The A = 1 rise value is 14% above that state's AC mean, and the 1% window drops 5 to 6% of the charge within 2 ns.
+     - medium
+     - Not fixed. The two edges differ by less than the architecture's 15% limit, so no check at that limit can tell them apart. The limitation is written in the method notes.
+     - ``threestate-capacitance-1`` checks the written mean only.
+   * - 3
+     - With ``index_2`` as the load outside the pin, the kit's first Z load of 0.0054993 pF leaves 0.001 to 0.0055 pF outside the table. Enable with A = 1 at 2.5074 ns and 0.001 pF simulates to -188.6 ps, and extrapolation from the grid gives -100 to -150 ps.
+     - medium
+     - Grids start at the output pin's ``min_capacitance`` where it lies below the kit's first load.
+     - ``tables-kitgrid-1`` and ``-2`` in ``tests/tables.test``.
+   * - 4
+     - The disable delays quoted at 2.5074 ns (about 200 ps rise, 106 ps fall) did not reproduce. The reviewer got 226.5 ps and 134.6 ps, and the check deck looked at 0.3294 ns only.
+     - low
+     - The figures came from a probe with a wrong ramp length. The method notes quote the product's values, and the check deck adds 2.5074 ns (227.2 ps and 138.1 ps against the product's 226.6 ps and 134.6 ps).
+     - ``threestate-disable-1``.
+   * - 5
+     - ``delete all``, which clears the pause before each point, also deletes ``save`` lines.
+     - low
+     - Our decks have no ``save`` line, and the code says so.
+     - Not tested.
+   * - 6
+     - A cell left out after refinement contradicts the issue's eight cells, and the further passes aim at the full 5% or 2 ps bound with no margin.
+     - low
+     - A cell left out stays on the pending list and the issue stays open. The bound is the specification's, and signoff's own check decides.
+     - ``reports/grids_typ_1p20V_25C.txt``.
+
+The reviewer found no fault in the pause of each transient (its measures read the same data as a plain run), in the CI sample of eight cells, in the disable conventions (rise from A = 0) or in the figures given for the refinement. While the review ran, the first refinement run of the new grids failed the disable check, whose fall delay is not monotonic in slew, and that check became a printed note rather than a failure (method notes, three-state arcs). The reviewer was given the earlier rule, so that change was not reviewed.
+
+Three late changes went to a second reviewer with the same requirements: the choice of axis in the further refinement passes, the load axis starting at the pin's ``min_capacitance``, and disable tables whose fall with slew is printed rather than failed. The figures come from the reviewer's own runs at mos_tt, 25 C and 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's Z index is the total net capacitance (rise tables from 0.001 plus 0.0044993 pF, fall tables from 0.001 plus 0.00740361 pF), and OpenSTA adds the driver pin's own capacitance to the net load. With our tables at the load outside the pin, OpenSTA reads a net of 0.001 pF at 0.0055 pF or more. The enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF and -43.1 ps at 0.0055 pF, 145.5 ps apart.
+     - high
+     - Not fixed. The issue fixes the Z tables to signoff's re-simulation, which places a capacitor of the ``index_2`` value outside the pin, and tables in the kit's convention would miss signoff's items by the same amount. The conflict is written in the method notes.
+     - Pending row ``todo:ebufn_2:z-load-convention``.
+   * - 2
+     - The reviewer took the converged 15 x 19 grid to start at 0.0055 pF, where the first load cell from 0.001 pF misses its midpoint 0.00325 pF by 8.2 ps (-107.6 ps simulated against -115.8 ps).
+     - medium
+     - None needed. The run that converged started from 0.001 pF, and its grid holds 0.00212, 0.00325 and 0.00437 pF.
+     - ``config/grids/sg13g2_ebufn_2.tcl`` and ``reports/grids_typ_1p20V_25C.txt``.
+   * - 3
+     - Refining both axes where neither edge misses was reasoned as a twist term, but bilinear interpolation reproduces a pure twist exactly. The miss is curvature in both axes at once (x(1-x)y(1-y) has linear edges and a centre miss of 1/16).
+     - low
+     - The rule stays and the method notes give the right reason.
+     - ``tables-axes-1`` in ``tests/tables.test``.
+
+The reviewer found no fault in the disable tables. A sweep at 14 slews with A = 1 reproduced the bump (25.5 ps at 0.0186 ns, 31.96 ps at 0.04 ns, 26.26 ps at 0.0966 ns, 134.6 ps at 2.5074 ns), unchanged with a 0.02 ps step, and a probe in series with P2's drain showed P2's own current reaching 10% of its value at 15.5, 25.0, 22.3, 16.0, 16.0 and 18.8 ps for slews from 0.0186 to 0.174 ns, so the bump is the circuit's. The reviewer also noted that refinement checks grid-cell centres only, while signoff may pick another point between grid values, and that the worst centre of ``sg13g2_ebufn_2`` (1.92 ps) leaves 4% of the bound. That risk was not shown on a cell and is left to signoff's items.

@@ -53,10 +53,49 @@ The input charge is integrated over the whole settled edge rather than the ramp 
 
 Default arcs take, at each grid point, the greatest delay and the greatest slew over their states.
 
+Each transient is paused by a breakpoint (``stop when time > TSTOP``) just past its stop time, with ngspice's final time set twice as far, and the breakpoint is deleted before the next point. ngspice 45 can end a transient on a last step of a few 1e-24 s just short of its final time and then abort it with ``Timestep too small``. It did so with Gear integration too, in ``make grids`` at commit ac7f972 (``sg13g2_a221oi_1``, B2 falling with A1 = 0, A2 = B1 = 1 and C1 = 0, stop time 12.1312 ns with a 4.8 ps step), although every measure reads data from before the stop time. The paused run completes that point, and the ``sg13g2_buf_8`` tables came out unchanged in every value.
+
+Three-state arcs
+----------------
+
+Each three-state arc of ``sg13g2_ebufn_2`` runs one session per level of A, with the edge of TE_B that enables or releases Z only.
+
+* Enable. At the DC point Z is held through 1 kohm (a behavioural source) at the rail opposite its enabled level, which is the settled state of a bus that another driver has held. The hold lets go during the first picosecond, 99 ps before the TE_B ramp starts. The point fails unless Z is still within 1% of VDD of that rail when the ramp starts, so a deck that held Z at the wrong rail never times an edge. Delay and slew are then measured as for any arc.
+* Disable. Z is held at VDD/2 by a voltage source, and the delay runs from TE_B at its input threshold to the moment the driver current into that source has fallen to 10% of its value before the edge. The current must be below 1% of that value at the stop time. The load plays no part, so only the lightest load is run and its value is written at every load. The transition tables hold the delay, as the kit's disable tables do. Rise tables come from A = 0 (0 to Z) and fall tables from A = 1 (1 to Z).
+
+We chose the current measure because the candidate before it, a 10% move of Z from its settled level under a 10 kohm pull, goes negative at slow TE_B (16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns in the design review of the changes made while building steps 1 to 3), since P2 is gated by TE_B itself. With the current measure the rise delay grows from 39.2 ps at 0.0186 ns to 227.0 ps at 2.5074 ns, and the fall delay from 25.5 ps to 134.7 ps (``samples/typ_1p20V_25C.lib``). A disable delay of zero or less fails the cell. The fall delay is not monotonic in slew. In the sample it rises to 31.8 ps at 0.0381 ns, falls to 26.3 ps at 0.0966 ns and then grows with the slew, because P2, gated by TE_B itself, turns off along the ramp. A probe in series with P2's drain (design review, late changes to the three-state work) showed P2's own current following the same bump. The tables step prints every such fall, and the values stay as simulated. A one-off sweep of the same set-up at nine slews, not committed, showed a bump of the same kind at 5%, 20% and 50% of the current, and the 20% and 50% delays went negative at slow slews.
+
+Signoff re-simulates the enable tables and lists ``three_state_disable`` among the entry types it does not simulate, and its reference table leaves the disable tables out. Our own check stands for them. ``threestate-disable-1`` in ``tests/threestate.test`` runs the product's disable at 0.3294 ns and 2.5074 ns for A = 0 and A = 1 against ``tests/cases/disable_ebufn_2.sp``, a deck written apart that holds Z through 100 ohm, reads the current as the drop across that resistor, takes the 50% time of TE_B from its literal ramp and runs with ngspice's default integration. The two must agree within 5% or 2 ps. The rise and fall delays differ by more than 60 ps at both slews, so a swapped edge or a factor of 2 fails.
+
+Signoff's enable decks take their DC point with Z floating and pull Z to the other rail for about 1.5 ns before the edge. net2 relaxes over tens of nanoseconds, so the enable delay depends on how long Z was held. The reviewer's runs of a deck built that way gave enable delays up to 18% shorter than ours at slow TE_B and light load (88.5 ps against 75.1 ps at 1.263 ns and 0.0055 pF). Our DC start is the slower of the two at every such point. Signoff's verdict on the points it re-simulates is given in the step 3 report.
+
+``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 3e-13`` for 0.3 pF), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
+
+Note that OpenSTA adds the capacitance of every pin on a net to its load, the driver's own included, so it looks up our Z tables at the outside load plus the 5.32 fF written on Z. The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
+
+Released output capacitance
+---------------------------
+
+The capacitance of Z with the driver off is measured in every released state (TE_B = 1, A = 0 and A = 1). A source ramps Z from rail to rail at the fastest slew of the grid, once per edge and each from a DC point, and its charge counts until its current has fallen below 1% of its peak for the last time. The window takes in the internal nodes that follow Z through a conducting device and leaves out their subthreshold creep. With A = 1 net2 keeps moving for tens of nanoseconds (5.26 fF at 2 ns and 5.48 fF at 36 ns in the design review of the changes made while building steps 1 to 3), and the window drops 5 to 6% of the charge that flows within 2 ns. The current 2 ns after the ramp must already be below that level, or the cell fails. ``rise_capacitance`` and ``fall_capacitance`` are the largest over the released states, and ``capacitance`` is their mean.
+
+Signoff does not compare an output's capacitance. Our second method is a small-signal AC analysis at 1 GHz, averaged over Z biased at 0.1 V to 1.1 V in 0.1 V steps (``tests/cases/pin_capacitance_ebufn_2.sp``), and ``threestate-capacitance-1`` requires the written ``capacitance`` to lie within 15% of the larger of the two states' averages. The AC analysis gives one value per state, so it cannot tell the edges apart. The two edges of Z differ by about 14%, less than that limit, and a swap of rise and fall would pass it.
+
+The table gives the charge values of each state from a one-off run of the same set-up (not committed), the written values from the tables step, and the AC means from ``threestate-capacitance-1``.
+
+=========  =========  =========  ============
+State      Rise (fF)  Fall (fF)  AC mean (fF)
+=========  =========  =========  ============
+A = 0      4.28       4.83       4.26
+A = 1      5.70       4.95       4.99
+written    5.69       4.95       5.32 (mean)
+=========  =========  =========  ============
+
 Index grids
 -----------
 
-``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. Misses are ranked by their error over the bound. That one order picks the worst table of a grid cell, the midpoints that refinement adds first while an axis has room, and the worst miss that the grid report names. It stops after two passes or six added points per axis and checks the final grid with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is given in the grid report (``reports/grids_CORNER.txt``). A cell that misses 5% or 2 ps at a centre is left out of the library and listed in ``signoff/pending`` with its error. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
+``make grids`` starts from the kit cell's own index, simulates the grid and the centre of every grid cell, and adds the slew and load midpoints of every cell whose bilinear interpolation misses the simulated centre by more than 2.5% or 1 ps, whichever is larger. Misses are ranked by their error over the bound. That one order picks the worst table of a grid cell, the midpoints that refinement adds first while an axis has room, and the worst miss that the grid report names. Two such passes run with at most six added points per axis, and the final grid is checked with one more run. A cell that still misses that target but meets 5% or 2 ps at every centre stays in the library, and its worst centre is given in the grid report (``reports/grids_CORNER.txt``).
+
+A cell that still misses 5% or 2 ps at a centre gets further passes. Each adds only midpoints of the grid cells past 5% or 2 ps, worst first, with at most twelve added points per axis, and the passes stop when every centre meets the bound or no point can be added. Such a cell also runs two more grids in each further pass, its grid slews with every load midpoint and every slew midpoint with its grid loads. A grid cell past the bound gets the load midpoint where linear interpolation along load misses either of its two simulated load midpoints by more than 2.5% or 1 ps, the slew midpoint likewise, and both where neither misses, because the miss then lies in curvature that bends both axes at once. After the first two passes of ``make grids`` at commit ac7f972, ``sg13g2_inv_1`` missed by 8.15 ps (5.04%) at 1.5741 ns and 0.0038 pF, where the delay is concave in load between 0.001 and 0.0066 pF, and the enable ``cell_rise`` of ``sg13g2_ebufn_2`` missed by 35.7 ps (19%) at 2.35 ns and 0.0169 pF, where the enable delay at slow TE_B changes from negative to +326 ps within 0.03 pF because P2 conducts before TE_B reaches 50%. Adding both midpoints of every such grid cell filled both axes of ``sg13g2_ebufn_2`` and left it out at 14.7 ps (16.4%, ``make grids`` at commit 9e2eb11), while refining only the axis that bends brought it to a 15 x 19 grid within the bound (``bin/tidemark grids`` on the two cells at commit 7e0d4fa, before the full run of the grid report). A cell that misses 5% or 2 ps at a centre when no point can be added is left out of the library and listed in ``signoff/pending`` with its error. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
 
 Failed runs
 -----------
@@ -86,4 +125,4 @@ Below the table the report lists signoff's notes on the arcs check as given, and
 Not built yet
 -------------
 
-Three-state tables and the Z pin capacitance of ``sg13g2_ebufn_2``, the other six corners, the stress map, threshold shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.
+The other six corners, the stress map, threshold shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.

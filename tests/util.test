@@ -46,11 +46,11 @@ test util-corner-3 {the unknown corner is named} -body {
 } -returnCodes error -errorCode TIDEMARK -result {unknown corner 'typ_1p2V_25C'}
 
 # CORNER TABLE CHECKS
-test util-corners-1 {the committed table passes with its eight cells and CI sample} -body {
+test util-corners-1 {the committed table passes with its eight cells, all in the CI sample} -body {
     set table [tidemark::corner_table]
     list [dict size [dict get $table corners]] [dict get $table default_corner] [llength [dict get $table cells]] \
-        [dict get $table ci_cells] [dict get $table ci_corners]
-} -result {7 typ_1p20V_25C 8 {sg13g2_buf_8 sg13g2_nand3b_1 sg13g2_xor2_1} typ_1p20V_25C}
+        [expr {[lsort [dict get $table ci_cells]] eq [lsort [dict get $table cells]]}] [dict get $table ci_corners]
+} -result {7 typ_1p20V_25C 8 1 typ_1p20V_25C}
 
 test util-corners-2 {just inside every limit passes} -body {
     with_corners edge {

@@ -17,12 +17,12 @@ proc tidemark::mapping::yosys {} {
 }
 
 # Runs one script and returns Yosys's exit status. ABC's scratch folders go
-# under folder/tmp, because abc fails where TMPDIR names no usable folder.
+# under /tmp. With TMPDIR under build/tests and TERM unset or dumb, as in CI,
+# yosys-abc of Yosys 0.69 was seen waiting on its input for ever, while
+# TMPDIR=/tmp or TERM=xterm ran it through.
 proc tidemark::mapping::run_yosys {script log folder} {
-    set scratch [file join $folder tmp]
-    file mkdir $scratch
     file delete $log
-    set command [list env TMPDIR=[file normalize $scratch] [yosys] -q -l $log -s $script]
+    set command [list env TMPDIR=/tmp [yosys] -q -l $log -s $script]
     if {![catch {exec {*}$command 2>@1} output options]} {
         return 0
     }

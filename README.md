@@ -8,14 +8,14 @@ On a fresh machine with the tools below, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of the CI sample, written to `build/lib/typ_1p20V_25C.lib` |
+| `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib` |
 | `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample, the mapping of `designs/small.v` onto it, `signoff run signoff/tide-mark.toml` in full, the error histograms against the kit and their plots, and the pending list |
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last tables run with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
-`make grids` refines the index grids of the sample cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
+`make grids` refines the index grids of the cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
 
 A step that fails exits non-zero and leaves none of its own output behind for that cell. The tables step writes the library from the cells that passed and writes none when no cell passed, so signoff never judges a library of an earlier run.
 
@@ -40,4 +40,4 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 ## Sign-off
 
-`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks typ_1p20V_25C with sg13g2_buf_8, sg13g2_nand3b_1 and sg13g2_xor2_1 on every landing. No other corner or cell is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
+`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks all eight cells at typ_1p20V_25C on every landing. No other corner is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
