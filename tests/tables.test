@@ -782,4 +782,17 @@ test tables-refine-4 {a miss with its axes adds the midpoint of those axes only}
         [tidemark::tables::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 slew}}]
 } -result {{index_1 {0.1 0.2 0.4} index_2 {0.01 0.015 0.02 0.04} source refined} {index_1 {0.1 0.2 0.30000000000000004 0.4} index_2 {0.01 0.02 0.04} source refined}}
 
+# DECK CONNECTIONS
+test tables-connections-1 {ports become deck nodes with a DC source per side input} -body {
+    set netlist {cell c ports {Y A B VDD VSS} power VDD ground VSS}
+    list [tidemark::tables::connections $netlist Y A {B 1} 1.2 "side state"] \
+        [tidemark::tables::connections $netlist Y {} {A 0 B 1} 1.2 "released state"]
+} -result {{{out in side_b vdd vss} {{VSIDE_B side_b 0 1.2}}} {{out side_a side_b vdd vss} {{VSIDE_A side_a 0 0} {VSIDE_B side_b 0 1.2}}}}
+
+test tables-connections-2 {a port with no level fails, naming the port and the state} -body {
+    set netlist {cell c ports {Y A B VDD VSS} power VDD ground VSS}
+    list [catch {tidemark::tables::connections $netlist Y A {} 1.2 "side state"} one] $one \
+        [catch {tidemark::tables::connections $netlist Y {} {A 1} 1.2 "released state"} two] $two
+} -result {1 {c: port B has no level in side state } 1 {c: port B has no level in released state A 1}}
+
 cleanupTests

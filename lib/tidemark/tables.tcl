@@ -493,29 +493,36 @@ proc tidemark::tables::state_name {key} {
 }
 
 # DECK
-proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {fixed {}}} {
-    lassign $key pin related side
-    set vdd [dict get $corner vdd]
+# The cell's ports in order as deck nodes, and a DC source for every side
+# input. The related input, when there is one, is node in.
+proc tidemark::tables::connections {netlist pin related side vdd what} {
     set nodes {}
     foreach port [dict get $netlist ports] {
         if {$port eq [dict get $netlist power]} {
             lappend nodes vdd
         } elseif {$port eq [dict get $netlist ground]} {
             lappend nodes vss
-        } elseif {$port eq $related} {
+        } elseif {$related ne {} && $port eq $related} {
             lappend nodes in
         } elseif {$port eq $pin} {
             lappend nodes out
         } elseif {[dict exists $side $port]} {
             lappend nodes side_[string tolower $port]
         } else {
-            tidemark::fail "[dict get $netlist cell]: port $port has no level in side state $side"
+            tidemark::fail "[dict get $netlist cell]: port $port has no level in $what $side"
         }
     }
     set sides {}
     dict for {input value} $side {
         lappend sides "VSIDE_$input side_[string tolower $input] 0 [expr {$value ? $vdd : 0}]"
     }
+    return [list $nodes $sides]
+}
+
+proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {fixed {}}} {
+    lassign $key pin related side
+    set vdd [dict get $corner vdd]
+    lassign [connections $netlist $pin $related $side $vdd "side state"] nodes sides
     variable start
     switch -- [dict get $state type] {
         combinational {
@@ -926,24 +933,7 @@ proc tidemark::tables::pin_deck {netlist corner netlistPath pin side levels slew
     variable pin_window
     variable settle
     set vdd [dict get $corner vdd]
-    set nodes {}
-    foreach port [dict get $netlist ports] {
-        if {$port eq [dict get $netlist power]} {
-            lappend nodes vdd
-        } elseif {$port eq [dict get $netlist ground]} {
-            lappend nodes vss
-        } elseif {$port eq $pin} {
-            lappend nodes out
-        } elseif {[dict exists $side $port]} {
-            lappend nodes side_[string tolower $port]
-        } else {
-            tidemark::fail "[dict get $netlist cell]: port $port has no level in released state $side"
-        }
-    }
-    set sides {}
-    dict for {input value} $side {
-        lappend sides "VSIDE_$input side_[string tolower $input] 0 [expr {$value ? $vdd : 0}]"
-    }
+    lassign [connections $netlist $pin {} $side $vdd "released state"] nodes sides
     set lines {}
     foreach edge {rise fall} {
         set ramp [ramp $levels $slew $edge]
