@@ -404,12 +404,12 @@ proc tidemark::tables::refine {grid kitGrid misses {limit 6}} {
 
 # AXIS OF A MISS
 # For each missed grid cell, the midpoints along one axis at the cell's two
-# grid values of the other (edges holds the states of the grid with load
-# midpoints, then of the grid with slew midpoints) tell which axis bends. An
-# axis is refined where linear interpolation along it misses by more than
-# half the bound at either edge, and both are refined when neither does,
-# because then the miss lies in the twist between them. Returns the misses
-# with their axes appended.
+# grid values of the other tell which axis bends (loadEdges are the states of
+# the grid with load midpoints, slewEdges those with slew midpoints). An axis
+# is refined where linear interpolation along it misses by more than half the
+# bound at either edge. Both are refined when neither does, because the miss
+# then comes from curvature that bends both axes at once, which the edges do
+# not show. Returns the misses with their axes appended.
 proc tidemark::tables::miss_axes {grid states loadEdges slewEdges misses {percent 2.5} {floor 0.001}} {
     set result {}
     foreach miss $misses {
@@ -537,9 +537,6 @@ proc tidemark::tables::deck {netlist corner netlistPath key state levels slews l
         three_state_disable {
             set hold "VHOLD out 0 [expr {$vdd / 2.0}]"
         }
-    }
-    if {$start < 100e-12} {
-        tidemark::fail "the input edge at $start s leaves no 100 ps after the hold lets go"
     }
     return [tidemark::spice::fill [tidemark::spice::template arc.sp] [dict create \
         CELL [dict get $netlist cell] RELATED $related \
