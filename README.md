@@ -40,4 +40,4 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 ## Sign-off
 
-`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI checks all eight cells at typ_1p20V_25C on every landing. No other corner is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
+`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI builds and checks all eight cells at typ_1p20V_25C on every landing, which took 5 minutes on 8 cores and 15 minutes on 2 here (`reports/step3_typ_1p20V_25C.md`). No other corner is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
