@@ -1,6 +1,6 @@
 # Steps 1 to 3 at typ_1p20V_25C
 
-Figures from the CI run of commit 20077d3 on a clean clone (`HOME=` empty, `bash .ci/run`, 8 cores), unless a line names another run. The lock item was not judged on that clone, which does not sit beside the shared folder. A `make test` of the same work in the main checkout, which does, passed the lock item (2 of 2).
+Figures from the CI run of commit 20077d3 on a clean clone (`HOME=` empty, `bash .ci/run`, 8 cores), unless a line names another run. The lock item was not judged on that clone, which does not sit beside the shared folder. The lock item was run apart in the main checkout at commit 80da7c2, which sits beside it (`signoff run signoff/tide-mark.toml --only lock`), and passed (2 of 2).
 
 ## Sign-off
 
