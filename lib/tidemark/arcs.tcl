@@ -390,12 +390,17 @@ proc tidemark::arcs::same {first second} {
     if {[lrange $first 0 3] ne [lrange $second 0 3]} {
         return 0
     }
-    set whenA [lindex $first 4]
-    set whenB [lindex $second 4]
-    if {$whenA eq "" || $whenB eq ""} {
-        return [expr {$whenA eq $whenB}]
+    return [same_when [lindex $first 4] [lindex $second 4]]
+}
+
+# Two conditions as Boolean functions, where no condition matches only none
+proc tidemark::arcs::same_when {first second} {
+    set first [string trim $first]
+    set second [string trim $second]
+    if {$first eq "" || $second eq ""} {
+        return [expr {$first eq $second}]
     }
-    return [tidemark::logic::equal $whenA $whenB]
+    return [tidemark::logic::equal $first $second]
 }
 
 proc tidemark::arcs::describe_arc {cell key} {

@@ -20,7 +20,7 @@ proc tidemark::mapping::yosys {} {
 # under /tmp. With TMPDIR under build/tests and TERM unset or dumb, as in CI,
 # yosys-abc of Yosys 0.69 was seen waiting on its input for ever, while
 # TMPDIR=/tmp or TERM=xterm ran it through.
-proc tidemark::mapping::run_yosys {script log folder} {
+proc tidemark::mapping::run_yosys {script log} {
     file delete $log
     set command [list env TMPDIR=/tmp [yosys] -q -l $log -s $script]
     if {![catch {exec {*}$command 2>@1} output options]} {
@@ -293,7 +293,7 @@ proc tidemark::mapping::equivalence {rtl mapped library top folder} {
         "equiv_simple" \
         "equiv_induct" \
         "equiv_status -assert" ""] \n]
-    set status [run_yosys $script $log $folder]
+    set status [run_yosys $script $log]
 
     # Unproven points are named before the generic log check can hide them
     set text [tidemark::read_file $log]
@@ -371,7 +371,7 @@ proc tidemark::mapping::run {design library folder {top {}} {report puts}} {
         "opt_clean" \
         "stat -liberty \"$library\"" \
         "write_verilog -noattr -noexpr \"$mapped\"" ""] \n]
-    set status [run_yosys $script $log $folder]
+    set status [run_yosys $script $log]
     check_log $log
     if {$status != 0} {
         tidemark::fail "yosys exited with status $status on $script"

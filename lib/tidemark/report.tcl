@@ -466,16 +466,10 @@ proc tidemark::report::item_table {path name parsed tables libraryPath} {
                 || [dict get $parsed related] ni [dict get $table related_pin]} continue
         if {[dict get $parsed sensed]
                 && [string range [dict get $table timing_sense] 0 2] ne [dict get $parsed sense]} continue
-        set ours [string trim [dict get $parsed when]]
-        set theirs [string trim [dict get $table when]]
-        if {$ours eq "" || $theirs eq ""} {
-            if {$ours ne $theirs} continue
-        } else {
-            try {
-                if {![tidemark::logic::equal $ours $theirs]} continue
-            } trap TIDEMARK {message} {
-                tidemark::fail "$path: item $name against $libraryPath: $message"
-            }
+        try {
+            if {![tidemark::arcs::same_when [dict get $parsed when] [dict get $table when]]} continue
+        } trap TIDEMARK {message} {
+            tidemark::fail "$path: item $name against $libraryPath: $message"
         }
         lappend found $table
     }

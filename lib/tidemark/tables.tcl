@@ -732,8 +732,10 @@ proc tidemark::tables::assemble {measured state slews loads levels vdd} {
         dict set tables ${outputEdge}_transition {}
     }
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        set rows [lmap name [dict keys $tables] {list $name {}}]
-        set rows [concat {*}$rows]
+        set rows {}
+        foreach name [dict keys $tables] {
+            dict set rows $name {}
+        }
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set point [list $i [expr {$disable ? 0 : $j}]]
             foreach inputEdge $edges {
