@@ -178,7 +178,7 @@ Building the three-state tables and the five further cells changed the method in
      - A cell left out stays on the pending list and the issue stays open. The bound is the specification's, and signoff's own check decides.
      - ``reports/grids_typ_1p20V_25C.txt``.
 
-The reviewer found no fault in the pause of each transient (its measures read the same data as a plain run), in the CI sample of eight cells, in the disable conventions (rise from A = 0) or in the figures given for the refinement. While the review ran, the first refinement run of the new grids failed the disable check, whose fall delay is not monotonic in slew, and that check became a printed note rather than a failure (method notes, three-state arcs). The reviewer was given the earlier rule, so that change was not reviewed.
+The reviewer found no fault in four places, each looked at as follows. For the pause of each transient, a deck of its own showed that ``stop when`` works in batch mode and that the measures read the same data as a plain run; it did not reproduce the ``sg13g2_a221oi_1`` abort or recheck the ``sg13g2_buf_8`` tables. The CI sample of eight cells had no fault of its own. The disable conventions (rise from A = 0, enable negative_unate) were checked against the circuit's turn-off paths. Its runs reproduced the refinement figures (161.66 ps for ``sg13g2_inv_1`` at 1.5741 ns and 0.0038 pF, 326.0 ps for the ebufn_2 enable at 0.028 pF, and a miss of about 35 ps at 2.35 ns and 0.0169 pF), but it did not run the refinement itself. While the review ran, the first refinement run of the new grids failed the disable check, whose fall delay is not monotonic in slew, and that check became a printed note rather than a failure (method notes, three-state arcs). The reviewer was given the earlier rule, so that change was not reviewed.
 
 Three late changes went to a second reviewer with the same requirements: the choice of axis in the further refinement passes, the load axis starting at the pin's ``min_capacitance``, and disable tables whose fall with slew is printed rather than failed. The figures come from the reviewer's own runs at mos_tt, 25 C and 1.2 V.
 

@@ -71,7 +71,7 @@ Signoff's enable decks take their DC point with Z floating and pull Z to the oth
 
 ``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 3e-13`` for 0.3 pF), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
 
-Note that OpenSTA adds the capacitance of every pin on a net to its load, the driver's own included, so it looks up our Z tables at the outside load plus the 5.32 fF written on Z. The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
+Note that OpenSTA adds the capacitance of every pin on a net to its load, the driver's own included, so it looks up our Z tables at the outside load plus the 5.32 fF written on Z (``samples/typ_1p20V_25C.lib``). The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
 
 Released output capacitance
 ---------------------------
@@ -80,7 +80,7 @@ The capacitance of Z with the driver off is measured in every released state (TE
 
 Signoff does not compare an output's capacitance. Our second method is a small-signal AC analysis at 1 GHz, averaged over Z biased at 0.1 V to 1.1 V in 0.1 V steps (``tests/cases/pin_capacitance_ebufn_2.sp``), and ``threestate-capacitance-1`` requires the written ``capacitance`` to lie within 15% of the larger of the two states' averages. The AC analysis gives one value per state, so it cannot tell the edges apart. The two edges of Z differ by about 14%, less than that limit, and a swap of rise and fall would pass it.
 
-The table gives the charge values of each state from a one-off run of the same set-up (not committed), the written values from the tables step, and the AC means from ``threestate-capacitance-1``.
+The table gives the charge values of each state from a one-off run of the same set-up (not committed), the written values from the tables step of the CI run at commit 20077d3 (``samples/typ_1p20V_25C.lib``), and the AC means from ``threestate-capacitance-1``.
 
 =========  =========  =========  ============
 State      Rise (fF)  Fall (fF)  AC mean (fF)

@@ -147,7 +147,7 @@ proc table_of {index1 index2 values} {
 # the kit's corners 0.160, 0.310, 0.250 and 0.420 give
 # 0.4*0.4*0.160 + 0.4*0.6*0.310 + 0.6*0.4*0.250 + 0.6*0.6*0.420 = 0.3112,
 # and our 0.330 is off it by 0.0188 / 0.3112 = 6.0411%.
-test report-own-1 {the error at a point off the kit grid in both axes, by hand} -body {
+test report-own-1 {the error at a point off the kit grid in both axes, against its bilinear value written in the test} -body {
     set measured [tidemark::report::own_comparison $own $kit $combinational]
     format %.4f [lindex [dict get $measured {three_state_disable cell_rise} errors] end]
 } -result 6.0411

@@ -1,4 +1,4 @@
-// Two outputs of three inputs, small enough to map by hand.
+// Two outputs of three inputs, a small case for the mapping checks.
 module pair (
     input  wire a,
     input  wire b,
