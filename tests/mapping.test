@@ -94,12 +94,14 @@ test mapping-cells-1 {a netlist of library cells passes with its counts} -body {
 } -result {case_inv 2 case_nand2 2}
 
 test mapping-cells-2 {a cell that the library lacks fails, named} -body {
-    failure {tidemark::mapping::check_cells [case_file map_pair_unknown.v] $tree}
-} -match glob -result {*map_pair_unknown.v line 11: cell case_nor2 (instance u3) is not in library map_case}
+    set unknown [variant map_pair_gate.v unknown.v {"case_nand2 u3" "case_nor2 u3"}]
+    failure {tidemark::mapping::check_cells $unknown $tree}
+} -match glob -result {*unknown.v line 11: cell case_nor2 (instance u3) is not in library map_case}
 
 test mapping-cells-3 {a generic Yosys cell fails, named} -body {
-    failure {tidemark::mapping::check_cells [case_file map_pair_generic.v] $tree}
-} -match glob -result {*map_pair_generic.v line 9: generic Yosys cell $_AND_ (instance u1) is left in module pair}
+    set generic [variant map_pair_gate.v generic.v {"case_nand2 u1" "\\$_AND_ u1"}]
+    failure {tidemark::mapping::check_cells $generic $tree}
+} -match glob -result {*generic.v line 9: generic Yosys cell $_AND_ (instance u1) is left in module pair}
 
 test mapping-cells-4 {an assign that connects nets passes, one with logic fails} -body {
     set plain [variant map_pair_gate.v plain_assign.v {"  case_inv u4 (.A(a), .Y(z));" "  assign z = n1;"}]
@@ -141,8 +143,9 @@ test mapping-equivalence-1 {the right gate netlist is proven equal to the RTL} -
 } -result 2
 
 test mapping-equivalence-2 {an inverter swapped for a buffer fails, naming the output} -body {
-    failure {tidemark::mapping::equivalence $design [case_file map_pair_swapped.v] $library pair [file join $scratch swapped]}
-} -match glob -result {mapped netlist *map_pair_swapped.v does not match *map_pair.v: y unproven (see *pair_equiv.log)}
+    set swapped [variant map_pair_gate.v swapped.v {"case_inv u2" "case_buf u2"}]
+    failure {tidemark::mapping::equivalence $design $swapped $library pair [file join $scratch swapped]}
+} -match glob -result {mapped netlist *swapped.v does not match *map_pair.v: y unproven (see *pair_equiv.log)}
 
 # WHOLE FLOW
 test mapping-run-1 {the case design maps onto the case library and passes every check} -body {
