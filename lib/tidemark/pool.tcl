@@ -14,14 +14,17 @@ proc tidemark::pool::size {} {
 }
 
 # Runs ngspice in every folder of the list, at most [size] at a time, and
-# returns a dict folder -> {code output}. Checking is left to the caller. An
-# error inside the read handler would only reach bgerror and leave the loop
-# waiting, so it is kept and raised here with its trace once the other runs
-# are closed.
-proc tidemark::pool::run {dirs} {
+# returns a dict folder -> {code output}. Checking is left to the caller. The
+# command prefix finished, when given, is called with each folder, its exit
+# code and its output as soon as that run ends, and the folders it returns
+# join the end of the queue. An error inside the read handler would only
+# reach bgerror and leave the loop waiting, so it is kept and raised here
+# with its trace once the other runs are closed.
+proc tidemark::pool::run {dirs {finished {}}} {
     variable state
     array unset state
     set state(queue) $dirs
+    set state(finished) $finished
     set state(running) {}
     set state(results) {}
     set limit [size]
@@ -76,6 +79,9 @@ proc tidemark::pool::collect {channel dir} {
         unset state(output,$channel)
         tidemark::write_file [file join $dir output.txt] $output
         dict set state(results) $dir [list $code $output]
+        if {$state(finished) ne {}} {
+            lappend state(queue) {*}[{*}$state(finished) $dir $code $output]
+        }
     } on error {message options} {
         set state(error) [list $message $options]
     }
