@@ -3,7 +3,6 @@
 .include @NETLIST@
 .temp @TEMP@
 .option method=gear
-.param from=0 to=@VDD@ ramp=@RAMP@ cload=@CLOAD@
 
 * SUPPLIES AND SIDE INPUTS
 VVDD vdd 0 @VDD@
@@ -11,10 +10,11 @@ VVSS vss 0 0
 @SIDES@
 
 * RELATED INPUT, ONE RAMP FROM ITS DC LEVEL
-VIN @INPUT@ 0 pwl(0 'from' @START@ 'from' '@START@+ramp' 'to')
+* Every point alters the ramp and the load before its transient.
+VIN @INPUT@ 0 pwl(0 0 @START@ 0 @END@ @VDD@)
 
 XDUT @PORTS@ @CELL@
-CLOAD @OUTPUT@ 0 'cload'
+CLOAD @OUTPUT@ 0 @CLOAD@
 @HOLD@
 
 .control

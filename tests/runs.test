@@ -9,7 +9,8 @@ set scratch [scratch runs]
 file delete -force $scratch
 set env(TIDEMARK_BUILD) $scratch
 
-# inv_1 on a 2 x 2 grid, one arc state (A_Y) with eight edges. The stand-in
+# inv_1 on a 2 x 2 grid, one arc state (A_Y) with eight edges in three
+# sessions: first (both rows at 1 fF), row0 and row1 (10 fF). The stand-in
 # reads the deck, so the points it answers are the ones the deck asks for.
 set netlist [tidemark::cdl::load sg13g2_inv_1]
 set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
@@ -46,53 +47,54 @@ proc failure {outcome} {
 }
 
 proc rounds {} {
-    lsort [glob -nocomplain -tails -directory $::runs round*]
+    lsort [glob -nocomplain -tails -directory $::runs */round*]
 }
 
 # SETTLING
 # The first point's edges wait 1.062 ns in round 0 and the stand-in counts the
-# others as 1 ns, so round 3 waits 8.496 ns and 8 ns.
+# others as 1 ns, so round 3 waits 8.496 ns and 8 ns. The row sessions start
+# only once the first session has every point.
 test runs-settle-1 {edges that settle at once give tables from round 0 alone} -body {
     set outcome [simulate_with {SETTLE 0}]
     list [dict get $outcome transients] [dict get $outcome states {Y A {} combinational} tables cell_fall] [rounds]
-} -result {8 {{0.015 0.015} {0.015 0.015}} round0}
+} -result {8 {{0.015 0.015} {0.015 0.015}} {first/round0 row0/round0 row1/round0}}
 
 test runs-settle-2 {edges that settle on the third doubling pass after rounds 0 to 3} -body {
     set outcome [simulate_with {SETTLE 8e-9}]
     list [dict exists $outcome states] [dict get $outcome transients] [rounds]
-} -result {1 32 {round0 round1 round2 round3}}
+} -result {1 32 {first/round0 first/round1 first/round2 first/round3 row0/round0 row0/round1 row0/round2 row0/round3 row1/round0 row1/round1 row1/round2 row1/round3}}
 
 test runs-settle-3 {edges that need a fourth doubling fail the cell after round 3} -body {
     set outcome [simulate_with {SETTLE 8.5e-9}]
     list [failure $outcome] [rounds]
-} -result {{RUNS/round3: arc state A_Y, point 0 0 rise (and 7 more): the output is still more than 1% of VDD off its rail at the stop time after 3 doublings of the time after the edge (8.496e-09 s)} {round0 round1 round2 round3}}
+} -result {{RUNS/first/round3: arc state A_Y, point 0 0 rise (and 3 more): the output is still more than 1% of VDD off its rail at the stop time after 3 doublings of the time after the edge (8.496e-09 s)} {first/round0 first/round1 first/round2 first/round3}}
 
 test runs-settle-4 {edges that never settle fail the cell after round 3, with no round 4} -body {
     set outcome [simulate_with {SETTLE 1}]
     list [failure $outcome] [rounds]
-} -result {{RUNS/round3: arc state A_Y, point 0 0 rise (and 7 more): the output is still more than 1% of VDD off its rail at the stop time after 3 doublings of the time after the edge (8.496e-09 s)} {round0 round1 round2 round3}}
+} -result {{RUNS/first/round3: arc state A_Y, point 0 0 rise (and 3 more): the output is still more than 1% of VDD off its rail at the stop time after 3 doublings of the time after the edge (8.496e-09 s)} {first/round0 first/round1 first/round2 first/round3}}
 
 test runs-settle-5 {a rerun asks only for its unsettled edges, with the wait doubled each round} -body {
     simulate_with {SETTLE 1}
-    list [regexp -all -line {^tran } [tidemark::read_file [file join $runs round3 deck.sp]]] \
-        [regexp -all -line {^let tm_wait = 8\.496e-9$} [tidemark::read_file [file join $runs round3 deck.sp]]]
-} -result {8 2}
+    list [regexp -all -line {^tran } [tidemark::read_file [file join $runs first round3 deck.sp]]] \
+        [regexp -all -line {^let tm_wait = 8\.496e-9$} [tidemark::read_file [file join $runs first round3 deck.sp]]]
+} -result {4 2}
 
 test runs-settle-6 {a later run clears the rounds of an earlier one} -body {
     simulate_with {SETTLE 1}
     simulate_with {SETTLE 0}
     rounds
-} -result round0
+} -result {first/round0 row0/round0 row1/round0}
 
 # WARNINGS AT A POINT
 test runs-line-1 {a singular-matrix warning fails the cell at its point, though ngspice exits 0} -body {
     failure [simulate_with {MODE line POINT {1 0 fall} LINE {Warning: singular matrix:  check node out}}]
-} -result {RUNS/round0: point 1 0 fall: ngspice: Warning: singular matrix:  check node out}
+} -result {RUNS/first/round0: point 1 0 fall: ngspice: Warning: singular matrix:  check node out}
 
 test runs-line-2 {a timestep-too-small line fails the cell at its point, though ngspice exits 0} -body {
     failure [simulate_with {MODE line POINT {0 1 rise}
         LINE {doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}}]
-} -result {RUNS/round0: point 0 1 rise: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}
+} -result {RUNS/row0/round0: point 0 1 rise: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}
 
 test runs-exit-1 {a simulator that cannot be started fails the cell with the wrapper's reason} -body {
     set ::env(TIDEMARK_NGSPICE) [file join $here cases no_such_ngspice.sh]
@@ -101,21 +103,21 @@ test runs-exit-1 {a simulator that cannot be started fails the cell with the wra
     } finally {
         unset ::env(TIDEMARK_NGSPICE)
     }
-} -match glob -result {RUNS/round0: ngspice exited with 127: stdbuf: failed to run command *no_such_ngspice.sh*: No such file or directory}
+} -match glob -result {RUNS/first/round0: ngspice exited with 127: stdbuf: failed to run command *no_such_ngspice.sh*: No such file or directory}
 
 # POINTS THAT DO NOT COME BACK
 test runs-missing-1 {a run that prints nothing and exits 0 fails naming the first point} -body {
     failure [simulate_with {MODE silent}]
-} -result {RUNS/round0: point 0 0 rise did not come back (8 of 8 points missing)}
+} -result {RUNS/first/round0: point 0 0 rise did not come back (4 of 4 points missing)}
 
 test runs-missing-2 {a run that leaves out one point fails naming it} -body {
     failure [simulate_with {MODE missing POINT {1 1 fall}}]
-} -result {RUNS/round0: point 1 1 fall did not come back (1 of 8 points missing)}
+} -result {RUNS/row1/round0: point 1 1 fall did not come back (1 of 2 points missing)}
 
 test runs-value-1 {a delay of nan or failed fails naming the folder and the point} -body {
     list [failure [simulate_with {MODE value POINT {0 1 rise} VALUE nan}]] \
         [failure [simulate_with {MODE value POINT {1 0 fall} VALUE failed}]]
-} -result {{RUNS/round0: point 0 1 rise: delay 'nan' is not a number} {RUNS/round0: point 1 0 fall: delay 'failed' is not a number}}
+} -result {{RUNS/row0/round0: point 0 1 rise: delay 'nan' is not a number} {RUNS/first/round0: point 1 0 fall: delay 'failed' is not a number}}
 
 test runs-results-1 {a point that comes back twice or unasked, or with a garbled wait, fails} -body {
     set asked {{0 0 rise} {} {0 0 fall} {}}
@@ -158,7 +160,7 @@ test runs-section-1 {a corner section missing from cornerMOSlv.lib stops both st
 } -cleanup {
     unset ::env(TIDEMARK_CONFIG)
     file delete -force $config
-} -match glob -result {{RUNS/round0: model file */cornerMOSlv.lib has no section mos_xx} {STATES: model file */cornerMOSlv.lib has no section mos_xx} 0 0}
+} -match glob -result {{RUNS/first/round0: model file */cornerMOSlv.lib has no section mos_xx} {STATES: model file */cornerMOSlv.lib has no section mos_xx} 0 0}
 
 # PROGRAMMING ERRORS
 # A fault that is not a project error must leave simulate with its own

@@ -567,29 +567,34 @@ test tables-grid-2 {a grid that refinement left out says so} -setup {
 } -result {a centre is 3 ps off}
 
 # SESSION CONTROL
+# A 2 x 2 grid runs in three sessions: the first (lightest load of both rows)
+# and one per row for the heavier load.
 test tables-session-1 {every reference variable is set before any point reads it} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
         output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
-    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2]
-    set defined {}
-    set unset {}
-    foreach line [split $text \n] {
-        if {[regexp {^set (tm_(settle|slew)_\w+) =} $line -> name]} {
-            lappend defined $name
-        }
-        foreach {- name} [regexp -all -inline {\$(tm_(?:settle|slew)_\w+)} $line] {
-            if {$name ni $defined} {
-                lappend unset $name
+    lmap part {first 0 1} {
+        set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2 $part]
+        set defined {}
+        set unset {}
+        foreach line [split $text \n] {
+            if {[regexp {^set (tm_(settle|slew)_\w+) =} $line -> name]} {
+                lappend defined $name
+            }
+            foreach {- name} [regexp -all -inline {\$(tm_(?:settle|slew)_\w+)} $line] {
+                if {$name ni $defined} {
+                    lappend unset $name
+                }
             }
         }
+        list [llength $unset] [regexp -all -line {^tran } $text]
     }
-    list [llength $unset] [regexp -all -line {^tran } $text]
-} -result {0 8}
+} -result {{0 4} {0 2} {0 2}}
 
 test tables-session-2 {a rerun edge keeps its doubled wait and a step of 1 ps at most} -body {
     set levels {derate 1 span_rise 0.6 span_fall 0.6 input_rise 0.6 input_fall 0.6 output_rise 0.6
         output_fall 0.6 lower_rise 0.24 lower_fall 0.24 upper_rise 0.96 upper_fall 0.96}
-    set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2 {{1 1 fall} 8e-09}]
+    set text [tidemark::tables::session {1e-9 2e-9} {1e-15 1e-14} $levels {sense positive_unate type combinational} 1.2 \
+        1 {} {{1 1 fall} 8e-09}]
     list [regexp -all -line {^tran } $text] [regexp {let tm_wait = 8e-09} $text] [regexp {let tm_step = 1e-12} $text]
 } -result {1 1 1}
 
@@ -615,18 +620,27 @@ proc blocks {text} {
     return $result
 }
 
+proc grid_blocks {sense} {
+    set result {}
+    foreach part {first 0 1} {
+        set result [dict merge $result [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $::levels15 \
+            [list sense $sense type combinational] 1.5 $part]]]
+    }
+    return $result
+}
+
 test tables-session-3 {each point tests the 1% settle at its output rail before it measures} -body {
-    set positive [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 {sense positive_unate type combinational} 1.5]]
-    set negative [blocks [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels15 {sense negative_unate type combinational} 1.5]]
+    set positive [grid_blocks positive_unate]
+    set negative [grid_blocks negative_unate]
     list [dict keys $positive] [dict get $positive {point 1 1 rise}] [dict get $negative {point 0 1 rise}] \
         [lsort -unique [lmap {where steps} $positive {lindex $steps 1}]] \
         [lsort -unique [lmap {where steps} $negative {lindex $steps 1}]]
-} -result {{{point 0 0 rise} {point 0 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 0 rise} {point 1 0 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
+} -result {{{point 0 0 rise} {point 0 0 fall} {point 1 0 rise} {point 1 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
 
 test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 1.5 V at both rails} -setup {
     set dir [file join [scratch session] settle]
 } -body {
-    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 {sense positive_unate type combinational} 1.5]]
+    set positive [blocks [tidemark::tables::session {1e-11} {1e-15} $levels15 {sense positive_unate type combinational} 1.5 first]]
     set steps {}
     foreach {edge ending} {rise 1.4851 rise 1.4849 fall 0.0149 fall 0.0151} {
         lappend steps "let ending = $ending" [lindex [dict get $positive "point 0 0 $edge"] 1] \

@@ -39,17 +39,23 @@ proc tidemark::tables::edge {sense inputEdge} {
 # POINT CONTROL BLOCKS
 # Each point runs two transients, one per input edge, and each starts from
 # the DC operating point of its initial input level, so floating stack nodes
-# carry no charge left over from an earlier edge. Points run slew by slew,
-# loads rising. The time after the edge and the largest time step follow the
-# settling time and output slew measured at the nearest point already run
-# (the lighter load in the first row, the same load in the row before), so
-# quiet stretches cost few steps while every output edge gets at least
-# fifteen. The output must sit within 1% of its rail at the stop time, and
-# only then are the measures run, so an unsettled edge never prints an
-# ngspice error and is rerun with the time after the edge doubled. Each point
-# is wrapped in 'TM start' and 'TM stop' lines, which place any ngspice warning
-# at its point.
-proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
+# carry no charge left over from an earlier edge. An arc state's grid runs in
+# several sessions (see SESSIONS OF AN ARC STATE). The time after the edge
+# and the largest time step of a point follow the settling time and output
+# slew measured at the point run before it in its session (the row before in
+# the first session, the lighter load in a row session, scaled by the load
+# ratio), so quiet stretches cost few steps while every output edge gets at
+# least fifteen. A row session starts from the settling time and slew of its
+# row's lightest load, handed to it as numbers. The output must sit within 1%
+# of its rail at the stop time, and only then are the measures run, so an
+# unsettled edge never prints an ngspice error and is rerun with the time
+# after the edge doubled. Each point is wrapped in 'TM start' and 'TM stop'
+# lines, which place any ngspice warning at its point.
+#
+# Each point sets the ramp and the load with 'alter' on VIN and CLOAD. An
+# 'alterparam' takes effect only on a 'reset', which reloads the circuit at
+# 12 to 14 ms a transient, and without one the transient runs the old values.
+proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {fixed {}}} {
     variable start
     variable settle
     variable guess
@@ -57,17 +63,20 @@ proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
     variable coarsest
     set tolerance [expr {$settle * $vdd}]
 
-    # An edge whose reference point never settled starts from the first
-    # point's allowance and the finest step.
+    # An edge without a settled reference starts from the first point's
+    # allowance and the finest step.
     set lines {}
-    for {set j 0} {$j < [llength $loads]} {incr j} {
-        foreach inputEdge {rise fall} {
-            lappend lines "set tm_settle_${inputEdge}_$j = $guess" \
-                "set tm_slew_${inputEdge}_$j = [expr {15.0 * $finest}]"
+    foreach inputEdge [input_edges $state] {
+        if {[dict exists $handed $inputEdge]} {
+            lassign [dict get $handed $inputEdge] settling slew
+        } else {
+            set settling $guess
+            set slew [expr {15.0 * $finest}]
         }
+        lappend lines "set tm_settle_$inputEdge = $settling" "set tm_slew_$inputEdge = $slew"
     }
     set type [dict get $state type]
-    dict for {id wait} [points $slews $loads $fixed $state] {
+    dict for {id wait} [points $slews $loads $fixed $state $part] {
         lassign $id i j inputEdge
         set slew [lindex $slews $i]
         set load [lindex $loads $j]
@@ -83,19 +92,16 @@ proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
         # time after the edge and largest step
         if {$wait ne {}} {
             lappend lines "let tm_wait = $wait" "let tm_step = [expr {min($resolution, 1e-12)}]"
-        } elseif {$i == 0 && $j == 0} {
+        } elseif {$part eq "first" && $i == 0} {
             lappend lines "let tm_wait = [expr {2.0 * $ramp + $guess}]" "let tm_step = $finest"
         } else {
-            if {$i == 0} {
-                set reference [expr {$j - 1}]
-                set scale [expr {max(1.0, $load / [lindex $loads $reference])}]
-            } else {
-                set reference $j
-                set scale 1.0
+            set scale 1.0
+            if {$part ne "first"} {
+                set scale [expr {max(1.0, $load / [lindex $loads $j-1])}]
             }
             lappend lines \
-                "let tm_wait = [expr {2.0 * $ramp}] + 3 * \$tm_settle_${inputEdge}_$reference * $scale + 1e-10" \
-                "let tm_step = max($finest, min($resolution, \$tm_slew_${inputEdge}_$reference / 15))"
+                "let tm_wait = [expr {2.0 * $ramp}] + 3 * \$tm_settle_$inputEdge * $scale + 1e-10" \
+                "let tm_step = max($finest, min($resolution, \$tm_slew_$inputEdge / 15))"
         }
 
         set inputVolts [dict get $levels input_$inputEdge]
@@ -112,8 +118,8 @@ proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
             "let tm_check = tm_stop - tm_step" \
             "set tm_stop = \"\$&tm_stop\"" "set tm_check = \"\$&tm_check\"" \
             "set tm_step = \"\$&tm_step\"" "set tm_wait = \"\$&tm_wait\"" \
-            "alterparam from = $from" "alterparam to = $to" "alterparam ramp = $ramp" \
-            "alterparam cload = $load" reset \
+            "alter @vin\[pwl\] = \[ 0 $from $start $from [expr {$start + $ramp}] $to \]" \
+            "alter @cload\[capacitance\] = $load" \
             "let tm_end = 2 * tm_stop" "set tm_end = \"\$&tm_end\"" \
             {*}[tidemark::spice::transient \$tm_step \$tm_stop \$tm_end]
 
@@ -138,8 +144,8 @@ proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
         }
         lappend measures \
             "meas tran charge integ i(vin) from=0 to=\$tm_check" \
-            "let tm_x = abs(delay) + transition" "set tm_settle_${inputEdge}_$j = \"\$&tm_x\"" \
-            "set tm_slew_${inputEdge}_$j = \"\$&transition\"" \
+            "let tm_x = abs(delay) + transition" "set tm_settle_$inputEdge = \"\$&tm_x\"" \
+            "set tm_slew_$inputEdge = \"\$&transition\"" \
             "echo TM point $i $j $inputEdge ok \$&delay \$&transition \$&charge" \
             else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end
 
@@ -154,22 +160,41 @@ proc tidemark::tables::session {slews loads levels state vdd {fixed {}}} {
     return [join $lines \n]
 }
 
-# Every grid point and edge, or only those of a rerun, each with its fixed wait.
-# A three-state state runs its enabling or releasing edge only, and a disable
-# runs the lightest load alone, because Z is held and the load plays no part.
-proc tidemark::tables::points {slews loads fixed state} {
+# SESSIONS OF AN ARC STATE
+# The grid is split the same way at every worker count. The first session
+# runs the lightest load of every row, slews rising, and each row then runs
+# its other loads in a session of its own, loads rising. Points takes the
+# part (first or a row number) and returns its points and edges, or those of
+# the whole grid when no part is named, or those of a rerun, each with its
+# fixed wait. A three-state state runs its enabling or releasing edge only,
+# and a disable runs the lightest load alone, because Z is held and the load
+# plays no part, so it has no row sessions.
+proc tidemark::tables::points {slews loads fixed state {part {}}} {
     if {[dict size $fixed] > 0} {
         return $fixed
     }
-    set edges [input_edges $state]
-    set columns [llength $loads]
+    set count [llength $loads]
     if {[dict get $state type] eq "three_state_disable"} {
-        set columns 1
+        set count 1
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        lappend rows $i
+    }
+    set columns {}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend columns $j
+    }
+    if {$part eq "first"} {
+        set columns [lrange $columns 0 0]
+    } elseif {$part ne {}} {
+        set rows [list $part]
+        set columns [lrange $columns 1 end]
     }
     set result {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < $columns} {incr j} {
-            foreach edge $edges {
+    foreach i $rows {
+        foreach j $columns {
+            foreach edge [input_edges $state] {
                 dict set result [list $i $j $edge] {}
             }
         }
@@ -529,7 +554,7 @@ proc tidemark::tables::connections {netlist pin related side vdd what} {
     return [list $nodes $sides]
 }
 
-proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {fixed {}}} {
+proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {part first} {handed {}} {fixed {}}} {
     lassign $key pin related side
     set vdd [dict get $corner vdd]
     lassign [connections $netlist $pin $related $side $vdd "side state"] nodes sides
@@ -553,8 +578,8 @@ proc tidemark::tables::deck {netlist corner netlistPath key state levels slews l
         SIDE [expr {[dict size $side] ? [join [lmap {k v} $side {string cat $k = $v}]] : "no side inputs"}] \
         CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
         TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] INPUT in OUTPUT out \
-        START $start RAMP [ramp $levels [lindex $slews 0] rise] CLOAD [lindex $loads 0] \
-        PORTS [join $nodes] HOLD $hold POINTS [session $slews $loads $levels $state $vdd $fixed]]]
+        START $start END [expr {$start + [ramp $levels [lindex $slews 0] rise]}] CLOAD [lindex $loads 0] \
+        PORTS [join $nodes] HOLD $hold POINTS [session $slews $loads $levels $state $vdd $part $handed $fixed]]]
 }
 
 # RESULTS
@@ -613,93 +638,54 @@ proc tidemark::tables::results {output dir {asked {}}} {
 # Runs every arc state of every job over its grid in one pool and returns a
 # dict tag -> {states {key -> tables and charges} transients N cpu SECONDS},
 # or {failed MESSAGE} for a job with a failed run. A job is a dict {tag
-# netlist path arcs grid}. Unsettled points go round again with twice the time
-# after each edge, at most three times, and a point still unsettled then
-# fails the job. Only project errors fail a job. Any other error stops the
-# whole run with its trace.
+# netlist path arcs grid}. The row sessions of a state start as soon as its
+# first session has every point. Each session's unsettled points go round
+# again with twice the time after each edge, at most three times, and a
+# point still unsettled then fails the job. Only project errors fail a job,
+# and the first failure in state and session order is reported, whatever
+# order the runs ended in. Any other error stops the whole run with its
+# trace. One line goes to stderr as each arc state ends.
+namespace eval tidemark::tables {
+    variable run {}   ;# jobs, sessions and counts of the current simulate
+}
+
 proc tidemark::tables::simulate {jobs corner header} {
-    variable doublings
-    variable settle
+    variable run
     set vdd [dict get $corner vdd]
     set levels [levels $header $vdd]
-    set pending {}
-    set info {}
+    set run [dict create corner $corner levels $levels info {} tasks {} open {} launched {} failed {} \
+        planned 0 done 0]
     foreach job $jobs {
         set tag [dict get $job tag]
         set slews [lmap value [dict get $job grid index_1] {expr {$value * 1e-9}}]
         set loads [lmap value [dict get $job grid index_2] {expr {$value * 1e-12}}]
-        dict set info $tag [dict create job $job slews $slews loads $loads \
-            states [arc_states [dict get $job arcs]] measured {} transients 0 cpu 0.0]
-        dict for {key state} [dict get $info $tag states] {
-            dict set pending [list $tag $key] {}
-        }
-    }
-
-    set failed {}
-    for {set round 0} {[dict size $pending] > 0} {incr round} {
-        set dirs {}
-        dict for {task fixed} $pending {
-            lassign $task tag key
-            if {[dict exists $failed $tag]} continue
-            set job [dict get $info $tag job]
-            set slews [dict get $info $tag slews]
-            set loads [dict get $info $tag loads]
-
-            # A folder of an earlier run that went more rounds would stand beside
-            # this run's folders, so the state's folder starts empty.
+        set states [arc_states [dict get $job arcs]]
+        dict set run info $tag [dict create job $job slews $slews loads $loads \
+            states $states folders {} measured {} transients 0 cpu 0.0]
+        dict for {key state} $states {
+            # A folder of an earlier run that went more rounds would stand
+            # beside this run's folders, so the state's folder starts empty.
             set folder [tidemark::build_dir runs tables [dict get $corner name] $tag [state_name $key]]
-            if {$round == 0} {
-                file delete -force $folder
-            }
-            set dir [file join $folder round$round]
-            tidemark::spice::prepare $dir [deck [dict get $job netlist] $corner [dict get $job path] $key \
-                [dict get $info $tag states $key] $levels $slews $loads $fixed]
-            dict set dirs $dir [list $tag $key [points $slews $loads $fixed [dict get $info $tag states $key]]]
+            file delete -force $folder
+            dict set run info $tag folders $key $folder
+            dict set run open [list $tag $key] 0
+            dict set run launched [list $tag $key] 0
+            dict incr run planned [dict size [points $slews $loads {} $state]]
         }
-        set outcomes [tidemark::pool::run [dict keys $dirs]]
-
-        set next {}
-        dict for {dir task} $dirs {
-            lassign $task tag key asked
-            if {[dict exists $failed $tag]} continue
-            lassign [dict get $outcomes $dir] code output
-            try {
-                tidemark::spice::check $dir $output $code
-                lassign [results $output $dir $asked] done unsettled
-                set cpu [tidemark::spice::cpu $output $dir]
-                if {[dict size $unsettled] > 0 && $round >= $doublings} {
-                    set id [lindex [dict keys $unsettled] 0]
-                    set others [expr {[dict size $unsettled] - 1}]
-                    tidemark::fail [format "%s: arc state %s, point %s%s: the output is still more than %g%% of VDD\
-                        off its rail at the stop time after %d doublings of the time after the edge (%g s)" \
-                        $dir [state_name $key] $id [expr {$others > 0 ? " (and $others more)" : ""}] \
-                        [expr {100.0 * $settle}] $doublings [dict get $unsettled $id]]
-                }
-            } trap TIDEMARK {message} {
-                dict set failed $tag $message
-                continue
-            }
-
-            set count [dict size $unsettled]
-            dict for {id edges} $done {
-                incr count [dict size $edges]
-                dict for {edge values} $edges {
-                    dict set info $tag measured $key $id $edge $values
-                }
-            }
-            dict set info $tag transients [expr {[dict get $info $tag transients] + $count}]
-            dict set info $tag cpu [expr {[dict get $info $tag cpu] + $cpu}]
-            dict for {id wait} $unsettled {
-                dict set next [list $tag $key] $id [expr {2.0 * $wait}]
-            }
-        }
-        set pending $next
     }
+    set queue {}
+    dict for {tag entry} [dict get $run info] {
+        foreach key [dict keys [dict get $entry states]] {
+            lappend queue [launch $tag $key first 0 {} {}]
+        }
+    }
+    tidemark::pool::run $queue ::tidemark::tables::finished
 
     set result {}
-    dict for {tag entry} $info {
-        if {[dict exists $failed $tag]} {
-            dict set result $tag [dict create failed [dict get $failed $tag]]
+    dict for {tag entry} [dict get $run info] {
+        set failure [first_failure $tag]
+        if {$failure ne {}} {
+            dict set result $tag [dict create failed $failure]
             continue
         }
         set slews [dict get $entry slews]
@@ -707,7 +693,10 @@ proc tidemark::tables::simulate {jobs corner header} {
         set states {}
         try {
             dict for {key state} [dict get $entry states] {
-                set measured [dict get $entry measured $key]
+                set measured {}
+                if {[dict exists $entry measured $key]} {
+                    set measured [dict get $entry measured $key]
+                }
                 set expected [llength [lsort -unique [lmap id [dict keys [points $slews $loads {} $state]] {
                     lrange $id 0 1
                 }]]]
@@ -724,6 +713,115 @@ proc tidemark::tables::simulate {jobs corner header} {
             cpu [dict get $entry cpu]]
     }
     return $result
+}
+
+# Writes the deck of one session (part first or a row number, round 0 or a
+# rerun) under its state's folder and returns the run folder.
+proc tidemark::tables::launch {tag key part round handed fixed} {
+    variable run
+    set entry [dict get $run info $tag]
+    set state [dict get $entry states $key]
+    set slews [dict get $entry slews]
+    set loads [dict get $entry loads]
+    set name [expr {$part eq "first" ? "first" : "row$part"}]
+    set dir [file join [dict get $entry folders $key] $name round$round]
+    tidemark::spice::prepare $dir [deck [dict get $entry job netlist] [dict get $run corner] \
+        [dict get $entry job path] $key $state [dict get $run levels] $slews $loads $part $handed $fixed]
+    set asked [points $slews $loads $fixed $state $part]
+    dict set run tasks $dir [list $tag $key $part $round $asked]
+    set task [list $tag $key]
+    dict set run open $task [expr {[dict get $run open $task] + 1}]
+    if {$round == 0} {
+        dict set run launched $task [expr {[dict get $run launched $task] + [dict size $asked]}]
+    }
+    return $dir
+}
+
+# Called by the pool as each session ends. Keeps its points and returns the
+# sessions that follow from it: a rerun of its unsettled points, or, once the
+# first session has every point, the row sessions, each handed the settling
+# time and slew of its row's lightest load.
+proc tidemark::tables::finished {dir code output} {
+    variable run
+    variable doublings
+    variable settle
+    lassign [dict get $run tasks $dir] tag key part round asked
+    set task [list $tag $key]
+    dict set run open $task [expr {[dict get $run open $task] - 1}]
+    dict incr run done [dict size $asked]
+    set more {}
+    try {
+        tidemark::spice::check $dir $output $code
+        lassign [results $output $dir $asked] done unsettled
+        set cpu [tidemark::spice::cpu $output $dir]
+        if {[dict size $unsettled] > 0 && $round >= $doublings} {
+            set id [lindex [dict keys $unsettled] 0]
+            set others [expr {[dict size $unsettled] - 1}]
+            tidemark::fail [format "%s: arc state %s, point %s%s: the output is still more than %g%% of VDD\
+                off its rail at the stop time after %d doublings of the time after the edge (%g s)" \
+                $dir [state_name $key] $id [expr {$others > 0 ? " (and $others more)" : ""}] \
+                [expr {100.0 * $settle}] $doublings [dict get $unsettled $id]]
+        }
+    } trap TIDEMARK {message} {
+        dict set run failed $task $part $message
+        set done {}
+        set unsettled {}
+        set cpu 0.0
+    }
+
+    set count [dict size $unsettled]
+    dict for {id edges} $done {
+        incr count [dict size $edges]
+        dict for {edge values} $edges {
+            dict set run info $tag measured $key $id $edge $values
+        }
+    }
+    dict set run info $tag transients [expr {[dict get $run info $tag transients] + $count}]
+    dict set run info $tag cpu [expr {[dict get $run info $tag cpu] + $cpu}]
+
+    if {[dict size $unsettled] > 0} {
+        set fixed [dict map {id wait} $unsettled {expr {2.0 * $wait}}]
+        dict incr run planned [dict size $fixed]
+        lappend more [launch $tag $key $part [expr {$round + 1}] {} $fixed]
+    } elseif {$part eq "first" && ![dict exists $run failed $task]} {
+        set entry [dict get $run info $tag]
+        set state [dict get $entry states $key]
+        for {set i 0} {$i < [llength [dict get $entry slews]]} {incr i} {
+            if {[dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $i]] == 0} continue
+            set handed {}
+            foreach edge [input_edges $state] {
+                lassign [dict get $entry measured $key [list $i 0] $edge] delay transition
+                dict set handed $edge [list [format %.6g [expr {abs($delay) + $transition}]] [format %.6g $transition]]
+            }
+            lappend more [launch $tag $key $i 0 $handed {}]
+        }
+    }
+
+    # A state that failed never runs the rest of its grid.
+    if {[dict get $run open $task] == 0} {
+        set whole [dict size [points [dict get $run info $tag slews] [dict get $run info $tag loads] {} \
+            [dict get $run info $tag states $key]]]
+        dict incr run planned [expr {[dict get $run launched $task] - $whole}]
+        set planned [dict get $run planned]
+        set finished [dict get $run done]
+        puts stderr [format "tables: %s %s %s, %d of %d transients, %d left" $tag [state_name $key] \
+            [expr {[dict exists $run failed $task] ? "failed" : "done"}] $finished $planned [expr {$planned - $finished}]]
+    }
+    return $more
+}
+
+# The first failure of a job in state and session order, or nothing
+proc tidemark::tables::first_failure {tag} {
+    variable run
+    foreach key [dict keys [dict get $run info $tag states]] {
+        if {![dict exists $run failed [list $tag $key]]} continue
+        set failures [dict get $run failed [list $tag $key]]
+        if {[dict exists $failures first]} {
+            return [dict get $failures first]
+        }
+        return [dict get $failures [lindex [lsort -integer [dict keys $failures]] 0]]
+    }
+    return {}
 }
 
 # Delay and slew matrices by output edge, in ns, and input capacitance in pF

@@ -1,0 +1,357 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+source [file join $here support.tcl]
+
+# SET-UP
+# One scratch build with the netlist of sg13g2_inv_1 at typ_1p20V_25C.
+set scratch [scratch sessions]
+file delete -force $scratch
+set env(TIDEMARK_BUILD) $scratch
+set netlist [tidemark::cdl::load sg13g2_inv_1]
+set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
+tidemark::cdl::write_netlist $netlist $path
+set corner [tidemark::corner typ_1p20V_25C]
+set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
+set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
+set levels [tidemark::tables::levels $header 1.2]
+set combinational {sense negative_unate type combinational}
+
+proc inv_job {tag grid} {
+    return [dict create tag $tag netlist $::netlist path $::path arcs $::arcs grid $grid]
+}
+
+proc simulate_fake {jobs settings} {
+    set ::env(TIDEMARK_NGSPICE) [file join $::here cases runs_fake_ngspice.sh]
+    dict for {name value} $settings {
+        set ::env($name) $value
+    }
+    try {
+        return [tidemark::tables::simulate $jobs $::corner $::header]
+    } finally {
+        foreach name [concat TIDEMARK_NGSPICE [dict keys $settings]] {
+            unset -nocomplain ::env($name)
+        }
+    }
+}
+
+# SPLIT OF THE GRID
+proc part_points {slews loads state part} {
+    dict keys [tidemark::tables::points $slews $loads {} $state $part]
+}
+
+test sessions-split-1 {the first session and the three row sessions cover a 3 x 3 grid once each} -body {
+    set slews {1e-11 2e-11 3e-11}
+    set loads {1e-15 2e-15 4e-15}
+    set parts {}
+    foreach part {first 0 1 2} {
+        lappend parts [part_points $slews $loads $::combinational $part]
+    }
+    set whole [part_points $slews $loads $::combinational {}]
+    list [lindex $parts 0] [lindex $parts 2] \
+        [expr {[lsort [concat {*}$parts]] eq [lsort $whole]}] [llength [concat {*}$parts]] [llength $whole]
+} -result {{{0 0 rise} {0 0 fall} {1 0 rise} {1 0 fall} {2 0 rise} {2 0 fall}} {{1 1 rise} {1 1 fall} {1 2 rise} {1 2 fall}} 1 18 18}
+
+test sessions-split-2 {a disable and a grid of one load have no row sessions, an enable runs its one edge} -body {
+    set disable {sense positive_unate type three_state_disable output fall}
+    set enable {sense negative_unate type three_state_enable output rise}
+    list [part_points {1e-11 2e-11} {1e-15 2e-15} $disable first] [part_points {1e-11 2e-11} {1e-15 2e-15} $disable 0] \
+        [part_points {1e-11 2e-11} {1e-15} $::combinational 1] [part_points {1e-11 2e-11} {1e-15 2e-15} $enable 1]
+} -result {{{0 0 rise} {1 0 rise}} {} {} {{1 1 fall}}}
+
+# SESSION TEXT
+# Lines of one point's block, from its start marker to its stop marker
+proc block {text where} {
+    set result {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {$line eq "echo TM start $where"} {
+            set inside 1
+        } elseif {$inside && $line eq "echo TM stop"} {
+            break
+        } elseif {$inside} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc waits {text where} {
+    lsearch -all -inline -regexp [block $text $where] {^let tm_(wait|step) =}
+}
+
+test sessions-text-1 {only the first point of the first session falls back, and a row reads the numbers it was handed} -body {
+    set first [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 first]
+    set row [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 1 \
+        {rise {2.5e-11 1e-11} fall {3e-11 2e-11}}]
+    list [waits $first {point 0 0 rise}] [waits $first {point 1 0 fall}] \
+        [lsearch -all -inline -regexp [split $row \n] {^set tm_(settle|slew)_}] [waits $row {point 1 1 rise}]
+} -result {{{let tm_wait = 1.0333333333333335e-9} {let tm_step = 0.2e-12}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_fall * 1.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_fall / 15))}} {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 3e-11} {set tm_slew_fall = 2e-11} {set tm_settle_rise = "$&tm_x"} {set tm_slew_rise = "$&transition"} {set tm_settle_fall = "$&tm_x"} {set tm_slew_fall = "$&transition"}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_rise * 10.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_rise / 15))}}}
+
+test sessions-text-2 {each point alters the ramp and the load before its transient, with no alterparam or reset} -body {
+    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 0]
+    list [lsearch -all -inline -regexp [block $text {point 0 1 rise}] {^alter }] \
+        [lsearch -all -inline -regexp [block $text {point 0 1 fall}] {^alter }] \
+        [regexp -all -line {^(alterparam|reset)\M} $text]
+} -result {{{alter @vin[pwl] = [ 0 0.0 100e-12 0.0 1.1666666666666668e-10 1.2 ]} {alter @cload[capacitance] = 1e-14}} {{alter @vin[pwl] = [ 0 1.2 100e-12 1.2 1.1666666666666668e-10 0.0 ]} {alter @cload[capacitance] = 1e-14}} 0}
+
+test sessions-text-3 {the deck holds no parameter and starts at the first slew and load} -body {
+    set deck [tidemark::tables::deck $netlist $corner $path {Y A {} combinational} $combinational $levels {1e-11 1e-10} {2e-15 1e-14}]
+    list [regexp -all -line -nocase {^\.param} $deck] [regexp -all -inline -line {^(?:VIN|CLOAD) .*$} $deck]
+} -result {0 {{VIN in 0 pwl(0 0 100e-12 0 1.1666666666666668e-10 1.20)} {CLOAD out 0 2e-15}}}
+
+# AGAINST THE FORMER SESSION
+# tests/cases/arc_reset.sp is the arc deck as it was before the split, with
+# the ramp and load as parameters, and reset_session writes its control lines
+# as they were: one session over the whole grid, each point referred to the
+# lighter load in the first row and to the same load in the row before, and
+# set by 'alterparam' and 'reset'. Combinational states only.
+proc reset_session {slews loads levels state vdd} {
+    foreach name {start settle guess finest coarsest} {
+        set $name [set ::tidemark::tables::$name]
+    }
+    set tolerance [expr {$settle * $vdd}]
+    set lines {}
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        foreach inputEdge {rise fall} {
+            lappend lines "set tm_settle_${inputEdge}_$j = $guess" \
+                "set tm_slew_${inputEdge}_$j = [expr {15.0 * $finest}]"
+        }
+    }
+    foreach id [dict keys [tidemark::tables::points $slews $loads {} $state]] {
+        lassign $id i j inputEdge
+        set load [lindex $loads $j]
+        set ramp [tidemark::tables::ramp $levels [lindex $slews $i] $inputEdge]
+        set resolution [expr {max($finest, min($coarsest, $ramp / 20.0))}]
+        set outputEdge [tidemark::tables::output_edge $state $inputEdge]
+        set final [expr {$outputEdge eq "rise" ? $vdd : 0.0}]
+        set from [expr {$inputEdge eq "rise" ? 0.0 : $vdd}]
+        lappend lines "echo TM start point $i $j $inputEdge"
+        if {$i == 0 && $j == 0} {
+            lappend lines "let tm_wait = [expr {2.0 * $ramp + $guess}]" "let tm_step = $finest"
+        } else {
+            if {$i == 0} {
+                set reference [expr {$j - 1}]
+                set scale [expr {max(1.0, $load / [lindex $loads $reference])}]
+            } else {
+                set reference $j
+                set scale 1.0
+            }
+            lappend lines \
+                "let tm_wait = [expr {2.0 * $ramp}] + 3 * \$tm_settle_${inputEdge}_$reference * $scale + 1e-10" \
+                "let tm_step = max($finest, min($resolution, \$tm_slew_${inputEdge}_$reference / 15))"
+        }
+        set low [dict get $levels lower_$outputEdge]
+        set high [dict get $levels upper_$outputEdge]
+        if {$outputEdge eq "rise"} {
+            set transition "trig v(out) val=$low rise=1 targ v(out) val=$high rise=1"
+        } else {
+            set transition "trig v(out) val=$high fall=1 targ v(out) val=$low fall=1"
+        }
+        lappend lines \
+            "let tm_stop = $start + $ramp + tm_wait" \
+            "let tm_check = tm_stop - tm_step" \
+            "set tm_stop = \"\$&tm_stop\"" "set tm_check = \"\$&tm_check\"" \
+            "set tm_step = \"\$&tm_step\"" "set tm_wait = \"\$&tm_wait\"" \
+            "alterparam from = $from" "alterparam to = [expr {$vdd - $from}]" "alterparam ramp = $ramp" \
+            "alterparam cload = $load" reset \
+            "let tm_end = 2 * tm_stop" "set tm_end = \"\$&tm_end\"" \
+            {*}[tidemark::spice::transient \$tm_step \$tm_stop \$tm_end] \
+            "meas tran ending find v(out) at=\$tm_check" \
+            "if abs(ending - $final) < $tolerance" \
+            "meas tran delay trig v(in) val=[dict get $levels input_$inputEdge] $inputEdge=1\
+                targ v(out) val=[dict get $levels output_$outputEdge] $outputEdge=1" \
+            "meas tran transition $transition" \
+            "meas tran charge integ i(vin) from=0 to=\$tm_check" \
+            "let tm_x = abs(delay) + transition" "set tm_settle_${inputEdge}_$j = \"\$&tm_x\"" \
+            "set tm_slew_${inputEdge}_$j = \"\$&transition\"" \
+            "echo TM point $i $j $inputEdge ok \$&delay \$&transition \$&charge" \
+            else "echo TM point $i $j $inputEdge unsettled \$tm_wait" end "echo TM stop"
+    }
+    return [join $lines \n]
+}
+
+proc reset_tables {key state slews loads} {
+    lassign $key pin related side
+    lassign [tidemark::tables::connections $::netlist $pin $related $side 1.2 "side state"] nodes sides
+    set deck [tidemark::spice::fill [tidemark::read_file [file join $::here cases arc_reset.sp]] [dict create \
+        CELL sg13g2_inv_1 RELATED $related SIDE "no side inputs" CORNER typ_1p20V_25C \
+        SECTION [dict get $::corner section] NETLIST $::path TEMP [dict get $::corner temp] VDD 1.2 \
+        SIDES [join $sides \n] INPUT in OUTPUT out START $::tidemark::tables::start \
+        RAMP [tidemark::tables::ramp $::levels [lindex $slews 0] rise] CLOAD [lindex $loads 0] \
+        PORTS [join $nodes] HOLD "* no hold on the output" \
+        POINTS [reset_session $slews $loads $::levels $state 1.2]]]
+    set dir [file join $::scratch reset]
+    tidemark::spice::prepare $dir $deck
+    lassign [tidemark::tables::results [tidemark::spice::run $dir] $dir] done unsettled
+    if {[dict size $unsettled] > 0} {
+        error "the former session left [dict keys $unsettled] unsettled"
+    }
+    return [dict get [tidemark::tables::assemble $done $state $slews $loads $::levels 1.2] tables]
+}
+
+# Within 0.5% of the former value or 0.1 ps, whichever is larger (values in ns)
+proc agrees {value former} {
+    expr {abs($value - $former) <= max(0.005 * abs($former), 1e-4)}
+}
+
+# Values of every table that fall outside the bound, as {table i j}
+proc disagreements {tables formers} {
+    set result {}
+    dict for {name rows} $formers {
+        foreach row $rows other [dict get $tables $name] i [lsearch -all $rows *] {
+            foreach former $row value $other j [lsearch -all $row *] {
+                if {![agrees $value $former]} {
+                    lappend result [list $name $i $j]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+test sessions-bound-1 {0.5% and 0.1 ps just inside and just past, either side of the former value} -body {
+    list [agrees 0.10049 0.1] [agrees 0.10051 0.1] [agrees 0.09951 0.1] [agrees 0.09949 0.1] \
+        [agrees 0.01009 0.01] [agrees 0.01011 0.01] [agrees 0.00991 0.01] [agrees 0.00989 0.01]
+} -result {1 0 1 0 1 0 1 0}
+
+# inv_1 on a 4 x 4 grid taken from its committed grid, both edges, delay and
+# slew. The bound is about three times the largest difference we measured
+# when choosing it (1.49 ps, 0.16%, at 0.6408 ns and 0.3 pF). The lightest
+# load runs the same steps in both flows and agreed exactly. The same
+# comparison must reject a grid in which every load reads its lightest
+# load's value, as 'alterparam' without a 'reset' gives (44.37 ps against
+# 84.27 ps for sg13g2_buf_8 at 0.1 pF), and one with every value doubled.
+test sessions-compare-1 {inv_1 tables of the split sessions against the former whole-grid session} -body {
+    set slews {1.86e-11 1.353e-10 6.408e-10 2.5074e-9}
+    set loads {1e-15 1.22e-14 6.48e-14 3e-13}
+    set grid [list index_1 {0.0186 0.1353 0.6408 2.5074} index_2 {0.001 0.0122 0.0648 0.3}]
+    set key {Y A {} combinational}
+    set tables [dict get [tidemark::tables::simulate [list [inv_job inv $grid]] $corner $header] inv states $key tables]
+    set formers [reset_tables $key $combinational $slews $loads]
+    set lightest [dict map {name rows} $tables {lmap row $rows {lrepeat [llength $row] [lindex $row 0]}}]
+    set doubled [dict map {name rows} $tables {lmap row $rows {lmap value $row {expr {2.0 * $value}}}}]
+    list [llength [concat {*}[dict values $formers]]] [llength [concat {*}[concat {*}[dict values $formers]]]] \
+        [disagreements $tables $formers] [llength [disagreements $lightest $formers]] [llength [disagreements $doubled $formers]]
+} -result {16 64 {} 48 64}
+
+# RESULTS AT ANY WORKER COUNT
+test sessions-jobs-1 {one worker and three give the same decks and the same tables} -body {
+    set grid {index_1 {0.0186 0.1 0.5} index_2 {0.001 0.01 0.05}}
+    set runs [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y]
+    set outcomes {}
+    set decks {}
+    foreach count {1 3} {
+        set ::env(TIDEMARK_JOBS) $count
+        lappend outcomes [dict get [tidemark::tables::simulate [list [inv_job inv $grid]] $corner $header] inv states]
+        set texts {}
+        foreach deck [lsort [glob -directory $runs */*/deck.sp]] {
+            lappend texts [string range $deck [string length $runs] end] [tidemark::read_file $deck]
+        }
+        lappend decks $texts
+    }
+    list [expr {[lindex $outcomes 0] eq [lindex $outcomes 1]}] [expr {[lindex $decks 0] eq [lindex $decks 1]}] \
+        [lmap {name text} [lindex $decks 0] {set name}]
+} -cleanup {
+    set ::env(TIDEMARK_JOBS) 2
+} -result {1 1 {/first/round0/deck.sp /row0/round0/deck.sp /row1/round0/deck.sp /row2/round0/deck.sp}}
+
+# The stand-in answers every point with a delay of 15 ps and a slew of 10 ps,
+# so each row is handed a settling time of 25 ps.
+test sessions-handed-1 {a row session is handed its row's measured settling time and slew} -body {
+    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}
+    set deck [tidemark::read_file [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y row1 round0 deck.sp]]
+    regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
+} -result {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 2.5e-11} {set tm_slew_fall = 1e-11}}
+
+# PROGRESS
+test sessions-progress-1 {one line when the arc state ends} -body {
+    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}
+    return
+} -errorOutput "tables: inv A_Y done, 8 of 8 transients, 0 left\n"
+
+test sessions-progress-2 {reruns add to the count, and a failed state says so and drops the rows it never ran} -body {
+    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 8e-9}
+    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 1}
+    return
+} -errorOutput "tables: inv A_Y done, 32 of 32 transients, 0 left\ntables: inv A_Y failed, 16 of 16 transients, 0 left\n"
+
+# On one worker the first sessions run in job order and each state's rows
+# join the end of the queue.
+test sessions-progress-3 {two jobs on one worker, counted over the whole run} -body {
+    set grid {index_1 {0.0186 0.1} index_2 {0.001 0.01}}
+    simulate_fake [list [inv_job inv $grid] [inv_job other $grid]] {FAKE_SETTLE 0 TIDEMARK_JOBS 1}
+    return
+} -cleanup {
+    set ::env(TIDEMARK_JOBS) 2
+} -errorOutput "tables: inv A_Y done, 12 of 16 transients, 4 left\ntables: other A_Y done, 16 of 16 transients, 0 left\n"
+
+# POOL
+# Folders whose deck the stand-in answers with one point line each
+proc pool_folders {names} {
+    set result {}
+    foreach name $names {
+        set dir [file join $::scratch pool $name]
+        file mkdir $dir
+        tidemark::write_file [file join $dir deck.sp] "echo TM start point 0 0 rise\necho TM point 0 0 rise ok 1 2 3\necho TM stop\n"
+        lappend result $dir
+    }
+    return $result
+}
+
+proc pool_run {dirs {finished {}}} {
+    set ::env(TIDEMARK_NGSPICE) [file join $::here cases runs_fake_ngspice.sh]
+    try {
+        set outcomes [tidemark::pool::run $dirs $finished]
+    } finally {
+        unset ::env(TIDEMARK_NGSPICE)
+    }
+    return [dict map {dir outcome} $outcomes {
+        lassign $outcome code output
+        list $code [lsearch -all -inline -not [split $output \n] {TM cpu *}]
+    }]
+}
+
+proc pool_seen {dir code output} {
+    lappend ::seen [file tail $dir]
+    if {[file tail $dir] eq "a"} {
+        return [pool_folders c]
+    }
+    return {}
+}
+
+test sessions-pool-1 {each folder is reported once as it ends, and the folders returned run too} -body {
+    set ::seen {}
+    set outcomes [pool_run [pool_folders {a b}] ::pool_seen]
+    list [lsort $::seen] [lsort [lmap dir [dict keys $outcomes] {file tail $dir}]] [lsort -unique [dict values $outcomes]]
+} -cleanup {
+    file delete -force [file join $scratch pool]
+} -result {{a b c} {a b c} {{0 {{TM start point 0 0 rise} {TM point 0 0 rise ok 1.5e-11 1e-11 -4.5e-15} {TM stop} {}}}}}
+
+test sessions-pool-2 {the results of the given folders are the same with and without a callback} -body {
+    set plain [pool_run [pool_folders {a b}]]
+    set ::seen {}
+    set called [pool_run [pool_folders {a b}] ::pool_seen]
+    set called [dict remove $called [file join $scratch pool c]]
+    list [expr {[lsort -stride 2 $plain] eq [lsort -stride 2 $called]}] [dict size $plain]
+} -cleanup {
+    file delete -force [file join $scratch pool]
+} -result {1 2}
+
+test sessions-pool-3 {an error in the callback stops the run with its trace} -body {
+    try {
+        pool_run [pool_folders {a b}] [list apply {{dir code output} {error "injected fault"}}]
+        set outcome "no error"
+    } on error {message options} {
+        set outcome [list $message [string match "*tidemark::pool::run*" [dict get $options -errorinfo]]]
+    }
+    list $outcome [dict size [pool_run [pool_folders {d}]]]
+} -cleanup {
+    file delete -force [file join $scratch pool]
+} -result {{{injected fault} 1} 1}
+
+unset env(TIDEMARK_BUILD)
+file delete -force $scratch
+cleanupTests
