@@ -7,7 +7,7 @@ SAMPLE_CELLS := $(CELLS)
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids reports test unit map signoff histograms plots pending clean
+.PHONY: main netlist function arcs tables grids reports test unit map signoff histograms plots pending bench clean
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: tables
@@ -74,6 +74,10 @@ plots:
 
 pending:
 	$(TIDEMARK) pending signoff/pending
+
+# THROUGHPUT OF THE TABLES STEP, OUTSIDE CI
+bench:
+	bin/bench
 
 clean:
 	rm -rf build
