@@ -43,11 +43,13 @@ leakage                power from VDD and from every input source at the untied 
 area                   SIZE of the cell in the kit's LEF
 =====================  =======================================================================
 
-One ngspice session serves one arc state over the whole grid (``decks/arc.sp``). Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
+Each arc state runs in several ngspice sessions of ``decks/arc.sp``, split by a rule that does not depend on the number of workers, so the tables come out the same whatever ``TIDEMARK_JOBS`` is. The first session runs the lightest load of every row, slews rising. Once it has every point, each row runs its other loads in a session of its own, loads rising, and the row sessions of every state share the worker pool. A disable has one column and runs the first session only. Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
 
 Every transient uses Gear integration (``.option method=gear``). With the default trapezoidal method, one centre run of ``make grids`` at commit fee93bb (``sg13g2_nand3b_1``, A_N falling with B = C = 1, 57.6 ps and 0.24 pF) reached its stop time and was then aborted by ``Timestep too small`` on a 6e-24 s remainder, which the run check fails. With Gear, ``make grids`` at commit ba664db gave the same grids with no such line, in 749 s of CPU against 1067 s at commit a14b13f, and a rerun of that one point moved its delay by 0.02 ps.
 
-Points run slew by slew with the load rising. The time after the edge and the largest time step follow the settling time and output slew of the nearest point already run, so quiet stretches cost few steps while every output edge gets at least fifteen. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
+The time after the edge and the largest time step of a point follow the settling time and output slew of the point run before it in its session, so quiet stretches cost few steps while every output edge gets at least fifteen. In the first session that is the same load one row up. In a row session it is the lighter load before it, with the settling time scaled by the load ratio, and the row's first point starts from the lightest load's values, which are written into its deck as numbers. Only the first point of the first session has nothing to start from, and it gets 1 ns after the edge and a 0.2 ps step. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again in a session of its own with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
+
+Each point sets the input ramp and the load with ``alter`` on the PWL source and the load capacitor, and its transient takes its DC point from the source's altered value at time zero. We used ``alterparam`` and ``reset`` before, and ``reset`` reloads the circuit (0.85 s for 100 of them on ``sg13g2_buf_8``). An ``alterparam`` without the ``reset`` is never applied, and ``sg13g2_buf_8`` at 0.1 pF then read 44.37 ps, its 1 fF value. ``sessions-compare-1`` in ``tests/sessions.test`` runs ``sg13g2_inv_1`` on a 4 x 4 grid in the split sessions and in the former whole-grid session with ``alterparam`` and ``reset`` (``tests/cases/arc_reset.sp``), and every delay and slew of both edges must agree within 0.5% or 0.1 ps. The largest difference we measured there was 1.49 ps (0.16%), and on the full committed grids of ``sg13g2_buf_8`` and ``sg13g2_xor2_1`` 2.35 ps (0.30%). The lightest load runs the same steps in both and agreed exactly.
 
 The input charge is integrated over the whole settled edge rather than the ramp alone, because the Miller charge of the first stage flows after the ramp ends. Where no internal node floats, the charge over a settled edge is the difference of two DC states and the rise and fall capacitance of one side state come out nearly equal. Both edges are still measured, because a floating stack node makes them differ.
 
@@ -58,7 +60,7 @@ Each transient is paused by a breakpoint (``stop when time > TSTOP``) just past 
 Three-state arcs
 ----------------
 
-Each three-state arc of ``sg13g2_ebufn_2`` runs one session per level of A, with the edge of TE_B that enables or releases Z only.
+Each three-state arc of ``sg13g2_ebufn_2`` has one arc state per level of A, which runs only the edge of TE_B that enables or releases Z.
 
 * Enable. At the DC point Z is held through 1 kohm (a behavioural source) at the rail opposite its enabled level, which is the settled state of a bus that another driver has held. The hold lets go during the first picosecond, 99 ps before the TE_B ramp starts. The point fails unless Z is still within 1% of VDD of that rail when the ramp starts, so a deck that held Z at the wrong rail never times an edge. Delay and slew are then measured as for any arc.
 * Disable. Z is held at VDD/2 by a voltage source, and the delay runs from TE_B at its input threshold to the moment the driver current into that source has fallen to 10% of its value before the edge. The current must be below 1% of that value at the stop time. The load plays no part, so only the lightest load is run and its value is written at every load. The transition tables hold the delay, as the kit's disable tables do. Rise tables come from A = 0 (0 to Z) and fall tables from A = 1 (1 to Z).

@@ -53,8 +53,8 @@ proc tidemark::tables::edge {sense inputEdge} {
 # lines, which place any ngspice warning at its point.
 #
 # Each point sets the ramp and the load with 'alter' on VIN and CLOAD. An
-# 'alterparam' takes effect only on a 'reset', which reloads the circuit at
-# 12 to 14 ms a transient, and without one the transient runs the old values.
+# 'alterparam' takes effect only on a 'reset', which reloads the whole
+# circuit, and without one the transient runs the old values.
 proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {fixed {}}} {
     variable start
     variable settle
