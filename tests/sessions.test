@@ -266,6 +266,23 @@ test sessions-handed-1 {a row session is handed its row's measured settling time
     regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
 } -result {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 2.5e-11} {set tm_slew_fall = 1e-11}}
 
+# FAILURES
+# The choice made at the end of a run, from failures recorded as runs ended
+proc failure_of {failures} {
+    set ::tidemark::tables::run [dict create info {job {states {A {} B {}}}} failed {}]
+    foreach {key part message} $failures {
+        dict set ::tidemark::tables::run failed [list job $key] $part $message
+    }
+    return [tidemark::tables::first_failure job]
+}
+
+test sessions-failure-1 {the first failure in state and session order wins, in either order of ending} -body {
+    list [failure_of {B first b-first A 10 a-row10 A 2 a-row2}] [failure_of {A 2 a-row2 A 10 a-row10 B first b-first}] \
+        [failure_of {A 1 a-row1 A first a-first}] [failure_of {B 0 b-row0}] [failure_of {}]
+} -cleanup {
+    set ::tidemark::tables::run {}
+} -result {a-row2 a-row2 a-first b-row0 {}}
+
 # PROGRESS
 test sessions-progress-1 {one line when the arc state ends} -body {
     simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}

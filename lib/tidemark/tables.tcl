@@ -712,6 +712,7 @@ proc tidemark::tables::simulate {jobs corner header} {
         dict set result $tag [dict create states $states transients [dict get $entry transients] \
             cpu [dict get $entry cpu]]
     }
+    set run {}
     return $result
 }
 
