@@ -42,7 +42,7 @@ proc part_points {slews loads state part} {
     dict keys [tidemark::tables::points $slews $loads {} $state $part]
 }
 
-test sessions-split-1 {the first session and the three row sessions cover a 3 x 3 grid once each} -body {
+test sessions-split-1 {the first session and the three column sessions cover a 3 x 3 grid once each} -body {
     set slews {1e-11 2e-11 3e-11}
     set loads {1e-15 2e-15 4e-15}
     set parts {}
@@ -52,14 +52,15 @@ test sessions-split-1 {the first session and the three row sessions cover a 3 x 
     set whole [part_points $slews $loads $::combinational {}]
     list [lindex $parts 0] [lindex $parts 2] \
         [expr {[lsort [concat {*}$parts]] eq [lsort $whole]}] [llength [concat {*}$parts]] [llength $whole]
-} -result {{{0 0 rise} {0 0 fall} {1 0 rise} {1 0 fall} {2 0 rise} {2 0 fall}} {{1 1 rise} {1 1 fall} {1 2 rise} {1 2 fall}} 1 18 18}
+} -result {{{0 0 rise} {0 0 fall} {0 1 rise} {0 1 fall} {0 2 rise} {0 2 fall}} {{1 1 rise} {1 1 fall} {2 1 rise} {2 1 fall}} 1 18 18}
 
-test sessions-split-2 {a disable and a grid of one load have no row sessions, an enable runs its one edge} -body {
+test sessions-split-2 {a disable runs its one load in one column session, a grid of one slew has no column sessions, an enable runs its one edge} -body {
     set disable {sense positive_unate type three_state_disable output fall}
     set enable {sense negative_unate type three_state_enable output rise}
     list [part_points {1e-11 2e-11} {1e-15 2e-15} $disable first] [part_points {1e-11 2e-11} {1e-15 2e-15} $disable 0] \
-        [part_points {1e-11 2e-11} {1e-15} $::combinational 1] [part_points {1e-11 2e-11} {1e-15 2e-15} $enable 1]
-} -result {{{0 0 rise} {1 0 rise}} {} {} {{1 1 fall}}}
+        [part_points {1e-11 2e-11} {1e-15 2e-15} $disable 1] [part_points {1e-11} {1e-15 2e-15} $::combinational 1] \
+        [part_points {1e-11 2e-11} {1e-15 2e-15} $enable 1]
+} -result {{{0 0 rise}} {{1 0 rise}} {} {} {{1 1 fall}}}
 
 # SESSION TEXT
 # Lines of one point's block, from its start marker to its stop marker
@@ -82,16 +83,16 @@ proc waits {text where} {
     lsearch -all -inline -regexp [block $text $where] {^let tm_(wait|step) =}
 }
 
-test sessions-text-1 {only the first point of the first session falls back, and a row reads the numbers it was handed} -body {
+test sessions-text-1 {only the first point of the first session falls back, loads scale the first session, and a column reads the numbers it was handed} -body {
     set first [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 first]
-    set row [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 1 \
+    set column [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 1 \
         {rise {2.5e-11 1e-11} fall {3e-11 2e-11}}]
-    list [waits $first {point 0 0 rise}] [waits $first {point 1 0 fall}] \
-        [lsearch -all -inline -regexp [split $row \n] {^set tm_(settle|slew)_}] [waits $row {point 1 1 rise}]
+    list [waits $first {point 0 0 rise}] [waits $first {point 0 1 fall}] \
+        [lsearch -all -inline -regexp [split $column \n] {^set tm_(settle|slew)_}] [waits $column {point 1 1 rise}]
 } -result {{{let tm_wait = 1.0333333333333335e-9} {let tm_step = 0.2e-12}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_fall * 1.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_fall / 15))}} {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 3e-11} {set tm_slew_fall = 2e-11} {set tm_settle_rise = "$&tm_x"} {set tm_slew_rise = "$&transition"} {set tm_settle_fall = "$&tm_x"} {set tm_slew_fall = "$&transition"}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_rise * 10.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_rise / 15))}}}
 
 test sessions-text-2 {each point alters the ramp and the load before its transient, with no alterparam or reset} -body {
-    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 0]
+    set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 first]
     list [lsearch -all -inline -regexp [block $text {point 0 1 rise}] {^alter }] \
         [lsearch -all -inline -regexp [block $text {point 0 1 fall}] {^alter }] \
         [regexp -all -line {^(alterparam|reset)\M} $text]
@@ -220,7 +221,9 @@ test sessions-bound-1 {0.5% and 0.1 ps just inside and just past, either side of
 # inv_1 on a 4 x 4 grid taken from its committed grid, both edges, delay and
 # slew. The bound is about three times the largest difference we measured
 # when choosing it (1.49 ps, 0.16%, at 0.6408 ns and 0.3 pF). The lightest
-# load runs the same steps in both flows and agreed exactly. The same
+# load ran the same steps in both flows and agreed exactly. (Measured with
+# rows split off the lightest load; every point now refers to the same
+# neighbour in both flows.) The same
 # comparison must reject a grid in which every load reads its lightest
 # load's value, as 'alterparam' without a 'reset' gives (44.37 ps against
 # 84.27 ps for sg13g2_buf_8 at 0.1 pF), and one with every value doubled.
@@ -256,13 +259,13 @@ test sessions-jobs-1 {one worker and three give the same decks and the same tabl
         [lmap {name text} [lindex $decks 0] {set name}]
 } -cleanup {
     set ::env(TIDEMARK_JOBS) 2
-} -result {1 1 {/first/round0/deck.sp /row0/round0/deck.sp /row1/round0/deck.sp /row2/round0/deck.sp}}
+} -result {1 1 {/column0/round0/deck.sp /column1/round0/deck.sp /column2/round0/deck.sp /first/round0/deck.sp}}
 
 # The stand-in answers every point with a delay of 15 ps and a slew of 10 ps,
-# so each row is handed a settling time of 25 ps.
-test sessions-handed-1 {a row session is handed its row's measured settling time and slew} -body {
+# so each column is handed a settling time of 25 ps.
+test sessions-handed-1 {a column session is handed its load's measured settling time and slew at the fastest slew} -body {
     simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}
-    set deck [tidemark::read_file [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y row1 round0 deck.sp]]
+    set deck [tidemark::read_file [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y column1 round0 deck.sp]]
     regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
 } -result {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 2.5e-11} {set tm_slew_fall = 1e-11}}
 
@@ -289,13 +292,13 @@ test sessions-progress-1 {one line when the arc state ends} -body {
     return
 } -errorOutput "tables: inv A_Y done, 8 of 8 transients, 0 left\n"
 
-test sessions-progress-2 {reruns add to the count, and a failed state says so and drops the rows it never ran} -body {
+test sessions-progress-2 {reruns add to the count, and a failed state says so and drops the columns it never ran} -body {
     simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 8e-9}
     simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 1}
     return
 } -errorOutput "tables: inv A_Y done, 32 of 32 transients, 0 left\ntables: inv A_Y failed, 16 of 16 transients, 0 left\n"
 
-# On one worker the first sessions run in job order and each state's rows
+# On one worker the first sessions run in job order and each state's columns
 # join the end of the queue.
 test sessions-progress-3 {two jobs on one worker, counted over the whole run} -body {
     set grid {index_1 {0.0186 0.1} index_2 {0.001 0.01}}

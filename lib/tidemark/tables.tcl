@@ -42,11 +42,13 @@ proc tidemark::tables::edge {sense inputEdge} {
 # carry no charge left over from an earlier edge. An arc state's grid runs in
 # several sessions (see SESSIONS OF AN ARC STATE). The time after the edge
 # and the largest time step of a point follow the settling time and output
-# slew measured at the point run before it in its session (the row before in
-# the first session, the lighter load in a row session, scaled by the load
-# ratio), so quiet stretches cost few steps while every output edge gets at
-# least fifteen. A row session starts from the settling time and slew of its
-# row's lightest load, handed to it as numbers. The output must sit within 1%
+# slew measured at the point run before it in its session (the lighter load
+# in the first session, scaled by the load ratio, and the faster slew in a
+# column session), so quiet stretches cost few steps while every output edge
+# gets at least fifteen. A column session starts from the settling time and
+# slew of its load at the fastest slew, handed to it as numbers. Every point
+# is thus sized from the same neighbour as in a single session over the whole
+# grid. The output must sit within 1%
 # of its rail at the stop time, and only then are the measures run, so an
 # unsettled edge never prints an ngspice error and is rerun with the time
 # after the edge doubled. Each point is wrapped in 'TM start' and 'TM stop'
@@ -92,11 +94,11 @@ proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {f
         # time after the edge and largest step
         if {$wait ne {}} {
             lappend lines "let tm_wait = $wait" "let tm_step = [expr {min($resolution, 1e-12)}]"
-        } elseif {$part eq "first" && $i == 0} {
+        } elseif {$part eq "first" && $j == 0} {
             lappend lines "let tm_wait = [expr {2.0 * $ramp + $guess}]" "let tm_step = $finest"
         } else {
             set scale 1.0
-            if {$part ne "first"} {
+            if {$part eq "first"} {
                 set scale [expr {max(1.0, $load / [lindex $loads $j-1])}]
             }
             lappend lines \
@@ -162,13 +164,16 @@ proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {f
 
 # SESSIONS OF AN ARC STATE
 # The grid is split the same way at every worker count. The first session
-# runs the lightest load of every row, slews rising, and each row then runs
-# its other loads in a session of its own, loads rising. Points takes the
-# part (first or a row number) and returns its points and edges, or those of
-# the whole grid when no part is named, or those of a rerun, each with its
-# fixed wait. A three-state state runs its enabling or releasing edge only,
-# and a disable runs the lightest load alone, because Z is held and the load
-# plays no part, so it has no row sessions.
+# runs the fastest slew at every load, loads rising, and each load then runs
+# its slower slews in a session of its own, slews rising. Sizing a load's
+# first point from the lightest load instead costs buf_8, whose first two
+# loads are 1 fF and 47.55 fF, more than twice its CPU, because the scaled
+# wait is long and the step stays fine. Points takes the part (first or a
+# column number) and returns its points and edges, or those of the whole
+# grid when no part is named, or those of a rerun, each with its fixed wait.
+# A three-state state runs its enabling or releasing edge only, and a
+# disable runs the lightest load alone, because Z is held and the load plays
+# no part.
 proc tidemark::tables::points {slews loads fixed state {part {}}} {
     if {[dict size $fixed] > 0} {
         return $fixed
@@ -186,10 +191,10 @@ proc tidemark::tables::points {slews loads fixed state {part {}}} {
         lappend columns $j
     }
     if {$part eq "first"} {
-        set columns [lrange $columns 0 0]
+        set rows [lrange $rows 0 0]
     } elseif {$part ne {}} {
-        set rows [list $part]
-        set columns [lrange $columns 1 end]
+        set columns [lsearch -all -inline -exact $columns $part]
+        set rows [lrange $rows 1 end]
     }
     set result {}
     foreach i $rows {
@@ -638,7 +643,7 @@ proc tidemark::tables::results {output dir {asked {}}} {
 # Runs every arc state of every job over its grid in one pool and returns a
 # dict tag -> {states {key -> tables and charges} transients N cpu SECONDS},
 # or {failed MESSAGE} for a job with a failed run. A job is a dict {tag
-# netlist path arcs grid}. The row sessions of a state start as soon as its
+# netlist path arcs grid}. The column sessions of a state start as soon as its
 # first session has every point. Each session's unsettled points go round
 # again with twice the time after each edge, at most three times, and a
 # point still unsettled then fails the job. Only project errors fail a job,
@@ -716,7 +721,7 @@ proc tidemark::tables::simulate {jobs corner header} {
     return $result
 }
 
-# Writes the deck of one session (part first or a row number, round 0 or a
+# Writes the deck of one session (part first or a column number, round 0 or a
 # rerun) under its state's folder and returns the run folder.
 proc tidemark::tables::launch {tag key part round handed fixed} {
     variable run
@@ -724,7 +729,7 @@ proc tidemark::tables::launch {tag key part round handed fixed} {
     set state [dict get $entry states $key]
     set slews [dict get $entry slews]
     set loads [dict get $entry loads]
-    set name [expr {$part eq "first" ? "first" : "row$part"}]
+    set name [expr {$part eq "first" ? "first" : "column$part"}]
     set dir [file join [dict get $entry folders $key] $name round$round]
     tidemark::spice::prepare $dir [deck [dict get $entry job netlist] [dict get $run corner] \
         [dict get $entry job path] $key $state [dict get $run levels] $slews $loads $part $handed $fixed]
@@ -740,8 +745,8 @@ proc tidemark::tables::launch {tag key part round handed fixed} {
 
 # Called by the pool as each session ends. Keeps its points and returns the
 # sessions that follow from it: a rerun of its unsettled points, or, once the
-# first session has every point, the row sessions, each handed the settling
-# time and slew of its row's lightest load.
+# first session has every point, the column sessions, each handed the
+# settling time and slew of its load at the fastest slew.
 proc tidemark::tables::finished {dir code output} {
     variable run
     variable doublings
@@ -787,14 +792,14 @@ proc tidemark::tables::finished {dir code output} {
     } elseif {$part eq "first" && ![dict exists $run failed $task]} {
         set entry [dict get $run info $tag]
         set state [dict get $entry states $key]
-        for {set i 0} {$i < [llength [dict get $entry slews]]} {incr i} {
-            if {[dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $i]] == 0} continue
+        for {set j 0} {$j < [llength [dict get $entry loads]]} {incr j} {
+            if {[dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $j]] == 0} continue
             set handed {}
             foreach edge [input_edges $state] {
-                lassign [dict get $entry measured $key [list $i 0] $edge] delay transition
+                lassign [dict get $entry measured $key [list 0 $j] $edge] delay transition
                 dict set handed $edge [list [format %.6g [expr {abs($delay) + $transition}]] [format %.6g $transition]]
             }
-            lappend more [launch $tag $key $i 0 $handed {}]
+            lappend more [launch $tag $key $j 0 $handed {}]
         }
     }
 
