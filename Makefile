@@ -7,10 +7,10 @@ SAMPLE_CELLS := $(CELLS)
 TIDEMARK := bin/tidemark
 STEP := bin/step
 
-.PHONY: main netlist function arcs tables grids reports test unit map signoff histograms plots pending clean
+.PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending clean
 
 # MAIN JOB ON THE DEFAULT CORNER
-main: tables
+main: library
 
 netlist:
 	$(TIDEMARK) netlist --corner $(CORNER) $(CELLS)
@@ -23,6 +23,9 @@ arcs: function
 
 tables: arcs
 	$(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS)
+
+library: tables
+	$(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS)
 
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
@@ -48,6 +51,7 @@ test:
 	$(STEP) function $(TIDEMARK) function --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
+	$(STEP) library $(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
@@ -58,7 +62,7 @@ test:
 unit:
 	tclsh tests/all.tcl
 
-# Maps designs/small.v onto the library of the last tables run
+# Maps designs/small.v onto the library of the last library run
 map:
 	$(TIDEMARK) map --corner $(CORNER) designs/small.v
 

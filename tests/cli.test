@@ -36,44 +36,52 @@ proc end_build {} {
 }
 
 proc plant_earlier_run {} {
-    set library [tidemark::build_dir lib typ_1p20V_25C.lib]
-    tidemark::write_file $library "library (earlier) {\n}\n"
+    set library [tidemark::store::path library {} typ_1p20V_25C fresh]
+    tidemark::write_file $library "library (tidemark_sg13g2_typ_1p20V_25C) {\n}\n"
     foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
-        tidemark::write_dict [tidemark::build_dir cells $cell typ_1p20V_25C tables.dict] {grid earlier}
+        tidemark::store::write tables $cell typ_1p20V_25C fresh {grid earlier}
     }
     return $library
 }
 
+proc tables_written {} {
+    lmap cell {sg13g2_inv_1 sg13g2_nand2_1} {
+        file exists [tidemark::store::path tables $cell typ_1p20V_25C fresh]
+    }
+}
+
 # FAILED TABLES RUNS
-test cli-tables-1 {a failed cell is left out, and the library holds the cells that passed} -setup {
+test cli-tables-1 {a failed cell gets no tables, and the library holds the cells that passed} -setup {
     small_build
 } -body {
     set library [plant_earlier_run]
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
     set ::env(FAIL_CELL) sg13g2_nand2_1
     lassign [run_tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
+    set written [tables_written]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] libraryCode libraryOutput
     set tree [tidemark::liberty::parse $library]
-    list $code [regexp {sg13g2_nand2_1: FAILED: .*ngspice exited with 1} $output] \
-        [tidemark::liberty::cell_names $tree] \
-        [file exists [tidemark::build_dir cells sg13g2_inv_1 typ_1p20V_25C tables.dict]] \
-        [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C tables.dict]]
+    list $code [regexp {sg13g2_nand2_1: FAILED: .*ngspice exited with 1} $output] $written \
+        $libraryCode [regexp {sg13g2_nand2_1: no tables at typ_1p20V_25C} $libraryOutput] \
+        [tidemark::liberty::cell_names $tree]
 } -cleanup {
     end_build
-} -result {1 1 sg13g2_inv_1 1 0}
+} -result {1 1 {1 0} 1 1 sg13g2_inv_1}
 
-test cli-tables-2 {a run in which no cell passes writes no library and removes the earlier one} -setup {
+test cli-tables-2 {a run in which no cell passes leaves the library step nothing to write} -setup {
     small_build
 } -body {
     set library [plant_earlier_run]
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases fail_cell_ngspice.sh]
     set ::env(FAIL_CELL) sg13g2_
     lassign [run_tidemark tables sg13g2_inv_1 sg13g2_nand2_1] code output
-    list $code [regexp {no cell passed at typ_1p20V_25C, so no library is written} $output] [file exists $library] \
-        [file exists [tidemark::build_dir cells sg13g2_inv_1 typ_1p20V_25C tables.dict]] \
-        [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C tables.dict]]
+    set written [tables_written]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] libraryCode libraryOutput
+    list $code [regexp {no cell passed at typ_1p20V_25C} $output] $written $libraryCode \
+        [regexp {no cell has tables at typ_1p20V_25C, so no library is written} $libraryOutput] [file exists $library]
 } -cleanup {
     end_build
-} -result {1 1 0 0 0}
+} -result {1 1 {0 0} 1 1 0}
 
 # PENDING LIST
 test cli-pending-1 {a row whose key and reason ran together fails naming the file and line} -body {

@@ -11,8 +11,7 @@ set env(TIDEMARK_BUILD) $scratch
 
 proc prepare {cell} {
     set netlist [tidemark::cdl::load $cell]
-    set path [tidemark::build_dir netlists typ_1p20V_25C $cell.sp]
-    tidemark::cdl::write_netlist $netlist $path
+    set path [tidemark::store::write spice $cell typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
     return [list $netlist $path]
 }
 
@@ -21,11 +20,11 @@ proc run_with {mode cell} {
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases function_fake_ngspice.sh]
     set ::env(FAKE_MODE) $mode
     try {
-        set code [catch {tidemark::function::run $netlist typ_1p20V_25C $path} message]
+        set code [catch {tidemark::function::run $netlist typ_1p20V_25C fresh $path} message]
     } finally {
         unset ::env(TIDEMARK_NGSPICE) ::env(FAKE_MODE)
     }
-    set written [file exists [tidemark::build_dir cells $cell typ_1p20V_25C states.dict]]
+    set written [file exists [tidemark::store::path states $cell typ_1p20V_25C fresh]]
     return [list $code $written $message]
 }
 
@@ -37,14 +36,14 @@ test function-level-1 {tied output levels just inside and just past the 10% band
 # DC RUNS
 test function-run-1 {nand2_1 gives !A+!B and agrees with the switch level} -body {
     lassign [prepare sg13g2_nand2_1] netlist path
-    set result [tidemark::function::run $netlist typ_1p20V_25C $path]
+    set result [tidemark::function::run $netlist typ_1p20V_25C fresh $path]
     list [tidemark::logic::equal [dict get $result logic Y function] {!(A&B)}] \
-        [file exists [tidemark::build_dir cells sg13g2_nand2_1 typ_1p20V_25C states.dict]]
+        [file exists [tidemark::store::path states sg13g2_nand2_1 typ_1p20V_25C fresh]]
 } -result {1 1}
 
 test function-run-2 {ebufn_2 released states read both held points} -body {
     lassign [prepare sg13g2_ebufn_2] netlist path
-    set result [tidemark::function::run $netlist typ_1p20V_25C $path]
+    set result [tidemark::function::run $netlist typ_1p20V_25C fresh $path]
     set state [dict get $result states {1 1}]
     list [dict get $state outputs Z] [dict exists $state held0] [dict exists $state held1] \
         [dict get $result logic Z function] [dict get $result logic Z three_state]
@@ -79,7 +78,7 @@ test function-fail-4 {a DC table that differs from the switch level fails naming
 # be about a thousand times too large.
 test function-leakage-1 {inv_1, A low, against VDD times the untied supply current} -body {
     lassign [prepare sg13g2_inv_1] netlist path
-    set result [tidemark::function::run $netlist typ_1p20V_25C $path]
+    set result [tidemark::function::run $netlist typ_1p20V_25C fresh $path]
     set state [dict get $result states {0}]
     set current [dict get $state untied idd]
     set hand [expr {1.2 * $current * 1e12}]

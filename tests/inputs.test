@@ -71,14 +71,14 @@ proc run {run args} {
 # Outputs of the netlist step under a build folder
 proc outputs {run} {
     set build [dict get $run build]
-    lsort [lmap path [glob -nocomplain -directory $build cells/*/netlist.dict netlists/*/*.sp] {
+    lsort [lmap path [glob -nocomplain -directory $build cells/*/*/*/netlist.dict netlists/*/*.sp] {
         string range $path [string length $build/] end
     }]
 }
 
 # Stale outputs from an earlier run, which a failing run must delete
 proc seed {run cell {corner typ_1p20V_25C}} {
-    tidemark::write_file [file join [dict get $run build] cells $cell netlist.dict] "cell $cell\n"
+    tidemark::write_file [file join [dict get $run build] cells $cell $corner fresh netlist.dict] "cell $cell\n"
     tidemark::write_file [file join [dict get $run build] netlists $corner $cell.sp] "* stale\n"
 }
 
@@ -110,7 +110,7 @@ test inputs-corners-1 {a table just inside every limit runs} -body {
     set run [setup edge ""]
     lassign [run $run netlist sg13g2_inv_1] code output
     list $code [lindex [split $output \n] 0] [outputs $run]
-} -result {0 {sg13g2_inv_1: 2 devices, CDL and SPICE views agree} {cells/sg13g2_inv_1/netlist.dict netlists/edge_0p001V_m273C/sg13g2_inv_1.sp}}
+} -result {0 {sg13g2_inv_1: 2 devices, CDL and SPICE views agree} {cells/sg13g2_inv_1/edge_0p001V_m273C/fresh/netlist.dict netlists/edge_0p001V_m273C/sg13g2_inv_1.sp}}
 
 set number 2
 foreach {case message} {
@@ -147,7 +147,7 @@ test inputs-reader-1 {just inside the limits: w=1f, l=1f, ng=1, m=1 pass and are
     lassign [run $run netlist inputs_small] code output
     set written [tidemark::read_file [file join [dict get $run build] netlists typ_1p20V_25C inputs_small.sp]]
     list $code [lindex [split $output \n] 0] [outputs $run] [regexp -line {^XN0 .* w=1f } $written]
-} -result {0 {inputs_small: 2 devices, CDL and SPICE views agree} {cells/inputs_small/netlist.dict netlists/typ_1p20V_25C/inputs_small.sp} 1}
+} -result {0 {inputs_small: 2 devices, CDL and SPICE views agree} {cells/inputs_small/typ_1p20V_25C/fresh/netlist.dict netlists/typ_1p20V_25C/inputs_small.sp} 1}
 
 set number 2
 foreach {cell message} {
@@ -176,7 +176,7 @@ test inputs-rerun-1 {a cell that passed and now has w=0 leaves no netlist behind
     set before [outputs $run]
     use_kit $run inputs_kit_changed
     list $first $before {*}[run $run netlist inputs_small] [outputs $run]
-} -match glob -result [list 0 {cells/inputs_small/netlist.dict netlists/typ_1p20V_25C/inputs_small.sp} \
+} -match glob -result [list 0 {cells/inputs_small/typ_1p20V_25C/fresh/netlist.dict netlists/typ_1p20V_25C/inputs_small.sp} \
     1 "tidemark netlist: inputs_small: cdl */pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl line 6: device MN0: w=0 is not positive" {}]
 
 test inputs-rerun-2 {a failed step leaves no netlist of any cell it was asked for} -body {
@@ -194,7 +194,7 @@ test inputs-rerun-3 {a later step on the failed cell stops at the missing netlis
     use_kit $run inputs_kit_changed
     run $run netlist inputs_small
     run $run arcs inputs_small
-} -match glob -result {1 {tidemark arcs: file */cells/inputs_small/netlist.dict is missing}}
+} -match glob -result {1 {tidemark arcs: file */cells/inputs_small/typ_1p20V_25C/fresh/netlist.dict is missing}}
 
 file delete -force $scratch
 cleanupTests

@@ -179,7 +179,7 @@ test mapping-cli-1 {the map step names the corner's missing library} -setup {
     run_tidemark map --corner typ_1p20V_25C $design
 } -cleanup {
     unset -nocomplain ::env(TIDEMARK_BUILD)
-} -match glob -result {1 {tidemark map: library */build/lib/typ_1p20V_25C.lib is missing}}
+} -match glob -result {1 {tidemark map: file */build/lib/typ_1p20V_25C.lib is missing}}
 
 test mapping-cli-2 {the map step takes exactly one design} -body {
     lindex [run_tidemark map --corner typ_1p20V_25C] 0

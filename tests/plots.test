@@ -17,7 +17,9 @@ proc plots_setup {} {
     set lib [file join $scratch pdk ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     file mkdir $lib [file join $scratch build lib] [file join $scratch build signoff tide-mark models]
     file copy [file join $here cases report_kit.lib] [file join $lib sg13g2_stdcell_$corner.lib]
-    file copy [file join $here cases report_own.lib] [file join $scratch build lib $corner.lib]
+    tidemark::write_file [file join $scratch build lib $corner.lib] \
+        [string map [list "library (case_own)" "library (tidemark_sg13g2_$corner)"] \
+            [tidemark::read_file [file join $here cases report_own.lib]]]
     file copy [file join $here cases report_reference.csv] \
         [file join $scratch build signoff tide-mark models reference.$corner.csv]
 }
@@ -71,7 +73,7 @@ test plots-3 {the plots step fails without our library} -setup plots_setup -body
     plots_run $::env(PATH) plots --corner $corner
 } -cleanup {
     file delete -force $scratch
-} -match glob -result {1 {tidemark plots: liberty file */build/lib/typ_1p20V_25C.lib is missing}}
+} -match glob -result {1 {tidemark plots: file */build/lib/typ_1p20V_25C.lib is missing}}
 
 test plots-4 {a class that makes no plain file name fails} -body {
     set entry [tidemark::report::summary {0.5 3}]

@@ -12,7 +12,7 @@ set scratch [scratch review]
 proc run_case {name cell} {
     set netlist [tidemark::cdl::load $cell]
     set path [file join $::scratch $cell.sp]
-    tidemark::cdl::write_netlist $netlist $path
+    tidemark::write_file $path [tidemark::cdl::spice_text $netlist]
     set deck [string map [list @NETLIST@ $path] [tidemark::read_file [file join $::here cases review_$name.sp]]]
     set dir [file join $::scratch $name]
     tidemark::spice::prepare $dir $deck

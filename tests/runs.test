@@ -12,8 +12,7 @@ set env(TIDEMARK_BUILD) $scratch
 # inv_1 on a 2 x 2 grid, one arc state (A_Y) with eight edges. The stand-in
 # reads the deck, so the points it answers are the ones the deck asks for.
 set netlist [tidemark::cdl::load sg13g2_inv_1]
-set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
-tidemark::cdl::write_netlist $netlist $path
+set path [tidemark::store::write spice sg13g2_inv_1 typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
 set corner [tidemark::corner typ_1p20V_25C]
 set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
 set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
@@ -150,11 +149,11 @@ test runs-section-1 {a corner section missing from cornerMOSlv.lib stops both st
         lappend messages [string map [list $runs RUNS] $message]
     }
     try {
-        tidemark::function::run $netlist typ_1p20V_25C $path
+        tidemark::function::run $netlist typ_1p20V_25C fresh $path
     } trap TIDEMARK {message} {
-        lappend messages [string map [list [tidemark::build_dir runs states sg13g2_inv_1 typ_1p20V_25C] STATES] $message]
+        lappend messages [string map [list [tidemark::store::run_dir states $corner sg13g2_inv_1] STATES] $message]
     }
-    list {*}$messages [file exists $runs] [file exists [tidemark::build_dir runs states sg13g2_inv_1 typ_1p20V_25C]]
+    list {*}$messages [file exists $runs] [file exists [tidemark::store::run_dir states $corner sg13g2_inv_1]]
 } -cleanup {
     unset ::env(TIDEMARK_CONFIG)
     file delete -force $config

@@ -525,8 +525,7 @@ test tables-capacitance-1 {inv_1 input capacitance against a separately written 
     set scratch [scratch capacitance]
     set ::env(TIDEMARK_BUILD) $scratch
     set netlist [tidemark::cdl::load sg13g2_inv_1]
-    set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
-    tidemark::cdl::write_netlist $netlist $path
+    set path [tidemark::store::write spice sg13g2_inv_1 typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
 } -body {
     set corner [tidemark::corner typ_1p20V_25C]
     set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]

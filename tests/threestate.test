@@ -13,8 +13,7 @@ set ::env(TIDEMARK_BUILD) $scratch
 set corner [tidemark::corner typ_1p20V_25C]
 set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
 set netlist [tidemark::cdl::load sg13g2_ebufn_2]
-set netlistPath [tidemark::build_dir netlists typ_1p20V_25C sg13g2_ebufn_2.sp]
-tidemark::cdl::write_netlist $netlist $netlistPath
+set netlistPath [tidemark::store::write spice sg13g2_ebufn_2 typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
 set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
 set levels [tidemark::tables::levels $header 1.2]
 

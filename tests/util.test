@@ -56,7 +56,7 @@ test util-corners-2 {just inside every limit passes} -body {
     with_corners edge {
         list [tidemark::corner edge_0p001V_m273C] [dict get [tidemark::corner_table] default_corner]
     }
-} -result {{section mos_ss vdd 0.001 temp -273 process ss kit a.lib unlike_kit {not in the kit; 1 mV} name edge_0p001V_m273C} edge_0p001V_m273C}
+} -result {{section mos_ss vdd 0.001 temp -273 process ss kit a.lib unlike_kit {not in the kit; 1 mV} name edge_0p001V_m273C variant fresh} edge_0p001V_m273C}
 
 set number 3
 foreach {case message} {

@@ -241,9 +241,9 @@ proc tidemark::function::leakage {state vdd} {
 }
 
 # STEP
-proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
+proc tidemark::function::run {netlist cornerName variant netlistPath} {
     set cell [dict get $netlist cell]
-    set corner [tidemark::corner $cornerName]
+    set corner [tidemark::corner $cornerName $variant]
     set truth [tidemark::switch::truth $netlist]
     set released {}
     set index 0
@@ -252,11 +252,8 @@ proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
             lappend released [expr "0b[join $values {}]"]
         }
     }
-    if {$dir eq {}} {
-        set dir [tidemark::build_dir runs states $cell $cornerName]
-    }
-    set target [tidemark::build_dir cells $cell $cornerName states.dict]
-    file delete -force $target
+    set dir [tidemark::store::run_dir states $corner $cell]
+    file delete -force [tidemark::store::path states $cell $cornerName $variant]
     tidemark::spice::prepare $dir [deck $netlist $corner [file normalize $netlistPath] $released]
     try {
         set output [tidemark::spice::run $dir]
@@ -268,6 +265,6 @@ proc tidemark::function::run {netlist cornerName netlistPath {dir {}}} {
     set result [dict create cell $cell corner $cornerName vdd [dict get $corner vdd] \
         inputs [dict get $netlist inputs] outputs [dict get $netlist outputs] \
         logic [liberty $netlist $states] states $states]
-    tidemark::write_dict $target $result
+    tidemark::store::write states $cell $cornerName $variant $result
     return [dict merge $result [dict create cpu [tidemark::spice::cpu $output]]]
 }

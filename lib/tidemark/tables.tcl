@@ -647,7 +647,7 @@ proc tidemark::tables::simulate {jobs corner header} {
 
             # A folder of an earlier run that went more rounds would stand beside
             # this run's folders, so the state's folder starts empty.
-            set folder [tidemark::build_dir runs tables [dict get $corner name] $tag [state_name $key]]
+            set folder [tidemark::store::run_dir tables $corner $tag [state_name $key]]
             if {$round == 0} {
                 file delete -force $folder
             }
@@ -910,7 +910,7 @@ proc tidemark::tables::library_header {kit corner} {
 }
 
 proc tidemark::tables::library_name {corner} {
-    return tidemark_sg13g2_[dict get $corner name]
+    return tidemark_sg13g2_[tidemark::store::library [dict get $corner name] [dict get $corner variant]]
 }
 
 # RELEASED OUTPUT CAPACITANCE
@@ -1017,7 +1017,7 @@ proc tidemark::tables::output_capacitance {job states corner header} {
         }
         foreach side $released {
             set name ${pin}[join [lmap {k v} $side {string cat _ $k $v}] ""]
-            set dir [tidemark::build_dir runs tables [dict get $corner name] $cell pin_$name]
+            set dir [tidemark::store::run_dir tables $corner $cell pin_$name]
             tidemark::spice::prepare $dir [pin_deck $netlist $corner [dict get $job path] $pin $side $levels $slew]
             dict set dirs $dir $pin
         }

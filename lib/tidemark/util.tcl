@@ -219,15 +219,21 @@ proc tidemark::corner_table {} {
         ci_cells [dict get $table ci_cells] ci_corners [dict get $table ci_corners]]
 }
 
-proc tidemark::corner {name} {
+# The variant (fresh, or an age or supply of the same corner) travels with
+# the corner, because it names the library and the run folders.
+proc tidemark::corner {name {variant fresh}} {
     set corners [dict get [corner_table] corners]
     if {![dict exists $corners $name]} {
         fail "unknown corner '$name'"
     }
-    return [dict merge [dict get $corners $name] [list name $name]]
+    if {![plain_name $variant]} {
+        fail "variant '$variant' is not a plain name (letters, digits and underscores)"
+    }
+    return [dict merge [dict get $corners $name] [list name $name variant $variant]]
 }
 
 # FILES
+# The root of the build store; every other part goes through tidemark::store.
 proc tidemark::build_dir {args} {
     variable home
     if {[info exists ::env(TIDEMARK_BUILD)]} {
@@ -253,21 +259,5 @@ proc tidemark::read_file {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return $text
-}
-
-proc tidemark::write_dict {path value} {
-    set lines {}
-    dict for {key item} $value {
-        lappend lines [list $key $item]
-    }
-    write_file $path "[join $lines \n]\n"
-}
-
-proc tidemark::read_dict {path} {
-    set text [read_file $path]
-    if {![string is list $text] || [llength $text] % 2} {
-        fail "file $path does not hold a dictionary"
-    }
     return $text
 }

@@ -1,0 +1,452 @@
+# Each step takes the options that bin/tidemark parsed and returns its exit
+# status. Project errors leave a step as errors, for bin/tidemark to print.
+
+# STEP 1 NETLIST
+# The outputs of an earlier run are deleted first, so that a cell that now
+# fails leaves nothing a later step would read. Nothing is written for a cell
+# until its switch networks are found. The kit's netlist is the fresh one.
+proc tidemark::netlist_cmd {options} {
+    set corner [dict get $options corner]
+    foreach cell [dict get $options cells] {
+        file delete [store::path netlist $cell $corner fresh] [store::path spice $cell $corner fresh]
+    }
+    set lines {}
+    foreach cell [dict get $options cells] {
+        set netlist [cdl::load $cell]
+        set networks [switch::networks $netlist]
+        store::write netlist $cell $corner fresh $netlist
+        store::write spice $cell $corner fresh [cdl::spice_text $netlist]
+        lappend lines "$cell: [llength [dict keys [dict get $netlist devices]]] devices, CDL and SPICE views agree"
+        dict for {node network} $networks {
+            lappend lines "  $node  pull-up [dict get $network pullup]  pull-down [dict get $network pulldown]"
+        }
+    }
+    puts [join $lines \n]
+    return 0
+}
+
+# STEP 1 FUNCTION
+proc tidemark::function_cmd {options} {
+    set corner [dict get $options corner]
+    set variant [dict get $options variant]
+    set failed 0
+    set sessions 0
+    set cpu 0.0
+    foreach cell [dict get $options cells] {
+        set netlist [store::read netlist $cell $corner $variant]
+        set path [store::read spice $cell $corner $variant]
+        try {
+            set result [function::run $netlist $corner $variant $path]
+        } trap TIDEMARK {message} {
+            puts "$cell: FAILED: $message"
+            set failed 1
+            continue
+        }
+        set text {}
+        dict for {pin logic} [dict get $result logic] {
+            lappend text "$pin = [dict get $logic function]"
+            if {[dict exists $logic three_state]} {
+                lappend text "three_state $pin = [dict get $logic three_state]"
+            }
+        }
+        puts "$cell: [join $text {, }]; DC and switch level agree in [dict size [dict get $result states]] states"
+        incr sessions
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+    }
+    puts [format "function: %d ngspice sessions, %.1f s CPU" $sessions $cpu]
+    return $failed
+}
+
+# STEP 2 ARCS
+proc tidemark::arcs_cmd {options} {
+    set corner [dict get $options corner]
+    set variant [dict get $options variant]
+    set mismatches {}
+    if {[dict get $options kit]} {
+        set kit [liberty::parse [kit_file liberty $corner]]
+    }
+    foreach cell [dict get $options cells] {
+        file delete [store::path arcs $cell $corner $variant]
+        set netlist [store::read netlist $cell $corner $variant]
+        set states [store::read states $cell $corner $variant]
+        set truth {}
+        dict for {values state} [dict get $states states] {
+            dict set truth $values [dict get $state outputs]
+        }
+        set arcs [arcs::discover $netlist $truth]
+        store::write arcs $cell $corner $variant $arcs
+        foreach arc [dict get $arcs arcs] {
+            set when [dict get $arc when]
+            puts "$cell: [dict get $arc related_pin] -> [dict get $arc pin] [dict get $arc timing_type]\
+                [dict get $arc timing_sense][expr {$when ne {} ? " when $when" : ""}] ([llength [dict get $arc states]] states)"
+        }
+        foreach entry [dict get $arcs dropped] {
+            foreach class [dict get $entry classes] {
+                puts "$cell: [dict get $entry related_pin] -> [dict get $entry pin] when [dict get $class when]\
+                    (count [dict get $class count]) is covered by the default arc only"
+            }
+        }
+        if {[dict get $options kit]} {
+            set lines [arcs::agree $arcs [liberty::arcs $kit $cell] $cell]
+            lappend mismatches {*}$lines
+            puts "$cell: arc agreement with the kit: [expr {[llength $lines] ? "[llength $lines] mismatches" : "agrees"}]"
+        }
+    }
+    foreach line $mismatches {
+        puts "MISMATCH $line"
+    }
+    return [expr {[llength $mismatches] > 0}]
+}
+
+# Netlist, written netlist and arcs of one cell, as a tables job takes them
+proc tidemark::JobInputs {cell corner variant} {
+    return [dict create netlist [store::read netlist $cell $corner $variant] \
+        path [file normalize [store::read spice $cell $corner $variant]] \
+        arcs [store::read arcs $cell $corner $variant]]
+}
+
+# STEP 3 TABLES
+# Each cell that passes gets its tables.dict, which the library step reads.
+proc tidemark::tables_cmd {options} {
+    set cornerName [dict get $options corner]
+    set variant [dict get $options variant]
+    set corner [tidemark::corner $cornerName $variant]
+    set kit [liberty::parse [kit_file liberty $cornerName]]
+    set header [tables::library_header $kit $corner]
+    set started [clock milliseconds]
+
+    # An earlier cell table must never stand in for this run's.
+    foreach cell [dict get $options cells] {
+        file delete [store::path tables $cell $cornerName $variant]
+    }
+
+    set jobs {}
+    foreach cell [dict get $options cells] {
+        set grid [tables::grid $cell $kit $cornerName]
+        if {[dict exists $grid left_out]} {
+            puts "$cell: left out of the library: [dict get $grid left_out]"
+            continue
+        }
+        lappend jobs [dict merge [dict create tag $cell] [JobInputs $cell $cornerName $variant] [dict create grid $grid]]
+    }
+    set simulated [tables::simulate $jobs $corner $header]
+
+    set passed 0
+    set failed {}
+    set transients 0
+    set cpu 0.0
+    foreach job $jobs {
+        set cell [dict get $job tag]
+        set outcome [dict get $simulated $cell]
+        if {[dict exists $outcome failed]} {
+            puts "$cell: FAILED: [dict get $outcome failed]"
+            lappend failed $cell
+            continue
+        }
+        try {
+            set states [store::read states $cell $cornerName $variant]
+            lassign [liberty::lef_size [kit_file lef] $cell] width height
+            set outputs [tables::output_capacitance $job $states $corner $header]
+            set entry [tables::cell_entry [dict get $job netlist] $states [dict get $job arcs] \
+                [dict get $outcome states] [dict get $job grid] [expr {$width * $height}] \
+                [expr {[dict size $outputs] ? [dict get $outputs pins] : {}}]]
+            if {[dict size $outputs]} {
+                dict incr outcome transients [dict get $outputs transients]
+                dict set outcome cpu [expr {[dict get $outcome cpu] + [dict get $outputs cpu]}]
+            }
+        } trap TIDEMARK {message} {
+            puts "$cell: FAILED: $message"
+            lappend failed $cell
+            continue
+        }
+        store::write tables $cell $cornerName $variant [dict create grid [dict get $job grid] \
+            simulated [dict get $outcome states] entry $entry \
+            transients [dict get $outcome transients] cpu [dict get $outcome cpu]]
+        incr passed
+        incr transients [dict get $outcome transients]
+        set cpu [expr {$cpu + [dict get $outcome cpu]}]
+        puts [format "%s: %d transients in %d sessions, %.1f s CPU, %.3f s a transient, grid %s" \
+            $cell [dict get $outcome transients] [dict size [dict get $outcome states]] [dict get $outcome cpu] \
+            [expr {[dict get $outcome cpu] / max(1, [dict get $outcome transients])}] \
+            [file tail [dict get $job grid source]]]
+        dict for {key state} [dict get $outcome states] {
+            if {![dict exists $state drops]} continue
+            foreach drop [dict get $state drops] {
+                puts "$cell: [tables::state_name $key]: $drop"
+            }
+        }
+    }
+    puts [format "tables: %d transients, %.1f s CPU, %.1f s wall on %d workers" $transients $cpu \
+        [expr {([clock milliseconds] - $started) / 1000.0}] [pool::size]]
+    if {$passed == 0} {
+        puts "tables: no cell passed at [store::library $cornerName $variant]"
+        return 1
+    }
+    if {[llength $failed] > 0} {
+        puts "tables: [join $failed {, }] failed and have no tables"
+        return 1
+    }
+    return 0
+}
+
+# LIBRARY
+# An earlier library is deleted first, so that signoff never judges a library
+# of an earlier run. A cell without tables is left out and fails the step.
+proc tidemark::library_cmd {options} {
+    set cornerName [dict get $options corner]
+    set variant [dict get $options variant]
+    set corner [tidemark::corner $cornerName $variant]
+    set name [store::library $cornerName $variant]
+    file delete [store::path library {} $cornerName $variant]
+
+    set cells {}
+    set missing {}
+    foreach cell [dict get $options cells] {
+        if {![file exists [store::path tables $cell $cornerName $variant]]} {
+            puts "$cell: no tables at $name, so it is left out of the library"
+            lappend missing $cell
+            continue
+        }
+        dict set cells $cell [dict get [store::read tables $cell $cornerName $variant] entry]
+    }
+    if {[dict size $cells] == 0} {
+        puts "library: no cell has tables at $name, so no library is written"
+        return 1
+    }
+
+    set kit [liberty::parse [kit_file liberty $cornerName]]
+    set library [dict create name [tables::library_name $corner] \
+        comment "Characterised by tide-mark with ngspice from the kit's SPICE view at $name" \
+        header [tables::library_header $kit $corner] cells $cells]
+    set path [store::write library {} $cornerName $variant $library]
+    if {[llength $missing] > 0} {
+        puts "library: $path holds [dict size $cells] cells; [join $missing {, }] have no tables and are left out"
+        return 1
+    }
+    puts "library: $path holds [dict size $cells] cells"
+    return 0
+}
+
+# GRID REFINEMENT
+# At the default corner, starts from the kit cell's own index, adds midpoints
+# for two passes at most, and checks the final grid with one more run. Writes
+# config/grids/CELL.tcl and a short report. At another corner it starts from
+# the committed typical grid, which serves wherever no centre is past 5% or
+# 2 ps, and refines the other cells under the same rule into
+# config/grids/CORNER/CELL.tcl.
+proc tidemark::grids_cmd {options} {
+    set cornerName [dict get $options corner]
+    set corner [tidemark::corner $cornerName]
+    set kit [liberty::parse [kit_file liberty $cornerName]]
+    set header [tables::library_header $kit $corner]
+    set typical [dict get [corner_table] default_corner]
+    set kitGrids {}
+    set grids {}
+    set active {}
+    set serves {}
+    foreach cell [dict get $options cells] {
+        if {$cornerName eq $typical} {
+            dict set kitGrids $cell [tables::kit_grid $cell $kit]
+        } else {
+            dict set kitGrids $cell [dict remove [tables::grid $cell $kit] left_out]
+        }
+        dict set grids $cell [dict get $kitGrids $cell]
+        lappend active $cell
+    }
+    set lines {}
+    set transients 0
+    set cpu 0.0
+    set left {}
+    set beyond {}
+    for {set pass 0} {[llength $active] > 0} {incr pass} {
+        set jobs {}
+        foreach cell $active {
+            set grid [dict get $grids $cell]
+            set common [JobInputs $cell $cornerName fresh]
+            lappend jobs [dict merge $common [dict create tag $cell/grid grid $grid]]
+            lappend jobs [dict merge $common [dict create tag $cell/centre grid [dict create \
+                index_1 [tables::centres [dict get $grid index_1]] \
+                index_2 [tables::centres [dict get $grid index_2]]]]]
+
+            # Cells past the bound also run the midpoints of each axis alone,
+            # so that a later pass refines only the axis that bends.
+            if {$pass >= 2 && [dict exists $beyond $cell]} {
+                lappend jobs [dict merge $common [dict create tag $cell/loads grid [dict create \
+                    index_1 [dict get $grid index_1] index_2 [tables::centres [dict get $grid index_2]]]]]
+                lappend jobs [dict merge $common [dict create tag $cell/slews grid [dict create \
+                    index_1 [tables::centres [dict get $grid index_1]] index_2 [dict get $grid index_2]]]]
+            }
+        }
+        set simulated [tables::simulate $jobs $corner $header]
+        set next {}
+        foreach cell $active {
+            set grid [dict get $grids $cell]
+            foreach part {grid centre loads slews} {
+                if {![dict exists $simulated $cell/$part]} continue
+                set outcome [dict get $simulated $cell/$part]
+                if {[dict exists $outcome failed]} {
+                    puts "$cell: FAILED: [dict get $outcome failed]"
+                    return 1
+                }
+                incr transients [dict get $outcome transients]
+                set cpu [expr {$cpu + [dict get $outcome cpu]}]
+            }
+            set states [dict get $simulated $cell/grid states]
+            set centres [dict get $simulated $cell/centre states]
+            set misses [tables::misses $grid $states $centres]
+            lappend lines [tables::pass_line $cell $pass $grid $misses]
+            set reason [tables::leave_out $grid $states $centres]
+            set axes [dict exists $simulated $cell/loads]
+            dict unset beyond $cell
+            if {$reason ne {}} {
+                dict set beyond $cell 1
+            }
+            if {$pass == 0 && $cornerName ne $typical && $reason eq {}} {
+                lappend lines "$cell: the $typical grid serves at $cornerName, every centre within 5% or 2 ps"
+                dict set serves $cell 1
+                continue
+            }
+            if {[llength $misses] == 0} {
+                dict unset left $cell
+                dict unset grids $cell left_out
+                continue
+            }
+
+            # Two passes chase the target. Later passes add only the midpoints
+            # of grid cells past the bound, with room for more points.
+            if {$pass < 2} {
+                set refined [tables::refine $grid [dict get $kitGrids $cell] $misses]
+            } else {
+                dict set left $cell [lindex [tables::rank $misses] 0]
+                if {$reason eq {}} {
+                    dict unset grids $cell left_out
+                    continue
+                }
+                dict set grids $cell left_out $reason
+                set far [tables::misses $grid $states $centres 5.0 0.002]
+                if {$axes} {
+                    set far [tables::miss_axes $grid $states [dict get $simulated $cell/loads states] \
+                        [dict get $simulated $cell/slews states] $far]
+                }
+                set refined [tables::refine $grid [dict get $kitGrids $cell] $far 12]
+                dict set refined left_out $reason
+            }
+            if {[dict get $refined index_1] eq [dict get $grid index_1]
+                    && [dict get $refined index_2] eq [dict get $grid index_2]} {
+                dict set left $cell [lindex [tables::rank $misses] 0]
+                if {$pass < 2 && $reason ne {}} {
+                    dict set grids $cell left_out $reason
+                }
+                continue
+            }
+            dict set grids $cell $refined
+            lappend next $cell
+        }
+        set active $next
+    }
+    foreach cell [dict get $options cells] {
+        if {$cornerName eq $typical} {
+            write_file [file join [config_dir] grids $cell.tcl] \
+                [tables::grid_text $cell [dict get $grids $cell] $cornerName]
+        } elseif {[dict exists $serves $cell]} {
+            file delete [file join [config_dir] grids $cornerName $cell.tcl]
+        } else {
+            write_file [file join [config_dir] grids $cornerName $cell.tcl] \
+                [tables::grid_text $cell [dict get $grids $cell] $cornerName $typical]
+        }
+    }
+    dict for {cell worst} $left {
+        lappend lines [format "%s: above the 2.5%% or 1 ps target after refinement, worst %.2f ps (%.2f%%)" \
+            $cell [lindex $worst 2] [lindex $worst 3]]
+        if {[dict exists $grids $cell left_out]} {
+            lappend lines "$cell: left out of the library: [dict get $grids $cell left_out]"
+        }
+    }
+    lappend lines [format "grids: %d transients, %.1f s CPU on %d workers" $transients $cpu [pool::size]]
+    puts [join $lines \n]
+    set commit [CommitId]
+    write_file [file join $::tidemark::home reports grids_$cornerName.txt] \
+        "Grid refinement at $cornerName, made by 'bin/tidemark grids --corner $cornerName [dict get $options cells]' at commit $commit.\n\n[join $lines \n]\n"
+    return 0
+}
+
+proc tidemark::CommitId {} {
+    if {[catch {exec git -C $::tidemark::home rev-parse --short HEAD} hash]} {
+        return unknown
+    }
+    return $hash
+}
+
+# PENDING LIST
+proc tidemark::pending_cmd {options} {
+    set path [dict get $options path]
+    set rows [report::pending $path]
+    puts "$path: [dict size $rows] rows"
+    dict for {key reason} $rows {
+        puts "  $key  $reason"
+    }
+    return 0
+}
+
+# KIT ERROR HISTOGRAMS
+# Signoff's reference table of the last run gives most arc classes. A class
+# it lacks is measured by our own comparison of the written library with the
+# kit's Liberty, so no class of the library drops out of the report.
+proc tidemark::ArcClasses {corner} {
+    set reference [report::reference [store::folder signoff tide-mark models reference.$corner.csv]]
+    set measured [report::own_comparison [store::read library {} $corner fresh] \
+        [kit_file liberty $corner] [dict keys $reference]]
+    return [list $reference $measured]
+}
+
+proc tidemark::histograms_cmd {options} {
+    set corner [dict get $options corner]
+    lassign [ArcClasses $corner] reference measured
+    set items [report::signoff_items [store::folder signoff tide-mark report.json] \
+        [store::read library {} $corner fresh] $corner]
+    set commit [CommitId]
+    set text "Error against the kit's tables at $corner, per arc class, made by 'bin/tidemark histograms --corner $corner' at commit $commit.\n\n"
+    append text "The classes below come from signoff's reference table (build/signoff/tide-mark/models/reference.$corner.csv).\n\n"
+    append text [report::histogram_text $reference]\n\n
+    append text [report::own_text $measured build/lib/$corner.lib [file tail [kit_file liberty $corner]]]\n\n
+    append text [report::items_text $items]\n
+    puts -nonewline $text
+    write_file [file join $::tidemark::home reports reference_$corner.txt] $text
+    return 0
+}
+
+# HISTOGRAM PLOTS
+# gnuplot is looked for first, so that a machine without it fails at once.
+proc tidemark::plots_cmd {options} {
+    set corner [dict get $options corner]
+    set gnuplot [report::gnuplot]
+    set folder [store::folder plots]
+    file delete -force $folder
+    lassign [ArcClasses $corner] reference measured
+    foreach image [report::plot $gnuplot $reference $measured $folder $corner] {
+        puts $image
+    }
+    return 0
+}
+
+# MAPPING
+# The top module is named after the design file unless the options give it.
+proc tidemark::map_cmd {options} {
+    set corner [dict get $options corner]
+    set variant [dict get $options variant]
+    tidemark::corner $corner $variant
+    set result [mapping::run [dict get $options design] [store::read library {} $corner $variant] \
+        [store::folder map] [dict get $options top] {apply {{line} {puts "map: $line"}}}]
+    dict for {cell count} [dict get $result counts] {
+        puts [format "  %-20s %4d" $cell $count]
+    }
+    puts [format "map: %s written, chip area %.2f" [dict get $result netlist] [dict get $result area]]
+    return 0
+}
+
+# CORNER LIST
+# One corner name a line, for make to build every corner of the table
+proc tidemark::corners_cmd {options} {
+    puts [join [dict keys [dict get [corner_table] corners]] \n]
+    return 0
+}

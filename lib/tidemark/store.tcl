@@ -1,0 +1,162 @@
+namespace eval tidemark::store {
+    variable kinds {netlist states arcs tables stress shift fit}
+}
+
+# NAMES
+# A library is named by its corner, and by corner and variant for anything but
+# the fresh cells, so that the fresh paths stay those signoff reads.
+proc tidemark::store::library {corner variant} {
+    CheckName corner $corner
+    CheckName variant $variant
+    if {$variant eq "fresh"} {
+        return $corner
+    }
+    return ${corner}_$variant
+}
+
+proc tidemark::store::CheckName {what name} {
+    if {![tidemark::plain_name $name]} {
+        tidemark::fail "$what '$name' is not a plain name (letters, digits and underscores)"
+    }
+}
+
+proc tidemark::store::Keys {kind cell corner variant} {
+    variable kinds
+    if {$kind ni [concat $kinds spice library]} {
+        tidemark::fail "unknown kind '$kind' of build file; the kinds are [join [concat $kinds spice library] {, }]"
+    }
+    if {$kind eq "library"} {
+        if {$cell ne {}} {
+            tidemark::fail "a library belongs to no one cell, yet cell '$cell' was given"
+        }
+    } else {
+        CheckName cell $cell
+    }
+    CheckName corner $corner
+    CheckName variant $variant
+    return [list kind $kind cell $cell corner $corner variant $variant]
+}
+
+# PATHS
+proc tidemark::store::path {kind cell corner variant} {
+    Keys $kind $cell $corner $variant
+    switch -- $kind {
+        spice   { return [tidemark::build_dir netlists [library $corner $variant] $cell.sp] }
+        library { return [tidemark::build_dir lib [library $corner $variant].lib] }
+        default { return [tidemark::build_dir cells $cell $corner $variant $kind.dict] }
+    }
+}
+
+# A run folder of a step under the library of the corner dict, which carries
+# its variant (see tidemark::corner)
+proc tidemark::store::run_dir {step corner args} {
+    CheckName step $step
+    return [tidemark::build_dir runs $step [library [dict get $corner name] [dict get $corner variant]] {*}$args]
+}
+
+# Files of other tools and of the report steps, read and written as they are
+proc tidemark::store::folder {args} {
+    return [tidemark::build_dir {*}$args]
+}
+
+# WRITING
+# A step file holds its key record first and then its data, one key of the
+# data a line. A netlist holds its keys in its first line, a comment, because
+# signoff includes the file as it is.
+proc tidemark::store::write {kind cell corner variant value} {
+    set keys [Keys $kind $cell $corner $variant]
+    set path [path $kind $cell $corner $variant]
+    switch -- $kind {
+        spice {
+            tidemark::write_file $path "* tide-mark $keys\n$value"
+        }
+        library {
+            set name [tidemark::tables::library_name [dict create name $corner variant $variant]]
+            if {![dict exists $value name] || [dict get $value name] ne $name} {
+                tidemark::fail "a library not named $name cannot be written to $path"
+            }
+            tidemark::liberty::write $value $path
+        }
+        default {
+            if {![string is list $value] || [llength $value] % 2} {
+                tidemark::fail "the $kind data of $cell at $corner $variant is not a dictionary"
+            }
+            set lines [list [list keys $keys]]
+            dict for {key item} $value {
+                if {$key eq "keys"} {
+                    tidemark::fail "the $kind data of $cell at $corner $variant holds a key named keys"
+                }
+                lappend lines [list $key $item]
+            }
+            tidemark::write_file $path "[join $lines \n]\n"
+        }
+    }
+    return $path
+}
+
+# READING
+# A step file gives its data. A netlist or a library is read by ngspice, Yosys
+# or the Liberty reader, so its keys are checked and its path is given.
+proc tidemark::store::read {kind cell corner variant} {
+    set keys [Keys $kind $cell $corner $variant]
+    set path [path $kind $cell $corner $variant]
+    if {![file exists $path]} {
+        tidemark::fail "file $path is missing"
+    }
+    switch -- $kind {
+        spice {
+            set first [FirstLine $path]
+            if {![regexp {^\* tide-mark (.*)$} $first -> stored]} {
+                tidemark::fail "file $path has no key line"
+            }
+            Match $path $stored $keys
+            return $path
+        }
+        library {
+            set first [FirstLine $path]
+            if {![regexp {^library \(([A-Za-z0-9_]+)\) \{$} $first -> stored]} {
+                tidemark::fail "file $path does not begin with a library group"
+            }
+            set name [tidemark::tables::library_name [dict create name $corner variant $variant]]
+            if {$stored ne $name} {
+                tidemark::fail "file $path holds library $stored, not $name"
+            }
+            return $path
+        }
+    }
+    set text [tidemark::read_file $path]
+    if {![string is list $text] || [llength $text] % 2} {
+        tidemark::fail "file $path does not hold a dictionary"
+    }
+    if {[lindex $text 0] ne "keys"} {
+        tidemark::fail "file $path has no key record"
+    }
+    Match $path [lindex $text 1] $keys
+    return [lrange $text 2 end]
+}
+
+proc tidemark::store::FirstLine {path} {
+    set channel [open $path r]
+    try {
+        return [gets $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# The stored keys must be exactly the four asked for, in any order.
+proc tidemark::store::Match {path stored keys} {
+    if {![string is list $stored] || [llength $stored] != 8 || [dict size $stored] != 4} {
+        tidemark::fail "file $path has a garbled key record '$stored'"
+    }
+    set found {}
+    foreach key {kind cell corner variant} {
+        if {![dict exists $stored $key]} {
+            tidemark::fail "file $path has a garbled key record '$stored'"
+        }
+        lappend found $key [dict get $stored $key]
+    }
+    if {$found ne $keys} {
+        tidemark::fail "file $path holds $found, not $keys"
+    }
+}

@@ -1,0 +1,252 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+source [file join $here support.tcl]
+
+set scratch [scratch store]
+file delete -force $scratch
+set env(TIDEMARK_BUILD) $scratch
+
+set arcs {cell sg13g2_inv_1 arcs {{pin Y related_pin A}} dropped {}}
+
+# The file of one key copied to the path of another
+proc copied {kind cell corner variant value otherCorner otherVariant} {
+    set from [tidemark::store::write $kind $cell $corner $variant $value]
+    set to [tidemark::store::path $kind $cell $otherCorner $otherVariant]
+    file mkdir [file dirname $to]
+    file copy -force $from $to
+    return $to
+}
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no failure: $message"
+    }
+    return [list [dict get $options -errorcode] [string map [list $::scratch BUILD] $message]]
+}
+
+# LAYOUT
+test store-path-1 {fresh files keep the paths signoff reads, a variant gets its own library} -body {
+    set paths {}
+    foreach variant {fresh 10y} {
+        foreach {kind cell} {arcs sg13g2_inv_1 spice sg13g2_inv_1 library {}} {
+            lappend paths [tidemark::store::path $kind $cell typ_1p20V_25C $variant]
+        }
+        lappend paths [tidemark::store::run_dir tables [tidemark::corner typ_1p20V_25C $variant] inv A_Y]
+    }
+    string map [list $scratch BUILD] $paths
+} -result {BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict BUILD/netlists/typ_1p20V_25C/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C.lib BUILD/runs/tables/typ_1p20V_25C/inv/A_Y BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/10y/arcs.dict BUILD/netlists/typ_1p20V_25C_10y/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C_10y.lib BUILD/runs/tables/typ_1p20V_25C_10y/inv/A_Y}
+
+test store-path-2 {the library name carries the variant, except for fresh} -body {
+    lmap variant {fresh 10y} {
+        tidemark::tables::library_name [tidemark::corner typ_1p20V_125C $variant]
+    }
+} -result {tidemark_sg13g2_typ_1p20V_125C tidemark_sg13g2_typ_1p20V_125C_10y}
+
+test store-name-1 {a kind outside the list, a variant that is a path and a library with a cell fail} -body {
+    list [failure {tidemark::store::path slews sg13g2_inv_1 typ_1p20V_25C fresh}] \
+        [failure {tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C ../10y}] \
+        [failure {tidemark::corner typ_1p20V_25C 10y/}] \
+        [failure {tidemark::store::path library sg13g2_inv_1 typ_1p20V_25C fresh}]
+} -result {{TIDEMARK {unknown kind 'slews' of build file; the kinds are netlist, states, arcs, tables, stress, shift, fit, spice, library}} {TIDEMARK {variant '../10y' is not a plain name (letters, digits and underscores)}} {TIDEMARK {variant '10y/' is not a plain name (letters, digits and underscores)}} {TIDEMARK {a library belongs to no one cell, yet cell 'sg13g2_inv_1' was given}}}
+
+# STEP FILES
+test store-dict-1 {a written step file reads back and begins with its keys} -body {
+    set path [tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh $arcs]
+    list [expr {[tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh] eq $arcs}] \
+        [lindex [split [tidemark::read_file $path] \n] 0]
+} -result {1 {keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}}}
+
+test store-dict-2 {a file of another corner is refused under the wrong key, in both directions} -body {
+    copied arcs sg13g2_inv_1 typ_1p20V_25C fresh $arcs typ_1p20V_125C fresh
+    set hot [failure {tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_125C fresh}]
+    copied arcs sg13g2_inv_1 typ_1p20V_125C fresh $arcs typ_1p20V_25C fresh
+    set typical [failure {tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh}]
+    join [list $hot $typical] \n
+} -cleanup {
+    file delete -force $scratch
+} -result {TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_125C/fresh/arcs.dict holds kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh, not kind arcs cell sg13g2_inv_1 corner typ_1p20V_125C variant fresh}
+TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict holds kind arcs cell sg13g2_inv_1 corner typ_1p20V_125C variant fresh, not kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}}
+
+test store-dict-3 {a file of another variant is refused under the wrong key, in both directions} -body {
+    copied tables sg13g2_inv_1 typ_1p20V_25C 10y {grid aged} typ_1p20V_25C fresh
+    copied tables sg13g2_nand2_1 typ_1p20V_25C fresh {grid fresh} typ_1p20V_25C 10y
+    list [failure {tidemark::store::read tables sg13g2_inv_1 typ_1p20V_25C fresh}] \
+        [failure {tidemark::store::read tables sg13g2_nand2_1 typ_1p20V_25C 10y}]
+} -cleanup {
+    file delete -force $scratch
+} -result {{TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict holds kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y, not kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}} {TIDEMARK {file BUILD/cells/sg13g2_nand2_1/typ_1p20V_25C/10y/tables.dict holds kind tables cell sg13g2_nand2_1 corner typ_1p20V_25C variant fresh, not kind tables cell sg13g2_nand2_1 corner typ_1p20V_25C variant 10y}}}
+
+test store-dict-4 {a file of another kind or of another cell is refused} -body {
+    set states [tidemark::store::write states sg13g2_inv_1 typ_1p20V_25C fresh {states {}}]
+    file copy -force $states [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]
+    copied arcs sg13g2_nand2_1 typ_1p20V_25C fresh $arcs typ_1p20V_25C 10y
+    set target [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C 10y]
+    file mkdir [file dirname $target]
+    file rename [tidemark::store::path arcs sg13g2_nand2_1 typ_1p20V_25C 10y] $target
+    join [list [failure {tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh}] \
+        [failure {tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C 10y}]] \n
+} -cleanup {
+    file delete -force $scratch
+} -result {TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict holds kind states cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh, not kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}
+TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/10y/arcs.dict holds kind arcs cell sg13g2_nand2_1 corner typ_1p20V_25C variant fresh, not kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y}}
+
+test store-dict-5 {a missing step file fails with its path} -body {
+    failure {tidemark::store::read states sg13g2_inv_1 typ_1p20V_25C fresh}
+} -result {TIDEMARK {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/states.dict is missing}}
+
+# Just past each rule of the key record: a file that is no dictionary, data
+# without the record, a record short of a key, one with a fifth key, and one
+# that gives a key twice
+test store-dict-6 {a garbled step file fails with its path} -body {
+    set path [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]
+    set result {}
+    foreach text {
+        "keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}\narcs \"open\n"
+        "keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}\narcs\n"
+        "cell sg13g2_inv_1\narcs {}\n"
+        "keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C}\narcs {}\n"
+        "keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh age 10y}\narcs {}\n"
+        "keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C corner typ_1p20V_25C}\narcs {}\n"
+    } {
+        tidemark::write_file $path $text
+        lappend result [lindex [failure {tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh}] 1]
+    }
+    join $result \n
+} -cleanup {
+    file delete -force $scratch
+} -result {file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict does not hold a dictionary
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict does not hold a dictionary
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has no key record
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has a garbled key record 'kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C'
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has a garbled key record 'kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh age 10y'
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has a garbled key record 'kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C corner typ_1p20V_25C'}
+
+test store-dict-7 {a key record in another order reads} -body {
+    set path [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]
+    tidemark::write_file $path "keys {variant fresh corner typ_1p20V_25C cell sg13g2_inv_1 kind arcs}\ndropped {}\n"
+    tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh
+} -cleanup {
+    file delete -force $scratch
+} -result {dropped {}}
+
+test store-dict-8 {data that is no dictionary or that holds a key named keys is not written} -body {
+    list [failure {tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh {cell}}] \
+        [failure {tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh {keys {}}}] \
+        [file exists [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]]
+} -result {{TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh is not a dictionary}} {TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh holds a key named keys}} 0}
+
+# NETLISTS
+test store-spice-1 {the netlist's first line is a comment with its keys, and a read gives the path} -body {
+    set path [tidemark::store::write spice sg13g2_inv_1 typ_1p20V_25C fresh \
+        [tidemark::cdl::spice_text [tidemark::cdl::load sg13g2_inv_1]]]
+    list [string equal [tidemark::store::read spice sg13g2_inv_1 typ_1p20V_25C fresh] $path] \
+        [lrange [split [tidemark::read_file $path] \n] 0 2]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {{* tide-mark kind spice cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh} {* generated by tide-mark from the kit's SPICE view} {.subckt sg13g2_inv_1 Y A VDD VSS}}}
+
+test store-spice-2 {a netlist of another variant or corner is refused, and one without keys or missing fails} -body {
+    set text [tidemark::cdl::spice_text [tidemark::cdl::load sg13g2_inv_1]]
+    copied spice sg13g2_inv_1 typ_1p20V_25C fresh $text typ_1p20V_125C fresh
+    copied spice sg13g2_inv_1 typ_1p20V_25C 10y $text typ_1p20V_25C fresh
+    tidemark::write_file [tidemark::store::path spice sg13g2_inv_1 typ_1p50V_25C fresh] $text
+    join [list [failure {tidemark::store::read spice sg13g2_inv_1 typ_1p20V_25C fresh}] \
+        [failure {tidemark::store::read spice sg13g2_inv_1 typ_1p20V_125C fresh}] \
+        [failure {tidemark::store::read spice sg13g2_inv_1 typ_1p50V_25C fresh}] \
+        [failure {tidemark::store::read spice sg13g2_inv_1 slow_1p08V_125C fresh}]] \n
+} -cleanup {
+    file delete -force $scratch
+} -result {TIDEMARK {file BUILD/netlists/typ_1p20V_25C/sg13g2_inv_1.sp holds kind spice cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y, not kind spice cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}
+TIDEMARK {file BUILD/netlists/typ_1p20V_125C/sg13g2_inv_1.sp holds kind spice cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh, not kind spice cell sg13g2_inv_1 corner typ_1p20V_125C variant fresh}
+TIDEMARK {file BUILD/netlists/typ_1p50V_25C/sg13g2_inv_1.sp has no key line}
+TIDEMARK {file BUILD/netlists/slow_1p08V_125C/sg13g2_inv_1.sp is missing}}
+
+# LIBRARIES
+# A stand-in inverter on a 2 x 2 grid, enough for the library writer
+set inverter [dict create area 5.4432 cell_leakage_power 10.0 leakage {} pins [dict create \
+    A {direction input capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002} \
+    Y [dict create direction output function !A max_capacitance 0.02 timing [list [dict create \
+        related_pin A timing_type combinational timing_sense negative_unate when {} sdf_cond {} \
+        index_1 {0.1 0.2} index_2 {0.01 0.02} tables [dict create \
+            cell_rise {{0.01 0.02} {0.03 0.04}} rise_transition {{0.01 0.02} {0.03 0.04}} \
+            cell_fall {{0.01 0.02} {0.03 0.04}} fall_transition {{0.01 0.02} {0.03 0.04}}]]]]]]
+
+proc library_of {corner variant cells} {
+    set kit [tidemark::liberty::parse [tidemark::kit_file liberty $corner]]
+    set record [tidemark::corner $corner $variant]
+    return [dict create name [tidemark::tables::library_name $record] \
+        header [tidemark::tables::library_header $kit $record] cells $cells]
+}
+
+test store-library-1 {a library is checked by its name} -body {
+    set library [library_of typ_1p20V_25C fresh [dict create sg13g2_inv_1 $inverter]]
+    set path [tidemark::store::write library {} typ_1p20V_25C fresh $library]
+    set aged [tidemark::store::path library {} typ_1p20V_25C 10y]
+    file copy $path $aged
+    set plain [tidemark::store::path library {} typ_1p50V_25C fresh]
+    tidemark::write_file $plain "/* no library group first */\n[tidemark::read_file $path]"
+    join [list [string equal [tidemark::store::read library {} typ_1p20V_25C fresh] $path] \
+        [failure {tidemark::store::read library {} typ_1p20V_25C 10y}] \
+        [failure {tidemark::store::read library {} typ_1p50V_25C fresh}] \
+        [failure {tidemark::store::write library {} typ_1p20V_125C fresh $library}] \
+        [file exists [tidemark::store::path library {} typ_1p20V_125C fresh]]] \n
+} -cleanup {
+    file delete -force $scratch
+} -result {1
+TIDEMARK {file BUILD/lib/typ_1p20V_25C_10y.lib holds library tidemark_sg13g2_typ_1p20V_25C, not tidemark_sg13g2_typ_1p20V_25C_10y}
+TIDEMARK {file BUILD/lib/typ_1p50V_25C.lib does not begin with a library group}
+TIDEMARK {a library not named tidemark_sg13g2_typ_1p20V_125C cannot be written to BUILD/lib/typ_1p20V_125C.lib}
+0}
+
+# LIBRARY STEP
+test store-library-step-1 {a cell without tables is left out and named, and the step fails} -body {
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
+    set path [tidemark::store::read library {} typ_1p20V_25C fresh]
+    list $code [string map [list $scratch BUILD] $output] \
+        [tidemark::liberty::cell_names [tidemark::liberty::parse $path]]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {sg13g2_nand2_1: no tables at typ_1p20V_25C, so it is left out of the library
+library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells; sg13g2_nand2_1 have no tables and are left out} sg13g2_inv_1}
+
+test store-library-step-2 {with no cell's tables nothing is written, and the earlier library is gone} -body {
+    set path [tidemark::store::write library {} typ_1p20V_25C fresh \
+        [library_of typ_1p20V_25C fresh [dict create sg13g2_inv_1 $inverter]]]
+    lassign [run_tidemark library sg13g2_inv_1] code output
+    list $code $output [file exists $path]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {sg13g2_inv_1: no tables at typ_1p20V_25C, so it is left out of the library
+library: no cell has tables at typ_1p20V_25C, so no library is written} 0}
+
+test store-library-step-3 {tables of another variant are not taken for the fresh library} -body {
+    copied tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter] typ_1p20V_25C fresh
+    lassign [run_tidemark library sg13g2_inv_1] code output
+    list $code [string map [list $scratch BUILD] $output] [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict holds kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y, not kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh} 0}
+
+test store-library-step-4 {a variant's library is built from that variant's tables alone} -body {
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter]
+    lassign [run_tidemark library --variant 10y sg13g2_inv_1] code output
+    list $code [string map [list $scratch BUILD] $output] \
+        [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]] \
+        [file tail [tidemark::store::read library {} typ_1p20V_25C 10y]]
+} -cleanup {
+    file delete -force $scratch
+} -result {0 {library: BUILD/lib/typ_1p20V_25C_10y.lib holds 1 cells} 0 typ_1p20V_25C_10y.lib}
+
+# CORNER LIST
+test store-corners-1 {the corners command lists the table's corners, one a line} -body {
+    lassign [run_tidemark corners] code output
+    list $code [expr {[split $output \n] eq [dict keys [dict get [tidemark::corner_table] corners]]}]
+} -result {0 1}
+
+file delete -force $scratch
+unset env(TIDEMARK_BUILD)
+cleanupTests
