@@ -6,8 +6,13 @@ CELLS := sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebuf
 SAMPLE_CELLS := $(CELLS)
 TIDEMARK := bin/tidemark
 STEP := bin/step
+JOBS ?= 1
+CORNERS := $(shell PDK=$(PDK) $(TIDEMARK) corners)
+CELL_TARGETS := $(foreach corner,$(CORNERS),$(addprefix cell/$(corner)/,$(CELLS)))
+LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
 .PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending clean
+.PHONY: all signoff-full $(CELL_TARGETS) $(LIB_TARGETS)
 
 # MAIN JOB ON THE DEFAULT CORNER
 main: library
@@ -26,6 +31,23 @@ tables: arcs
 
 library: tables
 	$(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS)
+
+# FULL BUILD, ONE TARGET PER CORNER AND CELL
+# make's -j gives the parallelism, so each cell runs JOBS ngspice processes.
+all: $(LIB_TARGETS) signoff-full
+
+$(CELL_TARGETS): cell/%:
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) netlist --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) function --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) arcs --kit --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) tables --corner $(*D) $(*F)
+
+$(LIB_TARGETS): lib/%: $(addprefix cell/%/,$(CELLS))
+	$(TIDEMARK) library --corner $* $(CELLS)
+
+signoff-full: $(LIB_TARGETS)
+	@test -n "$(CORNERS)" || { echo "make: bin/tidemark corners gave no corner"; exit 1; }
+	signoff run signoff/tide-mark-full.toml
 
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
