@@ -107,7 +107,25 @@ A run fails on any of these, and the message names the run folder and the grid p
 * a point that the deck asked for and did not get back, or a value that is not a plain decimal number;
 * a ``.lib`` section that ``cornerMOSlv.lib`` does not hold, which is looked up before the deck runs.
 
-The singular-matrix warning fails a run even when ngspice recovers and exits 0. A failed step exits non-zero and leaves none of its own output for the failed cell. The tables step first deletes the corner's library and the cells' ``tables.dict``, then writes the library from the cells that passed, and writes none when no cell passed. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
+The singular-matrix warning fails a run even when ngspice recovers and exits 0. A failed step exits non-zero and leaves none of its own output for the failed cell. The tables step first deletes the cells' ``tables.dict`` and writes one for each cell that passed. The library step first deletes the corner's library, then writes it from the listed cells that have a ``tables.dict``, and writes none when no cell has one. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
+
+Build files
+-----------
+
+Every file a step writes under ``build/`` is keyed by kind, cell, corner and variant, and is read and written through ``tidemark::store::read`` and ``write`` only. The variant is ``fresh`` for the kit's own netlist. An aged or otherwise changed build of the same cell and corner gets a variant name of its own (``10y``) and is placed beside the fresh one. LIBRARY below is the corner for fresh files and CORNER_VARIANT otherwise, so the fresh paths are the ones signoff reads.
+
+=======================================  ===============================================================
+Path under ``build/``                    Contents
+=======================================  ===============================================================
+``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs`` or ``tables``
+``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks and signoff include
+``lib/LIBRARY.lib``                      the library, named ``tidemark_sg13g2_LIBRARY``
+``runs/STEP/LIBRARY/...``                ngspice run folders of the states and tables steps
+=======================================  ===============================================================
+
+A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment because signoff includes the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kinds ``stress``, ``shift`` and ``fit`` are reserved for the ageing steps. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
+
+``make all`` builds every corner and cell as independent targets (``cell/CORNER/CELL``), each running the netlist, function, arcs and tables steps for its cell, and one library target per corner (``lib/CORNER``) over that corner's cells. The corner list comes from ``bin/tidemark corners``, which reads ``config/corners.tcl``. Two cell targets never write the same file, so any number of them can run at once.
 
 Error against the kit
 ---------------------
