@@ -6,11 +6,16 @@ CELLS := sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebuf
 SAMPLE_CELLS := $(CELLS)
 TIDEMARK := bin/tidemark
 STEP := bin/step
+JOBS ?= 1
+CORNERS := $(shell PDK=$(PDK) $(TIDEMARK) corners)
+CELL_TARGETS := $(foreach corner,$(CORNERS),$(addprefix cell/$(corner)/,$(CELLS)))
+LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
-.PHONY: main netlist function arcs tables grids reports test unit map signoff histograms plots pending clean
+.PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending clean
+.PHONY: all signoff-full $(CELL_TARGETS) $(LIB_TARGETS)
 
 # MAIN JOB ON THE DEFAULT CORNER
-main: tables
+main: library
 
 netlist:
 	$(TIDEMARK) netlist --corner $(CORNER) $(CELLS)
@@ -23,6 +28,26 @@ arcs: function
 
 tables: arcs
 	$(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS)
+
+library: tables
+	$(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS)
+
+# FULL BUILD, ONE TARGET PER CORNER AND CELL
+# make's -j gives the parallelism, so each cell runs JOBS ngspice processes.
+all: $(LIB_TARGETS) signoff-full
+
+$(CELL_TARGETS): cell/%:
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) netlist --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) function --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) arcs --kit --corner $(*D) $(*F)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) tables --corner $(*D) $(*F)
+
+$(LIB_TARGETS): lib/%: $(addprefix cell/%/,$(CELLS))
+	$(TIDEMARK) library --corner $* $(CELLS)
+
+signoff-full: $(LIB_TARGETS)
+	@test -n "$(CORNERS)" || { echo "make: bin/tidemark corners gave no corner"; exit 1; }
+	signoff run signoff/tide-mark-full.toml
 
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
@@ -48,6 +73,7 @@ test:
 	$(STEP) function $(TIDEMARK) function --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
 	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
+	$(STEP) library $(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
@@ -58,7 +84,7 @@ test:
 unit:
 	tclsh tests/all.tcl
 
-# Maps designs/small.v onto the library of the last tables run
+# Maps designs/small.v onto the library of the last library run
 map:
 	$(TIDEMARK) map --corner $(CORNER) designs/small.v
 
