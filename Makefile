@@ -62,20 +62,26 @@ reports:
 	  $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS); } > reports/arcs_$(CORNER).txt
 
 # EVERY TEST
-# Signoff runs even when an earlier step failed, so its verdict is always
-# printed; the target fails if any step failed. The build folder is emptied
-# first, so signoff never judges a library or netlist of an earlier run.
+# The CI sample comes from config/corners.tcl, one line per corner with its
+# configuration and cells. Signoff runs even when an earlier step failed, so
+# its verdict is always printed; the target fails if any step failed. The
+# build folder is emptied first, so signoff never judges a library or netlist
+# of an earlier run.
+CI_SAMPLE = PDK=$(PDK) $(TIDEMARK) corners --ci
+CI_CORNERS := $(shell $(CI_SAMPLE) | cut -d' ' -f2)
+CI_CONFIGS := $(shell $(CI_SAMPLE) | cut -d' ' -f1 | uniq)
+ci_cells = $(shell $(CI_SAMPLE) | awk '$$2 == "$(1)" { $$1 = ""; $$2 = ""; print }')
+ci_steps = $(foreach step,netlist function arcs tables library,\
+	$(STEP) $(step)-$(1) $(TIDEMARK) $(step) $(if $(filter arcs,$(step)),--kit) --corner $(1) $(2) || status=1;)
+
 test:
 	rm -rf build
 	@status=0; \
+	test -n "$(CI_CORNERS)" || { echo "make: bin/tidemark corners --ci gave no corner"; status=1; }; \
 	$(STEP) unit tclsh tests/all.tcl || status=1; \
-	$(STEP) netlist $(TIDEMARK) netlist --corner $(CORNER) $(CELLS) || status=1; \
-	$(STEP) function $(TIDEMARK) function --corner $(CORNER) $(CELLS) || status=1; \
-	$(STEP) arcs $(TIDEMARK) arcs --kit --corner $(CORNER) $(CELLS) || status=1; \
-	$(STEP) tables $(TIDEMARK) tables --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
-	$(STEP) library $(TIDEMARK) library --corner $(CORNER) $(SAMPLE_CELLS) || status=1; \
+	$(foreach corner,$(CI_CORNERS),$(call ci_steps,$(corner),$(call ci_cells,$(corner)))) \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
-	$(STEP) signoff signoff run signoff/tide-mark.toml || status=1; \
+	$(foreach config,$(CI_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
 	$(STEP) plots $(TIDEMARK) plots --corner $(CORNER) || status=1; \
 	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \

@@ -21,8 +21,16 @@ set cells {
 }
 
 # CI SAMPLE
-set ci_cells {
-    sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1
-    sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1
+# One entry per signoff configuration (signoff/NAME.toml), which CI builds and
+# judges whole. The extreme corners take a subset sized by transients.
+set ci_sample {
+    tide-mark {
+        corners {typ_1p20V_25C typ_1p20V_125C}
+        cells {sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1
+               sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
+    }
+    tide-mark-extremes {
+        corners {slow_1p08V_125C fast_1p65V_m40C}
+        cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
+    }
 }
-set ci_corners {typ_1p20V_25C}

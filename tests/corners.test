@@ -97,4 +97,45 @@ test corners-header-2 {typ_1p20V_125C states 125 C and 1.2 V, with the 1.2 V typ
         [dict get [tidemark::corner typ_1p20V_125C] unlike_kit]
 } -result {{125 1.20 1 typ_1p20V_125C 125 1.20 typ_1p20V_125C} {25 1.2 1} 1 {ageing at temperature; the kit ships no 1.2 V 125 C library}}
 
+# CI SAMPLE AND SIGNOFF CONFIGURATIONS
+# Each entry of the CI sample names the corners and cells of its signoff
+# configuration, read here from the TOML's corner names, library paths and
+# cell list.
+proc configuration {path} {
+    set corners {}
+    set libraries {}
+    set cells {}
+    set section {}
+    foreach line [split [tidemark::read_file $path] \n] {
+        if {[regexp {^\[+([a-z_]+)\]+$} $line -> section]} continue
+        if {$section eq "corner" && [regexp {^name = "([^"]+)"$} $line -> name]} {
+            lappend corners $name
+        }
+        if {$section eq "corner" && [regexp {^lib = \["build/lib/([^"]+)\.lib"\]$} $line -> name]} {
+            lappend libraries $name
+        }
+    }
+    if {![regexp {\ncells = \[([^\]]*)\]} [tidemark::read_file $path] -> list]} {
+        error "$path: no cell list"
+    }
+    return [list $corners $libraries [lsort [regexp -all -inline {[A-Za-z0-9_]+} $list]]]
+}
+
+test corners-ci-1 {every configuration of the CI sample names exactly its corners, libraries and cells} -body {
+    set result {}
+    dict for {name settings} [dict get [tidemark::corner_table] ci_sample] {
+        lassign [configuration [file join $::tidemark::home signoff $name.toml]] corners libraries cells
+        lappend result $name [expr {$corners eq [dict get $settings corners]}] \
+            [expr {$libraries eq [dict get $settings corners]}] [expr {$cells eq [lsort [dict get $settings cells]]}]
+    }
+    set result
+} -result {tide-mark 1 1 1 tide-mark-extremes 1 1 1}
+
+test corners-ci-2 {the full configuration names every corner of the table and every cell} -body {
+    lassign [configuration [file join $::tidemark::home signoff tide-mark-full.toml]] corners libraries cells
+    set table [tidemark::corner_table]
+    list [expr {$corners eq [dict keys [dict get $table corners]]}] [expr {$libraries eq $corners}] \
+        [expr {$cells eq [lsort [dict get $table cells]]}]
+} -result {1 1 1}
+
 cleanupTests

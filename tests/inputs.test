@@ -130,8 +130,8 @@ foreach {case message} {
     twice       {: corner slow_1p08V_125C: key vdd is given twice}
     pairs       {: corner slow_1p08V_125C: settings * are not key and value pairs}
     default     {: default_corner 'typ_1p2V_25C' is not a corner of the table}
-    ci_cells    {: ci_cells: 'sg13g2_buf_8' is not in cells}
-    ci_corners  {: ci_corners: 'fast' is not in corners}
+    ci_cells    {: ci_sample: tide-mark: 'sg13g2_buf_8' is not in cells}
+    ci_corners  {: ci_sample: tide-mark: 'fast' is not in corners}
 } {
     # The run asks for the good corner; the bad one is checked all the same.
     test inputs-corners-$number "corner table case $case stops the step" -body {

@@ -46,11 +46,12 @@ test util-corner-3 {the unknown corner is named} -body {
 } -returnCodes error -errorCode TIDEMARK -result {unknown corner 'typ_1p2V_25C'}
 
 # CORNER TABLE CHECKS
-test util-corners-1 {the committed table passes with its eight cells, all in the CI sample} -body {
+test util-corners-1 {the committed table passes, with all eight cells at both typical corners in CI} -body {
     set table [tidemark::corner_table]
+    set sample [dict get $table ci_sample tide-mark]
     list [dict size [dict get $table corners]] [dict get $table default_corner] [llength [dict get $table cells]] \
-        [expr {[lsort [dict get $table ci_cells]] eq [lsort [dict get $table cells]]}] [dict get $table ci_corners]
-} -result {7 typ_1p20V_25C 8 1 typ_1p20V_25C}
+        [expr {[lsort [dict get $sample cells]] eq [lsort [dict get $table cells]]}] [dict get $sample corners]
+} -result {7 typ_1p20V_25C 8 1 {typ_1p20V_25C typ_1p20V_125C}}
 
 test util-corners-2 {just inside every limit passes} -body {
     with_corners edge {
@@ -75,8 +76,10 @@ foreach {case message} {
     twice       {corner slow_1p08V_125C: key vdd is given twice}
     pairs       {corner slow_1p08V_125C: settings 'section mos_ss vdd 1.08 temp 125 process ss kit sg13g2_stdcell_slow_1p08V_125C.lib unlike_kit' are not key and value pairs}
     default     {default_corner 'typ_1p2V_25C' is not a corner of the table}
-    ci_cells    {ci_cells: 'sg13g2_buf_8' is not in cells}
-    ci_corners  {ci_corners: 'fast' is not in corners}
+    ci_cells    {ci_sample: tide-mark: 'sg13g2_buf_8' is not in cells}
+    ci_corners  {ci_sample: tide-mark: 'fast' is not in corners}
+    ci_twice    {ci_sample: corner typ_1p20V_25C is in both tide-mark and tide-mark-extremes}
+    ci_settings {ci_sample: tide-mark: settings 'corners typ_1p20V_25C' are not 'corners {...} cells {...}'}
     brace       {line 2: missing close-brace}
     command     {line 8: invalid command name "sett"}
 } {

@@ -446,7 +446,18 @@ proc tidemark::map_cmd {options} {
 
 # CORNER LIST
 # One corner name a line, for make to build every corner of the table
+# With ci, one line per corner of the CI sample: its configuration, the
+# corner and its cells.
 proc tidemark::corners_cmd {options} {
-    puts [join [dict keys [dict get [corner_table] corners]] \n]
+    set table [corner_table]
+    if {![dict exists $options ci] || ![dict get $options ci]} {
+        puts [join [dict keys [dict get $table corners]] \n]
+        return 0
+    }
+    dict for {configuration settings} [dict get $table ci_sample] {
+        foreach corner [dict get $settings corners] {
+            puts [join [list $configuration $corner {*}[dict get $settings cells]]]
+        }
+    }
     return 0
 }

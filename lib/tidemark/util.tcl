@@ -125,7 +125,7 @@ proc tidemark::corner_table {} {
     set path [file join [config_dir] corners.tcl]
     set table [config corners]
     set bad [list tidemark::ConfigFail $path]
-    foreach var {corners default_corner cells ci_cells ci_corners} {
+    foreach var {corners default_corner cells ci_sample} {
         if {![dict exists $table $var]} {
             {*}$bad "$var is not set"
         }
@@ -204,23 +204,46 @@ proc tidemark::corner_table {} {
         }
         lappend seen $cell
     }
-    foreach {var known what} [list ci_cells $cells cells ci_corners [dict keys $checked] corners] {
-        set names [dict get $table $var]
-        if {[llength $names] == 0} {
-            {*}$bad "$var is empty"
+
+    # Each entry of the CI sample is one signoff configuration, built and
+    # judged whole, so a corner belongs to one entry only.
+    set sample [dict get $table ci_sample]
+    if {[llength $sample] == 0} {
+        {*}$bad "ci_sample is empty"
+    }
+    if {[llength $sample] % 2} {
+        {*}$bad "ci_sample is not a list of configuration names and settings"
+    }
+    set owner {}
+    foreach {configuration settings} $sample {
+        if {![regexp {^[A-Za-z0-9_-]+$} $configuration]} {
+            {*}$bad "ci_sample: configuration name '$configuration' is not a plain name"
         }
-        foreach name $names {
-            if {$name ni $known} {
-                {*}$bad "$var: '$name' is not in $what"
+        if {![string is list $settings] || [llength $settings] != 4
+                || [lsort [dict keys $settings]] ne {cells corners}} {
+            {*}$bad "ci_sample: $configuration: settings '$settings' are not 'corners {...} cells {...}'"
+        }
+        foreach {var known what} [list corners [dict keys $checked] corners cells $cells cells] {
+            set names [dict get $settings $var]
+            if {[llength $names] == 0} {
+                {*}$bad "ci_sample: $configuration: $var is empty"
+            }
+            foreach name $names {
+                if {$name ni $known} {
+                    {*}$bad "ci_sample: $configuration: '$name' is not in $what"
+                }
             }
         }
+        foreach corner [dict get $settings corners] {
+            if {[dict exists $owner $corner]} {
+                {*}$bad "ci_sample: corner $corner is in both [dict get $owner $corner] and $configuration"
+            }
+            dict set owner $corner $configuration
+        }
     }
-    return [dict create corners $checked default_corner $default cells $cells \
-        ci_cells [dict get $table ci_cells] ci_corners [dict get $table ci_corners]]
+    return [dict create corners $checked default_corner $default cells $cells ci_sample $sample]
 }
 
-# The variant (fresh, or an age or supply of the same corner) travels with
-# the corner, because it names the library and the run folders.
 proc tidemark::corner {name {variant fresh}} {
     set corners [dict get [corner_table] corners]
     if {![dict exists $corners $name]} {

@@ -8,5 +8,6 @@ set default_corner typ_1p20V_25C
 
 set cells {sg13g2_inv_1 sg13g2_nand2_1}
 
-set ci_cells {sg13g2_inv_1}
-set ci_corners {typ_1p20V_25C}
+set ci_sample {
+    tide-mark {corners {typ_1p20V_25C} cells {sg13g2_inv_1}}
+}
