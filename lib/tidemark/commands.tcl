@@ -447,9 +447,12 @@ proc tidemark::map_cmd {options} {
 # CORNER LIST
 # One corner name a line, for make to build every corner of the table
 # With ci, one line per corner of the CI sample: its configuration, the
-# corner and its cells.
+# corner and its cells. With report, the summary of the full sign-off.
 proc tidemark::corners_cmd {options} {
     set table [corner_table]
+    if {[dict exists $options report] && [dict get $options report]} {
+        return [CornersReport $table]
+    }
     if {![dict exists $options ci] || ![dict get $options ci]} {
         puts [join [dict keys [dict get $table corners]] \n]
         return 0
@@ -459,5 +462,22 @@ proc tidemark::corners_cmd {options} {
             puts [join [list $configuration $corner {*}[dict get $settings cells]]]
         }
     }
+    return 0
+}
+
+proc tidemark::CornersReport {table} {
+    set path [store::folder signoff tide-mark-full report.json]
+    set summaries {}
+    set costs {}
+    dict for {corner settings} [dict get $table corners] {
+        lappend summaries [report::corner_summary $path $corner [dict get $settings unlike_kit]]
+        lappend costs [report::corner_cost $corner [dict get $table cells]]
+    }
+    set text "# Every corner\n\nMade by 'bin/tidemark corners --report' from 'make all' at commit [CommitId]"
+    append text ", reading signoff's report of signoff/tide-mark-full.toml ([file tail $path], verdict [report::verdict $path])"
+    append text " and each cell's tables at each corner.\n\n"
+    append text [report::corners_text $summaries $costs]\n
+    puts -nonewline $text
+    write_file [file join $::tidemark::home reports corners.md] $text
     return 0
 }

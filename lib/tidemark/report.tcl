@@ -509,8 +509,8 @@ proc tidemark::report::item_error {path item} {
     if {$slowest == 0} {
         tidemark::fail "$path: item $name: the slowest ngspice value is zero"
     }
-    set ps [expr {abs($table - $slowest)}]
-    set bound [expr {max($bound_pct / 100.0 * abs($slowest), $bound_ps)}]
+    set ps [expr {abs(double($table) - $slowest)}]
+    set bound [expr {max($bound_pct / 100.0 * abs($slowest), double($bound_ps))}]
     return [dict create ps $ps pct [expr {100.0 * $ps / abs($slowest)}] ratio [expr {$ps / $bound}]]
 }
 
@@ -626,4 +626,124 @@ proc tidemark::report::plot {gnuplot reference measured folder corner} {
         }
     }
     return $images
+}
+
+# CORNER SUMMARY
+# One corner's figures from a signoff report.json: every item of any check
+# that names the corner and did not pass, the reference median, and the worst
+# grid and between arcs item by error over bound. A corner with no arcs item,
+# a corner like the kit with no median,
+# or with no grid or between delay or slew item, fails.
+proc tidemark::report::corner_summary {path corner {unlike {}}} {
+    json_package
+    set text [tidemark::read_file $path]
+    try {
+        set report [json::json2dict $text]
+    } on error {message} {
+        tidemark::fail "$path: garbled JSON: $message"
+    }
+    set result [dict create corner $corner misses {} items 0]
+    dict for {check entry} [member $path $report checks] {
+        foreach item [member $path $entry items] {
+            set name [member $path $item name]
+            if {$corner ni [split $name /]} continue
+            set status [member $path $item status]
+            if {$status ne "pass"} {
+                set words {}
+                if {[dict exists $item text]} {
+                    set words [dict get $item text]
+                }
+                dict lappend result misses [list $check $name $status $words]
+            }
+        }
+    }
+
+    # A corner unlike the kit has no median to judge.
+    set key kit_median_error_${corner}_plain_pct
+    if {[dict exists $report checks reference figures $key value]} {
+        dict set result median [dict get $report checks reference figures $key value]
+    } elseif {$unlike eq {}} {
+        tidemark::fail "$path: the reference check has no figure $key"
+    }
+
+    foreach item [member $path $report checks arcs items] {
+        set name [member $path $item name]
+        if {[lindex [split $name /] 1] ne $corner} continue
+        dict incr result items
+        if {[lindex [split $name /] 2] ni {delay slew}} continue
+        set point [dict get [item_name $path $name] point]
+        set error [dict merge [list name $name] [item_error $path $item]]
+        if {![dict exists $result worst $point] || [dict get $error ratio] > [dict get $result worst $point ratio]} {
+            dict set result worst $point $error
+        }
+    }
+    if {[dict get $result items] == 0} {
+        tidemark::fail "$path: the arcs check has no item at $corner"
+    }
+    foreach point {grid between} {
+        if {![dict exists $result worst $point]} {
+            tidemark::fail "$path: the arcs check has no $point delay or slew item at $corner"
+        }
+    }
+    return $result
+}
+
+proc tidemark::report::verdict {path} {
+    json_package
+    try {
+        set report [json::json2dict [tidemark::read_file $path]]
+    } on error {message} {
+        tidemark::fail "$path: garbled JSON: $message"
+    }
+    return [member $path $report verdict]
+}
+
+# Transients and CPU seconds of a corner's tables, summed over its cells
+proc tidemark::report::corner_cost {corner cells} {
+    set transients 0
+    set cpu 0.0
+    foreach cell $cells {
+        set tables [tidemark::store::read tables $cell $corner fresh]
+        foreach key {transients cpu} {
+            if {![dict exists $tables $key] || ![string is double -strict [dict get $tables $key]]} {
+                tidemark::fail "$cell at $corner: tables.dict has no $key figure"
+            }
+        }
+        incr transients [dict get $tables transients]
+        set cpu [expr {$cpu + [dict get $tables cpu]}]
+    }
+    return [list $transients $cpu]
+}
+
+proc tidemark::report::corners_text {summaries costs} {
+    set lines [list "| Corner | Verdict | Kit median error | Worst grid item, error, error / bound | Worst between item, error, error / bound | Arcs items | Transients | CPU s |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set misses {}
+    foreach summary $summaries cost $costs {
+        set corner [dict get $summary corner]
+        set verdict [expr {[llength [dict get $summary misses]] ? "fail" : "pass"}]
+        set median "not judged, unlike the kit"
+        if {[dict exists $summary median]} {
+            set median [format "%.2f%%" [dict get $summary median]]
+        }
+        set cells {}
+        foreach point {grid between} {
+            set worst [dict get $summary worst $point]
+            lappend cells [format "%s, %.2f ps (%.2f%%), %.3f" [dict get $worst name] [dict get $worst ps] \
+                [dict get $worst pct] [dict get $worst ratio]]
+        }
+        lappend lines "| $corner | $verdict | $median | [join $cells { | }] | [dict get $summary items]\
+            | [lindex $cost 0] | [format %.0f [lindex $cost 1]] |"
+        foreach miss [dict get $summary misses] {
+            lassign $miss check name status words
+            lappend misses "- $corner, $check: $name $status. $words"
+        }
+    }
+    lappend lines ""
+    if {[llength $misses] == 0} {
+        lappend lines "Every item that names a corner passed."
+    } else {
+        lappend lines "Items that did not pass:" "" {*}$misses
+    }
+    return [join $lines \n]
 }
