@@ -11,8 +11,7 @@ set scratch [scratch sessions]
 file delete -force $scratch
 set env(TIDEMARK_BUILD) $scratch
 set netlist [tidemark::cdl::load sg13g2_inv_1]
-set path [tidemark::build_dir netlists typ_1p20V_25C sg13g2_inv_1.sp]
-tidemark::cdl::write_netlist $netlist $path
+set path [tidemark::store::write spice sg13g2_inv_1 typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
 set corner [tidemark::corner typ_1p20V_25C]
 set header [tidemark::liberty::header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_25C]]]
 set arcs [tidemark::arcs::discover $netlist [tidemark::switch::truth $netlist]]
@@ -89,7 +88,7 @@ test sessions-text-1 {only the first point of the first session falls back, load
         {rise {2.5e-11 1e-11} fall {3e-11 2e-11}}]
     list [waits $first {point 0 0 rise}] [waits $first {point 0 1 fall}] \
         [lsearch -all -inline -regexp [split $column \n] {^set tm_(settle|slew)_}] [waits $column {point 1 1 rise}]
-} -result {{{let tm_wait = 1.0333333333333335e-9} {let tm_step = 0.2e-12}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_fall * 1.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_fall / 15))}} {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 3e-11} {set tm_slew_fall = 2e-11} {set tm_settle_rise = "$&tm_x"} {set tm_slew_rise = "$&transition"} {set tm_settle_fall = "$&tm_x"} {set tm_slew_fall = "$&transition"}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_rise * 10.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_rise / 15))}}}
+} -result {{{let tm_wait = 1.0333333333333335e-9} {let tm_step = 0.2e-12}} {{let tm_wait = 3.3333333333333335e-11 + 3 * $tm_settle_fall * 10.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-13, $tm_slew_fall / 15))}} {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 3e-11} {set tm_slew_fall = 2e-11} {set tm_settle_rise = "$&tm_x"} {set tm_slew_rise = "$&transition"} {set tm_settle_fall = "$&tm_x"} {set tm_slew_fall = "$&transition"}} {{let tm_wait = 3.3333333333333337e-10 + 3 * $tm_settle_rise * 1.0 + 1e-10} {let tm_step = max(0.2e-12, min(8.333333333333334e-12, $tm_slew_rise / 15))}}}
 
 test sessions-text-2 {each point alters the ramp and the load before its transient, with no alterparam or reset} -body {
     set text [tidemark::tables::session {1e-11 1e-10} {1e-15 1e-14} $levels $combinational 1.2 first]
@@ -243,7 +242,7 @@ test sessions-compare-1 {inv_1 tables of the split sessions against the former w
 # RESULTS AT ANY WORKER COUNT
 test sessions-jobs-1 {one worker and three give the same decks and the same tables} -body {
     set grid {index_1 {0.0186 0.1 0.5} index_2 {0.001 0.01 0.05}}
-    set runs [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y]
+    set runs [tidemark::store::run_dir tables $corner inv A_Y]
     set outcomes {}
     set decks {}
     foreach count {1 3} {
@@ -265,7 +264,7 @@ test sessions-jobs-1 {one worker and three give the same decks and the same tabl
 # so each column is handed a settling time of 25 ps.
 test sessions-handed-1 {a column session is handed its load's measured settling time and slew at the fastest slew} -body {
     simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}
-    set deck [tidemark::read_file [tidemark::build_dir runs tables typ_1p20V_25C inv A_Y column1 round0 deck.sp]]
+    set deck [tidemark::read_file [tidemark::store::run_dir tables $::corner inv A_Y column1 round0 deck.sp]]
     regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
 } -result {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 2.5e-11} {set tm_slew_fall = 1e-11}}
 

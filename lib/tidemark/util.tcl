@@ -125,7 +125,7 @@ proc tidemark::corner_table {} {
     set path [file join [config_dir] corners.tcl]
     set table [config corners]
     set bad [list tidemark::ConfigFail $path]
-    foreach var {corners default_corner cells ci_cells ci_corners} {
+    foreach var {corners default_corner cells ci_sample} {
         if {![dict exists $table $var]} {
             {*}$bad "$var is not set"
         }
@@ -204,30 +204,59 @@ proc tidemark::corner_table {} {
         }
         lappend seen $cell
     }
-    foreach {var known what} [list ci_cells $cells cells ci_corners [dict keys $checked] corners] {
-        set names [dict get $table $var]
-        if {[llength $names] == 0} {
-            {*}$bad "$var is empty"
+
+    # Each entry of the CI sample is one signoff configuration, built and
+    # judged whole, so a corner belongs to one entry only.
+    set sample [dict get $table ci_sample]
+    if {[llength $sample] == 0} {
+        {*}$bad "ci_sample is empty"
+    }
+    if {[llength $sample] % 2} {
+        {*}$bad "ci_sample is not a list of configuration names and settings"
+    }
+    set owner {}
+    foreach {configuration settings} $sample {
+        if {![regexp {^[A-Za-z0-9_-]+$} $configuration]} {
+            {*}$bad "ci_sample: configuration name '$configuration' is not a plain name"
         }
-        foreach name $names {
-            if {$name ni $known} {
-                {*}$bad "$var: '$name' is not in $what"
+        if {![string is list $settings] || [llength $settings] != 4
+                || [lsort [dict keys $settings]] ne {cells corners}} {
+            {*}$bad "ci_sample: $configuration: settings '$settings' are not 'corners {...} cells {...}'"
+        }
+        foreach {var known what} [list corners [dict keys $checked] corners cells $cells cells] {
+            set names [dict get $settings $var]
+            if {[llength $names] == 0} {
+                {*}$bad "ci_sample: $configuration: $var is empty"
+            }
+            foreach name $names {
+                if {$name ni $known} {
+                    {*}$bad "ci_sample: $configuration: '$name' is not in $what"
+                }
             }
         }
+        foreach corner [dict get $settings corners] {
+            if {[dict exists $owner $corner]} {
+                {*}$bad "ci_sample: corner $corner is in both [dict get $owner $corner] and $configuration"
+            }
+            dict set owner $corner $configuration
+        }
     }
-    return [dict create corners $checked default_corner $default cells $cells \
-        ci_cells [dict get $table ci_cells] ci_corners [dict get $table ci_corners]]
+    return [dict create corners $checked default_corner $default cells $cells ci_sample $sample]
 }
 
-proc tidemark::corner {name} {
+proc tidemark::corner {name {variant fresh}} {
     set corners [dict get [corner_table] corners]
     if {![dict exists $corners $name]} {
         fail "unknown corner '$name'"
     }
-    return [dict merge [dict get $corners $name] [list name $name]]
+    if {![plain_name $variant]} {
+        fail "variant '$variant' is not a plain name (letters, digits and underscores)"
+    }
+    return [dict merge [dict get $corners $name] [list name $name variant $variant]]
 }
 
 # FILES
+# The root of the build store; every other part goes through tidemark::store.
 proc tidemark::build_dir {args} {
     variable home
     if {[info exists ::env(TIDEMARK_BUILD)]} {
@@ -253,21 +282,5 @@ proc tidemark::read_file {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return $text
-}
-
-proc tidemark::write_dict {path value} {
-    set lines {}
-    dict for {key item} $value {
-        lappend lines [list $key $item]
-    }
-    write_file $path "[join $lines \n]\n"
-}
-
-proc tidemark::read_dict {path} {
-    set text [read_file $path]
-    if {![string is list $text] || [llength $text] % 2} {
-        fail "file $path does not hold a dictionary"
-    }
     return $text
 }
