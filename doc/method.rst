@@ -43,11 +43,11 @@ leakage                power from VDD and from every input source at the untied 
 area                   SIZE of the cell in the kit's LEF
 =====================  =======================================================================
 
-Each arc state runs in several ngspice sessions of ``decks/arc.sp``, split by a rule that does not depend on the number of workers, so the tables come out the same whatever ``TIDEMARK_JOBS`` is. The first session runs the lightest load of every row, slews rising. Once it has every point, each row runs its other loads in a session of its own, loads rising, and the row sessions of every state share the worker pool. A disable has one column and runs the first session only. Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
+Each arc state runs in several ngspice sessions of ``decks/arc.sp``, split by a rule that does not depend on the number of workers, so the tables come out the same whatever ``TIDEMARK_JOBS`` is. The first session runs the fastest slew at every load, loads rising. Once it has every point, each load runs its slower slews in a session of its own, slews rising, and the load sessions of every state share the worker pool. A disable has one load and so one load session. Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
 
 Every transient uses Gear integration (``.option method=gear``). With the default trapezoidal method, one centre run of ``make grids`` at commit fee93bb (``sg13g2_nand3b_1``, A_N falling with B = C = 1, 57.6 ps and 0.24 pF) reached its stop time and was then aborted by ``Timestep too small`` on a 6e-24 s remainder, which the run check fails. With Gear, ``make grids`` at commit ba664db gave the same grids with no such line, in 749 s of CPU against 1067 s at commit a14b13f, and a rerun of that one point moved its delay by 0.02 ps.
 
-The time after the edge and the largest time step of a point follow the settling time and output slew of the point run before it in its session, so quiet stretches cost few steps while every output edge gets at least fifteen. In the first session that is the same load one row up. In a row session it is the lighter load before it, with the settling time scaled by the load ratio, and the row's first point starts from the lightest load's values, which are written into its deck as numbers. Only the first point of the first session has nothing to start from, and it gets 1 ns after the edge and a 0.2 ps step. Note that the scaled wait is long where the second load is far above the first. ``sg13g2_buf_8`` goes from 1 fF to 47.55 fF, and the two transients at 47.55 fF took 1.51 s of the 1.9 s of CPU of the row session at 0.2517 ns, so its whole grid took 33.0 s of CPU against 14.4 s in the former single session. ``sg13g2_xor2_1`` (1 fF to 6.6 fF) took 131.2 s against 138.1 s. The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again in a session of its own with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
+The time after the edge and the largest time step of a point follow the settling time and output slew of the point run before it in its session, so quiet stretches cost few steps while every output edge gets at least fifteen. In the first session that is the lighter load before it, with the settling time scaled by the load ratio. In a load session it is the same load one slew faster, and the session's first point starts from the values at the fastest slew, which are written into its deck as numbers. Every point is thus sized from the same neighbour as in the former single session over the whole grid. Only the first point of the first session has nothing to start from, and it gets 1 ns after the edge and a 0.2 ps step. We first split the other way, with the lightest load of every row first and a session per row. The scaled wait is then paid in every row, and it is long where the second load is far above the first: ``sg13g2_buf_8`` goes from 1 fF to 47.55 fF, and its whole grid took 33.0 s of CPU against 14.4 s in the single session (`bin/bench` at commit 9b96372, on a machine loaded by other runs). The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again in a session of its own with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
 
 Each point sets the input ramp and the load with ``alter`` on the PWL source and the load capacitor, and its transient takes its DC point from the source's altered value at time zero. We used ``alterparam`` and ``reset`` before, and each ``reset`` reloads the circuit (0.8 to 1.0 s of CPU for 100 of them in one ``sg13g2_buf_8`` session). An ``alterparam`` without the ``reset`` is not applied, and ``sg13g2_buf_8`` at 0.0186 ns and 0.1 pF then read 44.37 ps, its 1 fF value. ``sessions-compare-1`` in ``tests/sessions.test`` runs ``sg13g2_inv_1`` on a 4 x 4 grid in the split sessions and in the former whole-grid session with ``alterparam`` and ``reset`` (``tests/cases/arc_reset.sp``), and every delay and slew of both edges must agree within 0.5% or 0.1 ps. The largest difference we measured there was 1.49 ps (0.16%), and on the full committed grids of ``sg13g2_buf_8`` and ``sg13g2_xor2_1`` 2.35 ps (0.30%). The lightest load runs the same steps in both and agreed exactly.
 

@@ -165,7 +165,7 @@ proc tidemark::tables_cmd {options} {
         incr passed
         incr transients [dict get $outcome transients]
         set cpu [expr {$cpu + [dict get $outcome cpu]}]
-        puts [format "%s: %d transients in %d sessions, %.1f s CPU, %.3f s a transient, grid %s" \
+        puts [format "%s: %d transients in %d arc states, %.1f s CPU, %.3f s a transient, grid %s" \
             $cell [dict get $outcome transients] [dict size [dict get $outcome states]] [dict get $outcome cpu] \
             [expr {[dict get $outcome cpu] / max(1, [dict get $outcome transients])}] \
             [file tail [dict get $job grid source]]]
