@@ -10,7 +10,8 @@ file delete -force $scratch
 set env(TIDEMARK_BUILD) $scratch
 
 # inv_1 on a 2 x 2 grid, one arc state (A_Y) with eight edges in three
-# sessions: first (both rows at 1 fF), row0 and row1 (10 fF). The stand-in
+# sessions: first (the fastest slew at both loads), column0 (1 fF) and
+# column1 (10 fF), each at the slower slew. The stand-in
 # reads the deck, so the points it answers are the ones the deck asks for.
 set netlist [tidemark::cdl::load sg13g2_inv_1]
 set path [tidemark::store::write spice sg13g2_inv_1 typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
@@ -56,12 +57,12 @@ proc rounds {} {
 test runs-settle-1 {edges that settle at once give tables from round 0 alone} -body {
     set outcome [simulate_with {SETTLE 0}]
     list [dict get $outcome transients] [dict get $outcome states {Y A {} combinational} tables cell_fall] [rounds]
-} -result {8 {{0.015 0.015} {0.015 0.015}} {first/round0 row0/round0 row1/round0}}
+} -result {8 {{0.015 0.015} {0.015 0.015}} {column0/round0 column1/round0 first/round0}}
 
 test runs-settle-2 {edges that settle on the third doubling pass after rounds 0 to 3} -body {
     set outcome [simulate_with {SETTLE 8e-9}]
     list [dict exists $outcome states] [dict get $outcome transients] [rounds]
-} -result {1 32 {first/round0 first/round1 first/round2 first/round3 row0/round0 row0/round1 row0/round2 row0/round3 row1/round0 row1/round1 row1/round2 row1/round3}}
+} -result {1 32 {column0/round0 column0/round1 column0/round2 column0/round3 column1/round0 column1/round1 column1/round2 column1/round3 first/round0 first/round1 first/round2 first/round3}}
 
 test runs-settle-3 {edges that need a fourth doubling fail the cell after round 3} -body {
     set outcome [simulate_with {SETTLE 8.5e-9}]
@@ -83,17 +84,17 @@ test runs-settle-6 {a later run clears the rounds of an earlier one} -body {
     simulate_with {SETTLE 1}
     simulate_with {SETTLE 0}
     rounds
-} -result {first/round0 row0/round0 row1/round0}
+} -result {column0/round0 column1/round0 first/round0}
 
 # WARNINGS AT A POINT
 test runs-line-1 {a singular-matrix warning fails the cell at its point, though ngspice exits 0} -body {
     failure [simulate_with {MODE line POINT {1 0 fall} LINE {Warning: singular matrix:  check node out}}]
-} -result {RUNS/first/round0: point 1 0 fall: ngspice: Warning: singular matrix:  check node out}
+} -result {RUNS/column0/round0: point 1 0 fall: ngspice: Warning: singular matrix:  check node out}
 
 test runs-line-2 {a timestep-too-small line fails the cell at its point, though ngspice exits 0} -body {
     failure [simulate_with {MODE line POINT {0 1 rise}
         LINE {doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}}]
-} -result {RUNS/row0/round0: point 0 1 rise: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}
+} -result {RUNS/first/round0: point 0 1 rise: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.87113e-09, timestep = 1.25e-24: trouble with node "out"}
 
 test runs-exit-1 {a simulator that cannot be started fails the cell with the wrapper's reason} -body {
     set ::env(TIDEMARK_NGSPICE) [file join $here cases no_such_ngspice.sh]
@@ -111,12 +112,12 @@ test runs-missing-1 {a run that prints nothing and exits 0 fails naming the firs
 
 test runs-missing-2 {a run that leaves out one point fails naming it} -body {
     failure [simulate_with {MODE missing POINT {1 1 fall}}]
-} -result {RUNS/row1/round0: point 1 1 fall did not come back (1 of 2 points missing)}
+} -result {RUNS/column1/round0: point 1 1 fall did not come back (1 of 2 points missing)}
 
 test runs-value-1 {a delay of nan or failed fails naming the folder and the point} -body {
     list [failure [simulate_with {MODE value POINT {0 1 rise} VALUE nan}]] \
         [failure [simulate_with {MODE value POINT {1 0 fall} VALUE failed}]]
-} -result {{RUNS/row0/round0: point 0 1 rise: delay 'nan' is not a number} {RUNS/first/round0: point 1 0 fall: delay 'failed' is not a number}}
+} -result {{RUNS/first/round0: point 0 1 rise: delay 'nan' is not a number} {RUNS/column0/round0: point 1 0 fall: delay 'failed' is not a number}}
 
 test runs-results-1 {a point that comes back twice or unasked, or with a garbled wait, fails} -body {
     set asked {{0 0 rise} {} {0 0 fall} {}}

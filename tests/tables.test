@@ -634,7 +634,7 @@ test tables-session-3 {each point tests the 1% settle at its output rail before 
     list [dict keys $positive] [dict get $positive {point 1 1 rise}] [dict get $negative {point 0 1 rise}] \
         [lsort -unique [lmap {where steps} $positive {lindex $steps 1}]] \
         [lsort -unique [lmap {where steps} $negative {lindex $steps 1}]]
-} -result {{{point 0 0 rise} {point 0 0 fall} {point 1 0 rise} {point 1 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
+} -result {{{point 0 0 rise} {point 0 0 fall} {point 0 1 rise} {point 0 1 fall} {point 1 0 rise} {point 1 0 fall} {point 1 1 rise} {point 1 1 fall}} {{meas tran ending} {if abs(ending - 1.5) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 1 1 rise ok} else {echo TM point 1 1 rise unsettled} end} {{meas tran ending} {if abs(ending - 0.0) < 0.015} {meas tran delay} {meas tran transition} {meas tran charge} {echo TM point 0 1 rise ok} else {echo TM point 0 1 rise unsettled} end} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}} {{if abs(ending - 0.0) < 0.015} {if abs(ending - 1.5) < 0.015}}}
 
 test tables-session-4 {the settle test in ngspice, 0.1 mV inside and past 1% of 1.5 V at both rails} -setup {
     set dir [file join [scratch session] settle]
