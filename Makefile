@@ -45,9 +45,11 @@ $(CELL_TARGETS): cell/%:
 $(LIB_TARGETS): lib/%: $(addprefix cell/%/,$(CELLS))
 	$(TIDEMARK) library --corner $* $(CELLS)
 
+# The corner report is written whatever the verdict, which it states.
 signoff-full: $(LIB_TARGETS)
 	@test -n "$(CORNERS)" || { echo "make: bin/tidemark corners gave no corner"; exit 1; }
-	signoff run signoff/tide-mark-full.toml
+	@status=0; signoff run signoff/tide-mark-full.toml || status=1; \
+	$(TIDEMARK) corners --report || status=1; exit $$status
 
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
@@ -108,8 +110,12 @@ pending:
 	$(TIDEMARK) pending signoff/pending
 
 # THROUGHPUT OF THE TABLES STEP, OUTSIDE CI
+# A benchmark, not a test: reports/bench.txt names the commit it ran at.
 bench:
-	bin/bench
+	@mkdir -p build
+	bin/bench > build/bench.txt
+	{ echo "Made by 'make bench' at commit $$(git rev-parse --short HEAD) on $$(nproc) cores."; echo; cat build/bench.txt; } > reports/bench.txt
+	cat reports/bench.txt
 
 clean:
 	rm -rf build

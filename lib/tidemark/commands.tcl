@@ -477,6 +477,13 @@ proc tidemark::CornersReport {table} {
     append text ", reading signoff's report of signoff/tide-mark-full.toml ([file tail $path], verdict [report::verdict $path])"
     append text " and each cell's tables at each corner.\n\n"
     append text [report::corners_text $summaries $costs]\n
+    append text "\n## Throughput of the tables step\n\n"
+    set bench [file join $::tidemark::home reports bench.txt]
+    if {[file exists $bench]} {
+        append text "From reports/bench.txt:\n\n```\n[string trimright [read_file $bench]]\n```\n"
+    } else {
+        append text "reports/bench.txt is missing, so 'make bench' has no figures here.\n"
+    }
     puts -nonewline $text
     write_file [file join $::tidemark::home reports corners.md] $text
     return 0
