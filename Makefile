@@ -8,7 +8,7 @@ TIDEMARK := bin/tidemark
 STEP := bin/step
 JOBS ?= 1
 CORNERS := $(shell PDK=$(PDK) $(TIDEMARK) corners)
-CELL_TARGETS := $(foreach corner,$(CORNERS),$(addprefix cell/$(corner)/,$(CELLS)))
+CELL_TARGETS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),cell/$(corner)/$(cell)))
 LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
 .PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending bench clean
@@ -34,7 +34,9 @@ library: tables
 
 # FULL BUILD, ONE TARGET PER CORNER AND CELL
 # make's -j gives the parallelism, so each cell runs JOBS ngspice processes.
-all: $(LIB_TARGETS) signoff-full
+# The cell targets are listed cell by cell, so that make -j starts
+# sg13g2_a221oi_1, by far the longest, at every corner first.
+all: $(CELL_TARGETS) $(LIB_TARGETS) signoff-full
 
 $(CELL_TARGETS): cell/%:
 	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) netlist --corner $(*D) $(*F)
