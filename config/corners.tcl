@@ -22,7 +22,9 @@ set cells {
 
 # CI SAMPLE
 # One entry per signoff configuration (signoff/NAME.toml), which CI builds and
-# judges whole. The extreme corners take a subset sized by transients.
+# judges whole. The slow and fast corners take four cells, sized by
+# transients so that CI with the ageing runs fits 36 minutes on two cores
+# (reports/corners.md).
 set ci_sample {
     tide-mark {
         corners {typ_1p20V_25C typ_1p20V_125C}
@@ -31,6 +33,6 @@ set ci_sample {
     }
     tide-mark-extremes {
         corners {slow_1p08V_125C fast_1p65V_m40C}
-        cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
+        cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1}
     }
 }
