@@ -247,14 +247,15 @@ test store-corners-1 {the corners command lists the table's corners, one a line}
     list $code [expr {[split $output \n] eq [dict keys [dict get [tidemark::corner_table] corners]]}]
 } -result {0 1}
 
-test store-make-1 {make all builds every corner and cell of the table, then runs the full signoff} -body {
+test store-make-1 {make all builds every corner and cell of the table, then runs the full signoff and the corner report} -body {
     set lines [split [exec make --no-print-directory -C $::tidemark::home -n all] \n]
     set table [tidemark::corner_table]
     set cells [llength [lsearch -all -glob $lines {TIDEMARK_JOBS=1 bin/tidemark tables --corner *}]]
     set libraries [lsearch -all -inline -glob $lines {bin/tidemark library --corner *}]
     list [expr {$cells == [dict size [dict get $table corners]] * [llength [dict get $table cells]]}] \
-        [lsort [lmap line $libraries {lindex $line 3}]] [lindex $lines end]
-} -result [list 1 [lsort [dict keys [dict get [tidemark::corner_table] corners]]] {signoff run signoff/tide-mark-full.toml}]
+        [lsort [lmap line $libraries {lindex $line 3}]] [regexp {signoff run signoff/tide-mark-full.toml} [lindex $lines end-1]] \
+        [regexp {bin/tidemark corners --report} [lindex $lines end]]
+} -result [list 1 [lsort [dict keys [dict get [tidemark::corner_table] corners]]] 1 1]
 
 file delete -force $scratch
 unset env(TIDEMARK_BUILD)
