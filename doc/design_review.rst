@@ -207,3 +207,27 @@ Three late changes went to a second reviewer with the same requirements: the cho
      - ``tables-axes-1`` in ``tests/tables.test``.
 
 The reviewer found no fault in the disable tables. A sweep at 14 slews with A = 1 reproduced the bump (25.5 ps at 0.0186 ns, 31.96 ps at 0.04 ns, 26.26 ps at 0.0966 ns, 134.6 ps at 2.5074 ns), unchanged with a 0.02 ps step, and a probe in series with P2's drain showed P2's own current reaching 10% of its value at 15.5, 25.0, 22.3, 16.0, 16.0 and 18.8 ps for slews from 0.0186 to 0.174 ns, so the bump is the circuit's. The reviewer also noted that refinement checks grid-cell centres only, while signoff may pick another point between grid values, and that the worst centre of ``sg13g2_ebufn_2`` (1.92 ps) leaves 4% of the bound. That risk was not shown on a cell and is left to signoff's items.
+
+Review of the corner work
+-------------------------
+
+Findings 10 and 11 of "Review of the corner and ageing work" in the project's design review concern the corner issue. Both were fixed in the issue text before the work began, and the table gives the test or run that covers each here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Splitting an arc state's grid into sessions leaves each session's first point with no earlier point to size its stop time and step from, and the fallback (1 ns allowance, 0.2 ps step) cost ``sg13g2_buf_8`` 6.31 s of CPU at 2.5074 ns and 1 fF against 0.67 s at a 2 ps step. Dropping ``reset`` while keeping ``alterparam`` leaves the load unchanged (44.37 ps at 100 fF, its 1 fF value, where ``alter`` gave 84.27 ps).
+     - high
+     - The fastest slew of every load runs first in one session, and each load then runs its slower slews in a session of its own, handed the settling time and slew measured at the fastest slew. Load and input source are set with ``alter``, with no ``reset``.
+     - ``sessions-compare-1`` in ``tests/sessions.test`` (a whole 4 x 4 grid of ``sg13g2_inv_1`` against the former single session with ``alterparam`` and ``reset``, within 0.5% or 0.1 ps, and the same comparison rejects a grid in which every load reads its lightest load's value), ``sessions-text-2`` (no ``alterparam`` or ``reset`` in a session), and ``make bench`` (``reports/bench.txt``).
+   * - 11
+     - One signoff configuration judges every cell at every corner, so a sample of all cells at one corner and a subset at others fails on the absent cells, and the sample had dropped typ_1p20V_125C, which the ageing steps need.
+     - high
+     - One configuration per cell list, each built and run whole: ``signoff/tide-mark.toml`` with all eight cells at typ_1p20V_25C and typ_1p20V_125C, and ``signoff/tide-mark-extremes.toml`` with four cells at slow_1p08V_125C and fast_1p65V_m40C. Both come from the CI sample in ``config/corners.tcl``, sized by transients with the ageing runs estimated in.
+     - ``corners-ci-1`` and ``corners-ci-2`` in ``tests/corners.test`` (each configuration names exactly its corners, libraries and cells), CI's two signoff runs, and the step times that ``.ci/run`` prints.
