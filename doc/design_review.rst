@@ -231,3 +231,56 @@ Findings 10 and 11 of "Review of the corner and ageing work" in the project's de
      - high
      - One configuration per cell list, each built and run whole: ``signoff/tide-mark.toml`` with all eight cells at typ_1p20V_25C and typ_1p20V_125C, and ``signoff/tide-mark-extremes.toml`` with four cells at slow_1p08V_125C and fast_1p65V_m40C. Both come from the CI sample in ``config/corners.tcl``, sized by transients with the ageing runs estimated in.
      - ``corners-ci-1`` and ``corners-ci-2`` in ``tests/corners.test`` (each configuration names exactly its corners, libraries and cells), CI's two signoff runs, and the step times that ``.ci/run`` prints.
+
+Before the corner work was built, its plan went to one reviewer, given only the requirements, the issue and the plan (the store, the corners and their grids, the session split, the make targets and the CI configurations). The reviewer read ``signoff help`` and ran ngspice on ``sg13g2_buf_8`` at mos_tt, 25 C and 1.2 V. The plan then split each arc state by rows, with the lightest load of every row first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A split that ignores the worker count cannot keep eight workers busy on one arc state. Counting one unit a point, a first session of R points and then one session per row bound ``sg13g2_buf_8`` to a speed-up of 3.8 on a 7 x 7 grid and 4.9 on 19 x 19, against the aim of 6.
+     - high
+     - Not fixed. The split stays fixed, so the tables do not depend on the worker count, and we split by load instead of by row (finding 10 above). Long-lived sessions fed with work, as the reviewer proposed, are not built. The speed-up we measured is in ``reports/bench.txt`` and stands in ``signoff/pending`` where it misses the aim.
+     - ``make bench``.
+   * - 2
+     - Each session loads the models and the circuit again (0.11 to 0.19 s of CPU), so R + 1 sessions an arc state put about 8.6% of the CPU outside the transients at seven loads, above the 5% aim.
+     - medium
+     - Not fixed, for the same reason. The former single session paid a ``reset`` at every point instead (0.8 to 1.0 s of CPU for 100 of them on ``sg13g2_buf_8``). ``bin/bench`` measures the share as the CPU of a session that loads and runs nothing, times the sessions.
+     - ``make bench``, and ``signoff/pending`` where it misses the aim.
+   * - 3
+     - A stop time carried from the row before as an absolute time, or counted from the input's 50% crossing, ends before the output of ``sg13g2_buf_8`` reaches 80% at 2.5074 ns and 1 fF.
+     - medium
+     - No fault in what is built. Each point's wait is twice its own ramp plus three times the neighbour's settling time after the ramp ends, and the split by load keeps the neighbour that the single session used. An unsettled point is rerun with the wait doubled, and the comparison covers the last slew interval.
+     - ``sessions-compare-1`` (slews up to 2.5074 ns) and ``runs-settle-2`` in ``tests/runs.test``.
+   * - 4
+     - A cell whose tables miss signoff's bound at one corner still has a ``tables.dict``, so the library step keeps it, and the only way out would be to drop the whole corner.
+     - medium
+     - Not built. A cell is left out of a corner's library today by the grid file's ``left_out`` or by a failed run. No cell missed at any corner in ``make all`` (``reports/corners.md``), so no exclusion list was needed yet.
+     - ``reports/corners.md``.
+   * - 5
+     - At another corner a cell keeps the typical grid with a centre 4.9% off, which leaves 0.1% of signoff's bound, where the typical corner would have refined it toward 2.5% or 1 ps.
+     - medium
+     - Kept as the issue states it: a corner refines where the typical grid misses signoff's bound. signoff's own between items at every corner in ``make all`` judge the grids, and the worst of each corner is in ``reports/corners.md``.
+     - ``tables-leave-1`` and ``-2`` in ``tests/tables.test`` (5% and 2 ps just past and just inside), and ``reports/corners.md``.
+   * - 6
+     - The CI budget counted only fresh tables, fits, held-out runs and signoff, and a subset sized by cell count can hold anything from 16% to 84% of the work, since ``sg13g2_a221oi_1`` has 22 of the kit's 43 timing groups.
+     - medium
+     - The subset is sized by transients from the committed grids of each corner, with the ageing runs estimated in, to 80% of 45 minutes on two cores.
+     - ``reports/corners.md`` (CI time and the two-core estimate).
+   * - 7
+     - The plan left out the issue's tests (refusal under another key, missing and garbled files, ``nokit``, a missing model section, the header at each corner), the tests of the corner report, findings 10 and 11, and the README times.
+     - medium
+     - All added.
+     - ``tests/store.test``, ``tests/corners.test``, ``tests/summary.test``, this document and ``README.md``.
+   * - 8
+     - ``make all`` includes ``tide-mark-full.limits.toml`` and CI ``tide-mark.limits.toml``, so a bar tightened in one would not hold in the other.
+     - low
+     - None possible. Both files are locked and hold the same limits, and the architecture gives each configuration its own.
+     - ``signoff run`` compares both with the lock.
+
+The reviewer found no fault in ``alter`` without ``reset`` (an altered PWL slew and load gave the same 50% time as a fresh deck), in one starting grid for every corner (the kit's six Liberty files have identical indices), in the cost of the fallback at the fastest slew (about 0.22 s a transient), or in signoff's support for the layout (corners with ``unlike_kit``, ``{corner}`` in ``netlist``, and the pending keys). It also saw ngspice abort a 6 ns transient at its stop time with ``Timestep too small`` while still printing its measures, which our runs already pause past the stop time and fail on. It did not read the code, the refined grids or the ageing steps, and did not simulate the slow, fast or 125 C corners.
