@@ -36,3 +36,12 @@ set ci_sample {
         cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1}
     }
 }
+
+# CELLS LEFT OUT OF A CORNER'S LIBRARY
+# Each stands in signoff/pending as tide-mark...:liberty:CELL/CORNER/present
+# with its measured error.
+set left_out {
+    typ_1p20V_125C {
+        sg13g2_ebufn_2 {signoff enables Z about 2 ns after disabling it and reads 52.83 ps where the held start gives 56.17 ps}
+    }
+}

@@ -241,6 +241,24 @@ test store-library-step-4 {a variant's library is built from that variant's tabl
     file delete -force $scratch
 } -result {0 {library: BUILD/lib/typ_1p20V_25C_10y.lib holds 1 cells} 0 typ_1p20V_25C_10y.lib}
 
+test store-library-step-5 {a cell left out at a corner is named with its reason, and the step passes} -setup {
+    set config [config_copy [file join $scratch config]]
+    set text [tidemark::read_file [file join $config corners.tcl]]
+    regsub {set left_out \{.*\}\n$} $text "set left_out {typ_1p20V_25C {sg13g2_nand2_1 {a reason of our own}}}\n" text
+    tidemark::write_file [file join $config corners.tcl] $text
+    set ::env(TIDEMARK_CONFIG) $config
+} -body {
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
+    list $code [string map [list $scratch BUILD] $output] \
+        [tidemark::liberty::cell_names [tidemark::liberty::parse [tidemark::store::read library {} typ_1p20V_25C fresh]]]
+} -cleanup {
+    unset ::env(TIDEMARK_CONFIG)
+    file delete -force $scratch
+} -result {0 {sg13g2_nand2_1: left out of the library at typ_1p20V_25C: a reason of our own
+library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells} sg13g2_inv_1}
+
 # CORNER LIST
 test store-corners-1 {the corners command lists the table's corners, one a line} -body {
     lassign [run_tidemark corners] code output

@@ -181,6 +181,39 @@ test threestate-pin-2 {a pin run gives both charges} -body {
     tidemark::tables::pin_results "TM pin rise ok -6e-15\nTM pin fall ok 5.5e-15\n" run
 } -result {rise -6e-15 fall 5.5e-15}
 
+# ENABLE HISTORY
+# Our enable starts from the DC point with Z held at the other rail, the
+# state a driver settles to after a long time released. signoff's deck at
+# typ_1p20V_125C enables about 2 ns after the driver was disabled, and its
+# internal nodes have not settled then. tests/cases/enable_history_ebufn_2.sp
+# drives Z high, disables, pulls Z low through 1 kohm and enables 2 ns or
+# 40 ns later. The product's value must agree with the 40 ns run within 5% or
+# 2 ps, and the 2 ns run lies outside that bound (about 53.3 ps against 56.2
+# ps), which is the miss that leaves the cell out of that corner's library.
+test threestate-history-1 {the enable rise at typ_1p20V_125C matches a long driven history, not a short one} -setup {
+    set hot [tidemark::corner typ_1p20V_125C]
+    set hotHeader [tidemark::tables::library_header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_125C]] $hot]
+    set hotPath [tidemark::store::write spice sg13g2_ebufn_2 typ_1p20V_125C fresh [tidemark::cdl::spice_text $netlist]]
+} -body {
+    set only [lsearch -all -inline -index 5 [dict get $arcs arcs] three_state_enable]
+    set job [dict create tag hot netlist $netlist path $hotPath \
+        arcs [dict replace $arcs arcs $only] grid {index_1 0.3294 index_2 0.00268724}]
+    set outcome [dict get [tidemark::tables::simulate [list $job] $hot $hotHeader] hot]
+    set ours [expr {[lindex [dict get $outcome states {Z TE_B {A 1} three_state_enable} tables cell_rise] 0 0] * 1e3}]
+    set dir [file join $scratch history]
+    tidemark::spice::prepare $dir [string map [list @NETLIST@ $hotPath] \
+        [tidemark::read_file [file join $here cases enable_history_ebufn_2.sp]]]
+    set runs {}
+    foreach record [tidemark::spice::records [tidemark::spice::run $dir]] {
+        if {[lindex $record 0] eq "enable"} {
+            dict set runs [lindex $record 1] [expr {[tidemark::spice::number [lindex $record 2]] * 1e12}]
+        }
+    }
+    set within {{value check} {expr {abs($value - $check) <= max(0.05 * $check, 2.0)}}}
+    list [apply $within $ours [dict get $runs long]] [apply $within $ours [dict get $runs short]] \
+        [expr {$ours > 40.0 && $ours < 80.0}]
+} -result {1 0 1}
+
 file delete -force $scratch
 unset ::env(TIDEMARK_BUILD)
 cleanupTests

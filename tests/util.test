@@ -80,6 +80,9 @@ foreach {case message} {
     ci_corners  {ci_sample: tide-mark: 'fast' is not in corners}
     ci_twice    {ci_sample: corner typ_1p20V_25C is in both tide-mark and tide-mark-extremes}
     ci_settings {ci_sample: tide-mark: settings 'corners typ_1p20V_25C' are not 'corners {...} cells {...}'}
+    left_corner {left_out: 'fast' is not in corners}
+    left_cell   {left_out: typ_1p20V_25C: 'sg13g2_buf_8' is not in cells}
+    left_reason {left_out: typ_1p20V_25C: sg13g2_inv_1 has no reason}
     brace       {line 2: missing close-brace}
     command     {line 8: invalid command name "sett"}
 } {

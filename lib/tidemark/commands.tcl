@@ -191,7 +191,9 @@ proc tidemark::tables_cmd {options} {
 
 # LIBRARY
 # An earlier library is deleted first, so that signoff never judges a library
-# of an earlier run. A cell without tables is left out and fails the step.
+# of an earlier run. A cell without tables is left out and fails the step. A
+# cell in the corner table's left_out list is left out with its reason, and
+# stands in signoff/pending under signoff's key.
 proc tidemark::library_cmd {options} {
     set cornerName [dict get $options corner]
     set variant [dict get $options variant]
@@ -201,7 +203,12 @@ proc tidemark::library_cmd {options} {
 
     set cells {}
     set missing {}
+    set leftOut [dict get [corner_table] left_out]
     foreach cell [dict get $options cells] {
+        if {[dict exists $leftOut $cornerName $cell]} {
+            puts "$cell: left out of the library at $name: [dict get $leftOut $cornerName $cell]"
+            continue
+        }
         if {![file exists [store::path tables $cell $cornerName $variant]]} {
             puts "$cell: no tables at $name, so it is left out of the library"
             lappend missing $cell
@@ -366,7 +373,7 @@ proc tidemark::grids_cmd {options} {
     puts [join $lines \n]
     set commit [CommitId]
     write_file [file join $::tidemark::home reports grids_$cornerName.txt] \
-        "Grid refinement at $cornerName, made by 'bin/tidemark grids --corner $cornerName [dict get $options cells]' at commit $commit.\n\n[join $lines \n]\n"
+        "Grid refinement at $cornerName, made by 'bin/tidemark grids --corner $cornerName [join [dict get $options cells]]' at commit $commit.\n\n[join $lines \n]\n"
     return 0
 }
 

@@ -241,7 +241,32 @@ proc tidemark::corner_table {} {
             dict set owner $corner $configuration
         }
     }
-    return [dict create corners $checked default_corner $default cells $cells ci_sample $sample]
+
+    # Cells left out of a corner's library, each with its reason
+    set leftOut {}
+    if {[dict exists $table left_out]} {
+        set leftOut [dict get $table left_out]
+    }
+    if {![string is list $leftOut] || [llength $leftOut] % 2} {
+        {*}$bad "left_out is not a list of corner names and cells"
+    }
+    foreach {corner entries} $leftOut {
+        if {![dict exists $checked $corner]} {
+            {*}$bad "left_out: '$corner' is not in corners"
+        }
+        if {![string is list $entries] || [llength $entries] % 2 || [llength $entries] == 0} {
+            {*}$bad "left_out: $corner: '$entries' is not a list of cells and reasons"
+        }
+        foreach {cell reason} $entries {
+            if {$cell ni $cells} {
+                {*}$bad "left_out: $corner: '$cell' is not in cells"
+            }
+            if {[string trim $reason] eq ""} {
+                {*}$bad "left_out: $corner: $cell has no reason"
+            }
+        }
+    }
+    return [dict create corners $checked default_corner $default cells $cells ci_sample $sample left_out $leftOut]
 }
 
 proc tidemark::corner {name {variant fresh}} {
