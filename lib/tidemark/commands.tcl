@@ -168,7 +168,7 @@ proc tidemark::tables_cmd {options} {
         puts [format "%s: %d transients in %d arc states, %.1f s CPU, %.3f s a transient, grid %s" \
             $cell [dict get $outcome transients] [dict size [dict get $outcome states]] [dict get $outcome cpu] \
             [expr {[dict get $outcome cpu] / max(1, [dict get $outcome transients])}] \
-            [file tail [dict get $job grid source]]]
+            [GridName [dict get $job grid source]]]
         dict for {key state} [dict get $outcome states] {
             if {![dict exists $state drops]} continue
             foreach drop [dict get $state drops] {
@@ -187,6 +187,15 @@ proc tidemark::tables_cmd {options} {
         return 1
     }
     return 0
+}
+
+# config/grids/CELL.tcl or config/grids/CORNER/CELL.tcl as grids/CELL.tcl
+# or CORNER/CELL.tcl, and kit or refined as they are
+proc tidemark::GridName {source} {
+    if {$source in {kit refined}} {
+        return $source
+    }
+    return [file join [file tail [file dirname $source]] [file tail $source]]
 }
 
 # LIBRARY

@@ -9,15 +9,16 @@ On a fresh machine with the tools below, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib` |
-| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample, the mapping of `designs/small.v` onto it, `signoff run signoff/tide-mark.toml` in full, the error histograms against the kit and their plots, and the pending list |
-| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), then `signoff run signoff/tide-mark-full.toml` (`make signoff-full`). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load |
+| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
+| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), then `signoff run signoff/tide-mark-full.toml` and `reports/corners.md` (`make signoff-full`). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load |
+| `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, with transients, CPU per transient, wall speed-up and the share of CPU outside the transients, written to `reports/bench.txt`. A benchmark, not a test |
 | `bin/tidemark library --corner NAME ?CELL ...?` | Writes `build/lib/NAME.lib` from the listed cells' tables. A cell without tables is left out and named, and the step exits 1. With no cell's tables it writes no library |
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last library step with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
-`make grids` refines the index grids of the cells and rewrites `config/grids/`. It runs outside CI, and every other build simulates the committed grids. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
+`make grids` refines the index grids of the cells at typ_1p20V_25C and rewrites `config/grids/`. `make grids CORNER=NAME` checks those grids at another corner and refines only the cells that miss 5% or 2 ps there, into `config/grids/NAME/`. Both run outside CI, and every other build simulates the committed grids. The tables step prints a line to stderr as each arc state ends, with the transients done and left. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
 
 A step that fails exits non-zero and leaves none of its own output behind for that cell. The tables step writes the tables of each cell that passed, and the library step deletes the corner's library before it writes a new one, so signoff never judges a library of an earlier run. Every file under `build/` is keyed by cell, corner and variant, as `doc/method.rst` describes.
 
