@@ -259,6 +259,22 @@ test store-library-step-5 {a cell left out at a corner is named with its reason,
 } -result {0 {sg13g2_nand2_1: left out of the library at typ_1p20V_25C: a reason of our own
 library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells} sg13g2_inv_1}
 
+test store-library-step-6 {a cell that its corner's grid leaves out is named with the reason, and the step passes} -setup {
+    set config [config_copy [file join $scratch config]]
+    tidemark::write_file [file join $config grids typ_1p20V_25C sg13g2_nand2_1.tcl] \
+        [tidemark::tables::grid_text sg13g2_nand2_1 {index_1 {0.01 0.1} index_2 {0.001 0.01} left_out {a centre of our own}} \
+            typ_1p20V_25C typ_1p20V_25C]
+    set ::env(TIDEMARK_CONFIG) $config
+} -body {
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
+    list $code [string map [list $scratch BUILD] $output]
+} -cleanup {
+    unset ::env(TIDEMARK_CONFIG)
+    file delete -force $scratch
+} -result {0 {sg13g2_nand2_1: left out of the library at typ_1p20V_25C by its grid: a centre of our own
+library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells}}
+
 # CORNER LIST
 test store-corners-1 {the corners command lists the table's corners, one a line} -body {
     lassign [run_tidemark corners] code output

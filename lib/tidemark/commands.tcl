@@ -201,8 +201,9 @@ proc tidemark::GridName {source} {
 # LIBRARY
 # An earlier library is deleted first, so that signoff never judges a library
 # of an earlier run. A cell without tables is left out and fails the step. A
-# cell in the corner table's left_out list is left out with its reason, and
-# stands in signoff/pending under signoff's key.
+# cell in the corner table's left_out list, or whose grid refinement left it
+# out, is left out with its reason and stands in signoff/pending under
+# signoff's key.
 proc tidemark::library_cmd {options} {
     set cornerName [dict get $options corner]
     set variant [dict get $options variant]
@@ -213,9 +214,15 @@ proc tidemark::library_cmd {options} {
     set cells {}
     set missing {}
     set leftOut [dict get [corner_table] left_out]
+    set kit [liberty::parse [kit_file liberty $cornerName]]
     foreach cell [dict get $options cells] {
+        set grid [tables::grid $cell $kit $cornerName]
         if {[dict exists $leftOut $cornerName $cell]} {
             puts "$cell: left out of the library at $name: [dict get $leftOut $cornerName $cell]"
+            continue
+        }
+        if {[dict exists $grid left_out]} {
+            puts "$cell: left out of the library at $name by its grid: [dict get $grid left_out]"
             continue
         }
         if {![file exists [store::path tables $cell $cornerName $variant]]} {
@@ -230,7 +237,6 @@ proc tidemark::library_cmd {options} {
         return 1
     }
 
-    set kit [liberty::parse [kit_file liberty $cornerName]]
     set library [dict create name [tables::library_name $corner] \
         comment "Characterised by tide-mark with ngspice from the kit's SPICE view at $name" \
         header [tables::library_header $kit $corner] cells $cells]
