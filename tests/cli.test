@@ -83,6 +83,20 @@ test cli-tables-2 {a run in which no cell passes leaves the library step nothing
     end_build
 } -result {1 1 {0 0} 1 1 0}
 
+test cli-tables-3 {a cell that its grid leaves out gets no tables, and the step passes} -setup {
+    small_build
+} -body {
+    tidemark::write_file [file join $scratch config grids typ_1p20V_25C sg13g2_nand2_1.tcl] \
+        [tidemark::tables::grid_text sg13g2_nand2_1 {index_1 {0.01 0.1} index_2 {0.001 0.01} left_out {a centre of our own}} \
+            typ_1p20V_25C typ_1p20V_25C]
+    lassign [run_tidemark tables sg13g2_nand2_1] code output
+    list $code $output [tables_written]
+} -cleanup {
+    end_build
+} -match glob -result {0 {sg13g2_nand2_1: left out of the library: a centre of our own
+tables: 0 transients, 0.0 s CPU, * s wall on 2 workers
+tables: every cell asked for is left out at typ_1p20V_25C} {0 0}}
+
 # PENDING LIST
 test cli-pending-1 {a row whose key and reason ran together fails naming the file and line} -body {
     run_tidemark pending [file join $here cases pending_run_together]

@@ -178,6 +178,10 @@ proc tidemark::tables_cmd {options} {
     }
     puts [format "tables: %d transients, %.1f s CPU, %.1f s wall on %d workers" $transients $cpu \
         [expr {([clock milliseconds] - $started) / 1000.0}] [pool::size]]
+    if {[llength $jobs] == 0} {
+        puts "tables: every cell asked for is left out at [store::library $cornerName $variant]"
+        return 0
+    }
     if {$passed == 0} {
         puts "tables: no cell passed at [store::library $cornerName $variant]"
         return 1
