@@ -792,7 +792,9 @@ proc tidemark::tables::finished {dir code output} {
     } elseif {$part eq "first" && ![dict exists $run failed $task]} {
         set entry [dict get $run info $tag]
         set state [dict get $entry states $key]
-        for {set j 0} {$j < [llength [dict get $entry loads]]} {incr j} {
+        # Heaviest load first, since its session runs longest and would
+        # otherwise be the last to start.
+        for {set j [expr {[llength [dict get $entry loads]] - 1}]} {$j >= 0} {incr j -1} {
             if {[dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $j]] == 0} continue
             set handed {}
             foreach edge [input_edges $state] {
