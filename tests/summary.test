@@ -56,7 +56,7 @@ test summary-misses-1 {a failed item of the corner is listed, one of another cor
     list [dict get $summary items] [dict get $summary misses]
 } -cleanup {
     file delete -force $scratch
-} -result {3 {{arcs sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/rise/bend1 fail t}}}
+} -result {3 {{arcs sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/rise/bend1 fail t 0}}}
 
 test summary-misses-2 {a failed reference item of the corner is listed} -body {
     set summary [tidemark::report::corner_summary [report_of [list $grid1 $between] \
@@ -65,7 +65,7 @@ test summary-misses-2 {a failed reference item of the corner is listed} -body {
     dict get $summary misses
 } -cleanup {
     file delete -force $scratch
-} -result {{reference typ_1p20V_25C/plain fail {26 % (at most 25)}}}
+} -result {{reference typ_1p20V_25C/plain fail {26 % (at most 25)} 0}}
 
 test summary-median-1 {a corner like the kit without a median fails, one unlike the kit has none} -body {
     set path [report_of [list $grid1 $between] {}]
@@ -74,6 +74,31 @@ test summary-median-1 {a corner like the kit without a median fails, one unlike 
 } -cleanup {
     file delete -force $scratch
 } -match glob -result {1 {*report.json: the reference check has no figure kit_median_error_typ_1p20V_25C_plain_pct} 0}
+
+# VERDICT OF A CORNER
+# A miss on the pending list leaves its corner open, one that is not fails
+# it, in either order.
+proc verdicts {report} {
+    set pending "{\"name\": \"sg13g2_inv_1/typ_1p20V_25C/present\", \"status\": \"fail\", \"text\": \"t\", \"pending\": \"a reason\"}"
+    set failed "{\"name\": \"sg13g2_nand2_1/typ_1p20V_25C/present\", \"status\": \"fail\", \"text\": \"t\"}"
+    set result {}
+    foreach more [list {} $pending "$pending, $failed" "$failed, $pending"] {
+        set path [file join $::scratch report.json]
+        tidemark::write_file $path "{\"verdict\": \"OPEN\", \"checks\": {
+            \"arcs\": {\"items\": \[$::grid1, $::between\]},
+            \"liberty\": {\"items\": \[$more\]},
+            \"reference\": {\"items\": \[\], \"figures\": {\"kit_median_error_typ_1p20V_25C_plain_pct\": {\"value\": 3.5}}}}}\n"
+        set text [tidemark::report::corners_text [list [tidemark::report::corner_summary $path typ_1p20V_25C]] {{10 1.0}}]
+        lappend result [lindex [split [lindex [split $text \n] 2] |] 2]
+    }
+    return $result
+}
+
+test summary-verdict-1 {pass, open with a pending miss, and fail with one that is not, in either order} -body {
+    verdicts {}
+} -cleanup {
+    file delete -force $scratch
+} -result {{ pass } { open } { fail } { fail }}
 
 # BROKEN REPORTS
 test summary-broken-1 {no between item at the corner fails} -body {

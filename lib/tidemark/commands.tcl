@@ -497,9 +497,16 @@ proc tidemark::CornersReport {table} {
     set costs {}
     dict for {corner settings} [dict get $table corners] {
         lappend summaries [report::corner_summary $path $corner [dict get $settings unlike_kit]]
-        lappend costs [report::corner_cost $corner [dict get $table cells]]
+
+        # A cell whose grid leaves it out at the corner has no tables.
+        set kit [liberty::parse [kit_file liberty $corner]]
+        set cells [lmap cell [dict get $table cells] {
+            if {[dict exists [tables::grid $cell $kit $corner] left_out]} continue
+            set cell
+        }]
+        lappend costs [report::corner_cost $corner $cells]
     }
-    set text "# Every corner\n\nMade by 'bin/tidemark corners --report' from 'make all' at commit [CommitId]"
+    set text "# Every corner\n\nMade by 'bin/tidemark corners --report' at commit [CommitId] after 'make all'"
     append text ", reading signoff's report of signoff/tide-mark-full.toml ([file tail $path], verdict [report::verdict $path])"
     append text " and each cell's tables at each corner.\n\n"
     append text [report::corners_text $summaries $costs]\n

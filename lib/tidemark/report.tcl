@@ -653,7 +653,8 @@ proc tidemark::report::corner_summary {path corner {unlike {}}} {
                 if {[dict exists $item text]} {
                     set words [dict get $item text]
                 }
-                dict lappend result misses [list $check $name $status $words]
+                set open [dict exists $item pending]
+                dict lappend result misses [list $check $name $status $words $open]
             }
         }
     }
@@ -721,7 +722,15 @@ proc tidemark::report::corners_text {summaries costs} {
     set misses {}
     foreach summary $summaries cost $costs {
         set corner [dict get $summary corner]
-        set verdict [expr {[llength [dict get $summary misses]] ? "fail" : "pass"}]
+        # A corner whose every miss stands on the pending list is open.
+        set verdict pass
+        foreach miss [dict get $summary misses] {
+            if {![lindex $miss 4]} {
+                set verdict fail
+                break
+            }
+            set verdict open
+        }
         set median "not judged, unlike the kit"
         if {[dict exists $summary median]} {
             set median [format "%.2f%%" [dict get $summary median]]
@@ -735,8 +744,8 @@ proc tidemark::report::corners_text {summaries costs} {
         lappend lines "| $corner | $verdict | $median | [join $cells { | }] | [dict get $summary items]\
             | [lindex $cost 0] | [format %.0f [lindex $cost 1]] |"
         foreach miss [dict get $summary misses] {
-            lassign $miss check name status words
-            lappend misses "- $corner, $check: $name $status. $words"
+            lassign $miss check name status words open
+            lappend misses "- $corner, $check: $name $status[expr {$open ? ", on the pending list" : ""}]. $words"
         }
     }
     lappend lines ""
