@@ -43,4 +43,14 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 ## Sign-off
 
-`signoff run signoff/tide-mark.toml` judges the libraries that CI has just built. Only a run whose last line is `SIGNOFF PASS` is signed off. CI builds and checks all eight cells at typ_1p20V_25C on every landing, which took 5 minutes on 8 cores and 15 minutes on 2 here (`reports/step3_typ_1p20V_25C.md`). No other corner is checked yet, and `signoff/pending` lists every step, cell, corner and fault that is not built or not met yet, with its reason.
+`signoff run` judges the libraries that were just built, and only a run whose last line is `SIGNOFF PASS` is signed off. A run whose every failure stands in `signoff/pending` ends `SIGNOFF OPEN`.
+
+| Build | Corners and cells | Configuration |
+|---|---|---|
+| CI, every landing (`make test`) | all eight cells at typ_1p20V_25C and typ_1p20V_125C | `signoff/tide-mark.toml` |
+| CI, every landing (`make test`) | `sg13g2_xor2_1`, `sg13g2_nand3b_1`, `sg13g2_buf_8` and `sg13g2_inv_1` at slow_1p08V_125C and fast_1p65V_m40C | `signoff/tide-mark-extremes.toml` |
+| `make -j N all` | all eight cells at all seven corners | `signoff/tide-mark-full.toml` |
+
+`sg13g2_ebufn_2` is left out of five corners' libraries and stands in `signoff/pending` with its measured error. At four of them signoff enables the driver about 2 ns after disabling it, and its enable delay misses our tables, which start from the settled released state. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. CI's `tide-mark.toml` therefore ends `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`.
+
+CI took TIME_CI on 8 cores here (CI_COMMIT). Its tables took CPU_CI s of CPU, so a 2-core machine needs about TWO_CORE minutes, and the ageing steps' fits, direct aged runs and aged leakage are estimated at another 6 minutes there (`reports/corners.md`). `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine, and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
