@@ -260,8 +260,8 @@ Before the corner work was built, its plan went to one reviewer, given only the 
    * - 4
      - A cell whose tables miss signoff's bound at one corner still has a ``tables.dict``, so the library step keeps it, and the only way out would be to drop the whole corner.
      - medium
-     - Not built. A cell is left out of a corner's library today by the grid file's ``left_out`` or by a failed run. No cell missed at any corner in ``make all`` (``reports/corners.md``), so no exclusion list was needed yet.
-     - ``reports/corners.md``.
+     - A list by corner, ``left_out`` in ``config/corners.tcl``, names each cell left out of a corner's library with its reason, and the library step leaves those cells out without failing, as it does a cell whose grid leaves it out. ``make all`` needed it: ``sg13g2_ebufn_2`` missed signoff's enable items at four corners (method notes, three-state arcs) and stands in ``signoff/pending`` at each.
+     - ``store-library-step-5`` and ``-6`` in ``tests/store.test``, ``cli-tables-3`` in ``tests/cli.test``, and ``reports/corners.md``.
    * - 5
      - At another corner a cell keeps the typical grid with a centre 4.9% off, which leaves 0.1% of signoff's bound, where the typical corner would have refined it toward 2.5% or 1 ps.
      - medium

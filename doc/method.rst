@@ -69,7 +69,7 @@ We chose the current measure because the candidate before it, a 10% move of Z fr
 
 Signoff re-simulates the enable tables and lists ``three_state_disable`` among the entry types it does not simulate, and its reference table leaves the disable tables out. Our own check stands for them. ``threestate-disable-1`` in ``tests/threestate.test`` runs the product's disable at 0.3294 ns and 2.5074 ns for A = 0 and A = 1 against ``tests/cases/disable_ebufn_2.sp``, a deck written apart that holds Z through 100 ohm, reads the current as the drop across that resistor, takes the 50% time of TE_B from its literal ramp and runs with ngspice's default integration. The two must agree within 5% or 2 ps. The rise and fall delays differ by more than 60 ps at both slews, so a swapped edge or a factor of 2 fails.
 
-Signoff's enable decks take their DC point with Z floating and pull Z to the other rail for about 1.5 ns before the edge. net2 relaxes over tens of nanoseconds, so the enable delay depends on how long Z was held. The reviewer's runs of a deck built that way gave enable delays up to 18% shorter than ours at slow TE_B and light load (88.5 ps against 75.1 ps at 1.263 ns and 0.0055 pF). Our DC start is the slower of the two at every such point. Signoff's verdict on the points it re-simulates is given in the step 3 report.
+Signoff's enable decks start with the driver enabled, disable it, pull Z to the other rail for about 1.5 ns and enable it again about 2 ns after the disable edge. The internal nodes of ``sg13g2_ebufn_2`` have not settled by then, so signoff's enable delay is that of a recently driven output, while ours, from the DC point with Z held, is that of an output released long ago. ``tests/cases/enable_history_ebufn_2.sp`` runs that history at typ_1p20V_125C (A = 1, 0.3294 ns, 2.687 fF) and gives 53.34 ps when the enable comes 2 ns after the disable and 56.03 ps after 40 ns, where our table gives 56.17 ps and signoff read 52.83 ps. At fast_1p32V_m40C the same deck gave 13.56 ps after 2 ns and 15.92 ps after 40 ns against our 18.66 ps, since the nodes settle more slowly at -40 C. The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. ``threestate-history-1`` in ``tests/threestate.test`` is our own check at typ_1p20V_125C. Which history the tables should follow is open: ours is the settled state, and the other is the one signoff judges.
 
 ``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 3e-13`` for 0.3 pF), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
 
