@@ -339,6 +339,17 @@ proc tidemark::report::json_package {} {
     }
 }
 
+# signoff's report.json as nested dicts
+proc tidemark::report::load_json {path} {
+    json_package
+    set text [tidemark::read_file $path]
+    try {
+        return [json::json2dict $text]
+    } on error {message} {
+        tidemark::fail "$path: garbled JSON: $message"
+    }
+}
+
 # A value from nested JSON objects, or a failure naming the file and the keys
 proc tidemark::report::member {path value args} {
     if {![dict exists $value {*}$args]} {
@@ -351,13 +362,7 @@ proc tidemark::report::member {path value args} {
 # arcs check's notes (notes) and, per timing type of the library, its
 # classes and those that have items (types).
 proc tidemark::report::signoff_items {path libraryPath corner} {
-    json_package
-    set text [tidemark::read_file $path]
-    try {
-        set report [json::json2dict $text]
-    } on error {message} {
-        tidemark::fail "$path: garbled JSON: $message"
-    }
+    set report [load_json $path]
     set items [member $path $report checks arcs items]
     if {[llength $items] == 0} {
         tidemark::fail "$path: the arcs check has no items"
@@ -632,16 +637,10 @@ proc tidemark::report::plot {gnuplot reference measured folder corner} {
 # One corner's figures from a signoff report.json: every item of any check
 # that names the corner and did not pass, the reference median, and the worst
 # grid and between arcs item by error over bound. A corner with no arcs item,
-# a corner like the kit with no median,
-# or with no grid or between delay or slew item, fails.
+# with no grid or between delay or slew item, or like the kit and without a
+# median, fails.
 proc tidemark::report::corner_summary {path corner {unlike {}}} {
-    json_package
-    set text [tidemark::read_file $path]
-    try {
-        set report [json::json2dict $text]
-    } on error {message} {
-        tidemark::fail "$path: garbled JSON: $message"
-    }
+    set report [load_json $path]
     set result [dict create corner $corner misses {} items 0]
     dict for {check entry} [member $path $report checks] {
         foreach item [member $path $entry items] {
@@ -690,13 +689,7 @@ proc tidemark::report::corner_summary {path corner {unlike {}}} {
 }
 
 proc tidemark::report::verdict {path} {
-    json_package
-    try {
-        set report [json::json2dict [tidemark::read_file $path]]
-    } on error {message} {
-        tidemark::fail "$path: garbled JSON: $message"
-    }
-    return [member $path $report verdict]
+    return [member $path [load_json $path] verdict]
 }
 
 # Transients and CPU seconds of a corner's tables, summed over its cells
