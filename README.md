@@ -53,4 +53,4 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 `sg13g2_ebufn_2` is left out of five corners' libraries and stands in `signoff/pending` with its measured error. At four of them signoff enables the driver about 2 ns after disabling it, and its enable delay misses our tables, which start from the settled released state. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. CI's `tide-mark.toml` therefore ends `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`.
 
-CI took TIME_CI on 8 cores here (CI_COMMIT). Its tables took CPU_CI s of CPU, so a 2-core machine needs about TWO_CORE minutes, and the ageing steps' fits, direct aged runs and aged leakage are estimated at another 6 minutes there (`reports/corners.md`). `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine, and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
+CI took 467 s on 8 cores here (clean clone at commit 6827615, empty HOME). Its tables took 2789 s of CPU, so a 2-core machine needs about 26 minutes for the whole run. The ageing steps' fits, direct aged runs, aged leakage, Vth sweeps and the signoff of four aged libraries are estimated at about 800 s of CPU, another 7 minutes there. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine, and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
