@@ -24,7 +24,7 @@ set cells {
 # One entry per signoff configuration (signoff/NAME.toml), which CI builds and
 # judges whole. The slow and fast corners take four cells, sized by
 # transients so that CI with the ageing runs fits 36 minutes on two cores
-# (reports/corners.md).
+# (README, sign-off).
 set ci_sample {
     tide-mark {
         corners {typ_1p20V_25C typ_1p20V_125C}
