@@ -1,0 +1,158 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+source [file join $here support.tcl]
+
+# SET-UP
+# The case in tests/cases/aged_arc_nand3b_1.tcl, with the cell's netlist and
+# DC states at the case's corner in a scratch build.
+set scratch [scratch aged]
+file delete -force $scratch
+set ::env(TIDEMARK_BUILD) $scratch
+set case [dict create]
+apply {{path} {
+    set interp [interp create -safe]
+    $interp invokehidden source $path
+    foreach name [$interp eval {info vars}] {
+        dict set ::case $name [$interp eval [list set $name]]
+    }
+    interp delete $interp
+}} [file join $here cases aged_arc_nand3b_1.tcl]
+proc case {key} {
+    return [dict get $::case $key]
+}
+
+set corner [tidemark::corner [case corner]]
+set vdd [dict get $corner vdd]
+set netlist [tidemark::cdl::load [case cell]]
+set freshPath [tidemark::store::write spice [case cell] [case corner] fresh [tidemark::cdl::spice_text $netlist]]
+set states [dict get [tidemark::function::run $netlist [case corner] fresh $freshPath] states]
+set header [tidemark::tables::library_header [tidemark::liberty::parse [tidemark::kit_file liberty [case corner]]] $corner]
+
+# CLOSED FORM OF OUR OWN
+# Constants written here, apart from the product's.
+set boltzmann 8.617333262e-5
+set activation 0.49
+set year 31557600.0
+proc own_ct {} {
+    set kelvin [expr {[case temperature] + 273.15}]
+    return [expr {exp(-$::activation / ($::boltzmann * $kelvin)) / [dict get [case parameters] T0]
+        * [case years] * $::year}]
+}
+proc own_shift {type duty {exponent 0.16666666666666666}} {
+    if {$duty == 0} {
+        return 0.0
+    }
+    set amplitude [dict get [case parameters] [expr {$type eq "pmos" ? "A_nbti" : "A_pbti"}]]
+    return [expr {$amplitude * pow([own_ct], $exponent)
+        * exp(-[dict get [case parameters] R] * (1.0 - $duty) / $duty)}]
+}
+
+# The B to Y rise of the deck written apart, with the given shift per device
+# in volts (positive weakens), in ps.
+proc written_rise {name shifts} {
+    set text [tidemark::read_file [file join $::here cases aged_arc_nand3b_1.sp]]
+    dict for {device volts} $shifts {
+        set text [string map [list @$device@ [format %.6g $volts]] $text]
+    }
+    set dir [file join $::scratch $name]
+    tidemark::spice::prepare $dir $text
+    foreach record [tidemark::spice::records [tidemark::spice::run $dir]] {
+        if {[lindex $record 0] eq "rise"} {
+            return [expr {[tidemark::spice::number [lindex $record 1]] * 1e12}]
+        }
+    }
+    error "$dir: no rise"
+}
+
+proc labelled_shifts {column {exponent 0.16666666666666666} {sign 1.0}} {
+    set result {}
+    dict for {device entry} [case stressed] {
+        set type [lindex $entry 0]
+        dict set result $device [expr {$sign * [own_shift $type [dict get [case duties] $device $column] $exponent]}]
+    }
+    return $result
+}
+
+proc within {value check} {
+    expr {abs($value - $check) <= max(0.05 * abs($check), 2.0)}
+}
+
+proc tolerance {value} {
+    expr {max(0.05 * abs($value), 2.0)}
+}
+
+# The product's path: stress map, shift, aged netlist and one direct run of
+# the arc at the case's grid point, in ps.
+proc product_rise {} {
+    set probabilities [tidemark::stress::probabilities $::netlist {} [case probabilities]]
+    set map [tidemark::stress::map $::netlist $::states $::vdd $probabilities]
+    set shifts {}
+    dict for {device entry} $map {
+        dict set shifts $device [tidemark::bti::shift [case parameters] [dict get $entry type] \
+            [dict get $entry duty] [case years] [case temperature]]
+    }
+    set path [tidemark::store::write spice [case cell] [case corner] case [tidemark::bti::aged_spice $::netlist $shifts]]
+    set arcs [tidemark::arcs::discover $::netlist [tidemark::switch::truth $::netlist]]
+    set only [lmap arc [dict get $arcs arcs] {
+        if {[dict get $arc related_pin] ne [case related]} continue
+        set arc
+    }]
+    set job [dict create tag aged netlist $::netlist path [file normalize $path] \
+        arcs [dict replace $arcs arcs $only] grid [list index_1 [case slew] index_2 [case load]]]
+    set outcome [dict get [tidemark::tables::simulate [list $job] [tidemark::corner [case corner] case] $::header] aged]
+    if {[dict exists $outcome failed]} {
+        error [dict get $outcome failed]
+    }
+    set key [list [case pin] [case related] [case side] combinational]
+    return [expr {[lindex [dict get $outcome states $key tables cell_rise] 0 0] * 1e3}]
+}
+
+# STRESS MAP AGAINST THE LABELLED ONE
+test aged-map-1 {the product's stressed states and duties equal the case's labelled map} -body {
+    set probabilities [tidemark::stress::probabilities $netlist {} [case probabilities]]
+    set map [tidemark::stress::map $netlist $states $vdd $probabilities]
+    set result {}
+    dict for {device entry} [case stressed] {
+        lassign $entry type labelled
+        set found [lsort [lmap point [dict get $map $device stressed] {dict values [lindex $point 0]}]]
+        lappend result [list $device [expr {$type eq [dict get $map $device type]}] \
+            [expr {$found eq [lsort $labelled]}] \
+            [expr {abs([dict get $map $device duty] - [dict get [case duties] $device correct]) < 1e-9}]]
+    }
+    set result
+} -result {{P0 1 1 1} {P1 1 1 1} {P2 1 1 1} {P3 1 1 1} {N0 1 1 1} {N1 1 1 1} {N2 1 1 1} {N3 1 1 1}}
+
+# THE CASE ITSELF
+# C.t must be at least 1e4, the aged rise of the written deck must move more
+# than three tolerances from the fresh one, and the product must land within
+# one tolerance of the written deck.
+test aged-case-1 {the product's aged B to Y rise of nand3b_1 matches the deck written apart} -body {
+    set fresh [written_rise fresh [dict map {device entry} [case stressed] {expr {0.0}}]]
+    set expected [written_rise expected [labelled_shifts correct]]
+    set ours [product_rise]
+    list [expr {[own_ct] >= 1e4}] [expr {abs($expected - $fresh) > 3.0 * [tolerance $expected]}] \
+        [within $ours $expected] [format "fresh %.1f ps, expected %.1f ps, product %.1f ps" $fresh $expected $ours]
+} -match glob -result {1 1 1 *}
+
+# THE THREE FAULTS IN CLOSED FORM
+# Each fault's shifts, from the labelled map and our own closed form, move
+# the written deck's rise more than three tolerances from the expected one:
+# the inverted predicate through P2's duty of 0.1, the exponent of 1/4
+# through (C.t)^(1/12), and the wrong sign by strengthening every device.
+test aged-faults-1 {each planted fault moves the case's value by more than three tolerances} -body {
+    set expected [written_rise expected [labelled_shifts correct]]
+    set moved {}
+    foreach {name shifts} [list inverted [labelled_shifts inverted] exponent [labelled_shifts exponent 0.25] \
+            sign [labelled_shifts sign 0.16666666666666666 -1.0]] {
+        set value [written_rise $name $shifts]
+        lappend moved $name [expr {abs($value - $expected) > 3.0 * [tolerance $expected]}]
+    }
+    list [expr {pow([own_ct], 1.0 / 12) > 2.0}] $moved
+} -result {1 {inverted 1 exponent 1 sign 1}}
+
+unset ::env(TIDEMARK_BUILD)
+file delete -force $scratch
+cleanupTests
