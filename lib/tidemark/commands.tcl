@@ -98,6 +98,128 @@ proc tidemark::arcs_cmd {options} {
     return [expr {[llength $mismatches] > 0}]
 }
 
+# STEP 4 STRESS MAP
+# Reads step 1's fresh operating points. --probability PIN=VALUE sets the
+# input of that name in every cell given that has it, over config/bti.tcl.
+# The report names the command line that made it.
+proc tidemark::stress_cmd {options} {
+    set corner [dict get $options corner]
+    set parameters [bti::parameters]
+    set overrides [ProbabilityOptions $options]
+    set used {}
+    set lines {}
+    foreach cell [dict get $options cells] {
+        file delete [store::path stress $cell $corner fresh]
+    }
+    foreach cell [dict get $options cells] {
+        set netlist [store::read netlist $cell $corner fresh]
+        set states [store::read states $cell $corner fresh]
+        set mine [dict filter $overrides script {pin value} {expr {$pin in [dict get $netlist inputs]}}]
+        lappend used {*}[dict keys $mine]
+        set probabilities [stress::probabilities $netlist [dict get $parameters input_probability] $mine]
+        set devices [stress::map $netlist [dict get $states states] [dict get $states vdd] $probabilities]
+        store::write stress $cell $corner fresh [dict create cell $cell corner $corner \
+            vdd [dict get $states vdd] probabilities $probabilities devices $devices]
+        lappend lines "$cell: inputs high with probability [join [lmap {pin p} $probabilities {string cat $pin = $p}]]"
+        lappend lines {*}[stress::device_lines $cell $devices] ""
+    }
+    foreach pin [dict keys $overrides] {
+        if {$pin ni $used} {
+            fail "--probability $pin: no cell given has an input $pin"
+        }
+    }
+    puts -nonewline [join $lines \n]
+
+    set command [concat bin/tidemark stress --corner $corner \
+        {*}[lmap {pin value} $overrides {list --probability $pin=$value}] {*}[dict get $options cells]]
+    set text "Stress map at $corner, made by '[join $command]' at commit [CommitId].\n\n"
+    append text [BtiAssumptions $parameters]\n\n
+    append text "Duty is the probability that a device is under BTI bias (PMOS Vs - Vg >= VDD/2,\n"
+    append text "NMOS Vg - Vs >= VDD/2). A state written 'held at 0' or 'held at 1' is a\n"
+    append text "released state of a three-state output at one of its held points, counted\n"
+    append text "at half the state's weight.\n\n"
+    append text [join $lines \n]
+    write_file [file join $::tidemark::home reports stress_$corner.txt] $text
+    return 0
+}
+
+proc tidemark::ProbabilityOptions {options} {
+    set overrides {}
+    if {![dict exists $options probability]} {
+        return $overrides
+    }
+    foreach word [dict get $options probability] {
+        if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $word -> pin value]} {
+            fail "--probability '$word' is not PIN=VALUE"
+        }
+        if {![Decimal $value] || $value < 0 || $value > 1} {
+            fail "--probability $pin: '$value' is not a number from 0 to 1"
+        }
+        dict set overrides $pin $value
+    }
+    return $overrides
+}
+
+proc tidemark::BtiAssumptions {parameters} {
+    set text "A_nbti = [dict get $parameters A_nbti] V, A_pbti = [dict get $parameters A_pbti] V,\n"
+    append text "T0 = [dict get $parameters T0] s and R = [dict get $parameters R] are assumed values\n"
+    append text "(config/bti.tcl), because the kit carries no ageing data."
+    return $text
+}
+
+# STEP 5 THRESHOLD SHIFT
+# Reads each cell's fresh stress map and writes, per age, the shift record
+# and the aged netlist under the variant of that age (10y). The temperature
+# is the corner's.
+proc tidemark::age_cmd {options} {
+    set cornerName [dict get $options corner]
+    set celsius [dict get [tidemark::corner $cornerName] temp]
+    set ages [dict get $options years]
+    if {[llength $ages] == 0} {
+        fail "no age given (--years)"
+    }
+    set variants [lmap years $ages {bti::variant $years}]
+    set parameters [bti::parameters]
+    set extrapolated [bti::extrapolated $celsius]
+    set model [dict create n $bti::n Ea $bti::Ea k $bti::k year $bti::year]
+    set lines [list [BtiAssumptions $parameters]]
+    if {$extrapolated} {
+        lappend lines "$cornerName: $celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
+    }
+    foreach cell [dict get $options cells] {
+        foreach variant $variants {
+            file delete [store::path shift $cell $cornerName $variant] [store::path spice $cell $cornerName $variant]
+        }
+    }
+    foreach cell [dict get $options cells] {
+        set netlist [store::read netlist $cell $cornerName fresh]
+        set stress [store::read stress $cell $cornerName fresh]
+        foreach years $ages variant $variants {
+            set devices {}
+            set shifts {}
+            dict for {name device} [dict get $stress devices] {
+                set volts [bti::shift $parameters [dict get $device type] [dict get $device duty] $years $celsius]
+                dict set devices $name [dict create type [dict get $device type] \
+                    duty [dict get $device duty] shift $volts]
+                dict set shifts $name $volts
+            }
+            store::write shift $cell $cornerName $variant [dict create cell $cell corner $cornerName \
+                age $years temperature $celsius parameters [dict remove $parameters input_probability] \
+                model $model extrapolated $extrapolated probabilities [dict get $stress probabilities] \
+                devices $devices]
+            set path [store::write spice $cell $cornerName $variant [bti::aged_spice $netlist $shifts]]
+            lappend lines "$cell $variant: $path"
+            foreach name [lsort -dictionary [dict keys $devices]] {
+                set device [dict get $devices $name]
+                lappend lines [format "  %-4s %s duty %.6g shift %.3f mV" $name [dict get $device type] \
+                    [dict get $device duty] [expr {1000.0 * [dict get $device shift]}]]
+            }
+        }
+    }
+    puts [join $lines \n]
+    return 0
+}
+
 # Netlist, written netlist and arcs of one cell, as a tables job takes them
 proc tidemark::JobInputs {cell corner variant} {
     return [dict create netlist [store::read netlist $cell $corner $variant] \
