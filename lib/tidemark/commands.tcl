@@ -192,8 +192,8 @@ proc tidemark::age_cmd {options} {
         }
     }
     foreach cell [dict get $options cells] {
-        set netlist [store::read netlist $cell $cornerName fresh]
         set stress [store::read stress $cell $cornerName fresh]
+        set netlist [store::read netlist $cell $cornerName fresh]
         foreach years $ages variant $variants {
             set devices {}
             set shifts {}

@@ -1,0 +1,154 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require tidemark
+
+source [file join $here support.tcl]
+set scratch [scratch stress]
+file delete -force $scratch
+set env(TIDEMARK_BUILD) $scratch
+
+# Step 1 of one cell at typ_1p20V_25C, the real function run, once per cell
+proc step1 {cell} {
+    if {![file exists [tidemark::store::path states $cell typ_1p20V_25C fresh]]} {
+        set netlist [tidemark::cdl::load $cell]
+        tidemark::store::write netlist $cell typ_1p20V_25C fresh $netlist
+        set path [tidemark::store::write spice $cell typ_1p20V_25C fresh [tidemark::cdl::spice_text $netlist]]
+        tidemark::function::run $netlist typ_1p20V_25C fresh $path
+    }
+    return [list [tidemark::store::read netlist $cell typ_1p20V_25C fresh] \
+        [tidemark::store::read states $cell typ_1p20V_25C fresh]]
+}
+
+proc stress_map {cell {overrides {}}} {
+    lassign [step1 $cell] netlist states
+    set probabilities [tidemark::stress::probabilities $netlist {} $overrides]
+    return [tidemark::stress::map $netlist [dict get $states states] [dict get $states vdd] $probabilities]
+}
+
+# PREDICATE
+# VDD 1.2 V puts the limit at 0.6 V. The source is the higher diffusion of
+# the PMOS and the lower one of the NMOS, so each case also swaps d and s.
+test stress-predicate-1 {PMOS just past and just short of VDD/2, source on either side} -body {
+    set pmos {type pmos d X g G s VDD}
+    set swapped {type pmos d VDD g G s X}
+    lmap {device gate} [list $pmos 0.5999 $pmos 0.6001 $swapped 0.5999 $swapped 0.6001] {
+        tidemark::stress::stressed $device [dict create VDD 1.2 X 0.3 G $gate] 1.2
+    }
+} -result {1 0 1 0}
+
+test stress-predicate-2 {NMOS just past and just short of VDD/2, source on either side} -body {
+    set nmos {type nmos d X g G s VSS}
+    set swapped {type nmos d VSS g G s X}
+    lmap {device gate} [list $nmos 0.6001 $nmos 0.5999 $swapped 0.6001 $swapped 0.5999] {
+        tidemark::stress::stressed $device [dict create VSS 0.0 X 0.9 G $gate] 1.2
+    }
+} -result {1 0 1 0}
+
+test stress-predicate-3 {a stack node takes the source, not the rail} -body {
+    list [tidemark::stress::stressed {type nmos d Y g G s n1} {Y 1.2 G 1.2 n1 0.61} 1.2] \
+        [tidemark::stress::stressed {type nmos d Y g G s n1} {Y 1.2 G 1.2 n1 0.59} 1.2]
+} -result {0 1}
+
+test stress-predicate-4 {a net without a voltage fails} -body {
+    tidemark::stress::stressed {type pmos d Y g G s VDD} {VDD 1.2 Y 0.0} 1.2
+} -returnCodes error -result {net G has no voltage in the operating point}
+
+# PROBABILITIES
+test stress-probability-1 {defaults, then config/bti.tcl, then the option} -body {
+    set netlist [tidemark::cdl::load sg13g2_nand3b_1]
+    list [tidemark::stress::probabilities $netlist {}] \
+        [tidemark::stress::probabilities $netlist {sg13g2_nand3b_1 {B 0.25} sg13g2_inv_1 {A 0.1}} {C 0.75}] \
+        [tidemark::stress::probabilities $netlist {sg13g2_nand3b_1 {B 0.25}} {B 0.75}]
+} -result {{A_N 0.5 B 0.5 C 0.5} {A_N 0.5 B 0.25 C 0.75} {A_N 0.5 B 0.75 C 0.5}}
+
+test stress-probability-2 {a pin that is not an input fails} -body {
+    tidemark::stress::probabilities [tidemark::cdl::load sg13g2_nand3b_1] {sg13g2_nand3b_1 {Y 0.2}}
+} -returnCodes error -result {sg13g2_nand3b_1: config/bti.tcl gives a probability for Y, which is not an input (A_N, B, C)}
+
+test stress-probability-3 {a probability just past 1 or garbled fails} -body {
+    set netlist [tidemark::cdl::load sg13g2_inv_1]
+    list [catch {tidemark::stress::probabilities $netlist {} {A 1.0001}} one] $one \
+        [catch {tidemark::stress::probabilities $netlist {} {A half}} two] $two
+} -result {1 {sg13g2_inv_1: option gives A the probability '1.0001', not a number from 0 to 1} 1 {sg13g2_inv_1: option gives A the probability 'half', not a number from 0 to 1}}
+
+# EBUFN_2
+# N2 and P3 drive Z, both gated by net1 (the inverse of A). N2 is stressed
+# with A = 0 and Z driven low (1/4) and, with TE_B = 1, only at the point
+# held at 0 (1/8). P3 likewise with A = 1, at the point held at 1. Untied,
+# Z floats near 0.631 V with A = 0, which leaves N2 just short of the limit.
+test stress-ebufn-1 {MN2 and MP3 of ebufn_2 at a duty of exactly 0.375} -body {
+    set devices [stress_map sg13g2_ebufn_2]
+    list [dict get $devices N2 duty] [dict get $devices P3 duty] \
+        [lmap entry [dict get $devices N2 stressed] {tidemark::stress::point_text $entry}] \
+        [lmap entry [dict get $devices P3 stressed] {tidemark::stress::point_text $entry}]
+} -result {0.375 0.375 {{A=0 TE_B=0} {A=0 TE_B=1 held at 0}} {{A=1 TE_B=0} {A=1 TE_B=1 held at 1}}}
+
+test stress-ebufn-2 {the untied point of A = 0, TE_B = 1 floats Z and leaves N2 unstressed} -body {
+    lassign [step1 sg13g2_ebufn_2] netlist states
+    set untied [dict get $states states {0 1} untied nets]
+    list [format %.2f [dict get $untied Z]] \
+        [tidemark::stress::stressed [dict get $netlist devices N2] $untied [dict get $states vdd]]
+} -result {0.63 0}
+
+# NAND3B_1
+# N2 is gated by B and sits between N1 (gated by net1, the inverse of A_N)
+# above and N3 (gated by C) below. With B = 1 its source is low when C = 1,
+# or when A_N = 1 turns N1 off and the stack floats low (0.22 V). With
+# A_N = 0 and C = 0, N1 pulls the stack up to about 1 V. Its stressed states
+# are therefore (A_N B C) = 011, 110 and 111.
+proc nand3b_expected {pAN pB pC} {
+    set total 0.0
+    foreach {aN b c} {0 1 1 1 1 0 1 1 1} {
+        set weight 1.0
+        foreach value [list $aN $b $c] p [list $pAN $pB $pC] {
+            set weight [expr {$weight * ($value ? $p : 1.0 - $p)}]
+        }
+        set total [expr {$total + $weight}]
+    }
+    return $total
+}
+
+test stress-nand3b-1 {MN2 of nand3b_1 by hand, p(A_N) = 0.9 and p(B) = 0.1, and swapped} -body {
+    set one [dict get [stress_map sg13g2_nand3b_1 {A_N 0.9 B 0.1}] N2]
+    set two [dict get [stress_map sg13g2_nand3b_1 {A_N 0.1 B 0.9}] N2]
+    list [lmap entry [dict get $one stressed] {tidemark::stress::point_text $entry}] \
+        [expr {abs([dict get $one duty] - [nand3b_expected 0.9 0.1 0.5]) < 1e-12}] \
+        [expr {abs([dict get $two duty] - [nand3b_expected 0.1 0.9 0.5]) < 1e-12}] \
+        [format "%.3f %.3f" [dict get $one duty] [dict get $two duty]]
+} -result {{{A_N=0 B=1 C=1} {A_N=1 B=1 C=0} {A_N=1 B=1 C=1}} 1 1 {0.095 0.495}}
+
+# AGE COMMAND
+# inv_1 with A always high: the NMOS is stressed always and the PMOS never,
+# so the netlist gets one source, and the PMOS keeps its kit line.
+test stress-age-1 {age writes the shift record and an aged netlist with one source} -body {
+    set devices [stress_map sg13g2_inv_1 {A 1}]
+    tidemark::store::write stress sg13g2_inv_1 typ_1p20V_25C fresh \
+        [dict create cell sg13g2_inv_1 corner typ_1p20V_25C vdd 1.2 probabilities {A 1.0} devices $devices]
+    lassign [run_tidemark age --corner typ_1p20V_25C --years 10 sg13g2_inv_1] code output
+    set record [tidemark::store::read shift sg13g2_inv_1 typ_1p20V_25C 10y]
+    set text [tidemark::read_file [tidemark::store::read spice sg13g2_inv_1 typ_1p20V_25C 10y]]
+    set static [tidemark::bti::shift [tidemark::bti::parameters] nmos 1 10 25]
+    list $code [dict get $record age] [dict get $record temperature] [dict get $record extrapolated] \
+        [dict get $record devices P0 shift] [expr {[dict get $record devices N0 shift] == $static}] \
+        [regexp -all {VBTI_} $text] [regexp -line {^XP0 Y A VDD VDD } $text] \
+        [regexp -line "^VBTI_N0 bti_N0 A dc [format %.6g [expr {-$static}]]\$" $text] \
+        [file tail [file dirname [tidemark::store::path spice sg13g2_inv_1 typ_1p20V_25C 10y]]]
+} -result {0 10 25 0 0.0 1 1 1 1 typ_1p20V_25C_10y}
+
+test stress-age-2 {age without a stress map fails naming the file} -body {
+    run_tidemark age --corner typ_1p20V_25C --years 1 sg13g2_buf_8
+} -match glob -result {1 {tidemark age: file */sg13g2_buf_8/typ_1p20V_25C/fresh/stress.dict is missing}}
+
+test stress-age-3 {a negative age fails} -body {
+    run_tidemark age --corner typ_1p20V_25C --years -1 sg13g2_inv_1
+} -result {1 {tidemark age: age -1 years is negative}}
+
+test stress-age-4 {age without --years fails} -body {
+    run_tidemark age --corner typ_1p20V_25C sg13g2_inv_1
+} -result {1 {tidemark age: no age given (--years)}}
+
+unset env(TIDEMARK_BUILD)
+file delete -force $scratch
+cleanupTests
