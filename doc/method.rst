@@ -101,6 +101,51 @@ A cell that still misses 5% or 2 ps at a centre gets further passes. Each adds o
 
 The grids were refined at typ_1p20V_25C and serve every corner unless that corner's own run says otherwise. ``make grids CORNER=X`` simulates the committed typical grid and every centre at X. A cell whose centres all lie within 5% or 2 ps of bilinear interpolation keeps the typical grid at X, and the grid report says so. Any other cell is refined at X by the same passes, starting from the typical grid and counting the added points from it, and its grid goes to ``config/grids/X/CELL.tcl``, whose first line names the corner that made it. The tables step at X takes that file where it exists. The keep rule is signoff's bound and not the refinement's 2.5% or 1 ps target, which most cells miss somewhere even at the corner where they were refined. signoff's arcs items at every corner, judged in ``make all``, remain the verdict on whether a grid is fine enough.
 
+Stress and threshold shift
+--------------------------
+
+The stress map reuses step 1's operating points, and no new simulation is run. A device's gate and source voltages in each input state come from that state's untied point, stack nodes included. The source is the diffusion terminal at the higher potential for a PMOS and at the lower one for an NMOS.
+
+* A PMOS is under NBTI bias when Vs - Vg >= VDD/2.
+* An NMOS is under PBTI bias when Vg - Vs >= VDD/2.
+
+A released state of a three-state output uses its two held points instead, each at half the state's weight, because the untied output floats. In ``sg13g2_ebufn_2`` with A = 0 and TE_B = 1, Z and net4 float at 0.631 V at typ_1p20V_25C, which leaves N2 short of the limit, while the point held at 0 stresses it.
+
+Each input is high with probability 0.5 unless ``input_probability`` in ``config/bti.tcl`` or ``--probability PIN=VALUE`` gives another value. Inputs are taken as independent, so a state's weight is the product of its inputs' probabilities. A device's duty is the sum of the weights of the states in which it is stressed, with a held point counted at half. At the default probabilities N2 and P3 of ``sg13g2_ebufn_2`` get exactly 0.375 (``stress-ebufn-1``). ``bin/tidemark stress`` writes ``stress.dict`` per cell and corner and the report ``reports/stress_CORNER.txt``, which lists every device with its stressed states and duty.
+
+The shift follows the long-term reaction-diffusion form of "Scheduled Voltage Scaling for Increasing Lifetime in the Presence of NBTI", Section III.A, with H2 diffusion (n = 1/6) and Ea = 0.49 eV as stated there::
+
+    dVth = A (C t)^n exp(-R (1 - d) / d),   C = exp(-Ea / kT) / T0
+
+with k = 8.617333262e-5 eV/K, t the age in seconds (a year is 365.25 days) and T the corner's temperature in kelvin. The factor exp(-R (1 - d) / d) for a duty d is our form of the recovery term exp(-J K) in "Reactive Rejuvenation of CMOS Logic Paths Using Self-Activating Voltage Domains", Chapter One, Eq. 3, with K = (1 - d) / d for the duty and J = R. It gives the full static shift at d = 1 and falls to zero as d goes to zero. A duty of 0 and an age of 0 give exactly no shift. A negative age and a temperature at or below -273.15 C fail. A temperature outside -40 to 125 C is computed and flagged as an extrapolation in the shift record.
+
+The kit carries no ageing data, so A, T0 and R in ``config/bti.tcl`` are assumed values, and every report states them.
+
+=========  ==========  ============================================================
+Parameter  Value       Basis
+=========  ==========  ============================================================
+A_nbti     0.00096 V   assumed, a PMOS at d = 1 shifts 49.9 mV in 10 years at 125 C
+A_pbti     0.00032 V   assumed, a third of A_nbti
+T0         1e-8 s      assumed
+R          0.25        assumed, d = 0.5 keeps exp(-0.25) = 0.78 of the static shift
+=========  ==========  ============================================================
+
+A missing value, or one that is not a positive number, fails with its key named. The static shifts with these values are given below.
+
+==========  ========  =========  =========  ==========
+Device      1 y 25 C  10 y 25 C  1 y 125 C  10 y 125 C
+==========  ========  =========  =========  ==========
+PMOS (mV)   15.31     22.47      34.02      49.93
+NMOS (mV)   5.10      7.49       11.34      16.64
+==========  ========  =========  =========  ==========
+
+``bin/tidemark age --years Y`` writes, for each cell, a ``shift`` record and an aged netlist under the variant ``Yy`` (``10y``), so the netlist of ``typ_1p20V_25C`` at 10 years is ``build/netlists/typ_1p20V_25C_10y/CELL.sp``. The record holds the age, the temperature, the parameters, the model constants, the extrapolation flag, the input probabilities and each device's type, duty and shift. Each shifted device gets a DC source in series with its gate. The device line's gate net is replaced by ``bti_NAME``, and the source follows on the next line::
+
+    XP3 Z bti_P3 net2 VDD sg13_lv_pmos w=2.24u ...
+    VBTI_P3 bti_P3 net1 dc 0.0148154
+
+The value is the magnitude of the shift for a PMOS and its negative for an NMOS, in volts to six significant digits (``%.6g``), so the internal gate sits above the driving net for a PMOS and below it for an NMOS and both lose overdrive. A device with no shift keeps its kit line and gets no source.
+
 Failed runs
 -----------
 
@@ -121,13 +166,13 @@ Every file a step writes under ``build/`` is keyed by kind, cell, corner and var
 =======================================  ===============================================================
 Path under ``build/``                    Contents
 =======================================  ===============================================================
-``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs`` or ``tables``
+``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs``, ``tables``, ``stress`` or ``shift``
 ``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks and signoff include
 ``lib/LIBRARY.lib``                      the library, named ``tidemark_sg13g2_LIBRARY``
 ``runs/STEP/LIBRARY/...``                ngspice run folders of the states and tables steps
 =======================================  ===============================================================
 
-A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment because signoff includes the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kinds ``stress``, ``shift`` and ``fit`` are reserved for the ageing steps. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
+A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment because signoff includes the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kind ``fit`` is reserved for the aged delay step. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
 
 ``make all`` builds every corner and cell as independent targets (``cell/CORNER/CELL``), each running the netlist, function, arcs and tables steps for its cell, and one library target per corner (``lib/CORNER``) over that corner's cells. The corner list comes from ``bin/tidemark corners``, which reads ``config/corners.tcl``. Two cell targets never write the same file, so any number of them can run at once.
 
@@ -147,4 +192,4 @@ Below the table the report lists signoff's notes on the arcs check as given, and
 Not built yet
 -------------
 
-The other six corners, the stress map, threshold shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.
+The other six corners, the Vth extraction of the applied shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.
