@@ -16,6 +16,7 @@ apply {{path} {
     set interp [interp create -safe]
     $interp invokehidden source $path
     foreach name [$interp eval {info vars}] {
+        if {[$interp eval [list array exists $name]]} continue
         dict set ::case $name [$interp eval [list set $name]]
     }
     interp delete $interp
@@ -133,6 +134,7 @@ test aged-case-1 {the product's aged B to Y rise of nand3b_1 matches the deck wr
     set fresh [written_rise fresh [dict map {device entry} [case stressed] {expr {0.0}}]]
     set expected [written_rise expected [labelled_shifts correct]]
     set ours [product_rise]
+    puts [format "aged-case-1: C.t %.4g, fresh %.2f ps, expected %.2f ps, product %.2f ps" [own_ct] $fresh $expected $ours]
     list [expr {[own_ct] >= 1e4}] [expr {abs($expected - $fresh) > 3.0 * [tolerance $expected]}] \
         [within $ours $expected] [format "fresh %.1f ps, expected %.1f ps, product %.1f ps" $fresh $expected $ours]
 } -match glob -result {1 1 1 *}
@@ -148,6 +150,7 @@ test aged-faults-1 {each planted fault moves the case's value by more than three
     foreach {name shifts} [list inverted [labelled_shifts inverted] exponent [labelled_shifts exponent 0.25] \
             sign [labelled_shifts sign 0.16666666666666666 -1.0]] {
         set value [written_rise $name $shifts]
+        puts [format "aged-faults-1: %s %.2f ps against %.2f ps expected" $name $value $expected]
         lappend moved $name [expr {abs($value - $expected) > 3.0 * [tolerance $expected]}]
     }
     list [expr {pow([own_ct], 1.0 / 12) > 2.0}] $moved
