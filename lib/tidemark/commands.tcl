@@ -470,6 +470,67 @@ proc tidemark::map_cmd {options} {
     return 0
 }
 
+# STEP 5 THRESHOLD SHIFT CHECK
+# Every cell runs its own session, all through one worker pool. The report is
+# written only for the project's own build store, because a store moved by
+# TIDEMARK_BUILD is not the build the report would describe.
+proc tidemark::vth_cmd {options} {
+    set corner [dict get $options corner]
+    set variant [dict get $options variant]
+    if {$variant eq "fresh"} {
+        fail "the fresh cells carry no shift; name an aged variant"
+    }
+    set lines {}
+    set failed 0
+    set jobs {}
+    foreach cell [dict get $options cells] {
+        try {
+            set record [store::read shift $cell $corner $variant]
+            set path [file normalize [store::read spice $cell $corner $variant]]
+            lappend jobs [vth::prepare $cell $corner $variant $path $record]
+        } trap TIDEMARK {message} {
+            lappend lines "$cell: FAILED: $message"
+            set failed 1
+        }
+    }
+
+    set worst {}
+    set cpu 0.0
+    dict for {cell outcome} [vth::simulate $jobs] {
+        if {[dict exists $outcome failed]} {
+            lappend lines "$cell: FAILED: [dict get $outcome failed]"
+            set failed 1
+            continue
+        }
+        dict for {name result} [dict get $outcome devices] {
+            set difference [expr {[dict get $result extracted] - [dict get $result applied]}]
+            lappend lines [format "%s: %s %s applied %.4f mV, extracted %.4f mV, difference %+.4f mV" \
+                $cell [dict get $result type] $name [expr {[dict get $result applied] * 1e3}] \
+                [expr {[dict get $result extracted] * 1e3}] [expr {$difference * 1e3}]]
+            if {$worst eq {} || abs($difference) > abs([lindex $worst 0])} {
+                set worst [list $difference $cell $name]
+            }
+        }
+        foreach message [dict get $outcome failures] {
+            lappend lines "FAILED $message"
+            set failed 1
+        }
+        set cpu [expr {$cpu + [dict get $outcome cpu]}]
+    }
+    if {$worst ne {}} {
+        lappend lines [format "vth: worst difference %+.4f mV (%s %s)" \
+            [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1] [lindex $worst 2]]
+    }
+    lappend lines [format "vth: %d ngspice sessions, %.2f s CPU" [llength $jobs] $cpu]
+    puts [join $lines \n]
+
+    if {![info exists ::env(TIDEMARK_BUILD)]} {
+        write_file [file join $::tidemark::home reports vth_${corner}_$variant.txt] \
+            "Threshold shift extraction at $corner $variant, made by 'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit [CommitId].\n\n[join $lines \n]\n"
+    }
+    return $failed
+}
+
 # CORNER LIST
 # One corner name a line, for make to build every corner of the table
 # With ci, one line per corner of the CI sample: its configuration, the
