@@ -144,6 +144,26 @@ For each item we take the slowest ngspice value that signoff gives, because a de
 
 Below the table the report lists signoff's notes on the arcs check as given, and for each timing type of the library whether every, some or none of its classes have items. A missing or garbled ``report.json``, an arcs check without items and an item with a table value but no ngspice value fail the step.
 
+Vth extraction
+--------------
+
+Each shift that the aged netlist applies is confirmed by a constant-current extraction, one ngspice session per cell (``decks/vth.sp``, ``bin/tidemark vth``). For every shifted device the deck takes the device line and its ``VBTI_`` source line from the written aged netlist as they stand and renames only their nodes, and a fresh copy of the same line drives its gate from the net directly. A deck built from the shift record would return the applied shift by construction and pass a wrong sign in the netlist writer, so the record supplies only the applied magnitude.
+
+=================  ==================================================================
+Quantity           Setting
+=================  ==================================================================
+source and bulk    at their rail (NMOS at 0, PMOS at VDD)
+drain              50 mV from the source toward the other rail
+gate               the driving net, swept over the whole supply in 1 mV steps
+criterion          \|Id\| = 100 nA x w x m / l, from the device line
+Vth                \|Vgs\| at the criterion, by linear interpolation between sweep points
+extracted shift    Vth aged minus Vth fresh, positive when the device weakens
+=================  ==================================================================
+
+The kit's ``w`` is the total width over its ``ng`` fingers and ``m`` multiplies the device, so ``ng`` does not enter the criterion. Two fingers of 0.74 um and two devices of 0.74 um give the same fresh threshold to 0.1 uV at typ_1p20V_25C, while one 1.48 um finger sits 8.3 mV lower (``vth-run-3`` in ``tests/vth.test``).
+
+The extracted shift must equal the applied one within 0.5 mV, and must be positive where the applied shift exceeds 1 mV. A device that misses fails its cell, and the message gives the device with both shifts. A current that never crosses the criterion in the sweep, or crosses it more than once, fails too, as does a missing or garbled result line or a shifted device without its ``VBTI_`` line. Note that the 0.5 mV rule already fails any wrong sign above 1 mV, so the sign rule adds a named reason but never fails a device on its own. On ``sg13g2_inv_1`` with 4 mV on N0 and 12 mV on P0 both shifts come back within 1 uV, and a P0 source written with the NMOS sign extracts -12 mV and fails. The step writes ``reports/vth_CORNER_VARIANT.txt`` when it runs on the project's own build store.
+
 Not built yet
 -------------
 
