@@ -74,6 +74,13 @@ test vth-check-3 {the verdict names each failing device with its applied and ext
     }
 } -result {{cell: pmos A applied 0.900 mV, extracted -0.200 mV: differs by more than 0.5 mV} {cell: nmos B applied 1.100 mV, extracted -0.200 mV: differs by more than 0.5 mV and moves the wrong way}}
 
+test vth-worst-1 {the device furthest from its applied shift, in both orders and either sign} -body {
+    set first {A {applied 0.01 extracted 0.0102}}
+    set second {B {applied 0.01 extracted 0.0097}}
+    list [tidemark::vth::worst [dict create one $first two $second]] \
+        [tidemark::vth::worst [dict create two $second one $first]]
+} -match glob -result {{-0.000299999999999* two B} {-0.000299999999999* two B}}
+
 # INTERPOLATION
 test vth-crossing-1 {off the grid, in the last interval and at both ends, rising and falling} -body {
     set volts {0 0.001 0.002 0.003}

@@ -494,7 +494,7 @@ proc tidemark::vth_cmd {options} {
         }
     }
 
-    set worst {}
+    set measured {}
     set cpu 0.0
     dict for {cell outcome} [vth::simulate $jobs] {
         if {[dict exists $outcome failed]} {
@@ -507,16 +507,15 @@ proc tidemark::vth_cmd {options} {
             lappend lines [format "%s: %s %s applied %.4f mV, extracted %.4f mV, difference %+.4f mV" \
                 $cell [dict get $result type] $name [expr {[dict get $result applied] * 1e3}] \
                 [expr {[dict get $result extracted] * 1e3}] [expr {$difference * 1e3}]]
-            if {$worst eq {} || abs($difference) > abs([lindex $worst 0])} {
-                set worst [list $difference $cell $name]
-            }
         }
+        dict set measured $cell [dict get $outcome devices]
         foreach message [dict get $outcome failures] {
             lappend lines "FAILED $message"
             set failed 1
         }
         set cpu [expr {$cpu + [dict get $outcome cpu]}]
     }
+    set worst [vth::worst $measured]
     if {$worst ne {}} {
         lappend lines [format "vth: worst difference %+.4f mV (%s %s)" \
             [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1] [lindex $worst 2]]

@@ -342,6 +342,21 @@ proc tidemark::vth::verdict {cell results} {
     return $failures
 }
 
+# The device furthest from its applied shift, as {difference CELL NAME}, over
+# dict CELL -> device results
+proc tidemark::vth::worst {cells} {
+    set worst {}
+    dict for {cell results} $cells {
+        dict for {name result} $results {
+            set difference [expr {[dict get $result extracted] - [dict get $result applied]}]
+            if {$worst eq {} || abs($difference) > abs([lindex $worst 0])} {
+                set worst [list $difference $cell $name]
+            }
+        }
+    }
+    return $worst
+}
+
 # STEP
 # prepare writes the run folder of one cell and returns its job, and finish
 # reads that folder's run. A job is {cell corner dir devices}.
