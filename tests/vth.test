@@ -28,10 +28,12 @@ proc millivolts {values} {
 
 # REAL RUNS
 # The three sessions run once, together through the pool, for the tests
-# below that read them.
+# below that read them. The test files share one interpreter, so the result
+# has a name of its own.
+unset -nocomplain ::vth_outcomes
 proc real_runs {} {
-    if {[info exists ::outcomes]} {
-        return $::outcomes
+    if {[info exists ::vth_outcomes]} {
+        return $::vth_outcomes
     }
     set widths {}
     foreach name {P1 P2 P3} {
@@ -45,12 +47,12 @@ proc real_runs {} {
         [tidemark::vth::prepare sg13g2_inv_1 typ_1p20V_25C wrong_sign [case vth_inv_1_wrong_sign.sp] $::inverter] \
         [tidemark::vth::prepare vth_widths typ_1p20V_25C 10y [case vth_widths.sp] $widths]]
     set runs [tidemark::pool::run [lmap job $jobs {dict get $job dir}]]
-    set ::outcomes {}
+    set ::vth_outcomes {}
     foreach job $jobs {
         lassign [dict get $runs [dict get $job dir]] code output
-        lappend ::outcomes [tidemark::vth::finish $job $code $output]
+        lappend ::vth_outcomes [tidemark::vth::finish $job $code $output]
     }
-    return $::outcomes
+    return $::vth_outcomes
 }
 
 # CHECK LIMITS
@@ -207,4 +209,5 @@ test vth-command-2 {an age not in whole years, or none, is a usage error} -body 
 
 file delete -force $scratch
 unset env(TIDEMARK_BUILD)
+unset -nocomplain ::vth_outcomes
 cleanupTests
