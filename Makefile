@@ -11,7 +11,7 @@ CORNERS := $(shell PDK=$(PDK) $(TIDEMARK) corners)
 CELL_TARGETS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),cell/$(corner)/$(cell)))
 LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
-.PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending bench clean
+.PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending bench ageing clean
 .PHONY: all signoff-full $(CELL_TARGETS) $(LIB_TARGETS)
 
 # MAIN JOB ON THE DEFAULT CORNER
@@ -53,6 +53,12 @@ signoff-full: $(LIB_TARGETS)
 	@status=0; signoff run signoff/tide-mark-full.toml || status=1; \
 	$(TIDEMARK) corners --report || status=1; exit $$status
 
+# STEPS 4 AND 5 ON THE DEFAULT CORNER
+ageing: function
+	$(TIDEMARK) stress --corner $(CORNER) $(CELLS)
+	$(TIDEMARK) age --corner $(CORNER) $(foreach year,$(YEARS),--years $(year)) $(CELLS)
+	$(foreach year,$(YEARS),$(TIDEMARK) vth --corner $(CORNER) --years $(year) $(CELLS) &&) true
+
 # GRID REFINEMENT, OUTSIDE CI
 grids: arcs
 	$(TIDEMARK) grids --corner $(CORNER) $(SAMPLE_CELLS)
@@ -78,12 +84,21 @@ ci_cells = $(shell $(CI_SAMPLE) | awk '$$2 == "$(1)" { $$1 = ""; $$2 = ""; print
 ci_steps = $(foreach step,netlist function arcs tables library,\
 	$(STEP) $(step)-$(1) $(TIDEMARK) $(step) $(if $(filter arcs,$(step)),--kit) --corner $(1) $(2) || status=1;)
 
+# Steps 4 and 5 at the two typical corners: the stress map, aged netlists at
+# each age, and the constant-current check of every applied shift.
+AGE_CORNERS := typ_1p20V_25C typ_1p20V_125C
+YEARS := 1 10
+ci_ageing = $(STEP) stress-$(1) $(TIDEMARK) stress --corner $(1) $(2) || status=1; \
+	$(STEP) age-$(1) $(TIDEMARK) age --corner $(1) $(foreach year,$(YEARS),--years $(year)) $(2) || status=1; \
+	$(foreach year,$(YEARS),$(STEP) vth-$(1)-$(year)y $(TIDEMARK) vth --corner $(1) --years $(year) $(2) || status=1;)
+
 test:
 	rm -rf build
 	@status=0; \
 	test -n "$(CI_CORNERS)" || { echo "make: bin/tidemark corners --ci gave no corner"; status=1; }; \
 	$(STEP) unit tclsh tests/all.tcl || status=1; \
 	$(foreach corner,$(CI_CORNERS),$(call ci_steps,$(corner),$(call ci_cells,$(corner)))) \
+	$(foreach corner,$(AGE_CORNERS),$(call ci_ageing,$(corner),$(call ci_cells,$(corner)))) \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(foreach config,$(CI_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
