@@ -284,3 +284,32 @@ Before the corner work was built, its plan went to one reviewer, given only the 
      - ``signoff run`` compares both with the lock.
 
 The reviewer found no fault in ``alter`` without ``reset`` (an altered PWL slew and load gave the same 50% time as a fresh deck), in one starting grid for every corner (the kit's six Liberty files have identical indices), in the cost of the fallback at the fastest slew (about 0.22 s a transient), or in signoff's support for the layout (corners with ``unlike_kit``, ``{corner}`` in ``netlist``, and the pending keys). It also saw ngspice abort a 6 ns transient at its stop time with ``Timestep too small`` while still printing its measures, which our runs already pause past the stop time and fail on. It did not read the code, the refined grids or the ageing steps, and did not simulate the slow, fast or 125 C corners.
+
+Review of the ageing work
+-------------------------
+
+Findings 12, 13 and 14 of "Review of the corner and ageing work" concern the stress map, the threshold shift and the aged netlists. They were fixed in the issue text before the work began, and the table gives the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Reading released states from the untied point, where the Z of ``sg13g2_ebufn_2`` floats (0.631 V with A = 0), leaves MN2 31 mV short of the PBTI predicate, for duties of 0.25 (MN2) and 0.5 (MP3) where the held points give 0.375 to both.
+     - medium
+     - A released state counts its two held operating points at half weight each.
+     - ``stress-ebufn-1`` and ``stress-ebufn-2`` in ``tests/stress.test`` (both devices at exactly 0.375, and the untied point leaving N2 unstressed).
+   * - 13
+     - An inverted predicate escapes a case that skews only side inputs, because MP2 of ``sg13g2_nand3b_1`` (B to Y) is gated by B alone and keeps a duty of 1 - p(B) under both predicates.
+     - high
+     - The aged arc case skews B's own probability (0.1, with A_N at 0.2 and C at 0.7) and lists each device's duty with and without each fault. P2 goes from 0.9 to 0.1 under the inverted predicate.
+     - ``aged-map-1``, ``aged-case-1`` and ``aged-faults-1`` in ``tests/aged.test`` on ``tests/cases/aged_arc_nand3b_1.tcl``, and the ``stress_predicate_inverted`` fault entry.
+   * - 14
+     - A Vth extraction deck built from the shift record returns the applied shift by construction, so a wrong sign in the aged netlist writer passes it (``sg13g2_buf_8`` MP1 with its gate 50 mV below its net still extracts +50 mV).
+     - high
+     - The deck copies each shifted device's line and its source line from the written aged netlist and renames only their nodes. The sign is judged only above 1 mV.
+     - ``vth-netlist-6`` (the deck's lines are the written ones), ``vth-run-2`` (a PMOS source with the NMOS sign fails its cell) in ``tests/vth.test``, and the ``shift_sign`` fault entry, which the aged arc case catches. A one-off run of the Vth step on a copy with that patch applied also failed ``sg13g2_inv_1`` (both devices extracted with the wrong sign).
