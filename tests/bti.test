@@ -183,6 +183,12 @@ test bti-netlist-3 {the sign follows the type, not the sign of the value given} 
     lsort [regexp -all -inline -line {^VBTI_.*$} $text]
 } -result {{VBTI_N0 bti_N0 A dc -0.0012345} {VBTI_P0 bti_P0 A dc 0.0123457}}
 
+test bti-netlist-5 {notes go into the header as comment lines, before the subcircuit} -body {
+    set netlist [tidemark::cdl::load sg13g2_inv_1]
+    set text [tidemark::bti::aged_spice $netlist {P0 0.01} {{150 C is an extrapolation} {A and T0 are assumed}}]
+    lrange [split $text \n] 1 3
+} -result {{* 150 C is an extrapolation} {* A and T0 are assumed} {.subckt sg13g2_inv_1 Y A VDD VSS}}
+
 test bti-netlist-4 {a shift for a device the netlist lacks fails} -body {
     tidemark::bti::aged_spice [tidemark::cdl::load sg13g2_inv_1] {P7 0.01}
 } -returnCodes error -result {sg13g2_inv_1: device P7 has a shift but no line in the netlist}

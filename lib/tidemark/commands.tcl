@@ -207,7 +207,11 @@ proc tidemark::age_cmd {options} {
                 age $years temperature $celsius parameters [dict remove $parameters input_probability] \
                 model $model extrapolated $extrapolated probabilities [dict get $stress probabilities] \
                 devices $devices]
-            set path [store::write spice $cell $cornerName $variant [bti::aged_spice $netlist $shifts]]
+            set notes [list "$years years at $celsius C. [string map {\n " "} [BtiAssumptions $parameters]]"]
+            if {$extrapolated} {
+                lappend notes "$celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
+            }
+            set path [store::write spice $cell $cornerName $variant [bti::aged_spice $netlist $shifts $notes]]
             lappend lines "$cell $variant: $path"
             foreach name [lsort -dictionary [dict keys $devices]] {
                 set device [dict get $devices $name]
