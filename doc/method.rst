@@ -212,4 +212,4 @@ The extracted shift must equal the applied one within 0.5 mV, and must be positi
 Not built yet
 -------------
 
-The other six corners, the Vth extraction of the applied shifts, aged libraries and whole paths. Each stands in ``signoff/pending`` with its reason.
+The alpha-power fit, the aged libraries and their leakage, and whole paths. Each stands in ``signoff/pending`` with its reason.
