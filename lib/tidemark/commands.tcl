@@ -609,9 +609,13 @@ proc tidemark::vth_cmd {options} {
     set lines {}
     set failed 0
     set jobs {}
+    set assumptions {}
     foreach cell [dict get $options cells] {
         try {
             set record [store::read shift $cell $corner $variant]
+            if {$assumptions eq {} && [dict exists $record parameters]} {
+                set assumptions "[string map {\n " "} [BtiAssumptions [dict get $record parameters]]]\n\n"
+            }
             set path [file normalize [store::read spice $cell $corner $variant]]
             lappend jobs [vth::prepare $cell $corner $variant $path $record]
         } trap TIDEMARK {message} {
@@ -651,7 +655,7 @@ proc tidemark::vth_cmd {options} {
 
     if {![info exists ::env(TIDEMARK_BUILD)]} {
         write_file [file join $::tidemark::home reports vth_${corner}_$variant.txt] \
-            "Threshold shift extraction at $corner $variant, made by 'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit [CommitId].\n\n[join $lines \n]\n"
+            "Threshold shift extraction at $corner $variant, made by 'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit [CommitId].\n\n$assumptions[join $lines \n]\n"
     }
     return $failed
 }
