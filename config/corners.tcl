@@ -23,7 +23,7 @@ set cells {
 # CI SAMPLE
 # One entry per signoff configuration (signoff/NAME.toml), which CI builds and
 # judges whole. The slow and fast corners take four cells, sized by
-# transients so that CI with the ageing runs fits 36 minutes on two cores
+# transients so that CI with the ageing runs fits 45 minutes on two cores
 # (README, sign-off).
 set ci_sample {
     tide-mark {

@@ -270,7 +270,7 @@ Before the corner work was built, its plan went to one reviewer, given only the 
    * - 6
      - The CI budget counted only fresh tables, fits, held-out runs and signoff, and a subset sized by cell count can hold anything from 16% to 84% of the work, since ``sg13g2_a221oi_1`` has 22 of the kit's 43 timing groups.
      - medium
-     - The subset is sized by transients from the committed grids of each corner, with the ageing runs estimated in, to 80% of 45 minutes on two cores.
+     - The subset is sized by transients from the committed grids of each corner, with the ageing runs estimated in, aiming at 80% of 45 minutes on two cores. The CI run at commit 94ad541 gives an estimate of about 40 minutes, within 45 but above that margin, because CPU a transient came out 22% higher than in the run the subset was sized on.
      - ``README.md``, sign-off (CI time on 8 cores and the two-core estimate).
    * - 7
      - The plan left out the issue's tests (refusal under another key, missing and garbled files, ``nokit``, a missing model section, the header at each corner), the tests of the corner report, findings 10 and 11, and the README times.
