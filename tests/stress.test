@@ -110,7 +110,7 @@ proc nand3b_expected {pAN pB pC} {
     return $total
 }
 
-test stress-nand3b-1 {MN2 of nand3b_1 by hand, p(A_N) = 0.9 and p(B) = 0.1, and swapped} -body {
+test stress-nand3b-1 {MN2 of nand3b_1 against its duty worked out from the states, p(A_N) = 0.9 and p(B) = 0.1, and swapped} -body {
     set one [dict get [stress_map sg13g2_nand3b_1 {A_N 0.9 B 0.1}] N2]
     set two [dict get [stress_map sg13g2_nand3b_1 {A_N 0.1 B 0.9}] N2]
     list [lmap entry [dict get $one stressed] {tidemark::stress::point_text $entry}] \
