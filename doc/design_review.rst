@@ -232,7 +232,7 @@ Findings 10 and 11 of "Review of the corner and ageing work" in the project's de
      - One configuration per cell list, each built and run whole: ``signoff/tide-mark.toml`` with all eight cells at typ_1p20V_25C and typ_1p20V_125C, and ``signoff/tide-mark-extremes.toml`` with four cells at slow_1p08V_125C and fast_1p65V_m40C. Both come from the CI sample in ``config/corners.tcl``, sized by transients with the ageing runs estimated in.
      - ``corners-ci-1`` and ``corners-ci-2`` in ``tests/corners.test`` (each configuration names exactly its corners, libraries and cells), CI's two signoff runs, and the step times that ``.ci/run`` prints.
 
-Before the corner work was built, its plan went to one reviewer, given only the requirements, the issue and the plan (the store, the corners and their grids, the session split, the make targets and the CI configurations). The reviewer read ``signoff help`` and ran ngspice on ``sg13g2_buf_8`` at mos_tt, 25 C and 1.2 V. The plan then split each arc state by rows, with the lightest load of every row first.
+Before the corner work was built, its plan went to one reviewer, given only the requirements, the corner work's own requirements and the plan (the store, the corners and their grids, the session split, the make targets and the CI configurations). The reviewer read ``signoff help`` and ran ngspice on ``sg13g2_buf_8`` at mos_tt, 25 C and 1.2 V. The plan then split each arc state by rows, with the lightest load of every row first.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ Before the corner work was built, its plan went to one reviewer, given only the 
      - The subset is sized by transients from the committed grids of each corner, with the ageing runs estimated in, aiming at 80% of 45 minutes on two cores. The CI run at commit 94ad541 gives an estimate of about 40 minutes, within 45 but above that margin, because CPU a transient came out 22% higher than in the run the subset was sized on.
      - ``README.md``, sign-off (CI time on 8 cores and the two-core estimate).
    * - 7
-     - The plan left out the issue's tests (refusal under another key, missing and garbled files, ``nokit``, a missing model section, the header at each corner), the tests of the corner report, findings 10 and 11, and the README times.
+     - The plan left out the tests that the corner work requires (refusal under another key, missing and garbled files, ``nokit``, a missing model section, the header at each corner), the tests of the corner report, findings 10 and 11, and the README times.
      - medium
      - All added.
      - ``tests/store.test``, ``tests/corners.test``, ``tests/summary.test``, this document and ``README.md``.

@@ -122,6 +122,15 @@ test stress-nand3b-1 {MN2 of nand3b_1 against its duty worked out from the state
 # AGE COMMAND
 # inv_1 with A always high: the NMOS is stressed always and the PMOS never,
 # so the netlist gets one source, and the PMOS keeps its kit line.
+test stress-command-1 {the stress step on a scratch build writes the stress map and leaves reports/ alone} -body {
+    step1 sg13g2_inv_1
+    set report [file join $::tidemark::home reports stress_typ_1p20V_25C.txt]
+    set before [tidemark::read_file $report]
+    lassign [run_tidemark stress --corner typ_1p20V_25C --probability A=0.25 sg13g2_inv_1] code output
+    list $code [dict get [tidemark::store::read stress sg13g2_inv_1 typ_1p20V_25C fresh] devices P0 duty] \
+        [string equal $before [tidemark::read_file $report]]
+} -result {0 0.75 1}
+
 test stress-age-1 {age writes the shift record and an aged netlist with one source} -body {
     set devices [stress_map sg13g2_inv_1 {A 1}]
     tidemark::store::write stress sg13g2_inv_1 typ_1p20V_25C fresh \

@@ -202,10 +202,13 @@ test vth-command-1 {a cell without a shift record fails the step} -body {
     run_tidemark vth --years 10 sg13g2_inv_1
 } -match glob -result {1 {sg13g2_inv_1: FAILED: file */sg13g2_inv_1/typ_1p20V_25C/10y/shift.dict is missing*}}
 
-test vth-command-2 {an age not in whole years, or none, is a usage error} -body {
-    list [lindex [run_tidemark vth --years 1.5 sg13g2_inv_1] 0] [lindex [run_tidemark vth sg13g2_inv_1] 0] \
-        [lindex [run_tidemark vth --years 1 --variant 1y] 0]
-} -result {2 2 2}
+test vth-command-2 {no age or two are a usage error, a garbled age fails, and 1.5 years names the age step's variant} -body {
+    lassign [run_tidemark vth --years x sg13g2_inv_1] garbled garbledText
+    lassign [run_tidemark vth --years 1.5 sg13g2_inv_1] half halfText
+    list [lindex [run_tidemark vth sg13g2_inv_1] 0] [lindex [run_tidemark vth --years 1 --variant 1y] 0] \
+        $garbled [string match "*age 'x' is not a number of years*" $garbledText] \
+        $half [string match "*typ_1p20V_25C/1p5y/shift.dict*" $halfText]
+} -result {2 2 1 1 1 1}
 
 file delete -force $scratch
 unset env(TIDEMARK_BUILD)

@@ -139,7 +139,7 @@ proc tidemark::stress_cmd {options} {
     append text "released state of a three-state output at one of its held points, counted\n"
     append text "at half the state's weight.\n\n"
     append text [join $lines \n]
-    write_file [file join $::tidemark::home reports stress_$corner.txt] $text
+    ProjectReport stress_$corner.txt $text
     return 0
 }
 
@@ -161,10 +161,18 @@ proc tidemark::ProbabilityOptions {options} {
 }
 
 proc tidemark::BtiAssumptions {parameters} {
-    set text "A_nbti = [dict get $parameters A_nbti] V, A_pbti = [dict get $parameters A_pbti] V,\n"
-    append text "T0 = [dict get $parameters T0] s and R = [dict get $parameters R] are assumed values\n"
-    append text "(config/bti.tcl), because the kit carries no ageing data."
-    return $text
+    return "A_nbti = [dict get $parameters A_nbti] V, A_pbti = [dict get $parameters A_pbti] V,\
+        T0 = [dict get $parameters T0] s and R = [dict get $parameters R] are assumed values\
+        (config/bti.tcl), because the kit carries no ageing data."
+}
+
+# A report of a step under reports/, written only when the step runs on the
+# project's own build store, so that a test's scratch build never rewrites it.
+proc tidemark::ProjectReport {name text} {
+    if {[info exists ::env(TIDEMARK_BUILD)]} {
+        return
+    }
+    write_file [file join $::tidemark::home reports $name] $text
 }
 
 # STEP 5 THRESHOLD SHIFT
@@ -207,7 +215,7 @@ proc tidemark::age_cmd {options} {
                 age $years temperature $celsius parameters [dict remove $parameters input_probability] \
                 model $model extrapolated $extrapolated probabilities [dict get $stress probabilities] \
                 devices $devices]
-            set notes [list "$years years at $celsius C. [string map {\n " "} [BtiAssumptions $parameters]]"]
+            set notes [list "$years years at $celsius C. [BtiAssumptions $parameters]"]
             if {$extrapolated} {
                 lappend notes "$celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
             }
@@ -614,7 +622,7 @@ proc tidemark::vth_cmd {options} {
         try {
             set record [store::read shift $cell $corner $variant]
             if {$assumptions eq {} && [dict exists $record parameters]} {
-                set assumptions "[string map {\n " "} [BtiAssumptions [dict get $record parameters]]]\n\n"
+                set assumptions "[BtiAssumptions [dict get $record parameters]]\n\n"
             }
             set path [file normalize [store::read spice $cell $corner $variant]]
             lappend jobs [vth::prepare $cell $corner $variant $path $record]
@@ -653,10 +661,9 @@ proc tidemark::vth_cmd {options} {
     lappend lines [format "vth: %d ngspice sessions, %.2f s CPU" [llength $jobs] $cpu]
     puts [join $lines \n]
 
-    if {![info exists ::env(TIDEMARK_BUILD)]} {
-        write_file [file join $::tidemark::home reports vth_${corner}_$variant.txt] \
-            "Threshold shift extraction at $corner $variant, made by 'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit [CommitId].\n\n$assumptions[join $lines \n]\n"
-    }
+    ProjectReport vth_${corner}_$variant.txt "Threshold shift extraction at $corner $variant, made by\
+        'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit\
+        [CommitId].\n\n$assumptions[join $lines \n]\n"
     return $failed
 }
 
