@@ -138,4 +138,14 @@ test corners-ci-2 {the full configuration names every corner of the table and ev
         [expr {$cells eq [lsort [dict get $table cells]]}]
 } -result {1 1 1}
 
+# A fresh library is judged on the kit's own SPICE view, so no fresh
+# configuration names our copy of it.
+test corners-ci-3 {no fresh configuration names a netlist of ours} -body {
+    set names [concat [dict keys [dict get [tidemark::corner_table] ci_sample]] tide-mark-full]
+    lmap name $names {
+        regexp -line {^\s*netlist\s*=} [tidemark::read_file [file join $::tidemark::home signoff $name.toml]]
+    }
+} -result {0 0 0}
+
+
 cleanupTests
