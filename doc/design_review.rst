@@ -33,12 +33,12 @@ First review
      - typ_1p20V_125C has no kit Liberty, and copying the 25 C header would state 25 C in a library judged at 125 C.
      - medium
      - Header from the 1.2 V typical file with the corner's own ``nom_*`` values and operating condition.
-     - ``tables-header-1`` in ``tests/tables.test``. The corner is not built: pending row ``todo:corner:typ_1p20V_125C``.
+     - ``tables-header-1`` in ``tests/tables.test``, ``corners-header-2`` in ``tests/corners.test``, and signoff's ``liberty`` items on the typ_1p20V_125C library, which CI builds and judges in ``signoff/tide-mark.toml``.
    * - 5
      - One signoff configuration cannot serve both CI and the full build.
      - medium
      - ``tide-mark.toml`` names exactly the CI sample, and ``tide-mark-full.toml`` every corner.
-     - ``signoff run signoff/tide-mark.toml`` in CI. The full configuration is not written: pending row ``todo:signoff:full-configuration``.
+     - ``signoff run`` of ``signoff/tide-mark.toml`` and ``signoff/tide-mark-extremes.toml`` in CI, and of ``signoff/tide-mark-full.toml`` in ``make all`` (``reports/corners.md``). ``corners-ci-1`` and ``corners-ci-2`` in ``tests/corners.test`` check that each names exactly its corners, libraries and cells.
    * - 6
      - The fresh-table budget was about three times low, and CI on two cores would reach 60 minutes.
      - high
@@ -58,7 +58,7 @@ First review
      - The exponent fault can escape the aged arc case when C.t is near 1.
      - medium
      - The case sets C.t of at least 1e4 and shows in closed form that each fault moves its value by more than three tolerances.
-     - Not built. Pending row ``todo:fault:exponent-quarter``.
+     - ``aged-case-1`` in ``tests/aged.test`` asserts C.t of at least 1e4 on ``tests/cases/aged_arc_nand3b_1.tcl``, and the ``exponent_quarter`` fault entry in ``signoff/tide-mark.toml`` fails that test.
 
 The ``index_2`` loads of the kit's ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). Our Z tables follow signoff's re-simulation instead, with ``index_2`` the load outside the pin (``doc/method.rst``, three-state arcs).
 

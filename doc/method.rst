@@ -1,12 +1,12 @@
 Method notes
 ============
 
-tide-mark takes each cell from the kit's transistor netlists to NLDM Liberty in three steps, each reading the previous step's files under ``build/``. Every number in a written library comes from our own ngspice 45 runs on the kit's SPICE view. The kit's Liberty gives the header, the starting index grids and the arcs to compare with, and never a table value.
+tide-mark takes each cell from the kit's transistor netlists to NLDM Liberty in three steps, and maps the stress of every device and writes aged netlists in two more, each step reading the previous step's files under ``build/``. Every number in a written library comes from our own ngspice 45 runs on the kit's SPICE view. The kit's Liberty gives the header, the starting index grids and the arcs to compare with, and never a table value.
 
 Netlist and function
 --------------------
 
-The CDL reader takes the cell's ``.SUBCKT``, ``*.PININFO`` and ``M`` lines. The SPICE view is read too, and a cell is used only when both views agree device by device (nets, model, w, l, ng and m, with the element letter dropped from the name). The SPICE view is written again to ``build/netlists/CORNER/CELL.sp``, and both our decks and signoff include that file.
+The CDL reader takes the cell's ``.SUBCKT``, ``*.PININFO`` and ``M`` lines. The SPICE view is read too, and a cell is used only when both views agree device by device (nets, model, w, l, ng and m, with the element letter dropped from the name). The SPICE view is written again to ``build/netlists/CORNER/CELL.sp``, which our decks include. signoff judges a fresh library on the kit's own SPICE view, since no fresh configuration names our copy. Dropping the ``netlist`` key from the fresh configurations left every ngspice value of both CI configurations unchanged to the last digit (656 items of ``tide-mark.toml`` and 176 of ``tide-mark-extremes.toml``, ``signoff run`` on the CI build of commit 3fcca0d with and without the key).
 
 Devices joined through source and drain, with the rails cut, form channel-connected components. Each component output gets a pull-up and a pull-down expression (``(A1 | A2) & (B1 | B2) & C1``), and a network that is not series-parallel stops the cell. The switch-level evaluator gives 1, 0, Z or X per node.
 
@@ -161,18 +161,18 @@ The singular-matrix warning fails a run even when ngspice recovers and exits 0. 
 Build files
 -----------
 
-Every file a step writes under ``build/`` is keyed by kind, cell, corner and variant, and is read and written through ``tidemark::store::read`` and ``write`` only. The variant is ``fresh`` for the kit's own netlist. An aged or otherwise changed build of the same cell and corner gets a variant name of its own (``10y``) and is placed beside the fresh one. LIBRARY below is the corner for fresh files and CORNER_VARIANT otherwise, so the fresh paths are the ones signoff reads.
+Every file a step writes under ``build/`` is keyed by kind, cell, corner and variant, and is read and written through ``tidemark::store::read`` and ``write`` only. The variant is ``fresh`` for the kit's own netlist. An aged or otherwise changed build of the same cell and corner gets a variant name of its own (``10y``) and is placed beside the fresh one. LIBRARY below is the corner for fresh files and CORNER_VARIANT otherwise, so the fresh library paths are the ones signoff reads.
 
 =======================================  ===============================================================
 Path under ``build/``                    Contents
 =======================================  ===============================================================
 ``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs``, ``tables``, ``stress`` or ``shift``
-``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks and signoff include
+``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks include
 ``lib/LIBRARY.lib``                      the library, named ``tidemark_sg13g2_LIBRARY``
 ``runs/STEP/LIBRARY/...``                ngspice run folders of the states and tables steps
 =======================================  ===============================================================
 
-A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment because signoff includes the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kind ``fit`` is reserved for the aged delay step. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
+A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment so that any deck can include the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kind ``fit`` is reserved for the aged delay step. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
 
 ``make all`` builds every corner and cell as independent targets (``cell/CORNER/CELL``), each running the netlist, function, arcs and tables steps for its cell, and one library target per corner (``lib/CORNER``) over that corner's cells. The corner list comes from ``bin/tidemark corners``, which reads ``config/corners.tcl``. Two cell targets never write the same file, so any number of them can run at once.
 
