@@ -165,6 +165,54 @@ test threestate-capacitance-1 {Z capacitance with the driver off against an AC d
         [expr {$written > 0.003 && $written < 0.008}]
 } -result {1 0 1}
 
+# The largest of each edge over the released states, whichever state gives it
+test threestate-capacitance-2 {the largest rise and fall capacitance over two unequal states, in either order} -body {
+    set first {rise 0.0057 fall 0.00483}
+    set second {rise 0.00428 fall 0.00495}
+    list [tidemark::tables::largest_capacitance [list $first $second] Z] \
+        [tidemark::tables::largest_capacitance [list $second $first] Z] \
+        [tidemark::tables::largest_capacitance [list $first $first] Z]
+} -result {{rise_capacitance 0.0057 fall_capacitance 0.00495} {rise_capacitance 0.0057 fall_capacitance 0.00495} {rise_capacitance 0.0057 fall_capacitance 0.00483}}
+
+test threestate-capacitance-3 {a state short of an edge, a garbled value or no state at all fails} -body {
+    lmap values {
+        {{rise 0.0057 fall 0.00483} {rise 0.00428}}
+        {{rise 0.0057 fall 0.00483} {rise 0.00428 fall nan}}
+        {}
+    } {
+        catch {tidemark::tables::largest_capacitance $values "sg13g2_ebufn_2 Z"} message
+        set message
+    }
+} -result {{sg13g2_ebufn_2 Z: a released state has no fall capacitance} {sg13g2_ebufn_2 Z fall capacitance 'nan' is not a number} {sg13g2_ebufn_2 Z: no released state to take a capacitance from}}
+
+# The values of Z must be those of the A = 1 state run alone, both as the
+# product returns them and to six digits as the committed sample holds them,
+# and the A = 0 state must give less on both edges, so taking the least fails.
+test threestate-capacitance-4 {Z capacitance equals the A = 1 state alone, above A = 0 on both edges} -body {
+    set job [dict create tag ebufn netlist $netlist path $netlistPath grid {index_1 {0.0186} index_2 {0.0054993}}]
+    set written [dict get [tidemark::tables::output_capacitance $job $released $corner $header] pins Z]
+    set alone {}
+    foreach level {0 1} {
+        set dir [file join $scratch pin_A$level]
+        tidemark::spice::prepare $dir [tidemark::tables::pin_deck $netlist $corner $netlistPath Z \
+            [list A $level TE_B 1] $levels 1.86e-11]
+        dict for {edge charge} [tidemark::tables::pin_results [tidemark::spice::run $dir] $dir] {
+            dict set alone $level $edge [expr {abs($charge) / [dict get $corner vdd] * 1e12}]
+        }
+    }
+    puts "Z capacitance at typ_1p20V_25C (fF): written rise [format %.3f [expr {1e3 * [dict get $written rise_capacitance]}]]\
+        fall [format %.3f [expr {1e3 * [dict get $written fall_capacitance]}]],\
+        [join [lmap level {0 1} {format "A = %s rise %.3f fall %.3f" $level \
+            [expr {1e3 * [dict get $alone $level rise]}] [expr {1e3 * [dict get $alone $level fall]}]}] {, }]"
+    set sample [dict get [tidemark::liberty::pin_attributes [tidemark::liberty::parse \
+        [file join [file dirname $here] samples typ_1p20V_25C.lib]] sg13g2_ebufn_2] Z]
+    lmap edge {rise fall} {
+        list [expr {[dict get $written ${edge}_capacitance] == [dict get $alone 1 $edge]}] \
+            [expr {[format %.6g [dict get $sample ${edge}_capacitance]] eq [format %.6g [dict get $alone 1 $edge]]}] \
+            [expr {[dict get $alone 0 $edge] < [dict get $alone 1 $edge]}]
+    }
+} -result {{1 1 1} {1 1 1}}
+
 test threestate-pin-1 {a pin run that is unsettled, garbled or short of an edge fails with its folder} -body {
     lmap output {
         "TM pin rise ok -6e-15\nTM pin fall unsettled\n"
@@ -181,38 +229,186 @@ test threestate-pin-2 {a pin run gives both charges} -body {
     tidemark::tables::pin_results "TM pin rise ok -6e-15\nTM pin fall ok 5.5e-15\n" run
 } -result {rise -6e-15 fall 5.5e-15}
 
-# ENABLE HISTORY
-# Our enable starts from the DC point with Z held at the other rail, the
-# state a driver settles to after a long time released. signoff's deck at
-# typ_1p20V_125C enables about 2 ns after the driver was disabled, and its
-# internal nodes have not settled then. tests/cases/enable_history_ebufn_2.sp
-# drives Z high, disables, pulls Z low through 1 kohm and enables 2 ns or
-# 40 ns later. The product's value must agree with the 40 ns run within 5% or
-# 2 ps, and the 2 ns run lies outside that bound (about 53.3 ps against 56.2
-# ps), which is the miss that leaves the cell out of that corner's library.
-test threestate-history-1 {the enable rise at typ_1p20V_125C matches a long driven history, not a short one} -setup {
-    set hot [tidemark::corner typ_1p20V_125C]
-    set hotHeader [tidemark::tables::library_header [tidemark::liberty::parse [tidemark::kit_file liberty typ_1p20V_125C]] $hot]
-    set hotPath [tidemark::store::write spice sg13g2_ebufn_2 typ_1p20V_125C fresh [tidemark::cdl::spice_text $netlist]]
-} -body {
-    set only [lsearch -all -inline -index 5 [dict get $arcs arcs] three_state_enable]
-    set job [dict create tag hot netlist $netlist path $hotPath \
-        arcs [dict replace $arcs arcs $only] grid {index_1 0.3294 index_2 0.00268724}]
-    set outcome [dict get [tidemark::tables::simulate [list $job] $hot $hotHeader] hot]
-    set ours [expr {[lindex [dict get $outcome states {Z TE_B {A 1} three_state_enable} tables cell_rise] 0 0] * 1e3}]
-    set dir [file join $scratch history]
-    tidemark::spice::prepare $dir [string map [list @NETLIST@ $hotPath] \
-        [tidemark::read_file [file join $here cases enable_history_ebufn_2.sp]]]
-    set runs {}
-    foreach record [tidemark::spice::records [tidemark::spice::run $dir]] {
-        if {[lindex $record 0] eq "enable"} {
-            dict set runs [lindex $record 1] [expr {[tidemark::spice::number [lindex $record 2]] * 1e12}]
+# Z LOAD AS OPENSTA READS IT
+# Our Z tables take index_2 as the load outside the pin, as signoff's decks
+# do, while OpenSTA adds the driver pin's own capacitance to the net. OpenSTA
+# reads the committed sample with ebufn_2 driving the output port z, and
+# report_dcalc gives the net load at which it looks up A to Z. Each external
+# load is chosen so that it plus Z's rise_capacitance (rise) or
+# fall_capacitance (fall) lands on the index point 0.0112243 pF, so the
+# lookup needs no interpolation. Our deck then runs at the external load,
+# which is what the net holds, and at OpenSTA's load, where it must agree
+# with the sample within signoff's 5% or 2 ps.
+set zload_sample [file join [file dirname $here] samples typ_1p20V_25C.lib]
+set zload_slew 0.3294
+set zload_index 0.0112243
+set zload_outside {rise 0.00552977 fall 0.00627126}
+
+# Load and delay of the rising and of the falling output, each from the
+# report_dcalc block run at that edge's external load
+proc zload_report {output} {
+    if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
+        error "sta: $line"
+    }
+    set values {}
+    set block {}
+    set edge {}
+    foreach line [split $output \n] {
+        if {[regexp {^zload (rise|fall)$} $line -> block]} {
+            set edge {}
+        } elseif {[regexp {^A ([v^]) -> Z ([v^])$} $line -> in out]} {
+            if {$in ne $out} {
+                error "sta: A to Z is not positive unate: $line"
+            }
+            set edge [expr {$out eq "^" ? "rise" : "fall"}]
+        } elseif {$edge ne $block || $block eq {}} {
+            continue
+        } elseif {[regexp {total_output_net_capacitance = (\S+)$} $line -> load]} {
+            set load [tidemark::spice::number $load "sta load"]
+            if {[dict exists $values $edge load] && [dict get $values $edge load] != $load} {
+                error "sta: two loads for the $edge edge"
+            }
+            dict set values $edge load $load
+        } elseif {[regexp {^Delay = (\S+)$} $line -> delay]} {
+            if {[dict exists $values $edge delay]} {
+                error "sta: two delays for the $edge edge"
+            }
+            dict set values $edge delay [tidemark::spice::number $delay "sta delay"]
         }
     }
-    set within {{value check} {expr {abs($value - $check) <= max(0.05 * $check, 2.0)}}}
-    list [apply $within $ours [dict get $runs long]] [apply $within $ours [dict get $runs short]] \
-        [expr {$ours > 40.0 && $ours < 80.0}]
-} -result {1 0 1}
+    foreach edge {rise fall} {
+        foreach name {load delay} {
+            if {![dict exists $values $edge $name]} {
+                error "sta: no $name for the $edge edge"
+            }
+        }
+    }
+    return $values
+}
+
+test threestate-zload-1 {OpenSTA loads Z with its rise or fall capacitance, and the delay error that gives} -body {
+    set lines [list "read_liberty $zload_sample" "read_verilog [file join $here cases zload_ebufn_2.v]" \
+        "link_design zload_ebufn_2" "set_cmd_units -time ns -capacitance pF" \
+        "set_input_transition $zload_slew \[get_ports a\]"]
+    dict for {edge load} $zload_outside {
+        lappend lines "puts {zload $edge}" "set_load $load \[get_ports z\]" \
+            "report_dcalc -from driver/A -to driver/Z -digits 6"
+    }
+    set script [file join $scratch zload.tcl]
+    tidemark::write_file $script "[join $lines \n]\nexit\n"
+    set sta [zload_report [exec sta -no_init -exit $script 2>@1]]
+
+    set tree [tidemark::liberty::parse $zload_sample]
+    set pin [dict get [tidemark::liberty::pin_attributes $tree sg13g2_ebufn_2] Z]
+    set states [one_arc combinational $zload_slew [list {*}[dict values $zload_outside] $zload_index]]
+    set deck [dict get $states {Z A {TE_B 0} combinational} tables]
+    set result {}
+    foreach edge {rise fall} position {0 1} {
+        set outside [dict get $zload_outside $edge]
+        set load [dict get $sta $edge load]
+        set expected [expr {$outside + [dict get $pin ${edge}_capacitance]}]
+        set mean [expr {$outside + [dict get $pin capacitance]}]
+        set table {}
+        foreach entry [tidemark::liberty::tables $tree sg13g2_ebufn_2] {
+            if {[dict get $entry related_pin] eq "A" && [dict get $entry table] eq "cell_$edge"} {
+                set row [lsearch -exact -real [dict get $entry index_1] $zload_slew]
+                set column [lsearch -exact -real [dict get $entry index_2] $zload_index]
+                set table [lindex [dict get $entry values] $row $column]
+            }
+        }
+        set delay [dict get $sta $edge delay]
+        set atOutside [expr {[lindex [dict get $deck cell_$edge] 0 $position] * 1e3}]
+        set atSta [expr {[lindex [dict get $deck cell_$edge] 0 2] * 1e3}]
+        puts [format "A to Z %s at %.4f ns: OpenSTA at %.6f pF reads %.2f ps, our deck gives %.2f ps there\
+            and %.2f ps at the external %.6f pF, an error of %+.2f ps (%+.1f%%)" $edge $zload_slew $load \
+            [expr {$delay * 1e3}] $atSta $atOutside $outside [expr {$delay * 1e3 - $atOutside}] \
+            [expr {100.0 * ($delay * 1e3 / $atOutside - 1)}]]
+        lappend result $edge [expr {[format %.6f $load] eq [format %.6f $expected]}] \
+            [expr {[format %.6f $load] ne [format %.6f $mean]}] \
+            [expr {[format %.6f $load] eq [format %.6f $zload_index]}] \
+            [expr {abs($delay - $table) <= 1e-6}] \
+            [expr {abs($delay * 1e3 - $atSta) <= max(0.05 * $atSta, 2.0)}] \
+            [expr {$delay * 1e3 > $atOutside}]
+    }
+    set result
+} -result {rise 1 1 1 1 1 1 fall 1 1 1 1 1 1}
+
+test threestate-zload-2 {a report without a load or a delay of an edge, or with a warning, fails} -body {
+    set good [join {
+        {zload rise} {A ^ -> Z ^} {|       total_output_net_capacitance = 0.011224} {Delay = 0.184470}
+        {zload fall} {A v -> Z v} {|       total_output_net_capacitance = 0.011224} {Delay = 0.178820}
+    } \n]
+    lmap output [list $good [string map {{Delay = 0.178820} {}} $good] \
+        [string map {{= 0.011224} {= 0.0112x}} $good] \
+        "Warning: liberty line 3\n$good"] {
+        catch {zload_report $output} message
+        set message
+    }
+} -result {{rise {load 0.011224 delay 0.18447} fall {load 0.011224 delay 0.17882}} {sta: no delay for the fall edge} {sta load '0.0112x' is not a number} {sta: Warning: liberty line 3}}
+
+# ENABLE HISTORY
+# Our enable starts from the DC point with Z held at the other rail, the
+# state of a bus that another driver has held for a long time. signoff's
+# enable deck takes its DC point with TE_B high and Z floating, holds Z for
+# some nanoseconds and lets go before TE_B falls, so net2 is still draining
+# through P3 when the edge comes. The release decks hold Z for a time T from
+# that same floating start. The delay must rise with T, in order, and close
+# on our table value, and our table must lie within 5% or 2 ps of the
+# longest hold.
+proc release_sweep {cornerName slew load deck holds} {
+    set corner [tidemark::corner $cornerName]
+    set header [tidemark::tables::library_header [tidemark::liberty::parse [tidemark::kit_file liberty $cornerName]] $corner]
+    set path [tidemark::store::write spice sg13g2_ebufn_2 $cornerName fresh [tidemark::cdl::spice_text $::netlist]]
+    set only [lsearch -all -inline -index 5 [dict get $::arcs arcs] three_state_enable]
+    set job [dict create tag sweep netlist $::netlist path $path \
+        arcs [dict replace $::arcs arcs $only] grid [list index_1 $slew index_2 $load]]
+    set outcome [dict get [tidemark::tables::simulate [list $job] $corner $header] sweep]
+    set ours [expr {[lindex [dict get $outcome states {Z TE_B {A 1} three_state_enable} tables cell_rise] 0 0] * 1e3}]
+
+    set dir [file join $::scratch release_$cornerName]
+    tidemark::spice::prepare $dir [string map [list @NETLIST@ $path] \
+        [tidemark::read_file [file join $::here cases $deck]]]
+    set runs {}
+    foreach record [tidemark::spice::records [tidemark::spice::run $dir]] {
+        if {[lindex $record 0] ne "release"} continue
+        lassign $record - hold delay before after
+        if {$hold ni $holds || [dict exists $runs $hold]} {
+            error "unexpected release line: $record"
+        }
+        dict set runs $hold [list [expr {[tidemark::spice::number $delay] * 1e12}] \
+            [tidemark::spice::number $before] [tidemark::spice::number $after]]
+    }
+    if {[dict keys $runs] ne $holds} {
+        error "release runs came back as [dict keys $runs]"
+    }
+    puts "enable rise at $cornerName, A = 1, $slew ns, $load pF: table [format %.2f $ours] ps,\
+        [join [lmap hold $holds {format "%s %.2f ps" $hold [lindex [dict get $runs $hold] 0]}] {, }]"
+
+    # held low at the edge, high at the end
+    set vdd [dict get $corner vdd]
+    set settled [lmap hold $holds {
+        lassign [dict get $runs $hold] - before after
+        expr {abs($before) < 0.01 * $vdd && abs($after - $vdd) < 0.01 * $vdd}
+    }]
+    set delays [lmap hold $holds {lindex [dict get $runs $hold] 0}]
+    set rising 1
+    set closing 1
+    foreach earlier [lrange $delays 0 end-1] later [lrange $delays 1 end] {
+        set rising [expr {$rising && $later > $earlier}]
+        set closing [expr {$closing && abs($ours - $later) < abs($ours - $earlier)}]
+    }
+    set longest [lindex $delays end]
+    return [list [expr {[lsort -unique $settled] eq "1"}] $rising $closing \
+        [expr {abs($ours - $longest) <= max(0.05 * $longest, 2.0)}]]
+}
+
+test threestate-history-1 {the enable rise at typ_1p20V_125C rises with the hold toward our settled start} -body {
+    release_sweep typ_1p20V_125C 0.3294 0.00268724 enable_release_ebufn_2.sp {0.5n 2n 10n 40n 200n}
+} -result {1 1 1 1}
+
+test threestate-history-2 {the enable rise at fast_1p32V_m40C rises with the hold toward our settled start} -body {
+    release_sweep fast_1p32V_m40C 0.9519 0.008362 enable_release_ebufn_2_fast.sp {0.5n 2n 10n 40n 200n 1u}
+} -result {1 1 1 1}
 
 file delete -force $scratch
 unset ::env(TIDEMARK_BUILD)

@@ -1132,18 +1132,41 @@ proc tidemark::tables::output_capacitance {job states corner header} {
         return {}
     }
     set outcomes [tidemark::pool::run [dict keys $dirs]]
-    set result {}
+    set measured {}
     set cpu 0.0
     dict for {dir pin} $dirs {
         lassign [dict get $outcomes $dir] code output
         tidemark::spice::check $dir $output $code
         set cpu [expr {$cpu + [tidemark::spice::cpu $output $dir]}]
+        set values {}
         dict for {edge charge} [pin_results $output $dir] {
-            set value [expr {abs($charge) / $vdd * 1e12}]
-            if {![dict exists $result $pin ${edge}_capacitance] || $value > [dict get $result $pin ${edge}_capacitance]} {
-                dict set result $pin ${edge}_capacitance $value
+            dict set values $edge [expr {abs($charge) / $vdd * 1e12}]
+        }
+        dict lappend measured $pin $values
+    }
+    set result {}
+    dict for {pin values} $measured {
+        dict set result $pin [largest_capacitance $values "$cell $pin"]
+    }
+    return [dict create pins $result transients [expr {2 * [dict size $dirs]}] cpu $cpu]
+}
+
+# Takes a list of {rise C fall C}, one per released state.
+proc tidemark::tables::largest_capacitance {values what} {
+    if {[llength $values] == 0} {
+        tidemark::fail "$what: no released state to take a capacitance from"
+    }
+    set result {}
+    foreach state $values {
+        foreach edge {rise fall} {
+            if {![dict exists $state $edge]} {
+                tidemark::fail "$what: a released state has no $edge capacitance"
+            }
+            set value [tidemark::spice::number [dict get $state $edge] "$what $edge capacitance"]
+            if {![dict exists $result ${edge}_capacitance] || $value > [dict get $result ${edge}_capacitance]} {
+                dict set result ${edge}_capacitance $value
             }
         }
     }
-    return [dict create pins $result transients [expr {2 * [dict size $dirs]}] cpu $cpu]
+    return $result
 }
