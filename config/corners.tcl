@@ -42,15 +42,15 @@ set ci_sample {
 # with its measured error.
 set left_out {
     typ_1p20V_125C {
-        sg13g2_ebufn_2 {signoff enables Z about 2 ns after disabling it and reads 52.83 ps where the held start gives 56.17 ps}
+        sg13g2_ebufn_2 {signoff holds Z for a few ns from a floating DC point before the enable and reads 52.83 ps where our settled start gives 56.17 ps}
     }
     slow_1p08V_125C {
-        sg13g2_ebufn_2 {signoff's enable rise between grid points misses the held start by 5.5% in delay and 7.0% in slew}
+        sg13g2_ebufn_2 {signoff's enable rise between grid points, after a hold of a few ns from a floating DC point, misses our settled start by 5.5% in delay and 7.0% in slew}
     }
     slow_1p35V_125C {
-        sg13g2_ebufn_2 {signoff's enable rise at a grid point reads -128.5 ps where the held start gives -114.5 ps}
+        sg13g2_ebufn_2 {signoff's enable rise at a grid point, after a hold of a few ns from a floating DC point, reads -128.5 ps where our settled start gives -114.5 ps}
     }
     fast_1p32V_m40C {
-        sg13g2_ebufn_2 {signoff's enable rise at a grid point reads 13.05 ps where the held start gives 18.66 ps}
+        sg13g2_ebufn_2 {signoff's enable rise at a grid point, after a hold of a few ns from a floating DC point, reads 13.05 ps where our settled start gives 18.66 ps}
     }
 }

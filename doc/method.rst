@@ -69,27 +69,40 @@ We chose the current measure because the candidate before it, a 10% move of Z fr
 
 Signoff re-simulates the enable tables and lists ``three_state_disable`` among the entry types it does not simulate, and its reference table leaves the disable tables out. Our own check stands for them. ``threestate-disable-1`` in ``tests/threestate.test`` runs the product's disable at 0.3294 ns and 2.5074 ns for A = 0 and A = 1 against ``tests/cases/disable_ebufn_2.sp``, a deck written apart that holds Z through 100 ohm, reads the current as the drop across that resistor, takes the 50% time of TE_B from its literal ramp and runs with ngspice's default integration. The two must agree within 5% or 2 ps. The rise and fall delays differ by more than 60 ps at both slews, so a swapped edge or a factor of 2 fails.
 
-Signoff's enable decks start with the driver enabled, disable it, pull Z to the other rail for about 1.5 ns and enable it again about 2 ns after the disable edge. The internal nodes of ``sg13g2_ebufn_2`` have not settled by then, so signoff's enable delay is that of a recently driven output, while ours, from the DC point with Z held, is that of an output released long ago. ``tests/cases/enable_history_ebufn_2.sp`` runs that history at typ_1p20V_125C (A = 1, 0.3294 ns, 2.687 fF) and gives 53.34 ps when the enable comes 2 ns after the disable and 56.03 ps after 40 ns, where our table gives 56.17 ps and signoff read 52.83 ps. At fast_1p32V_m40C the same deck gave 13.56 ps after 2 ns and 15.92 ps after 40 ns against our 18.66 ps, since the nodes settle more slowly at -40 C. The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. ``threestate-history-1`` in ``tests/threestate.test`` is our own check at typ_1p20V_125C. Which history the tables should follow is open: ours is the settled state, and the other is the one signoff judges.
+Signoff's enable deck takes its DC point with TE_B high and Z floating. A behavioural conductance of about 0.5 mS to the rail opposite the enabled level ramps in over 0.13 to 0.18 ns from 1.8 to 2.5 ns, holds Z for 6.1 to 8.6 ns and ramps out again, and TE_B starts to fall 0.27 to 1.61 ns after that (``arcs1-0.sp`` of ``sg13g2_ebufn_2`` at typ_1p20V_25C in the CI run at commit 3fcca0d). Z is at the other rail when TE_B falls, but net2, between P2 and P3, is still draining through P3, so signoff times an output held for a few nanoseconds, while we time one held long enough to settle. Signoff writes no deck at a corner whose library leaves the cell out, so its hold at typ_1p20V_125C has not been read.
 
-``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 3e-13`` for 0.3 pF), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
+``threestate-history-1`` and ``-2`` in ``tests/threestate.test`` start from the same floating DC point with A = 1, hold Z at 0 V through 1 kohm for a time T, let go and start the TE_B ramp 99 ps later, as our own deck does (``tests/cases/enable_release_ebufn_2.sp`` and ``enable_release_ebufn_2_fast.sp``). The delay must rise with T, come closer to our value at every step, and end within 5% or 2 ps of it. Our value comes from the tables step run on the one point in the same test. The enable delays below, in ps for each hold T, are from ``env PDK=ihp-sg13g2 TIDEMARK_JOBS=2 tclsh tests/all.tcl -file threestate.test`` at commit 5e718f0.
 
-Note that OpenSTA adds the capacitance of every pin on a net to its load, the driver's own included, so it looks up our Z tables at the outside load plus the 5.32 fF written on Z (``samples/typ_1p20V_25C.lib``). The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
+===============  =========  =========  ======  =====  =====  =====  ======  =====  =====
+Corner           TE_B (ns)  Load (fF)  0.5 ns  2 ns   10 ns  40 ns  200 ns  1 us   Ours
+===============  =========  =========  ======  =====  =====  =====  ======  =====  =====
+typ_1p20V_125C   0.3294     2.687      51.35   53.34  55.12  56.02  56.18          56.19
+fast_1p32V_m40C  0.9519     8.362      12.10   13.51  14.88  15.97  17.14   18.15  18.76
+===============  =========  =========  ======  =====  =====  =====  ======  =====  =====
+
+The settled start is therefore the slowest history. At -40 C net2 drains more slowly, and a hold of 1 us still leaves the delay 0.61 ps short of ours. Signoff read 52.83 ps at the typ_1p20V_125C point, where our table gave 56.17 ps (CI run at commit 792a3ef), and 13.05 ps at the fast_1p32V_m40C point against our 18.66 ps (``make all`` at commit 8e44334). The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. We keep the settled start, because it is the slowest history and does not depend on how long a test bench holds the bus.
+
+``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 1.12243e-14`` for 0.0112243 pF in the deck above), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
+
+Note that OpenSTA adds the driver pin's own ``rise_capacitance`` to the load of a rising output and its ``fall_capacitance`` to that of a falling one, never its ``capacitance``, so it looks up our Z tables 5.695 fF or 4.953 fF above the load outside the pin (``samples/typ_1p20V_25C.lib``). ``threestate-zload-1`` in ``tests/threestate.test`` reads the sample with OpenSTA, with ``sg13g2_ebufn_2`` driving a port of fixed load, and takes the load that ``report_dcalc`` gives for A to Z. That load must equal the outside load plus the pin's rise or fall capacitance to six decimal places in pF, and OpenSTA's delay must equal the sample's table there. The outside loads are chosen so that OpenSTA's load falls on the index point 0.0112243 pF, and our deck then runs at both loads. At 0.3294 ns OpenSTA gives the rise as 184.47 ps for 5.530 fF outside the pin, where our deck gives 166.88 ps (+17.59 ps, +10.5%), and the fall as 178.82 ps for 6.271 fF, where our deck gives 166.50 ps (+12.32 ps, +7.4%) (the test run named above). The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
 
 Released output capacitance
 ---------------------------
 
-The capacitance of Z with the driver off is measured in every released state (TE_B = 1, A = 0 and A = 1). A source ramps Z from rail to rail at the fastest slew of the grid, once per edge and each from a DC point, and its charge counts until its current has fallen below 1% of its peak for the last time. The window takes in the internal nodes that follow Z through a conducting device and leaves out their subthreshold creep. With A = 1 net2 keeps moving for tens of nanoseconds (5.26 fF at 2 ns and 5.48 fF at 36 ns in the design review of the changes made while building steps 1 to 3), and the window drops 5 to 6% of the charge that flows within 2 ns. The current 2 ns after the ramp must already be below that level, or the cell fails. ``rise_capacitance`` and ``fall_capacitance`` are the largest over the released states, and ``capacitance`` is their mean.
+The capacitance of Z with the driver off is measured in every released state (TE_B = 1, A = 0 and A = 1). A source ramps Z from rail to rail at the fastest slew of the grid, once per edge and each from a DC point, and its charge counts until its current has fallen below 1% of its peak for the last time. The window takes in the internal nodes that follow Z through a conducting device and leaves out their subthreshold creep. With A = 1 net2 keeps moving for tens of nanoseconds (5.26 fF at 2 ns and 5.48 fF at 36 ns in the design review of the changes made while building steps 1 to 3), and the window drops 5 to 6% of the charge that flows within 2 ns. The current 2 ns after the ramp must already be below that level, or the cell fails. ``rise_capacitance`` and ``fall_capacitance`` are each the largest over the released states, and ``capacitance`` is their mean.
 
-Signoff does not compare an output's capacitance. Our second method is a small-signal AC analysis at 1 GHz, averaged over Z biased at 0.1 V to 1.1 V in 0.1 V steps (``tests/cases/pin_capacitance_ebufn_2.sp``), and ``threestate-capacitance-1`` requires the written ``capacitance`` to lie within 15% of the larger of the two states' averages. The AC analysis gives one value per state, so it cannot tell the edges apart. The two edges of Z differ by about 14%, less than that limit, and a swap of rise and fall would pass it.
+The selection is tested on its own with two unequal states in both orders, equal states, a missing edge and a garbled value (``threestate-capacitance-2`` and ``-3``). ``threestate-capacitance-4`` runs the pin deck of each released state alone at typ_1p20V_25C. The values of Z must equal those of the A = 1 state, both as the product returns them and to six digits in the sample, and the A = 0 state must give less on both edges.
 
-The table gives the charge values of each state from a one-off run of the same set-up (not committed), the written values from the tables step of the CI run at commit 20077d3 (``samples/typ_1p20V_25C.lib``), and the AC means from ``threestate-capacitance-1``.
+Signoff does not compare an output's capacitance. Our second method is a small-signal AC analysis at 1 GHz, averaged over Z biased at 0.1 V to 1.1 V in 0.1 V steps (``tests/cases/pin_capacitance_ebufn_2.sp``), and ``threestate-capacitance-1`` requires the written ``capacitance`` to lie within 15% of the larger of the two states' averages. The AC analysis gives one value per state, so it cannot tell the edges apart. The two edges of Z differ by about 14%, less than that limit, so a swap of rise and fall would pass it. So would the least over the states (a mean of 4.55 fF against the AC mean of 4.99 fF). Both fail ``threestate-capacitance-4``.
+
+The table gives the charge values of each state and the values the product returns, from ``threestate-capacitance-4`` (``env PDK=ihp-sg13g2 TIDEMARK_JOBS=2 tclsh tests/all.tcl -file threestate.test`` at commit 5e718f0), and the AC means from ``threestate-capacitance-1``.
 
 =========  =========  =========  ============
 State      Rise (fF)  Fall (fF)  AC mean (fF)
 =========  =========  =========  ============
-A = 0      4.28       4.83       4.26
-A = 1      5.70       4.95       4.99
-written    5.69       4.95       5.32 (mean)
+A = 0      4.278      4.824      4.26
+A = 1      5.695      4.953      4.99
+product    5.695      4.953      5.324 (mean)
 =========  =========  =========  ============
 
 Index grids
