@@ -1151,7 +1151,8 @@ proc tidemark::tables::output_capacitance {job states corner header} {
     return [dict create pins $result transients [expr {2 * [dict size $dirs]}] cpu $cpu]
 }
 
-# Takes a list of {rise C fall C}, one per released state.
+# Largest rise and fall capacitance over the released states, each given
+# as {rise VALUE fall VALUE} in pF
 proc tidemark::tables::largest_capacitance {values what} {
     if {[llength $values] == 0} {
         tidemark::fail "$what: no released state to take a capacitance from"
