@@ -151,12 +151,12 @@ Building the three-state tables and the five further cells changed the method in
      - The enable decks take their DC point with Z held, while signoff's take it with Z floating and pull Z for about 1.5 ns. net2 of ebufn_2 then starts at 0.189 V against 0.428 V, and with A = 1 at 1.263 ns and 0.0055 pF the enable delay is 88.5 ps against 75.1 ps (17.8%), at 2.5074 ns -43.1 ps against -65.6 ps. The reviewer rebuilt signoff's sequence from its description and did not read signoff's deck.
      - high
      - Kept. Our start is the settled bus, reproducible and the slower of the two at every point the reviewer ran. The difference is written in the method notes, and signoff's verdict on the points it re-simulates decides the cell.
-     - Signoff's ``arcs`` items on the enable tables, given in ``reports/step3_typ_1p20V_25C.md``.
+     - Signoff's ``arcs`` items on the enable tables, given in ``reports/step3_typ_1p20V_25C.md``, and the release sweeps ``threestate-history-1`` (typ_1p20V_125C) and ``threestate-history-2`` (fast_1p32V_m40C) in ``tests/threestate.test``, in which the delay rises with the time Z is held toward our table value.
    * - 2
      - The AC check of Z gives one value per state and is compared with the mean of rise and fall, so a swap of ``rise_capacitance`` and ``fall_capacitance`` (5.70 and 4.95 fF) passes. The A = 1 rise value is 14% above that state's AC mean, and the 1% window drops 5 to 6% of the charge within 2 ns.
      - medium
      - Not fixed. The two edges differ by less than the architecture's 15% limit, so no check at that limit can tell them apart. The limitation is written in the method notes.
-     - ``threestate-capacitance-1`` checks the written mean only.
+     - ``threestate-capacitance-1`` checks the written mean only. ``threestate-capacitance-2`` checks the choice of the largest state per edge in both orders, and ``threestate-capacitance-4`` checks the written rise and fall values against the pin deck of the A = 1 state alone.
    * - 3
      - With ``index_2`` as the load outside the pin, the kit's first Z load of 0.0054993 pF leaves 0.001 to 0.0055 pF outside the table. Enable with A = 1 at 2.5074 ns and 0.001 pF simulates to -188.6 ps, and extrapolation from the grid gives -100 to -150 ps.
      - medium
