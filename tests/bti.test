@@ -73,6 +73,23 @@ test bti-config-8 {per-cell probabilities at both limits are read} -body {
     dict get [read_edited {^set input_probability .*$} {set input_probability {sg13g2_nand2_1 {A 0 B 1}}}] input_probability
 } -result {sg13g2_nand2_1 {A 0.0 B 1.0}}
 
+test bti-config-9 {a cell that the corner table lacks fails naming the cell} -body {
+    read_edited {^set input_probability .*$} {set input_probability {sg13g2_invx_1 {A 0.9}}}
+} -returnCodes error -match glob -result {configuration */bti.tcl: input_probability: sg13g2_invx_1 is not a cell of */config/corners.tcl}
+
+test bti-config-10 {a pin or a cell given twice fails, whichever value comes first} -body {
+    set result {}
+    foreach line {
+        {set input_probability {sg13g2_nand2_1 {A 0.2 A 0.9}}}
+        {set input_probability {sg13g2_nand2_1 {A 0.9 A 0.2}}}
+        {set input_probability {sg13g2_nand2_1 {A 0.2} sg13g2_nand2_1 {B 0.9}}}
+    } {
+        catch {read_edited {^set input_probability .*$} $line} message
+        lappend result [regsub {^configuration .*/bti.tcl: } $message {}]
+    }
+    set result
+} -result {{input_probability: sg13g2_nand2_1 A is given twice} {input_probability: sg13g2_nand2_1 A is given twice} {input_probability: sg13g2_nand2_1 is given twice}}
+
 # AGE AND TEMPERATURE
 test bti-age-1 {a negative age fails} -body {
     tidemark::bti::shift [parameters] pmos 1 -0.001 25
@@ -87,8 +104,38 @@ test bti-age-3 {age 0 gives no shift} -body {
 } -result 0.0
 
 test bti-age-4 {variant names of ages} -body {
-    lmap years {1 10 0.5 10.0} {tidemark::bti::variant $years}
-} -result {1y 10y 0p5y 10y}
+    lmap years {1 10 0.5 10.0 0 0.0 3.0000001 12.250} {tidemark::bti::variant $years}
+} -result {1y 10y 0p5y 10y 0y 0y 3p0000001y 12p25y}
+
+# The name must give back exactly the age it was made from, so two ages
+# that differ in their last decimal never share one.
+test bti-age-5 {each variant name gives back its age exactly} -body {
+    lmap years {0 1 10 0.5 3 3.0000001 100000000000000000000 0.000001} {
+        set back [tidemark::bti::years [tidemark::bti::variant $years]]
+        list $back [expr {$back eq $years}]
+    }
+} -result {{0 1} {1 1} {10 1} {0.5 1} {3 1} {3.0000001 1} {100000000000000000000 1} {0.000001 1}}
+
+test bti-age-6 {an age that is not a plain decimal fails naming the option} -body {
+    lmap text {1e-7 1e20 -1 .5 010 10y {} 0x10 10.} {
+        catch {tidemark::bti::variant $text --years} message
+        set message
+    }
+} -result {{--years '1e-7' is not a plain decimal number of years (such as 10 or 0.5)} {--years '1e20' is not a plain decimal number of years (such as 10 or 0.5)} {--years -1 is a negative age} {--years '.5' is not a plain decimal number of years (such as 10 or 0.5)} {--years '010' is not a plain decimal number of years (such as 10 or 0.5)} {--years '10y' is not a plain decimal number of years (such as 10 or 0.5)} {--years '' is not a plain decimal number of years (such as 10 or 0.5)} {--years '0x10' is not a plain decimal number of years (such as 10 or 0.5)} {--years '10.' is not a plain decimal number of years (such as 10 or 0.5)}}
+
+test bti-age-7 {a variant name that names no age fails} -body {
+    lmap variant {fresh 10 1p0y 01y 0p5 p5y 1p5yy} {
+        catch {tidemark::bti::years $variant} message
+        set message
+    }
+} -result {{variant 'fresh' names no age} {variant '10' names no age} {variant '1p0y' names no age} {variant '01y' names no age} {variant '0p5' names no age} {variant 'p5y' names no age} {variant '1p5yy' names no age}}
+
+# The documents run to 10 years, and the corner table from -40 to 125 C.
+test bti-age-8 {an age just past 10 years is flagged, as a temperature past 125 C is} -body {
+    lmap {years celsius} {10 125 10.001 125 10 125.01 12 150 0 -40} {
+        tidemark::bti::extrapolations $years $celsius
+    }
+} -result {{} {{10.001 years lies past the documents' 10 years, so every shift is an extrapolation}} {{125.01 C lies outside -40 to 125 C, so every shift is an extrapolation}} {{150 C lies outside -40 to 125 C, so every shift is an extrapolation} {12 years lies past the documents' 10 years, so every shift is an extrapolation}} {}}
 
 test bti-temp-1 {absolute zero and below fail} -body {
     list [catch {tidemark::bti::shift [parameters] nmos 1 1 -273.15} one] $one \

@@ -7,11 +7,18 @@ namespace eval tidemark::bti {
     variable k 8.617333262e-5        ;# eV/K
     variable year [expr {365.25 * 86400.0}]   ;# s, Julian year
     variable keys {A_nbti A_pbti T0 R}
+
+    # The documents' degradation tables end at 10 years ("Scheduled Voltage
+    # Scaling for Increasing Lifetime in the Presence of NBTI", Tables I and
+    # II, and "Applicability of Power-Gating Strategies for Aging Mitigation
+    # of CMOS Logic Paths", Table I).
+    variable documented 10           ;# years
 }
 
 # PARAMETERS
 # config/bti.tcl is checked whole each time it is read. Messages name the
-# file and the key.
+# file and the key, and a cell of input_probability must be in the corner
+# table's cell list.
 proc tidemark::bti::parameters {} {
     variable keys
     set path [file join [tidemark::config_dir] bti.tcl]
@@ -35,15 +42,26 @@ proc tidemark::bti::parameters {} {
     if {![string is list $probabilities] || [llength $probabilities] % 2} {
         {*}$bad "input_probability is not a list of cell names and pins"
     }
+    set cells [dict get [tidemark::corner_table] cells]
     set checked {}
     foreach {cell pins} $probabilities {
         if {![tidemark::plain_name $cell]} {
             {*}$bad "input_probability: cell name '$cell' is not a plain name"
         }
+        if {$cell ni $cells} {
+            {*}$bad "input_probability: $cell is not a cell of [tidemark::config_name corners]"
+        }
+        if {[dict exists $checked $cell]} {
+            {*}$bad "input_probability: $cell is given twice"
+        }
         if {![string is list $pins] || [llength $pins] % 2} {
             {*}$bad "input_probability: $cell: '$pins' is not a list of pins and probabilities"
         }
+        dict set checked $cell {}
         foreach {pin value} $pins {
+            if {[dict exists $checked $cell $pin]} {
+                {*}$bad "input_probability: $cell $pin is given twice"
+            }
             if {![tidemark::Decimal $value] || $value < 0 || $value > 1} {
                 {*}$bad "input_probability: $cell $pin: '$value' is not a probability from 0 to 1"
             }
@@ -76,11 +94,25 @@ proc tidemark::bti::kelvin {celsius} {
     return [expr {$celsius + 273.15}]
 }
 
-# The corner table spans -40 to 125 C. Outside it the model still computes,
-# and the result is flagged.
+# The corner table spans -40 to 125 C and the documents 0 to 10 years.
+# Outside them the model still computes, and the result is flagged.
 proc tidemark::bti::extrapolated {celsius} {
     kelvin $celsius
     return [expr {$celsius < -40 || $celsius > 125}]
+}
+
+# One sentence per reason that a shift is an extrapolation
+proc tidemark::bti::extrapolations {years celsius} {
+    variable documented
+    set reasons {}
+    if {[extrapolated $celsius]} {
+        lappend reasons "$celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
+    }
+    seconds $years
+    if {$years > $documented} {
+        lappend reasons "$years years lies past the documents' $documented years, so every shift is an extrapolation"
+    }
+    return $reasons
 }
 
 # SHIFT
@@ -111,11 +143,38 @@ proc tidemark::bti::shift {parameters type duty years celsius} {
 }
 
 # AGE NAMES
-# The variant of an age: 10 years is 10y, half a year 0p5y.
-proc tidemark::bti::variant {years} {
-    seconds $years
-    set text [expr {$years == floor($years) ? [format %d [expr {wide($years)}]] : [format %g $years]}]
-    return [string map {. p + {}} $text]y
+# An age is a plain decimal number of years, so that its variant name can
+# carry it exactly: 10 is 10y and 0.5 is 0p5y. Trailing zeros of the
+# fraction are dropped, so 10.0 is the age 10 and names 10y too. what names
+# the source of the text in messages (--years).
+proc tidemark::bti::age {text {what age}} {
+    if {[regexp {^(0|[1-9][0-9]*)(?:\.([0-9]+))?$} $text -> whole fraction]} {
+        return [Decimal $whole [string trimright $fraction 0]]
+    }
+    if {[tidemark::Decimal $text] && $text < 0} {
+        tidemark::fail "$what $text is a negative age"
+    }
+    tidemark::fail "$what '$text' is not a plain decimal number of years (such as 10 or 0.5)"
+}
+
+proc tidemark::bti::variant {years {what age}} {
+    return [string map {. p} [age $years $what]]y
+}
+
+# The age a variant name was made from, as age gives it
+proc tidemark::bti::years {variant} {
+    if {![regexp {^(0|[1-9][0-9]*)(?:p([0-9]*[1-9]))?y$} $variant -> whole fraction]} {
+        tidemark::fail "variant '$variant' names no age"
+    }
+    return [Decimal $whole $fraction]
+}
+
+# Kept as text, because expr would rewrite 0.000001 as 1e-06
+proc tidemark::bti::Decimal {whole fraction} {
+    if {$fraction eq ""} {
+        return $whole
+    }
+    return $whole.$fraction
 }
 
 # AGED NETLIST

@@ -21,7 +21,7 @@ proc tidemark::stress::stressed {device nets vdd} {
 
 # INPUT PROBABILITIES
 # 0.5 for every input, then the cell's entry in config/bti.tcl, then the
-# options. A pin that is not an input of the cell fails.
+# --probability options. A pin that is not an input of the cell fails.
 proc tidemark::stress::probabilities {netlist configured {overrides {}}} {
     set cell [dict get $netlist cell]
     set inputs [dict get $netlist inputs]
@@ -33,7 +33,7 @@ proc tidemark::stress::probabilities {netlist configured {overrides {}}} {
     if {[dict exists $configured $cell]} {
         set given [dict get $configured $cell]
     }
-    foreach {source entries} [list config/bti.tcl $given option $overrides] {
+    foreach {source entries} [list [tidemark::config_name bti] $given --probability $overrides] {
         dict for {pin value} $entries {
             if {$pin ni $inputs} {
                 tidemark::fail "$cell: $source gives a probability for $pin, which is not an input ([join $inputs {, }])"

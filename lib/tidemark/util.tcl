@@ -56,6 +56,16 @@ proc tidemark::config_dir {} {
     return [file join $home config]
 }
 
+# A configuration file as messages and reports name it: config/NAME.tcl for
+# the project's own, and the whole path of one that TIDEMARK_CONFIG moves
+proc tidemark::config_name {name} {
+    variable home
+    if {[config_dir] eq [file join $home config]} {
+        return config/$name.tcl
+    }
+    return [file join [config_dir] $name.tcl]
+}
+
 # A configuration file that Tcl cannot run fails with its path and, where
 # Tcl gives one, the line.
 proc tidemark::config {name} {
