@@ -53,11 +53,12 @@ test store-name-1 {a kind outside the list, a variant that is a path and a libra
 } -result {{TIDEMARK {unknown kind 'slews' of build file; the kinds are netlist, states, arcs, tables, stress, shift, fit, spice, library}} {TIDEMARK {variant '../10y' is not a plain name (letters, digits and underscores)}} {TIDEMARK {variant '10y/' is not a plain name (letters, digits and underscores)}} {TIDEMARK {a library belongs to no one cell, yet cell 'sg13g2_inv_1' was given}}}
 
 # STEP FILES
-test store-dict-1 {a written step file reads back and begins with its keys} -body {
+test store-dict-1 {a written step file reads back, begins with its keys and ends with its end record} -body {
     set path [tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh $arcs]
+    set lines [split [string trimright [tidemark::read_file $path] \n] \n]
     list [expr {[tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh] eq $arcs}] \
-        [lindex [split [tidemark::read_file $path] \n] 0]
-} -result {1 {keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}}}
+        [lindex $lines 0] [lindex $lines end]
+} -result {1 {keys {kind arcs cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh}} {end arcs}}
 
 test store-dict-2 {a file of another corner is refused under the wrong key, in both directions} -body {
     copied arcs sg13g2_inv_1 typ_1p20V_25C fresh $arcs typ_1p20V_125C fresh
@@ -126,17 +127,75 @@ file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has a garbled key re
 
 test store-dict-7 {a key record in another order reads} -body {
     set path [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]
-    tidemark::write_file $path "keys {variant fresh corner typ_1p20V_25C cell sg13g2_inv_1 kind arcs}\ndropped {}\n"
+    tidemark::write_file $path "keys {variant fresh corner typ_1p20V_25C cell sg13g2_inv_1 kind arcs}\ncell sg13g2_inv_1\narcs {}\ndropped {}\nend arcs\n"
     tidemark::store::read arcs sg13g2_inv_1 typ_1p20V_25C fresh
 } -cleanup {
     file delete -force $scratch
-} -result {dropped {}}
+} -result {cell sg13g2_inv_1 arcs {} dropped {}}
 
-test store-dict-8 {data that is no dictionary or that holds a key named keys is not written} -body {
+test store-dict-8 {data that is no dictionary or that holds a key named keys or end is not written} -body {
     list [failure {tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh {cell}}] \
         [failure {tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh {keys {}}}] \
+        [failure {tidemark::store::write arcs sg13g2_inv_1 typ_1p20V_25C fresh {cell x end arcs}}] \
         [file exists [tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C fresh]]
-} -result {{TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh is not a dictionary}} {TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh holds a key named keys}} 0}
+} -result {{TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh is not a dictionary}} {TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh holds a key named keys}} {TIDEMARK {the arcs data of sg13g2_inv_1 at typ_1p20V_25C fresh holds a key named end}} 0}
+
+# Each kind's keys, as its step writes them
+set whole {
+    netlist {cell c ports p pins p inputs i outputs o power VDD ground VSS devices d spice s}
+    states  {cell c corner c vdd 1.2 inputs i outputs o logic l states s}
+    arcs    {cell c arcs a dropped d}
+    stress  {cell c corner c vdd 1.2 probabilities p devices d}
+    shift   {cell c corner c age 10 temperature 25 configuration config/bti.tcl parameters p model m
+             extrapolated 0 extrapolations {} probabilities p devices d}
+}
+
+test store-dict-9 {a step file without a key its kind must hold fails naming the path and the key} -body {
+    set result {}
+    dict for {kind data} $whole {
+        tidemark::store::write $kind sg13g2_inv_1 typ_1p20V_25C fresh $data
+        set read [expr {[tidemark::store::read $kind sg13g2_inv_1 typ_1p20V_25C fresh] eq [list {*}$data]}]
+        set keys [dict keys $data]
+        set missing {}
+        foreach key [list [lindex $keys 0] [lindex $keys end]] {
+            tidemark::store::write $kind sg13g2_inv_1 typ_1p20V_25C fresh [dict remove $data $key]
+            lappend missing [lindex [failure {tidemark::store::read $kind sg13g2_inv_1 typ_1p20V_25C fresh}] 1]
+        }
+        lappend result "$kind $read" {*}$missing
+    }
+    join $result \n
+} -cleanup {
+    file delete -force $scratch
+} -result {netlist 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/netlist.dict has no key cell, which every netlist file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/netlist.dict has no key spice, which every netlist file must hold
+states 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/states.dict has no key cell, which every states file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/states.dict has no key states, which every states file must hold
+arcs 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has no key cell, which every arcs file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict has no key dropped, which every arcs file must hold
+stress 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/stress.dict has no key cell, which every stress file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/stress.dict has no key devices, which every stress file must hold
+shift 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/shift.dict has no key cell, which every shift file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/shift.dict has no key devices, which every shift file must hold}
+
+test store-dict-10 {a step file cut at any line end fails with its path} -body {
+    set path [tidemark::store::write states sg13g2_inv_1 typ_1p20V_25C fresh [dict get $whole states]]
+    set lines [split [string trimright [tidemark::read_file $path] \n] \n]
+    set result {}
+    for {set keep 1} {$keep < [llength $lines]} {incr keep} {
+        tidemark::write_file $path [join [lrange $lines 0 $keep-1] \n]\n
+        lappend result [lindex [failure {tidemark::store::read states sg13g2_inv_1 typ_1p20V_25C fresh}] 1]
+    }
+    tidemark::write_file $path [join [lreplace $lines end end "end arcs"] \n]\n
+    lappend result [lindex [failure {tidemark::store::read states sg13g2_inv_1 typ_1p20V_25C fresh}] 1]
+    list [llength $lines] [lsort -unique $result]
+} -cleanup {
+    file delete -force $scratch
+} -result {9 {{file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/states.dict is cut short: its last line is not 'end states'}}}
 
 # NETLISTS
 test store-spice-1 {the netlist's first line is a comment with its keys, and a read gives the path} -body {

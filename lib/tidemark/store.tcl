@@ -1,5 +1,19 @@
 namespace eval tidemark::store {
     variable kinds {netlist states arcs tables stress shift fit}
+
+    # Keys that a step file of each kind must hold. The library step and the
+    # corner report read tables files for different keys, so none is listed
+    # for them, and fit is not written yet.
+    variable needs {
+        netlist {cell ports pins inputs outputs power ground devices spice}
+        states  {cell corner vdd inputs outputs logic states}
+        arcs    {cell arcs dropped}
+        tables  {}
+        stress  {cell corner vdd probabilities devices}
+        shift   {cell corner age temperature configuration parameters model extrapolated extrapolations
+                 probabilities devices}
+        fit     {}
+    }
 }
 
 # NAMES
@@ -60,9 +74,10 @@ proc tidemark::store::folder {args} {
 }
 
 # WRITING
-# A step file holds its key record first and then its data, one key of the
-# data a line. A netlist holds its keys in its first line, a comment, because
-# signoff includes the file as it is.
+# A step file holds its key record first, then its data, one key of the data
+# a line, and last an end record, so that a file cut short at a line end
+# never reads as a whole one. A netlist holds its keys in its first line, a
+# comment, because signoff includes the file as it is.
 proc tidemark::store::write {kind cell corner variant value} {
     set keys [Keys $kind $cell $corner $variant]
     set path [path $kind $cell $corner $variant]
@@ -83,11 +98,12 @@ proc tidemark::store::write {kind cell corner variant value} {
             }
             set lines [list [list keys $keys]]
             dict for {key item} $value {
-                if {$key eq "keys"} {
-                    tidemark::fail "the $kind data of $cell at $corner $variant holds a key named keys"
+                if {$key in {keys end}} {
+                    tidemark::fail "the $kind data of $cell at $corner $variant holds a key named $key"
                 }
                 lappend lines [list $key $item]
             }
+            lappend lines [list end $kind]
             tidemark::write_file $path "[join $lines \n]\n"
         }
     }
@@ -98,6 +114,7 @@ proc tidemark::store::write {kind cell corner variant value} {
 # A step file gives its data. A netlist or a library is read by ngspice, Yosys
 # or the Liberty reader, so its keys are checked and its path is given.
 proc tidemark::store::read {kind cell corner variant} {
+    variable needs
     set keys [Keys $kind $cell $corner $variant]
     set path [path $kind $cell $corner $variant]
     if {![file exists $path]} {
@@ -132,7 +149,16 @@ proc tidemark::store::read {kind cell corner variant} {
         tidemark::fail "file $path has no key record"
     }
     Match $path [lindex $text 1] $keys
-    return [lrange $text 2 end]
+    if {[llength $text] < 4 || [lrange $text end-1 end] ne [list end $kind]} {
+        tidemark::fail "file $path is cut short: its last line is not 'end $kind'"
+    }
+    set data [lrange $text 2 end-2]
+    foreach key [dict get $needs $kind] {
+        if {![dict exists $data $key]} {
+            tidemark::fail "file $path has no key $key, which every $kind file must hold"
+        }
+    }
+    return $data
 }
 
 proc tidemark::store::FirstLine {path} {
