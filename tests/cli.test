@@ -143,6 +143,44 @@ test cli-package-1 {a missing part of the package fails loading} -body {
     file delete -force $scratch
 } -result {1 1}
 
+# USAGE ERRORS
+# Each names the option at fault on its last line, after the usage lines.
+test cli-usage-1 {an option without its value, an unknown option and a misplaced one are named} -body {
+    lmap command {
+        {stress --corner}
+        {stress --probability}
+        {age --years}
+        {vth --years}
+        {vth --years 1 --variant 1y}
+        {vth sg13g2_inv_1}
+        {function --variant}
+        {stress --variant 10y}
+        {stress --speed 2}
+        {map --top}
+    } {
+        lassign [run_tidemark {*}$command] code output
+        list $code [lindex [split $output \n] end]
+    }
+} -result {{2 {tidemark stress: --corner needs a value}} {2 {tidemark stress: --probability needs a value}} {2 {tidemark age: --years needs a value}} {2 {tidemark vth: --years needs a value}} {2 {tidemark vth: give one of --years and --variant, once}} {2 {tidemark vth: an age is needed (--years or --variant)}} {2 {tidemark function: --variant needs a value}} {2 {tidemark stress: the stress step takes no --variant}} {2 {tidemark stress: unknown option --speed}} {2 {tidemark map: --top needs a value}}}
+
+# AGE 0
+# make ageing on a scratch build and report folder with one cell: the Vth
+# step passes, says that nothing was extracted, and its report says so.
+test cli-ageing-1 {make ageing YEARS=0 passes and says that no device is shifted} -setup {
+    file delete -force $scratch
+    set ::env(TIDEMARK_BUILD) [file join $scratch build]
+    set ::env(TIDEMARK_REPORTS) [file join $scratch reports]
+} -body {
+    set code [catch {exec make --no-print-directory -C $root ageing YEARS=0 CELLS=sg13g2_inv_1 2>@1} output]
+    set report [tidemark::read_file [file join $scratch reports vth_typ_1p20V_25C_0y.txt]]
+    list $code [regexp -line {^sg13g2_inv_1: no device is shifted at 0y, so nothing was extracted$} $output] \
+        [regexp -line {^vth: no device of any cell is shifted at 0y, so nothing was extracted$} $report] \
+        [file exists [file join $scratch reports stress_typ_1p20V_25C.txt]]
+} -cleanup {
+    unset -nocomplain ::env(TIDEMARK_REPORTS)
+    end_build
+} -result {0 1 1 1}
+
 # STALE BUILDS
 test cli-make-1 {make test empties the build folder before its first step} -body {
     set lines [split [exec make --no-print-directory -C $root -n test] \n]

@@ -101,39 +101,51 @@ proc tidemark::arcs_cmd {options} {
 # STEP 4 STRESS MAP
 # Reads step 1's fresh operating points. --probability PIN=VALUE sets the
 # input of that name in every cell given that has it, over config/bti.tcl.
-# The report names the command line that made it.
+# Every option and the configuration are checked against the cells'
+# netlists before an earlier map is deleted, so a bad option leaves the
+# build as it was. The report names the command line that made it.
 proc tidemark::stress_cmd {options} {
     set corner [dict get $options corner]
+    set cells [dict get $options cells]
     set parameters [bti::parameters]
     set overrides [ProbabilityOptions $options]
     set used {}
-    set lines {}
-    foreach cell [dict get $options cells] {
-        file delete [store::path stress $cell $corner fresh]
-    }
-    foreach cell [dict get $options cells] {
+    set netlists {}
+    set probabilities {}
+    foreach cell $cells {
         set netlist [store::read netlist $cell $corner fresh]
-        set states [store::read states $cell $corner fresh]
+        dict set netlists $cell $netlist
         set mine [dict filter $overrides script {pin value} {expr {$pin in [dict get $netlist inputs]}}]
         lappend used {*}[dict keys $mine]
-        set probabilities [stress::probabilities $netlist [dict get $parameters input_probability] $mine]
-        set devices [stress::map $netlist [dict get $states states] [dict get $states vdd] $probabilities]
-        store::write stress $cell $corner fresh [dict create cell $cell corner $corner \
-            vdd [dict get $states vdd] probabilities $probabilities devices $devices]
-        lappend lines "$cell: inputs high with probability [join [lmap {pin p} $probabilities {string cat $pin = $p}]]"
-        lappend lines {*}[stress::device_lines $cell $devices] ""
+        dict set probabilities $cell \
+            [stress::probabilities $netlist [dict get $parameters input_probability] $mine]
     }
     foreach pin [dict keys $overrides] {
         if {$pin ni $used} {
             fail "--probability $pin: no cell given has an input $pin"
         }
     }
+
+    foreach cell $cells {
+        file delete [store::path stress $cell $corner fresh]
+    }
+    set lines {}
+    foreach cell $cells {
+        set netlist [dict get $netlists $cell]
+        set states [store::read states $cell $corner fresh]
+        set mine [dict get $probabilities $cell]
+        set devices [stress::map $netlist [dict get $states states] [dict get $states vdd] $mine]
+        store::write stress $cell $corner fresh [dict create cell $cell corner $corner \
+            vdd [dict get $states vdd] probabilities $mine devices $devices]
+        lappend lines "$cell: inputs high with probability [join [lmap {pin p} $mine {string cat $pin = $p}]]"
+        lappend lines {*}[stress::device_lines $cell $devices] ""
+    }
     puts -nonewline [join $lines \n]
 
     set command [concat bin/tidemark stress --corner $corner \
-        {*}[lmap {pin value} $overrides {list --probability $pin=$value}] {*}[dict get $options cells]]
+        {*}[lmap {pin value} $overrides {list --probability $pin=$value}] {*}$cells]
     set text "Stress map at $corner, made by '[join $command]' at commit [CommitId].\n\n"
-    append text [BtiAssumptions $parameters]\n\n
+    append text [BtiAssumptions $parameters [config_name bti]]\n\n
     append text "Duty is the probability that a device is under BTI bias (PMOS Vs - Vg >= VDD/2,\n"
     append text "NMOS Vg - Vs >= VDD/2). A state written 'held at 0' or 'held at 1' is a\n"
     append text "released state of a three-state output at one of its held points, counted\n"
@@ -155,20 +167,28 @@ proc tidemark::ProbabilityOptions {options} {
         if {![Decimal $value] || $value < 0 || $value > 1} {
             fail "--probability $pin: '$value' is not a number from 0 to 1"
         }
+        if {[dict exists $overrides $pin]} {
+            fail "--probability $pin is given twice ([dict get $overrides $pin] and $value)"
+        }
         dict set overrides $pin $value
     }
     return $overrides
 }
 
-proc tidemark::BtiAssumptions {parameters} {
+proc tidemark::BtiAssumptions {parameters configuration} {
     return "A_nbti = [dict get $parameters A_nbti] V, A_pbti = [dict get $parameters A_pbti] V,\
         T0 = [dict get $parameters T0] s and R = [dict get $parameters R] are assumed values\
-        (config/bti.tcl), because the kit carries no ageing data."
+        ($configuration), because the kit carries no ageing data."
 }
 
 # A report of a step under reports/, written only when the step runs on the
 # project's own build store, so that a test's scratch build never rewrites it.
+# TIDEMARK_REPORTS names another folder, which is written whatever the store.
 proc tidemark::ProjectReport {name text} {
+    if {[info exists ::env(TIDEMARK_REPORTS)] && $::env(TIDEMARK_REPORTS) ne ""} {
+        write_file [file join $::env(TIDEMARK_REPORTS) $name] $text
+        return
+    }
     if {[info exists ::env(TIDEMARK_BUILD)]} {
         return
     }
@@ -178,49 +198,54 @@ proc tidemark::ProjectReport {name text} {
 # STEP 5 THRESHOLD SHIFT
 # Reads each cell's fresh stress map and writes, per age, the shift record
 # and the aged netlist under the variant of that age (10y). The temperature
-# is the corner's.
+# is the corner's. The ages are checked before any earlier output is
+# deleted, and two that name one variant fail.
 proc tidemark::age_cmd {options} {
     set cornerName [dict get $options corner]
     set celsius [dict get [tidemark::corner $cornerName] temp]
-    set ages [dict get $options years]
-    if {[llength $ages] == 0} {
-        fail "no age given (--years)"
-    }
-    set variants [lmap years $ages {bti::variant $years}]
+    set ages [AgeOptions [dict get $options years]]
     set parameters [bti::parameters]
-    set extrapolated [bti::extrapolated $celsius]
+    set configuration [config_name bti]
     set model [dict create n $bti::n Ea $bti::Ea k $bti::k year $bti::year]
-    set lines [list [BtiAssumptions $parameters]]
-    if {$extrapolated} {
-        lappend lines "$cornerName: $celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
-    }
+    set assumptions [BtiAssumptions $parameters $configuration]
+    set lines [list $assumptions]
     foreach cell [dict get $options cells] {
-        foreach variant $variants {
+        dict for {variant years} $ages {
             file delete [store::path shift $cell $cornerName $variant] [store::path spice $cell $cornerName $variant]
         }
     }
+    dict for {variant years} $ages {
+        foreach reason [bti::extrapolations $years $celsius] {
+            lappend lines "$cornerName $variant: $reason"
+        }
+    }
+
     foreach cell [dict get $options cells] {
         set stress [store::read stress $cell $cornerName fresh]
+        set path [store::path stress $cell $cornerName fresh]
         set netlist [store::read netlist $cell $cornerName fresh]
-        foreach years $ages variant $variants {
+        dict for {variant years} $ages {
+            set extrapolations [bti::extrapolations $years $celsius]
             set devices {}
             set shifts {}
             dict for {name device} [dict get $stress devices] {
+                if {![string is list $device] || [llength $device] % 2
+                        || ![dict exists $device type] || ![dict exists $device duty]} {
+                    fail "file $path: device $name has no type and duty: '$device'"
+                }
                 set volts [bti::shift $parameters [dict get $device type] [dict get $device duty] $years $celsius]
                 dict set devices $name [dict create type [dict get $device type] \
                     duty [dict get $device duty] shift $volts]
                 dict set shifts $name $volts
             }
             store::write shift $cell $cornerName $variant [dict create cell $cell corner $cornerName \
-                age $years temperature $celsius parameters [dict remove $parameters input_probability] \
-                model $model extrapolated $extrapolated probabilities [dict get $stress probabilities] \
-                devices $devices]
-            set notes [list "$years years at $celsius C. [BtiAssumptions $parameters]"]
-            if {$extrapolated} {
-                lappend notes "$celsius C lies outside -40 to 125 C, so every shift is an extrapolation"
-            }
-            set path [store::write spice $cell $cornerName $variant [bti::aged_spice $netlist $shifts $notes]]
-            lappend lines "$cell $variant: $path"
+                age $years temperature $celsius configuration $configuration \
+                parameters [dict remove $parameters input_probability] model $model \
+                extrapolated [expr {[llength $extrapolations] > 0}] extrapolations $extrapolations \
+                probabilities [dict get $stress probabilities] devices $devices]
+            set notes [list "$years years at $celsius C. $assumptions" {*}$extrapolations]
+            set written [store::write spice $cell $cornerName $variant [bti::aged_spice $netlist $shifts $notes]]
+            lappend lines "$cell $variant: $written"
             foreach name [lsort -dictionary [dict keys $devices]] {
                 set device [dict get $devices $name]
                 lappend lines [format "  %-4s %s duty %.6g shift %.3f mV" $name [dict get $device type] \
@@ -230,6 +255,24 @@ proc tidemark::age_cmd {options} {
     }
     puts [join $lines \n]
     return 0
+}
+
+# The --years values as dict VARIANT -> AGE, in the order given
+proc tidemark::AgeOptions {values} {
+    if {[llength $values] == 0} {
+        fail "no age given (--years)"
+    }
+    set ages {}
+    set given {}
+    foreach text $values {
+        set variant [bti::variant $text --years]
+        if {[dict exists $ages $variant]} {
+            fail "--years [dict get $given $variant] and --years $text are one age, which names the variant $variant"
+        }
+        dict set ages $variant [bti::years $variant]
+        dict set given $variant $text
+    }
+    return $ages
 }
 
 # Netlist, written netlist and arcs of one cell, as a tables job takes them
@@ -606,8 +649,9 @@ proc tidemark::map_cmd {options} {
 
 # STEP 5 THRESHOLD SHIFT CHECK
 # Every cell runs its own session, all through one worker pool. The report is
-# written only for the project's own build store, because a store moved by
-# TIDEMARK_BUILD is not the build the report would describe.
+# written only once every cell has passed, so a failed run leaves the report
+# of the last good one. A cell with no shifted device has nothing to
+# extract, and says so.
 proc tidemark::vth_cmd {options} {
     set corner [dict get $options corner]
     set variant [dict get $options variant]
@@ -615,21 +659,32 @@ proc tidemark::vth_cmd {options} {
         fail "the fresh cells carry no shift; name an aged variant"
     }
     set lines {}
+    set notes {}
     set failed 0
     set jobs {}
-    set assumptions {}
+    set unshifted {}
     foreach cell [dict get $options cells] {
         try {
             set record [store::read shift $cell $corner $variant]
-            if {$assumptions eq {} && [dict exists $record parameters]} {
-                set assumptions "[BtiAssumptions [dict get $record parameters]]\n\n"
+            set assumptions [BtiAssumptions [dict get $record parameters] [dict get $record configuration]]
+            foreach note [list $assumptions {*}[dict get $record extrapolations]] {
+                if {$note ni $notes} {
+                    lappend notes $note
+                }
             }
             set path [file normalize [store::read spice $cell $corner $variant]]
-            lappend jobs [vth::prepare $cell $corner $variant $path $record]
+            set job [vth::prepare $cell $corner $variant $path $record]
         } trap TIDEMARK {message} {
             lappend lines "$cell: FAILED: $message"
             set failed 1
+            continue
         }
+        if {[dict size [dict get $job devices]] == 0} {
+            lappend lines "$cell: no device is shifted at $variant, so nothing was extracted"
+            lappend unshifted $cell
+            continue
+        }
+        lappend jobs $job
     }
 
     set measured {}
@@ -658,13 +713,19 @@ proc tidemark::vth_cmd {options} {
         lappend lines [format "vth: worst difference %+.4f mV (%s %s)" \
             [expr {[lindex $worst 0] * 1e3}] [lindex $worst 1] [lindex $worst 2]]
     }
+    if {[llength $unshifted] == [llength [dict get $options cells]]} {
+        lappend lines "vth: no device of any cell is shifted at $variant, so nothing was extracted"
+    }
     lappend lines [format "vth: %d ngspice sessions, %.2f s CPU" [llength $jobs] $cpu]
-    puts [join $lines \n]
+    puts [join [concat $notes $lines] \n]
+    if {$failed} {
+        return 1
+    }
 
     ProjectReport vth_${corner}_$variant.txt "Threshold shift extraction at $corner $variant, made by\
         'bin/tidemark vth --corner $corner --variant $variant [join [dict get $options cells]]' at commit\
-        [CommitId].\n\n$assumptions[join $lines \n]\n"
-    return $failed
+        [CommitId].\n\n[join $notes \n\n]\n\n[join $lines \n]\n"
+    return 0
 }
 
 # CORNER LIST

@@ -81,7 +81,8 @@ proc tidemark::vth::applied {record cell} {
 # DEVICES TO MEASURE
 # Every device with a shift in the record, and every device the netlist gives
 # a series source whatever the record says. Returns dict NAME -> {type shift
-# device WORDS source WORDS w l m}.
+# device WORDS source WORDS w l m}, empty where no device is shifted (an age
+# of 0).
 proc tidemark::vth::devices {lines applied cell} {
     set names {}
     dict for {name entry} $applied {
@@ -142,9 +143,6 @@ proc tidemark::vth::devices {lines applied cell} {
             }
         }
         dict set result $name $entry
-    }
-    if {[dict size $result] == 0} {
-        tidemark::fail "$cell: no device is shifted"
     }
     return $result
 }
@@ -359,11 +357,15 @@ proc tidemark::vth::worst {cells} {
 
 # STEP
 # prepare writes the run folder of one cell and returns its job, and finish
-# reads that folder's run. A job is {cell corner dir devices}.
+# reads that folder's run. A job is {cell corner dir devices}. A cell with no
+# shifted device gets no run folder and an empty dir.
 proc tidemark::vth::prepare {cell cornerName variant agedPath record} {
     set corner [tidemark::corner $cornerName $variant]
     set lines [aged_lines [tidemark::read_file $agedPath] $cell]
     set devices [devices $lines [applied $record $cell] $cell]
+    if {[dict size $devices] == 0} {
+        return [dict create cell $cell corner $corner dir {} devices {}]
+    }
     set dir [tidemark::store::run_dir vth $corner $cell]
     tidemark::spice::prepare $dir [deck $cell $corner $devices]
     return [dict create cell $cell corner $corner dir $dir devices $devices]
@@ -396,13 +398,4 @@ proc tidemark::vth::simulate {jobs} {
         }
     }
     return $result
-}
-
-proc tidemark::vth::run {cell cornerName variant agedPath record} {
-    set job [prepare $cell $cornerName $variant $agedPath $record]
-    set outcome [dict get [simulate [list $job]] $cell]
-    if {[dict exists $outcome failed]} {
-        tidemark::fail [dict get $outcome failed]
-    }
-    return $outcome
 }

@@ -1,0 +1,6 @@
+* sg13g2_inv_1 with 12 mV on P0 and none on N0, which keeps its kit line, in the form of the aged netlist writer
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XP0 Y bti_P0 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1
+VBTI_P0 bti_P0 A dc 0.012
+.ends
