@@ -61,9 +61,24 @@ test function-fail-2 {a non-zero exit fails the cell and writes nothing} -body {
     run_with exit sg13g2_inv_1
 } -match glob -result {1 0 {sg13g2_inv_1: *: ngspice exited with 1}}
 
-test function-fail-3 {a missing operating point fails the cell and writes nothing} -body {
-    run_with missing sg13g2_inv_1
-} -match glob -result {1 0 {sg13g2_inv_1: state 1 (A = 1) has no untied operating point}}
+proc run_folder {message} {
+    string map [list [tidemark::store::run_dir states [tidemark::corner typ_1p20V_25C] sg13g2_inv_1] RUN] $message
+}
+
+test function-fail-3 {a missing operating point fails the cell naming the run folder and writes nothing} -body {
+    lassign [run_with missing sg13g2_inv_1] code written message
+    list $code $written [run_folder $message]
+} -result {1 0 {sg13g2_inv_1: RUN: ngspice's output could not be read: state 1 (A = 1) has no untied operating point}}
+
+test function-fail-6 {output that ngspice printed as garbage, with exit 0, names the run folder and says it could not be read} -body {
+    lassign [run_with garbage sg13g2_inv_1] code written message
+    list $code $written [run_folder $message]
+} -result {1 0 {sg13g2_inv_1: RUN: ngspice's output could not be read: state 0 (A = 0) has no tied operating point}}
+
+test function-fail-7 {a nan in the output names the state and point it came in} -body {
+    lassign [run_with nan sg13g2_inv_1] code written message
+    list $code $written [run_folder $message]
+} -result {1 0 {sg13g2_inv_1: RUN: ngspice's output could not be read: state 0 (tied point): y 'nan' is not a number}}
 
 test function-fail-4 {a DC table that differs from the switch level fails naming the state} -body {
     lassign [prepare sg13g2_inv_1] netlist path

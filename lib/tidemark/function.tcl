@@ -96,26 +96,27 @@ proc tidemark::function::points {netlist output} {
         if {$current eq {}} continue
         if {$line eq "TM end"} {
             if {![dict exists $record idd] || ![dict exists $record iss]} {
-                tidemark::fail "operating point $current has no supply currents"
+                tidemark::fail "state $index ($kind point) has no supply currents"
             }
             dict set points $current $record
             set current {}
             continue
         }
         if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value]} {
+            set what "state $index ($kind point): $name"
             if {$name eq "vvdd#branch"} {
-                dict set record idd [expr {-[tidemark::spice::number $value]}]
+                dict set record idd [expr {-[tidemark::spice::number $value $what]}]
             } elseif {$name eq "vvss#branch"} {
-                dict set record iss [tidemark::spice::number $value]
+                dict set record iss [tidemark::spice::number $value $what]
             } elseif {[regexp {^vin_(.+)#branch$} $name -> input]} {
-                dict set record iin $input [expr {-[tidemark::spice::number $value]}]
+                dict set record iin $input [expr {-[tidemark::spice::number $value $what]}]
             } elseif {[dict exists $names $name]} {
-                dict set record nets [dict get $names $name] [tidemark::spice::number $value]
+                dict set record nets [dict get $names $name] [tidemark::spice::number $value $what]
             }
         }
     }
     if {$current ne {}} {
-        tidemark::fail "operating point $current is cut off"
+        tidemark::fail "state [lindex $current 1] ([lindex $current 0] point) is cut off"
     }
     return $points
 }
@@ -143,27 +144,38 @@ proc tidemark::function::level {volts vdd} {
 }
 
 # STATES TABLE
-proc tidemark::function::states {netlist corner output} {
+# Messages name the run folder dir where one is given, and say so where
+# ngspice's output could not be read.
+proc tidemark::function::states {netlist corner output {dir {}}} {
     set cell [dict get $netlist cell]
+    set where [expr {$dir eq {} ? "$cell: " : "$cell: $dir: "}]
+    set unreadable "${where}ngspice's output could not be read: "
     set vdd [dict get $corner vdd]
     set inputs [dict get $netlist inputs]
-    set points [points $netlist $output]
+    try {
+        set points [points $netlist $output]
+    } trap TIDEMARK {message} {
+        tidemark::fail $unreadable$message
+    }
     set states {}
     set count [expr {1 << [llength $inputs]}]
     for {set index 0} {$index < $count} {incr index} {
         set values [state_values $inputs $index]
         foreach kind {tied untied} {
             if {![dict exists $points [list $kind $index]]} {
-                tidemark::fail "$cell: state $index ($inputs = $values) has no $kind operating point"
+                tidemark::fail "${unreadable}state $index ($inputs = $values) has no $kind operating point"
             }
         }
         set tied [dict get $points [list tied $index]]
         set outputs {}
         foreach pin [dict get $netlist outputs] {
+            if {![dict exists $tied nets $pin]} {
+                tidemark::fail "${unreadable}state $index ($inputs = $values) has no voltage of $pin at its tied point"
+            }
             set volts [dict get $tied nets $pin]
             set value [level $volts $vdd]
             if {$value eq "X"} {
-                tidemark::fail "$cell: state $index ($inputs = $values): $pin at [format %.4f $volts] V is neither driven nor released"
+                tidemark::fail "${where}state $index ($inputs = $values): $pin at [format %.4f $volts] V is neither driven nor released"
             }
             dict set outputs $pin $value
         }
@@ -172,7 +184,7 @@ proc tidemark::function::states {netlist corner output} {
         if {"Z" in [dict values $outputs]} {
             foreach rail {0 1} {
                 if {![dict exists $points [list held$rail $index]]} {
-                    tidemark::fail "$cell: released state $index ($inputs = $values) has no operating point held at rail $rail"
+                    tidemark::fail "${unreadable}released state $index ($inputs = $values) has no operating point held at rail $rail"
                 }
                 dict set state held$rail [dict get $points [list held$rail $index]]
             }
@@ -260,7 +272,7 @@ proc tidemark::function::run {netlist cornerName variant netlistPath} {
     } trap TIDEMARK {message} {
         tidemark::fail "$cell: $message"
     }
-    set states [states $netlist $corner $output]
+    set states [states $netlist $corner $output $dir]
     compare $netlist $states $truth
     set result [dict create cell $cell corner $cornerName vdd [dict get $corner vdd] \
         inputs [dict get $netlist inputs] outputs [dict get $netlist outputs] \
