@@ -86,8 +86,8 @@ proc tolerance {value} {
 }
 
 # The product's path: stress map, shift, aged netlist and one direct run of
-# the arc at the case's grid point, in ps.
-proc product_rise {} {
+# the arc at the case's grid point, in ps, under a variant of its own.
+proc product_rise {{variant case}} {
     set probabilities [tidemark::stress::probabilities $::netlist {} [case probabilities]]
     set map [tidemark::stress::map $::netlist $::states $::vdd $probabilities]
     set shifts {}
@@ -95,7 +95,7 @@ proc product_rise {} {
         dict set shifts $device [tidemark::bti::shift [case parameters] [dict get $entry type] \
             [dict get $entry duty] [case years] [case temperature]]
     }
-    set path [tidemark::store::write spice [case cell] [case corner] case [tidemark::bti::aged_spice $::netlist $shifts]]
+    set path [tidemark::store::write spice [case cell] [case corner] $variant [tidemark::bti::aged_spice $::netlist $shifts]]
     set arcs [tidemark::arcs::discover $::netlist [tidemark::switch::truth $::netlist]]
     set only [lmap arc [dict get $arcs arcs] {
         if {[dict get $arc related_pin] ne [case related]} continue
@@ -103,7 +103,7 @@ proc product_rise {} {
     }]
     set job [dict create tag aged netlist $::netlist path [file normalize $path] \
         arcs [dict replace $arcs arcs $only] grid [list index_1 [case slew] index_2 [case load]]]
-    set outcome [dict get [tidemark::tables::simulate [list $job] [tidemark::corner [case corner] case] $::header] aged]
+    set outcome [dict get [tidemark::tables::simulate [list $job] [tidemark::corner [case corner] $variant] $::header] aged]
     if {[dict exists $outcome failed]} {
         error [dict get $outcome failed]
     }
@@ -139,22 +139,72 @@ test aged-case-1 {the product's aged B to Y rise of nand3b_1 matches the deck wr
         [within $ours $expected] [format "fresh %.1f ps, expected %.1f ps, product %.1f ps" $fresh $expected $ours]
 } -match glob -result {1 1 1 *}
 
-# THE THREE FAULTS IN CLOSED FORM
-# Each fault's shifts, from the labelled map and our own closed form, move
-# the written deck's rise more than three tolerances from the expected one:
-# the inverted predicate through P2's duty of 0.1, the exponent of 1/4
-# through (C.t)^(1/12), and the wrong sign by strengthening every device.
-test aged-faults-1 {each planted fault moves the case's value by more than three tolerances} -body {
-    set expected [written_rise expected [labelled_shifts correct]]
-    set moved {}
-    foreach {name shifts} [list inverted [labelled_shifts inverted] exponent [labelled_shifts exponent 0.25] \
-            sign [labelled_shifts sign 0.16666666666666666 -1.0]] {
-        set value [written_rise $name $shifts]
-        puts [format "aged-faults-1: %s %.2f ps against %.2f ps expected" $name $value $expected]
-        lappend moved $name [expr {abs($value - $expected) > 3.0 * [tolerance $expected]}]
+# THE PRODUCT UNDER EACH FAULT
+# Each patch of tests/faults is applied to a copy of lib/, decks/ and
+# config/ under the scratch folder, and a second tclsh runs the product's
+# path there on the same build store. Its stress map is compared with the
+# case's labelled one for that fault, and its rise must land within one
+# tolerance of the deck written apart with the labelled shifts of that fault,
+# and more than three tolerances from the expected rise.
+proc faulty_product {fault} {
+    set copy [file join $::scratch copy_$fault]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {lib decks config} {
+        file copy [file join $::tidemark::home $folder] $copy
     }
-    list [expr {pow([own_ct], 1.0 / 12) > 2.0}] $moved
-} -result {1 {inverted 1 exponent 1 sign 1}}
+    exec patch -s -d $copy -p1 -i [file join $::here faults $fault.patch]
+    set script [file join $copy run.tcl]
+    tidemark::write_file $script [join [list \
+        [list set auto_path [linsert $::auto_path 0 [file join $copy lib]]] \
+        {package require tidemark} \
+        [list set ::case $::case] \
+        [list proc case {key} [info body case]] \
+        [list set ::netlist $::netlist] \
+        [list set ::states $::states] \
+        [list set ::vdd $::vdd] \
+        [list set ::header $::header] \
+        [list proc product_rise [info args product_rise] [info body product_rise]] \
+        {set probabilities [tidemark::stress::probabilities $::netlist {} [case probabilities]]} \
+        {set map [tidemark::stress::map $::netlist $::states $::vdd $probabilities]} \
+        {puts [list duties [dict map {device entry} $map {dict get $entry duty}]]} \
+        "puts \[list rise \[product_rise $fault\]\]"] \n]
+    set output [exec env PDK=ihp-sg13g2 [info nameofexecutable] $script 2>@1]
+    set result {}
+    foreach line [split $output \n] {
+        if {[string is list $line] && [lindex $line 0] in {duties rise}} {
+            dict set result [lindex $line 0] [lindex $line 1]
+        }
+    }
+    if {[dict size $result] != 2} {
+        error "$fault: the product's run gave no duties or rise: $output"
+    }
+    return $result
+}
+
+test aged-faults-1 {the product under each planted fault lands on its labelled value, more than three tolerances from the expected one} -body {
+    set expected [written_rise expected [labelled_shifts correct]]
+    set result [list [expr {pow([own_ct], 1.0 / 12) > 2.0}]]
+    foreach {fault column shifts} [list \
+            stress_predicate_inverted inverted [labelled_shifts inverted] \
+            exponent_quarter exponent [labelled_shifts exponent 0.25] \
+            shift_sign sign [labelled_shifts sign 0.16666666666666666 -1.0]] {
+        set product [faulty_product $fault]
+        set labelled [written_rise $column $shifts]
+        set rise [dict get $product rise]
+        puts [format "aged-faults-1: %s: product %.2f ps, labelled deck %.2f ps, expected %.2f ps" \
+            $fault $rise $labelled $expected]
+        set duties 1
+        dict for {device duty} [dict get $product duties] {
+            if {abs($duty - [dict get [case duties] $device $column]) > 1e-9} {
+                set duties 0
+            }
+        }
+        lappend result $fault $duties [within $rise $labelled] \
+            [expr {abs($rise - $expected) > 3.0 * [tolerance $expected]}]
+    }
+    set result
+} -result {1 stress_predicate_inverted 1 1 1 exponent_quarter 1 1 1 shift_sign 1 1 1}
 
 unset ::env(TIDEMARK_BUILD)
 file delete -force $scratch
