@@ -113,11 +113,15 @@ A released state of a three-state output uses its two held points instead, each 
 
 Each input is high with probability 0.5 unless ``input_probability`` in ``config/bti.tcl`` or ``--probability PIN=VALUE`` gives another value. Inputs are taken as independent, so a state's weight is the product of its inputs' probabilities. A device's duty is the sum of the weights of the states in which it is stressed, with a held point counted at half. At the default probabilities N2 and P3 of ``sg13g2_ebufn_2`` get exactly 0.375 (``stress-ebufn-1``). ``bin/tidemark stress`` writes ``stress.dict`` per cell and corner and the report ``reports/stress_CORNER.txt``, which lists every device with its stressed states and duty.
 
+Every cell that ``input_probability`` names must be in the cell list of ``config/corners.tcl``, and a pin given twice fails, whether in the file or among the options. So does an option pin that no cell given has. The stress step checks its options and the configuration against the netlists of the cells given before it deletes an earlier stress map, so a bad option or configuration leaves the build as it was. Messages and reports name the configuration file that was actually read, which is the copy that ``TIDEMARK_CONFIG`` names where it is set.
+
 The shift follows the long-term reaction-diffusion form of "Scheduled Voltage Scaling for Increasing Lifetime in the Presence of NBTI", Section III.A, with H2 diffusion (n = 1/6) and Ea = 0.49 eV as stated there::
 
     dVth = A (C t)^n exp(-R (1 - d) / d),   C = exp(-Ea / kT) / T0
 
-with k = 8.617333262e-5 eV/K, t the age in seconds (a year is 365.25 days) and T the corner's temperature in kelvin. The factor exp(-R (1 - d) / d) for a duty d is our form of the recovery term exp(-J K) in "Reactive Rejuvenation of CMOS Logic Paths Using Self-Activating Voltage Domains", Chapter One, Eq. 3, with K = (1 - d) / d for the duty and J = R. It gives the full static shift at d = 1 and falls to zero as d goes to zero. A duty of 0 and an age of 0 give exactly no shift. A negative age and a temperature at or below -273.15 C fail. A temperature outside -40 to 125 C is computed and flagged as an extrapolation in the shift record.
+with k = 8.617333262e-5 eV/K, t the age in seconds (a year is 365.25 days) and T the corner's temperature in kelvin. The factor exp(-R (1 - d) / d) for a duty d is our form of the recovery term exp(-J K) in "Reactive Rejuvenation of CMOS Logic Paths Using Self-Activating Voltage Domains", Chapter One, Eq. 3, with K = (1 - d) / d for the duty and J = R. It gives the full static shift at d = 1 and falls to zero as d goes to zero. A duty of 0 and an age of 0 give exactly no shift. A negative age and a temperature at or below -273.15 C fail.
+
+The documents' degradation tables end at 10 years ("Scheduled Voltage Scaling for Increasing Lifetime in the Presence of NBTI", Tables I and II, and "Applicability of Power-Gating Strategies for Aging Mitigation of CMOS Logic Paths", Table I). We compute an older age and flag it as an extrapolation, as we do a temperature outside -40 to 125 C, and do not refuse it. The form has no saturation, so such a shift only grows with the age. The flag and its reason stand in the shift record, in the header of the aged netlist and in the Vth report.
 
 The kit carries no ageing data, so A, T0 and R in ``config/bti.tcl`` are assumed values, and every report states them.
 
@@ -139,7 +143,18 @@ PMOS (mV)   15.31     22.47      34.02      49.93
 NMOS (mV)   5.10      7.49       11.34      16.64
 ==========  ========  =========  =========  ==========
 
-``bin/tidemark age --years Y`` writes, for each cell, a ``shift`` record and an aged netlist under the variant ``Yy`` (``10y``), so the netlist of ``typ_1p20V_25C`` at 10 years is ``build/netlists/typ_1p20V_25C_10y/CELL.sp``. The record holds the age, the temperature, the parameters, the model constants, the extrapolation flag, the input probabilities and each device's type, duty and shift. Each shifted device gets a DC source in series with its gate. The device line's gate net is replaced by ``bti_NAME``, and the source follows on the next line::
+``bin/tidemark age --years Y`` writes, for each cell, a ``shift`` record and an aged netlist under the variant ``Yy`` (``10y``), so the netlist of ``typ_1p20V_25C`` at 10 years is ``build/netlists/typ_1p20V_25C_10y/CELL.sp``. An age is a plain decimal number of years, and its variant name carries it exactly, with the point written as ``p`` and trailing zeros of the fraction dropped:
+
+=============  =============
+``--years``    variant
+=============  =============
+10 or 10.0     ``10y``
+0.5            ``0p5y``
+3.0000001      ``3p0000001y``
+0              ``0y``
+=============  =============
+
+A variant name thus gives back the age it was made from. An age with an exponent (``1e-7``), a sign, a leading zero or no digit before the point fails with ``--years`` named, and two ages that name one variant fail. The age step checks its ages and the configuration before it deletes any earlier shift record or aged netlist. The record holds the age, the temperature, the configuration file read, the parameters, the model constants, the extrapolation flag and its reasons, the input probabilities and each device's type, duty and shift. Each shifted device gets a DC source in series with its gate. The device line's gate net is replaced by ``bti_NAME``, and the source follows on the next line::
 
     XP3 Z bti_P3 net2 VDD sg13_lv_pmos w=2.24u ...
     VBTI_P3 bti_P3 net1 dc 0.0148154
@@ -156,7 +171,11 @@ A run fails on any of these, and the message names the run folder and the grid p
 * a point that the deck asked for and did not get back, or a value that is not a plain decimal number;
 * a ``.lib`` section that ``cornerMOSlv.lib`` does not hold, which is looked up before the deck runs.
 
-The singular-matrix warning fails a run even when ngspice recovers and exits 0. A failed step exits non-zero and leaves none of its own output for the failed cell. The tables step first deletes the cells' ``tables.dict`` and writes one for each cell that passed. The library step first deletes the corner's library, then writes it from the listed cells that have a ``tables.dict``, and writes none when no cell has one. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
+The singular-matrix warning fails a run even when ngspice recovers and exits 0. Output of the function step that cannot be read, such as a missing operating point or a value that is not a number, fails with the run folder, the state and the point, and the message says that ngspice's output could not be read. A failed step exits non-zero and leaves none of its own output for the failed cell.
+
+A step file under ``build/`` ends with the record ``end KIND``, and one without it, such as a file cut short at a line end, fails with its path. A file that lacks a key its kind must hold (the states of a ``states`` file or the devices of a ``stress`` or ``shift`` file) fails with its path and the key. Tables files are read for different keys by the library step and the corner report, and no key is required of them here.
+
+The stress and Vth steps write their reports under ``reports/`` only after every cell has passed, so a failed run leaves the report of the last good one. They write them only for the project's own build store, because a store moved by ``TIDEMARK_BUILD`` is not the build a report would describe, or into the folder that ``TIDEMARK_REPORTS`` names. The tables step first deletes the cells' ``tables.dict`` and writes one for each cell that passed. The library step first deletes the corner's library, then writes it from the listed cells that have a ``tables.dict``, and writes none when no cell has one. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
 
 Build files
 -----------
@@ -207,7 +226,9 @@ extracted shift    Vth aged minus Vth fresh, positive when the device weakens
 
 The kit's ``w`` is the total width over its ``ng`` fingers and ``m`` multiplies the device, so ``ng`` does not enter the criterion. Two fingers of 0.74 um and two devices of 0.74 um give the same fresh threshold to 0.1 uV at typ_1p20V_25C, while one 1.48 um finger sits 8.3 mV lower (``vth-run-3`` in ``tests/vth.test``).
 
-The extracted shift must equal the applied one within 0.5 mV, and must be positive where the applied shift exceeds 1 mV. A device that misses fails its cell, and the message gives the device with both shifts. A current that never crosses the criterion in the sweep, or crosses it more than once, fails too, as does a missing or garbled result line or a shifted device without its ``VBTI_`` line. Note that the 0.5 mV rule already fails any wrong sign above 1 mV, so the sign rule adds a named reason but never fails a device on its own. On ``sg13g2_inv_1`` with 4 mV on N0 and 12 mV on P0 both shifts come back within 1 uV, and a P0 source written with the NMOS sign extracts -12 mV and fails. The step writes ``reports/vth_CORNER_VARIANT.txt`` when it runs on the project's own build store.
+The extracted shift must equal the applied one within 0.5 mV, and must be positive where the applied shift exceeds 1 mV. A device that misses fails its cell, and the message gives the device with both shifts. A current that never crosses the criterion in the sweep, or crosses it more than once, fails too, as does a missing or garbled result line or a shifted device without its ``VBTI_`` line. Note that the 0.5 mV rule already fails any wrong sign above 1 mV, so the sign rule adds a named reason but never fails a device on its own. On ``sg13g2_inv_1`` with 4 mV on N0 and 12 mV on P0 both shifts come back within 1 uV, and a P0 source written with the NMOS sign extracts -12 mV and fails. The fresh thresholds of ``sg13g2_inv_1`` are held within 0.1 mV of ``tests/cases/vth_fresh_inv_1.sp``, a deck written apart that sets the drain bias literally and finds the crossing with ngspice's own measure (``vth-run-4``). A drain on the wrong rail moves a fresh threshold by tens of millivolts while every extracted shift stays as it was, so only the fresh threshold shows it.
+
+A cell whose aged netlist shifts no device, as every cell at an age of 0, has nothing to extract. The step then passes and says so for that cell, and when no cell has a shifted device its report says that nothing was extracted. The report ``reports/vth_CORNER_VARIANT.txt`` gives the assumed parameters and the configuration file of the shift records, and repeats every extrapolation flag they carry.
 
 Not built yet
 -------------
