@@ -148,6 +148,7 @@ set whole {
     stress  {cell c corner c vdd 1.2 probabilities p devices d}
     shift   {cell c corner c age 10 temperature 25 configuration config/bti.tcl parameters p model m
              extrapolated 0 extrapolations {} probabilities p devices d}
+    tables  {entry e transients 10 cpu 1.5}
 }
 
 test store-dict-9 {a step file without a key its kind must hold fails naming the path and the key} -body {
@@ -180,7 +181,10 @@ file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/stress.dict has no key cell, w
 file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/stress.dict has no key devices, which every stress file must hold
 shift 1
 file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/shift.dict has no key cell, which every shift file must hold
-file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/shift.dict has no key devices, which every shift file must hold}
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/shift.dict has no key devices, which every shift file must hold
+tables 1
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict has no key entry, which every tables file must hold
+file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict has no key cpu, which every tables file must hold}
 
 test store-dict-10 {a step file cut at any line end fails with its path} -body {
     set path [tidemark::store::write states sg13g2_inv_1 typ_1p20V_25C fresh [dict get $whole states]]
@@ -262,7 +266,7 @@ TIDEMARK {a library not named tidemark_sg13g2_typ_1p20V_125C cannot be written t
 
 # LIBRARY STEP
 test store-library-step-1 {a cell without tables is left out and named, and the step fails} -body {
-    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
     set path [tidemark::store::read library {} typ_1p20V_25C fresh]
     list $code [string map [list $scratch BUILD] $output] \
@@ -283,7 +287,7 @@ test store-library-step-2 {with no cell's tables nothing is written, and the ear
 library: no cell has tables at typ_1p20V_25C, so no library is written} 0}
 
 test store-library-step-3 {tables of another variant are not taken for the fresh library} -body {
-    copied tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter] typ_1p20V_25C fresh
+    copied tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter transients 0 cpu 0.0] typ_1p20V_25C fresh
     lassign [run_tidemark library sg13g2_inv_1] code output
     list $code [string map [list $scratch BUILD] $output] [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]]
 } -cleanup {
@@ -291,7 +295,7 @@ test store-library-step-3 {tables of another variant are not taken for the fresh
 } -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict holds kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y, not kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh} 0}
 
 test store-library-step-4 {a variant's library is built from that variant's tables alone} -body {
-    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter]
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library --variant 10y sg13g2_inv_1] code output
     list $code [string map [list $scratch BUILD] $output] \
         [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]] \
@@ -307,8 +311,8 @@ test store-library-step-5 {a cell left out at a corner is named with its reason,
     tidemark::write_file [file join $config corners.tcl] $text
     set ::env(TIDEMARK_CONFIG) $config
 } -body {
-    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
-    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
+    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
     list $code [string map [list $scratch BUILD] $output] \
         [tidemark::liberty::cell_names [tidemark::liberty::parse [tidemark::store::read library {} typ_1p20V_25C fresh]]]
@@ -318,6 +322,14 @@ test store-library-step-5 {a cell left out at a corner is named with its reason,
 } -result {0 {sg13g2_nand2_1: left out of the library at typ_1p20V_25C: a reason of our own
 library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells} sg13g2_inv_1}
 
+test store-library-step-7 {a tables file without its entry fails the step with its path and the key, not a trace} -body {
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create transients 0 cpu 0.0]
+    lassign [run_tidemark library sg13g2_inv_1] code output
+    list $code [string map [list $scratch BUILD] $output] [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict has no key entry, which every tables file must hold} 0}
+
 test store-library-step-6 {a cell that its corner's grid leaves out is named with the reason, and the step passes} -setup {
     set config [config_copy [file join $scratch config]]
     tidemark::write_file [file join $config grids typ_1p20V_25C sg13g2_nand2_1.tcl] \
@@ -325,7 +337,7 @@ test store-library-step-6 {a cell that its corner's grid leaves out is named wit
             typ_1p20V_25C typ_1p20V_25C]
     set ::env(TIDEMARK_CONFIG) $config
 } -body {
-    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter]
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
     list $code [string map [list $scratch BUILD] $output]
 } -cleanup {

@@ -130,14 +130,14 @@ test summary-broken-4 {an item without its ngspice values fails} -body {
 } -returnCodes error -match glob -result {*item sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/rise has table_ps but no ngspice_ps}
 
 # COST OF A CORNER
-test summary-cost-1 {transients and CPU add up over the cells, and a tables file without them fails} -setup {
+test summary-cost-1 {transients and CPU add up over the cells, and a tables file with a garbled figure fails} -setup {
     set saved [array get ::env TIDEMARK_BUILD]
     set ::env(TIDEMARK_BUILD) [file join $scratch build]
 } -body {
-    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh {transients 100 cpu 2.5}
-    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh {transients 40 cpu 1.25}
+    tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh {entry {} transients 100 cpu 2.5}
+    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh {entry {} transients 40 cpu 1.25}
     set sum [tidemark::report::corner_cost typ_1p20V_25C {sg13g2_inv_1 sg13g2_nand2_1}]
-    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh {transients 40}
+    tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh {entry {} transients 40 cpu many}
     list $sum [catch {tidemark::report::corner_cost typ_1p20V_25C {sg13g2_inv_1 sg13g2_nand2_1}} message] $message
 } -cleanup {
     unset ::env(TIDEMARK_BUILD)

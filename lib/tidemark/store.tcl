@@ -1,14 +1,12 @@
 namespace eval tidemark::store {
     variable kinds {netlist states arcs tables stress shift fit}
 
-    # Keys that a step file of each kind must hold. The library step and the
-    # corner report read tables files for different keys, so none is listed
-    # for them, and fit is not written yet.
+    # Keys that a step file of each kind must hold, and fit is not written yet
     variable needs {
         netlist {cell ports pins inputs outputs power ground devices spice}
         states  {cell corner vdd inputs outputs logic states}
         arcs    {cell arcs dropped}
-        tables  {}
+        tables  {entry transients cpu}
         stress  {cell corner vdd probabilities devices}
         shift   {cell corner age temperature configuration parameters model extrapolated extrapolations
                  probabilities devices}
@@ -77,7 +75,7 @@ proc tidemark::store::folder {args} {
 # A step file holds its key record first, then its data, one key of the data
 # a line, and last an end record, so that a file cut short at a line end
 # never reads as a whole one. A netlist holds its keys in its first line, a
-# comment, because signoff includes the file as it is.
+# comment, so that a deck can include the file as it is.
 proc tidemark::store::write {kind cell corner variant value} {
     set keys [Keys $kind $cell $corner $variant]
     set path [path $kind $cell $corner $variant]
