@@ -186,7 +186,7 @@ A run fails on any of these, and the message names the run folder and the grid p
 
 The singular-matrix warning fails a run even when ngspice recovers and exits 0. Output of the function step that cannot be read, such as a missing operating point or a value that is not a number, fails with the run folder, the state and the point, and the message says that ngspice's output could not be read. A failed step exits non-zero and leaves none of its own output for the failed cell.
 
-A step file under ``build/`` ends with the record ``end KIND``, and one without it, such as a file cut short at a line end, fails with its path. A file that lacks a key its kind must hold (the states of a ``states`` file or the devices of a ``stress`` or ``shift`` file) fails with its path and the key. Tables files are read for different keys by the library step and the corner report, and no key is required of them here.
+A step file under ``build/`` ends with the record ``end KIND``, and one without it, such as a file cut short at a line end, fails with its path. A file that lacks a key its kind must hold (the states of a ``states`` file or the devices of a ``stress`` or ``shift`` file) fails with its path and the key. A ``tables`` file must hold the library entry, the transients and the CPU seconds of its cell (``store-library-step-7`` in ``tests/store.test``).
 
 The stress and Vth steps write their reports under ``reports/`` only after every cell has passed, so a failed run leaves the report of the last good one. They write them only for the project's own build store, because a store moved by ``TIDEMARK_BUILD`` is not the build a report would describe, or into the folder that ``TIDEMARK_REPORTS`` names. The tables step first deletes the cells' ``tables.dict`` and writes one for each cell that passed. The library step first deletes the corner's library, then writes it from the listed cells that have a ``tables.dict``, and writes none when no cell has one. ``make test`` empties ``build/`` before its first step, so signoff never judges a library or netlist of an earlier run.
 
