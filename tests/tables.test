@@ -764,6 +764,83 @@ test tables-kitgrid-2 {the Z grid of ebufn_2 starts at 0.001 pF below the kit's 
     lrange [dict get [tidemark::tables::kit_grid sg13g2_ebufn_2 $kit] index_2] 0 1
 } -result {0.001 0.0054993}
 
+# KIT LIBRARY CACHE
+# Parses of five copies of a small library under a scratch folder, counted
+# by a trace on the parser. Returns {parses before after}, where before and
+# after are the Y min_capacitance of cell below.
+proc cache_case {script} {
+    set folder [scratch liberty-cache]
+    file delete -force $folder
+    file mkdir $folder
+    foreach name {a b c d e} {
+        file copy [file join $::here cases grid_min_load.lib] [file join $folder $name.lib]
+    }
+    set saved $::tidemark::liberty::parsed
+    set ::tidemark::liberty::parsed {}
+    set ::parses 0
+    trace add execution tidemark::liberty::Parse enter {apply {args {incr ::parses}}}
+    try {
+        return [apply [list {folder} $script] $folder]
+    } finally {
+        trace remove execution tidemark::liberty::Parse enter {apply {args {incr ::parses}}}
+        set ::tidemark::liberty::parsed $saved
+        file delete -force $folder
+    }
+}
+
+proc least_load {tree} {
+    dict get [tidemark::liberty::pin_attributes $tree below] Y min_capacitance
+}
+
+test tables-cache-1 {a library read twice is parsed once, and again when its text changes under the same size and time stamp} -body {
+    cache_case {
+        set path [file join $folder a.lib]
+        set first [tidemark::liberty::parse $path]
+        set again [tidemark::liberty::parse $path]
+        set stamp [file mtime $path]
+        set size [file size $path]
+        tidemark::write_file $path [string map {"min_capacitance : 0.002;" "min_capacitance : 0.003;"} \
+            [tidemark::read_file $path]]
+        file mtime $path $stamp
+        set changed [tidemark::liberty::parse $path]
+        list $::parses [expr {$first eq $again}] [least_load $first] [least_load $changed] \
+            [expr {[file size $path] == $size && [file mtime $path] == $stamp}]
+    }
+} -result {2 1 0.002 0.003 1}
+
+test tables-cache-2 {a file that turns garbled fails although an earlier text of it was parsed} -body {
+    cache_case {
+        set path [file join $folder a.lib]
+        tidemark::liberty::parse $path
+        tidemark::write_file $path [string map {"cell (below) \{" "cell (below) \{ \{"} [tidemark::read_file $path]]
+        list [catch {tidemark::liberty::parse $path} message] [string match "liberty *a.lib*" $message] $::parses
+    }
+} -result {1 1 2}
+
+test tables-cache-3 {a library stays cached while three others are read after it, and not four} -body {
+    cache_case {
+        set counts {}
+        foreach others {{b c d} {b c d e}} {
+            set ::tidemark::liberty::parsed {}
+            set ::parses 0
+            tidemark::liberty::parse [file join $folder a.lib]
+            foreach name $others {
+                tidemark::liberty::parse [file join $folder $name.lib]
+            }
+            tidemark::liberty::parse [file join $folder a.lib]
+            lappend counts $::parses
+        }
+        set counts
+    }
+} -result {4 6}
+
+test tables-cache-4 {a missing library fails} -body {
+    cache_case {
+        catch {tidemark::liberty::parse [file join $folder missing.lib]} message
+        list [string match "liberty file *missing.lib is missing" $message] $::parses
+    }
+} -result {1 0}
+
 # AXIS OF A MISS
 # One grid cell of one table with corners 0.1, 0.2 (first slew) and 0.3, 0.4
 # (second slew), whose edge midpoints are linear (0.15, 0.35 along load and

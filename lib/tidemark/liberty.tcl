@@ -184,17 +184,44 @@ proc tidemark::liberty::Body {type arguments opened} {
         attributes $attributes complex $complex groups $groups]
 }
 
+# PARSE CACHE
+# A kit library takes about 0.6 s to parse. The last few trees are kept with
+# the text they came from, and a file whose text has changed under the same
+# path is parsed again, whatever its size and time stamp (every file of the
+# kit is stamped 1 January 1970).
+namespace eval tidemark::liberty {
+    variable parsed {}   ;# file -> {text tree}, least recently read first
+    variable kept 4
+}
+
 proc tidemark::liberty::parse {file} {
+    variable parsed
+    variable kept
+    if {![file isfile $file]} {
+        tidemark::fail "liberty file $file is missing"
+    }
+    set text [tidemark::read_file $file]
+    if {[dict exists $parsed $file] && [lindex [dict get $parsed $file] 0] eq $text} {
+        set tree [lindex [dict get $parsed $file] 1]
+    } else {
+        set tree [Parse $file $text]
+    }
+    dict unset parsed $file
+    dict set parsed $file [list $text $tree]
+    if {[dict size $parsed] > $kept} {
+        dict unset parsed [lindex [dict keys $parsed] 0]
+    }
+    return $tree
+}
+
+proc tidemark::liberty::Parse {file text} {
     variable path $file
     variable position 0
     variable tokens
     variable offsets
 
-    if {![file isfile $file]} {
-        tidemark::fail "liberty file $file is missing"
-    }
     try {
-        Tokenize [tidemark::read_file $file]
+        Tokenize $text
         set top [Body {} {} 0]
     } finally {
         set tokens {}
