@@ -52,12 +52,13 @@ proc rounds {} {
 
 # SETTLING
 # The first point's edges wait 1.062 ns in round 0 and the stand-in counts the
-# others as 1 ns, so round 3 waits 8.496 ns and 8 ns. The row sessions start
-# only once the first session has every point.
+# others as 1 ns, so round 3 waits 8.496 ns and 8 ns. A column session
+# starts once the first session has both edges of its load. The stand-in's
+# rising-input delay at 0.0186 ns (a 31 ps ramp) and 1 fF is 15 + 1 + 3.1 ps.
 test runs-settle-1 {edges that settle at once give tables from round 0 alone} -body {
     set outcome [simulate_with {SETTLE 0}]
     list [dict get $outcome transients] [dict get $outcome states {Y A {} combinational} tables cell_fall] [rounds]
-} -result {8 {{0.015 0.015} {0.015 0.015}} {column0/round0 column1/round0 first/round0}}
+} -result {8 {{0.0191 0.0281} {0.0326667 0.0416667}} {column0/round0 column1/round0 first/round0}}
 
 test runs-settle-2 {edges that settle on the third doubling pass after rounds 0 to 3} -body {
     set outcome [simulate_with {SETTLE 8e-9}]

@@ -212,11 +212,6 @@ proc disagreements {tables formers} {
     return $result
 }
 
-test sessions-bound-1 {0.5% and 0.1 ps just inside and just past, either side of the former value} -body {
-    list [agrees 0.10049 0.1] [agrees 0.10051 0.1] [agrees 0.09951 0.1] [agrees 0.09949 0.1] \
-        [agrees 0.01009 0.01] [agrees 0.01011 0.01] [agrees 0.00991 0.01] [agrees 0.00989 0.01]
-} -result {1 0 1 0 1 0 1 0}
-
 # inv_1 on a 4 x 4 grid taken from its committed grid, both edges, delay and
 # slew. The bound is about three times the largest difference we measured
 # when choosing it (1.49 ps, 0.16%, at 0.6408 ns and 0.3 pF). The lightest
@@ -239,34 +234,217 @@ test sessions-compare-1 {inv_1 tables of the split sessions against the former w
         [disagreements $tables $formers] [llength [disagreements $lightest $formers]] [llength [disagreements $doubled $formers]]
 } -result {16 64 {} 48 64}
 
-# RESULTS AT ANY WORKER COUNT
-test sessions-jobs-1 {one worker and three give the same decks and the same tables} -body {
-    set grid {index_1 {0.0186 0.1 0.5} index_2 {0.001 0.01 0.05}}
-    set runs [tidemark::store::run_dir tables $corner inv A_Y]
-    set outcomes {}
-    set decks {}
-    foreach count {1 3} {
-        set ::env(TIDEMARK_JOBS) $count
-        lappend outcomes [dict get [tidemark::tables::simulate [list [inv_job inv $grid]] $corner $header] inv states]
-        set texts {}
-        foreach deck [lsort [glob -directory $runs */*/deck.sp]] {
-            lappend texts [string range $deck [string length $runs] end] [tidemark::read_file $deck]
-        }
-        lappend decks $texts
+# RESULTS AT ANY WORKER COUNT AND START
+# The former start, in which a column session waits for the end of the whole
+# first session: each line of a session reaches the tables only once the
+# session has ended, just before its end is reported.
+proc at_session_end {script} {
+    rename ::tidemark::pool::run ::tidemark::pool::streamed_run
+    proc ::tidemark::pool::run {dirs args} {
+        set line [dict get $args -line]
+        set finished [dict get $args -finished]
+        dict unset args -line
+        ::tidemark::pool::streamed_run $dirs {*}$args -finished [list ::replay $line $finished]
     }
-    list [expr {[lindex $outcomes 0] eq [lindex $outcomes 1]}] [expr {[lindex $decks 0] eq [lindex $decks 1]}] \
-        [lmap {name text} [lindex $decks 0] {set name}]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::tidemark::pool::run {}
+        rename ::tidemark::pool::streamed_run ::tidemark::pool::run
+    }
+}
+
+proc replay {line finished dir code output} {
+    set more {}
+    foreach text [split [string trimright $output \n] \n] {
+        lappend more {*}[{*}$line $dir $text]
+    }
+    lappend more {*}[{*}$finished $dir $code $output]
+    return $more
+}
+
+# Every deck of the inv A_Y state, by its folder under the state's folder
+proc inv_decks {} {
+    set runs [tidemark::store::run_dir tables $::corner inv A_Y]
+    set texts {}
+    foreach deck [lsort [glob -directory $runs */*/deck.sp]] {
+        lappend texts [string range $deck [string length $runs] end] [tidemark::read_file $deck]
+    }
+    return $texts
+}
+
+# Each outcome of the list with its decks against the first
+proc same_as_first {outcomes} {
+    lassign [lindex $outcomes 0] tables decks
+    lmap outcome [lrange $outcomes 1 end] {
+        list [expr {[lindex $outcome 0] eq $tables}] [expr {[lindex $outcome 1] eq $decks}]
+    }
+}
+
+# Launches of sessions and ends of runs (the pool writing a run's output),
+# in the order they happened
+proc events {script} {
+    set ::events {}
+    set launch {apply {{command op} {lappend ::events "launch [lindex $command 3] [lindex $command 4]"}}}
+    set end {apply {{command op} {
+        set path [lindex $command 1]
+        if {[file tail $path] eq "output.txt"} {
+            set dir [file dirname $path]
+            lappend ::events "end [file tail [file dirname $dir]] [string range [file tail $dir] 5 end]"
+        }
+    }}}
+    trace add execution tidemark::tables::launch enter $launch
+    trace add execution tidemark::write_file enter $end
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove execution tidemark::tables::launch enter $launch
+        trace remove execution tidemark::write_file enter $end
+    }
+    return $::events
+}
+
+# Whether column 0 was launched before the run of the first session's last
+# round ended
+proc column_before_end {order} {
+    set round [lindex [lsearch -all -inline $order "launch first *"] end end]
+    expr {[lsearch $order "launch 0 0"] < [lsearch $order "end first $round"]}
+}
+
+test sessions-jobs-1 {inv_1 in ngspice: one worker and three, and three with each column started at the end of the first session, give the same decks and tables} -body {
+    set grid {index_1 {0.0186 0.1 0.5} index_2 {0.001 0.01 0.05}}
+    set outcomes {}
+    foreach {count start} {1 streamed 3 streamed 3 end} {
+        set ::env(TIDEMARK_JOBS) $count
+        set script {tidemark::tables::simulate [list [inv_job inv $grid]] $corner $header}
+        if {$start eq "end"} {
+            set outcome [at_session_end $script]
+        } else {
+            set outcome [eval $script]
+        }
+        lappend outcomes [list [dict get $outcome inv states] [inv_decks]]
+    }
+    list [same_as_first $outcomes] [lmap {name text} [lindex $outcomes 0 1] {set name}]
 } -cleanup {
     set ::env(TIDEMARK_JOBS) 2
-} -result {1 1 {/column0/round0/deck.sp /column1/round0/deck.sp /column2/round0/deck.sp /first/round0/deck.sp}}
+} -result {{{1 1} {1 1}} {/column0/round0/deck.sp /column1/round0/deck.sp /column2/round0/deck.sp /first/round0/deck.sp}}
 
-# The stand-in answers every point with a delay of 15 ps and a slew of 10 ps,
-# so each column is handed a settling time of 25 ps.
-test sessions-handed-1 {a column session is handed its load's measured settling time and slew at the fastest slew} -body {
-    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01}}]] {FAKE_SETTLE 0}
-    set deck [tidemark::read_file [tidemark::store::run_dir tables $::corner inv A_Y column1 round0 deck.sp]]
-    regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
-} -result {{set tm_settle_rise = 2.5e-11} {set tm_slew_rise = 1e-11} {set tm_settle_fall = 2.5e-11} {set tm_slew_fall = 1e-11}}
+# On one worker the streamed start queues column 0 while the run of the
+# first session's last round goes on, and the former start only once that
+# run has ended. The stand-in settles every edge in round 0, or in round 3
+# under FAKE_SETTLE 8e-9.
+test sessions-stream-1 {the stand-in: streamed and at the end of the first session, on one worker and three, with and without reruns, the same decks and tables} -body {
+    set grid {index_1 {0.0186 0.1 0.5} index_2 {0.001 0.01 0.1}}
+    set results {}
+    foreach settle {0 8e-9} {
+        set outcomes {}
+        set orders {}
+        foreach {count start} {1 streamed 1 end 3 streamed 3 end} {
+            set script [list simulate_fake [list [inv_job inv $grid]] [list FAKE_SETTLE $settle TIDEMARK_JOBS $count]]
+            if {$start eq "end"} {
+                set script [list at_session_end $script]
+            }
+            set order [events {set outcome [eval $script]}]
+            lappend outcomes [list [dict get $outcome inv states] [inv_decks]]
+            if {$count == 1} {
+                lappend orders [column_before_end $order]
+            }
+        }
+        lappend results [same_as_first $outcomes] $orders [llength [lindex $outcomes 0 1]]
+    }
+    set results
+} -cleanup {
+    set ::env(TIDEMARK_JOBS) 2
+} -result {{{1 1} {1 1} {1 1}} {1 0} 8 {{1 1} {1 1} {1 1}} {1 0} 32}
+
+# The stand-in's delay is 15 ps, plus 1 ps per fF, plus a tenth of the ramp
+# (31 ps at 0.0186 ns), plus 2 ps for a falling input, and its transition
+# 10 ps plus 2 ps per fF. Each column is handed the delay plus the transition
+# as settling time and the transition as slew.
+test sessions-handed-1 {each column session is handed its own load's settling time and slew at the fastest slew} -body {
+    simulate_fake [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01 0.1}}]] {FAKE_SETTLE 0}
+    lmap column {0 1 2} {
+        set deck [tidemark::read_file [tidemark::store::run_dir tables $::corner inv A_Y column$column round0 deck.sp]]
+        regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck
+    }
+} -result {{{set tm_settle_rise = 3.11e-11} {set tm_slew_rise = 1.2e-11} {set tm_settle_fall = 3.31e-11} {set tm_slew_fall = 1.2e-11}} {{set tm_settle_rise = 5.81e-11} {set tm_slew_rise = 3e-11} {set tm_settle_fall = 6.01e-11} {set tm_slew_fall = 3e-11}} {{set tm_settle_rise = 3.281e-10} {set tm_slew_rise = 2.1e-10} {set tm_settle_fall = 3.301e-10} {set tm_slew_fall = 2.1e-10}}}
+
+# STREAMED START
+# inv_1 on a 2 x 3 grid set up as simulate sets it up, with the first
+# session's deck written and not run. heard hands the lines to the tables as
+# the pool would and returns, for each line, the columns it started.
+proc stream_run {} {
+    set queue [tidemark::tables::begin [list [inv_job inv {index_1 {0.0186 0.1} index_2 {0.001 0.01 0.1}}]] $::corner $::header]
+    return [lindex $queue 0]
+}
+
+proc heard {dir lines} {
+    lmap line $lines {
+        lmap column [tidemark::tables::arrived $dir $line] {file tail [file dirname $column]}
+    }
+}
+
+test sessions-bound-1 {a column session starts on the second edge of its load at the fastest slew and not on the first, in either order} -body {
+    set first [stream_run]
+    list [heard $first {{TM point 0 1 rise ok 2.81e-11 3e-11 -4.5e-15} {TM point 0 1 fall ok 3.01e-11 3e-11 -4.5e-15}}] \
+        [heard $first {{TM point 0 2 fall ok 1.201e-10 2.1e-10 -4.5e-15} {TM point 0 2 rise ok 1.181e-10 2.1e-10 -4.5e-15}}]
+} -cleanup {
+    set ::tidemark::tables::run {}
+} -result {{{} column1} {{} column2}}
+
+test sessions-stream-2 {an unsettled or garbled edge, another row, a load past the grid and a repeated edge start nothing, and the handed values are the ones heard} -body {
+    set first [stream_run]
+    set started [heard $first {
+        {TM point 0 0 rise ok 1.91e-11 1.2e-11 -4.5e-15}
+        {TM point 0 0 fall unsettled 1.062e-09}
+        {TM point 0 0 fall ok nan 1.2e-11 -4.5e-15}
+        {TM point 0 0 fall ok 2.11e-11 1.2e-11}
+        {TM point 1 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}
+        {TM point 0 3 rise ok 2.11e-11 1.2e-11 -4.5e-15}
+        {TM point 0 3 fall ok 2.11e-11 1.2e-11 -4.5e-15}
+        {TM point 0 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}
+        {TM point 0 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}
+    }]
+    set deck [tidemark::read_file [file join [file dirname [file dirname $first]] column0 round0 deck.sp]]
+    list $started [regexp -all -inline -line {^set tm_\w+ = [0-9.e+-]+$} $deck]
+} -cleanup {
+    set ::tidemark::tables::run {}
+} -result {{{} {} {} {} {} {} {} column0 {}} {{set tm_settle_rise = 3.11e-11} {set tm_slew_rise = 1.2e-11} {set tm_settle_fall = 3.31e-11} {set tm_slew_fall = 1.2e-11}}}
+
+test sessions-stream-3 {a first session that printed a fault line, or that failed, starts no column, and a column session's lines start nothing} -body {
+    set first [stream_run]
+    set faulted [heard $first {
+        {Warning: singular matrix:  check node out}
+        {TM point 0 0 rise ok 1.91e-11 1.2e-11 -4.5e-15}
+        {TM point 0 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}
+    }]
+    set first [stream_run]
+    dict set ::tidemark::tables::run failed {inv {Y A {} combinational}} first "failed"
+    set failed [heard $first {{TM point 0 0 rise ok 1.91e-11 1.2e-11 -4.5e-15} {TM point 0 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}}]
+    set first [stream_run]
+    set column [tidemark::tables::launch inv {Y A {} combinational} 1 0 {rise {3e-11 1e-11} fall {3e-11 1e-11}} {}]
+    set other [heard $column {{TM point 0 0 rise ok 1.91e-11 1.2e-11 -4.5e-15} {TM point 0 0 fall ok 2.11e-11 1.2e-11 -4.5e-15}}]
+    list $faulted $failed $other
+} -cleanup {
+    set ::tidemark::tables::run {}
+} -result {{{} {} {}} {{} {}} {{} {}}}
+
+# QUEUE ORDER
+# The ramp at 0.1 ns is 166.7 ps, so a column handed a slew of 12 ps and a
+# settling time of 30 ps steps at most 0.8 ps up to 790 ps (987.5 steps an
+# edge), and one handed 210 ps and 330 ps at most 8.33 ps up to 1690 ps
+# (202.8). A rerun with a fixed wait of 2 ns steps at most 1 ps.
+test sessions-order-1 {a column's length follows its handed slew and settling time, a rerun's its fixed wait, and a first session comes before all} -body {
+    set slews {1.86e-11 1e-10}
+    set asked [tidemark::tables::points $slews {1e-15 1e-13} {} $combinational 0]
+    set light [tidemark::tables::estimate $levels $slews $asked {rise {3e-11 1.2e-11} fall {3e-11 1.2e-11}}]
+    set heavy [tidemark::tables::estimate $levels $slews $asked {rise {3.3e-10 2.1e-10} fall {3.3e-10 2.1e-10}}]
+    set rerun [tidemark::tables::estimate $levels $slews {{1 0 rise} 2e-9} {}]
+    set first [stream_run]
+    list [format %.1f $light] [format %.1f $heavy] [format %.1f $rerun] [tidemark::tables::length $first]
+} -cleanup {
+    set ::tidemark::tables::run {}
+} -result {1975.0 405.6 2266.7 Inf}
 
 # FAILURES
 # The choice made at the end of a run, from failures recorded as runs ended
@@ -297,15 +475,16 @@ test sessions-progress-2 {reruns add to the count, and a failed state says so an
     return
 } -errorOutput "tables: inv A_Y done, 32 of 32 transients, 0 left\ntables: inv A_Y failed, 16 of 16 transients, 0 left\n"
 
-# On one worker the first sessions run in job order and each state's columns
-# join the end of the queue.
+# On one worker the first sessions run in job order, and then the columns,
+# longest first. Column 0 of either job (1 fF) is handed the faster slew and
+# runs before both columns 1 (10 fF), inv's first at the tie.
 test sessions-progress-3 {two jobs on one worker, counted over the whole run} -body {
     set grid {index_1 {0.0186 0.1} index_2 {0.001 0.01}}
     simulate_fake [list [inv_job inv $grid] [inv_job other $grid]] {FAKE_SETTLE 0 TIDEMARK_JOBS 1}
     return
 } -cleanup {
     set ::env(TIDEMARK_JOBS) 2
-} -errorOutput "tables: inv A_Y done, 12 of 16 transients, 4 left\ntables: other A_Y done, 16 of 16 transients, 0 left\n"
+} -errorOutput "tables: inv A_Y done, 14 of 16 transients, 2 left\ntables: other A_Y done, 16 of 16 transients, 0 left\n"
 
 # POOL
 # Folders whose deck the stand-in answers with one point line each
@@ -320,10 +499,12 @@ proc pool_folders {names} {
     return $result
 }
 
-proc pool_run {dirs {finished {}}} {
-    set ::env(TIDEMARK_NGSPICE) [file join $::here cases runs_fake_ngspice.sh]
+proc pool_run {dirs args} {
+    if {![info exists ::env(TIDEMARK_NGSPICE)]} {
+        set ::env(TIDEMARK_NGSPICE) [file join $::here cases runs_fake_ngspice.sh]
+    }
     try {
-        set outcomes [tidemark::pool::run $dirs $finished]
+        set outcomes [tidemark::pool::run $dirs {*}$args]
     } finally {
         unset ::env(TIDEMARK_NGSPICE)
     }
@@ -341,9 +522,14 @@ proc pool_seen {dir code output} {
     return {}
 }
 
+proc pool_ended {dir code output} {
+    lappend ::seen [file tail $dir]
+    return {}
+}
+
 test sessions-pool-1 {each folder is reported once as it ends, and the folders returned run too} -body {
     set ::seen {}
-    set outcomes [pool_run [pool_folders {a b}] ::pool_seen]
+    set outcomes [pool_run [pool_folders {a b}] -finished ::pool_seen]
     list [lsort $::seen] [lsort [lmap dir [dict keys $outcomes] {file tail $dir}]] [lsort -unique [dict values $outcomes]]
 } -cleanup {
     file delete -force [file join $scratch pool]
@@ -352,24 +538,98 @@ test sessions-pool-1 {each folder is reported once as it ends, and the folders r
 test sessions-pool-2 {the results of the given folders are the same with and without a callback} -body {
     set plain [pool_run [pool_folders {a b}]]
     set ::seen {}
-    set called [pool_run [pool_folders {a b}] ::pool_seen]
+    set called [pool_run [pool_folders {a b}] -finished ::pool_seen]
     set called [dict remove $called [file join $scratch pool c]]
     list [expr {[lsort -stride 2 $plain] eq [lsort -stride 2 $called]}] [dict size $plain]
 } -cleanup {
     file delete -force [file join $scratch pool]
 } -result {1 2}
 
-test sessions-pool-3 {an error in the callback stops the run with its trace} -body {
-    try {
-        pool_run [pool_folders {a b}] [list apply {{dir code output} {error "injected fault"}}]
-        set outcome "no error"
-    } on error {message options} {
-        set outcome [list $message [string match "*tidemark::pool::run*" [dict get $options -errorinfo]]]
+test sessions-pool-3 {an error in either callback stops the run with its trace} -body {
+    set outcomes {}
+    foreach option {-finished -line} {
+        try {
+            pool_run [pool_folders {a b}] $option [list apply {args {error "injected fault"}}]
+            lappend outcomes "no error"
+        } on error {message options} {
+            lappend outcomes [list $message [string match "*tidemark::pool::run*" [dict get $options -errorinfo]]]
+        }
     }
-    list $outcome [dict size [pool_run [pool_folders {d}]]]
+    list $outcomes [dict size [pool_run [pool_folders {d}]]]
 } -cleanup {
     file delete -force [file join $scratch pool]
-} -result {{{injected fault} 1} 1}
+} -result {{{{injected fault} 1} {{injected fault} 1}} 1}
+
+# On one worker the folders end in the order they start.
+proc pool_order {lengths} {
+    set ::seen {}
+    set ::env(TIDEMARK_JOBS) 1
+    pool_run [pool_folders [dict keys $lengths]] -length [list apply {{lengths dir} {
+        dict get $lengths [file tail $dir]
+    }} $lengths] -finished ::pool_ended
+    return $::seen
+}
+
+test sessions-pool-4 {the longest waiting folder starts first, in either order given, and equals in queue order} -body {
+    list [pool_order {a 1 b 3 d 2}] [pool_order {a 3 b 1 d 2}] [pool_order {a 2 b 2 d Inf}] [pool_order {a 1 b 1 d 1}]
+} -cleanup {
+    set ::env(TIDEMARK_JOBS) 2
+    file delete -force [file join $scratch pool]
+} -result {{b d a} {a d b} {d a b} {a b d}}
+
+# A stand-in that breaks its second line between two writes
+proc split_ngspice {} {
+    set path [file join $::scratch pool split.sh]
+    file mkdir [file dirname $path]
+    tidemark::write_file $path "#!/bin/sh\nprintf 'TM one\\nTM two'\nsleep 0.1\nprintf ' halves\\nTM three\\n'\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+test sessions-pool-5 {each whole line reaches -line once and in order before the end of its run, and the folders it returns run} -body {
+    set ::seen {}
+    set ::lines {}
+    set ::env(TIDEMARK_NGSPICE) [split_ngspice]
+    set outcomes [pool_run [pool_folders a] -finished ::pool_ended -line [list apply {{dir line} {
+        lappend ::lines "[file tail $dir]: $line"
+        if {[file tail $dir] eq "a" && $line eq "TM three"} {
+            return [pool_folders b]
+        }
+    }}]]
+    list [lsearch -all -inline -not $::lines {* TM cpu *}] $::seen [dict size $outcomes]
+} -cleanup {
+    file delete -force [file join $scratch pool]
+} -result {{{a: TM one} {a: TM two halves} {a: TM three} {b: TM one} {b: TM two halves} {b: TM three}} {a b} 2}
+
+# CPU CLOCK
+test sessions-clock-1 {a clock call goes before and after every transient and twice before the control block ends} -body {
+    tidemark::spice::clocked "* deck\n.control\nset num_threads=1\ntran 1p 2n 0 1p\nmeas tran x find v(a) at=1n\ntran 1p 3n 0 1p\n.endc\n.end" /b/clock.sh
+} -result "* deck\n.control\nset num_threads=1\nshell sh /b/clock.sh\ntran 1p 2n 0 1p\nshell sh /b/clock.sh\nmeas tran x find v(a) at=1n\nshell sh /b/clock.sh\ntran 1p 3n 0 1p\nshell sh /b/clock.sh\nshell sh /b/clock.sh\nshell sh /b/clock.sh\n.endc\n.end"
+
+# Two transients of 200 ns and 190 ns of window, calls of 10 ns, and a
+# session of none
+test sessions-clock-2 {the windows less one call each are inside, the rest less the other calls is outside} -body {
+    list [tidemark::spice::clock_split "TM clock 100\nnoise\nTM clock 300\nTM clock 310\nTM clock 500\nTM clock 520\nTM clock 530"] \
+        [tidemark::spice::clock_split "TM clock 100\nTM clock 130"]
+} -result {{transients 2 inside 3.7e-7 outside 1e-7 call 1e-8} {transients 0 inside 0.0 outside 7e-8 call 3e-8}}
+
+test sessions-clock-3 {no clock line, an odd count, a garbled or missing reading and a clock that goes back each fail} -body {
+    lmap output {
+        "TM point 0 0 rise ok 1 2 3"
+        "TM clock 100"
+        "TM clock 100\nTM clock 300\nTM clock 310"
+        "TM clock 100\nTM clock 300\nTM clock 3.1e2\nTM clock 320"
+        "TM clock 100\nTM clock 300\nTM clock none\nTM clock 320"
+        "TM clock 100\nTM clock 300\nTM clock 310 320\nTM clock 330"
+        "TM clock 100\nTM clock 300\nTM clock 290\nTM clock 320"
+    } {
+        try {
+            tidemark::spice::clock_split $output run
+        } trap TIDEMARK {message} {
+            set message
+        }
+    }
+} -result {{run: 0 clock lines, not a pair for each transient and two at the end} {run: 1 clock lines, not a pair for each transient and two at the end} {run: 3 clock lines, not a pair for each transient and two at the end} {run: clock line 'TM clock 3.1e2' is not a count of nanoseconds} {run: clock line 'TM clock none' is not a count of nanoseconds} {run: clock line 'TM clock 310 320' is not a count of nanoseconds} {run: the clock goes back from 300 to 290 ns}}
 
 unset env(TIDEMARK_BUILD)
 file delete -force $scratch

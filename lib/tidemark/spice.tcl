@@ -178,6 +178,76 @@ proc tidemark::spice::cpu {output {dir {}}} {
     tidemark::fail "[expr {$dir eq {} ? {} : "$dir: "}]run output has no CPU time line"
 }
 
+# CPU CLOCK OF A SESSION
+# ngspice 45 gives its analysis times ('rusage trantime') in wall-clock
+# seconds, which run on while another process holds the core, so the bench
+# reads the session's own CPU clock instead. A clocked deck calls the clock
+# script before and after every transient and twice before it ends, and
+# each call prints 'TM clock NS', the CPU nanoseconds that the ngspice
+# process has used so far (/proc/PID/schedstat).
+proc tidemark::spice::clock_script {} {
+    return {#!/bin/sh
+pid=$PPID
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do
+    pid=$(cut -d' ' -f4 /proc/$pid/stat)
+done
+[ "$pid" -gt 1 ] || { echo "TM clock none"; exit 1; }
+echo "TM clock $(cut -d' ' -f1 /proc/$pid/schedstat)"
+}
+}
+
+proc tidemark::spice::clocked {deck script} {
+    set call "shell sh $script"
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*tran\s} $line]} {
+            lappend lines $call $line $call
+            continue
+        }
+        if {[regexp -nocase {^\s*\.endc\M} $line]} {
+            lappend lines $call $call
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Splits the CPU of a clocked session into its transients and the rest, in
+# seconds, as {transients N inside S outside S call S}. A call of the clock
+# costs the session some CPU before its reading. The last two calls follow
+# each other, so their difference is the cost of one call, which is taken
+# out of the window of each transient and out of the rest for the others.
+# CPU after the last call (the exit) is not counted.
+proc tidemark::spice::clock_split {output {dir {}}} {
+    set where [expr {$dir eq {} ? {} : "$dir: "}]
+    set values {}
+    foreach record [records $output] {
+        if {[lindex $record 0] ne "clock"} continue
+        if {[llength $record] != 2 || ![regexp {^[0-9]+$} [lindex $record 1]]} {
+            tidemark::fail "${where}clock line 'TM [join $record]' is not a count of nanoseconds"
+        }
+        set value [lindex $record 1]
+        if {[llength $values] > 0 && $value < [lindex $values end]} {
+            tidemark::fail "${where}the clock goes back from [lindex $values end] to $value ns"
+        }
+        lappend values $value
+    }
+    set count [llength $values]
+    if {$count < 2 || $count % 2 != 0} {
+        tidemark::fail "${where}$count clock lines, not a pair for each transient and two at the end"
+    }
+    set transients [expr {($count - 2) / 2}]
+    set windows 0
+    foreach {before after} [lrange $values 0 end-2] {
+        incr windows [expr {$after - $before}]
+    }
+    set call [expr {[lindex $values end] - [lindex $values end-1]}]
+    set inside [expr {$windows - $transients * $call}]
+    set outside [expr {[lindex $values end] - $windows - ($transients + 2) * $call}]
+    return [dict create transients $transients inside [expr {$inside / 1e9}] outside [expr {$outside / 1e9}] \
+        call [expr {$call / 1e9}]]
+}
+
 # RESULT LINES
 # Decks echo 'TM key value ...' lines, and everything else in the output is
 # ngspice's. Words are split on white space, so a stray brace or quote cannot

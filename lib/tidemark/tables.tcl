@@ -48,11 +48,11 @@ proc tidemark::tables::edge {sense inputEdge} {
 # gets at least fifteen. A column session starts from the settling time and
 # slew of its load at the fastest slew, handed to it as numbers. Every point
 # is thus sized from the same neighbour as in a single session over the whole
-# grid. The output must sit within 1%
-# of its rail at the stop time, and only then are the measures run, so an
-# unsettled edge never prints an ngspice error and is rerun with the time
-# after the edge doubled. Each point is wrapped in 'TM start' and 'TM stop'
-# lines, which place any ngspice warning at its point.
+# grid. The output must sit within 1% of its rail at the stop time, and only
+# then are the measures run, so an unsettled edge never prints an ngspice
+# error and is rerun with the time after the edge doubled. Each point is
+# wrapped in 'TM start' and 'TM stop' lines, which place any ngspice warning
+# at its point.
 #
 # Each point sets the ramp and the load with 'alter' on VIN and CLOAD. An
 # 'alterparam' takes effect only on a 'reset', which reloads the whole
@@ -165,15 +165,15 @@ proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {f
 # SESSIONS OF AN ARC STATE
 # The grid is split the same way at every worker count. The first session
 # runs the fastest slew at every load, loads rising, and each load then runs
-# its slower slews in a session of its own, slews rising. Sizing a load's
-# first point from the lightest load instead costs buf_8, whose first two
-# loads are 1 fF and 47.55 fF, more than twice its CPU, because the scaled
-# wait is long and the step stays fine. Points takes the part (first or a
-# column number) and returns its points and edges, or those of the whole
-# grid when no part is named, or those of a rerun, each with its fixed wait.
-# A three-state state runs its enabling or releasing edge only, and a
-# disable runs the lightest load alone, because Z is held and the load plays
-# no part.
+# its slower slews in a session of its own, slews rising, which starts as
+# soon as the first session has passed its load. Sizing a load's first point
+# from the lightest load instead costs buf_8, whose first two loads are 1 fF
+# and 47.55 fF, more than twice its CPU, because the scaled wait is long and
+# the step stays fine. Points takes the part (first or a column number) and
+# returns its points and edges, or those of the whole grid when no part is
+# named, or those of a rerun, each with its fixed wait. A three-state state
+# runs its enabling or releasing edge only, and a disable runs the lightest
+# load alone, because Z is held and the load plays no part.
 proc tidemark::tables::points {slews loads fixed state {part {}}} {
     if {[dict size $fixed] > 0} {
         return $fixed
@@ -643,49 +643,26 @@ proc tidemark::tables::results {output dir {asked {}}} {
 # Runs every arc state of every job over its grid in one pool and returns a
 # dict tag -> {states {key -> tables and charges} transients N cpu SECONDS},
 # or {failed MESSAGE} for a job with a failed run. A job is a dict {tag
-# netlist path arcs grid}. The column sessions of a state start as soon as its
-# first session has every point. Each session's unsettled points go round
-# again with twice the time after each edge, at most three times, and a
-# point still unsettled then fails the job. Only project errors fail a job,
-# and the first failure in state and session order is reported, whatever
-# order the runs ended in. Any other error stops the whole run with its
-# trace. One line goes to stderr as each arc state ends.
+# netlist path arcs grid}. A column session starts as soon as the first
+# session has printed both edges of its load at the fastest slew, while the
+# first session goes on with the heavier loads. Each session's unsettled
+# points go round again with twice the time after each edge, at most three
+# times, and a point still unsettled then fails the job. Only project errors
+# fail a job, and the first failure in state and session order is reported,
+# whatever order the runs ended in. Any other error stops the whole run with
+# its trace. One line goes to stderr as each arc state ends.
 namespace eval tidemark::tables {
     variable run {}   ;# jobs, sessions and counts of the current simulate
 }
 
 proc tidemark::tables::simulate {jobs corner header} {
     variable run
-    set vdd [dict get $corner vdd]
-    set levels [levels $header $vdd]
-    set run [dict create corner $corner levels $levels info {} tasks {} open {} launched {} failed {} \
-        planned 0 done 0]
-    foreach job $jobs {
-        set tag [dict get $job tag]
-        set slews [lmap value [dict get $job grid index_1] {expr {$value * 1e-9}}]
-        set loads [lmap value [dict get $job grid index_2] {expr {$value * 1e-12}}]
-        set states [arc_states [dict get $job arcs]]
-        dict set run info $tag [dict create job $job slews $slews loads $loads \
-            states $states folders {} measured {} transients 0 cpu 0.0]
-        dict for {key state} $states {
-            # A folder of an earlier run that went more rounds would stand
-            # beside this run's folders, so the state's folder starts empty.
-            set folder [tidemark::store::run_dir tables $corner $tag [state_name $key]]
-            file delete -force $folder
-            dict set run info $tag folders $key $folder
-            dict set run open [list $tag $key] 0
-            dict set run launched [list $tag $key] 0
-            dict incr run planned [dict size [points $slews $loads {} $state]]
-        }
-    }
-    set queue {}
-    dict for {tag entry} [dict get $run info] {
-        foreach key [dict keys [dict get $entry states]] {
-            lappend queue [launch $tag $key first 0 {} {}]
-        }
-    }
-    tidemark::pool::run $queue ::tidemark::tables::finished
+    set queue [begin $jobs $corner $header]
+    tidemark::pool::run $queue -line ::tidemark::tables::arrived -finished ::tidemark::tables::finished \
+        -length ::tidemark::tables::length
 
+    set levels [dict get $run levels]
+    set vdd [dict get $corner vdd]
     set result {}
     dict for {tag entry} [dict get $run info] {
         set failure [first_failure $tag]
@@ -721,6 +698,40 @@ proc tidemark::tables::simulate {jobs corner header} {
     return $result
 }
 
+# Sets up the run of a simulate and returns the folders of the first
+# sessions, in job and state order.
+proc tidemark::tables::begin {jobs corner header} {
+    variable run
+    set levels [levels $header [dict get $corner vdd]]
+    set run [dict create corner $corner levels $levels info {} tasks {} open {} launched {} failed {} \
+        heard {} started {} faulted {} planned 0 done 0]
+    foreach job $jobs {
+        set tag [dict get $job tag]
+        set slews [lmap value [dict get $job grid index_1] {expr {$value * 1e-9}}]
+        set loads [lmap value [dict get $job grid index_2] {expr {$value * 1e-12}}]
+        set states [arc_states [dict get $job arcs]]
+        dict set run info $tag [dict create job $job slews $slews loads $loads \
+            states $states folders {} measured {} transients 0 cpu 0.0]
+        dict for {key state} $states {
+            # A folder of an earlier run that went more rounds would stand
+            # beside this run's folders, so the state's folder starts empty.
+            set folder [tidemark::store::run_dir tables $corner $tag [state_name $key]]
+            file delete -force $folder
+            dict set run info $tag folders $key $folder
+            dict set run open [list $tag $key] 0
+            dict set run launched [list $tag $key] 0
+            dict incr run planned [dict size [points $slews $loads {} $state]]
+        }
+    }
+    set queue {}
+    dict for {tag entry} [dict get $run info] {
+        foreach key [dict keys [dict get $entry states]] {
+            lappend queue [launch $tag $key first 0 {} {}]
+        }
+    }
+    return $queue
+}
+
 # Writes the deck of one session (part first or a column number, round 0 or a
 # rerun) under its state's folder and returns the run folder.
 proc tidemark::tables::launch {tag key part round handed fixed} {
@@ -734,7 +745,11 @@ proc tidemark::tables::launch {tag key part round handed fixed} {
     tidemark::spice::prepare $dir [deck [dict get $entry job netlist] [dict get $run corner] \
         [dict get $entry job path] $key $state [dict get $run levels] $slews $loads $part $handed $fixed]
     set asked [points $slews $loads $fixed $state $part]
-    dict set run tasks $dir [list $tag $key $part $round $asked]
+    set length Inf
+    if {$part ne "first"} {
+        set length [estimate [dict get $run levels] $slews $asked $handed]
+    }
+    dict set run tasks $dir [list $tag $key $part $round $asked $length]
     set task [list $tag $key]
     dict set run open $task [expr {[dict get $run open $task] + 1}]
     if {$round == 0} {
@@ -743,10 +758,93 @@ proc tidemark::tables::launch {tag key part round handed fixed} {
     return $dir
 }
 
-# Called by the pool as each session ends. Keeps its points and returns the
-# sessions that follow from it: a rerun of its unsettled points, or, once the
-# first session has every point, the column sessions, each handed the
-# settling time and slew of its load at the fastest slew.
+# QUEUE ORDER
+# A first session and its reruns start ahead of every column session,
+# because the columns wait on them. A column session's length is the count
+# of time steps its transients would take at their largest step, from the
+# settling time and output slew it was handed, or from the fixed waits of a
+# rerun. The output slew sets the largest step, so the lightest load can be
+# the longest session (sg13g2_buf_8) although its edges are the fastest.
+proc tidemark::tables::length {dir} {
+    variable run
+    return [lindex [dict get $run tasks $dir] 5]
+}
+
+proc tidemark::tables::estimate {levels slews asked handed} {
+    variable start
+    variable finest
+    variable coarsest
+    set steps 0.0
+    dict for {id wait} $asked {
+        lassign $id i j inputEdge
+        set ramp [ramp $levels [lindex $slews $i] $inputEdge]
+        set resolution [expr {max($finest, min($coarsest, $ramp / 20.0))}]
+        if {$wait ne {}} {
+            set step [expr {min($resolution, 1e-12)}]
+        } else {
+            lassign [dict get $handed $inputEdge] settling slew
+            set wait [expr {2.0 * $ramp + 3.0 * $settling + 1e-10}]
+            set step [expr {max($finest, min($resolution, $slew / 15.0))}]
+        }
+        set steps [expr {$steps + ($start + $ramp + $wait) / $step}]
+    }
+    return $steps
+}
+
+# STREAMED START
+# Called by the pool with each line of a session's output as it arrives. A
+# line of the first session at the fastest slew may complete the two edges
+# that its load's column session is handed, and that session then starts.
+# The values are read as results reads them, so the column's deck is the one
+# a start after the whole first session would write. A session that has
+# printed a fault line hands nothing on, because it is going to fail.
+proc tidemark::tables::arrived {dir line} {
+    variable run
+    lassign [dict get $run tasks $dir] tag key part
+    if {$part ne "first" || [dict exists $run faulted $dir]} {
+        return {}
+    }
+    if {[tidemark::spice::fault $line]} {
+        dict set run faulted $dir 1
+        return {}
+    }
+    if {![regexp {^TM point 0 (\d+) (rise|fall) ok (\S+) (\S+) \S+$} $line -> j edge delay transition]} {
+        return {}
+    }
+    try {
+        set values [list [tidemark::spice::number $delay] [tidemark::spice::number $transition]]
+    } trap TIDEMARK {} {
+        return {}
+    }
+    dict set run heard [list $tag $key] $j $edge $values
+    return [follow $tag $key $j]
+}
+
+# Starts the column session of load j once, when both its edges at the
+# fastest slew have come back and the state's first session has not failed.
+proc tidemark::tables::follow {tag key j} {
+    variable run
+    set task [list $tag $key]
+    set entry [dict get $run info $tag]
+    set state [dict get $entry states $key]
+    if {[dict exists $run failed $task first] || [dict exists $run started $task $j]
+            || [dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $j]] == 0} {
+        return {}
+    }
+    set handed {}
+    foreach edge [input_edges $state] {
+        if {![dict exists $run heard $task $j $edge]} {
+            return {}
+        }
+        lassign [dict get $run heard $task $j $edge] delay transition
+        dict set handed $edge [list [format %.6g [expr {abs($delay) + $transition}]] [format %.6g $transition]]
+    }
+    dict set run started $task $j 1
+    return [list [launch $tag $key $j 0 $handed {}]]
+}
+
+# Called by the pool as each session ends. Keeps its points and returns a
+# rerun of its unsettled points, if any.
 proc tidemark::tables::finished {dir code output} {
     variable run
     variable doublings
@@ -789,20 +887,6 @@ proc tidemark::tables::finished {dir code output} {
         set fixed [dict map {id wait} $unsettled {expr {2.0 * $wait}}]
         dict incr run planned [dict size $fixed]
         lappend more [launch $tag $key $part [expr {$round + 1}] {} $fixed]
-    } elseif {$part eq "first" && ![dict exists $run failed $task]} {
-        set entry [dict get $run info $tag]
-        set state [dict get $entry states $key]
-        # Heaviest load first, since its session runs longest and would
-        # otherwise be the last to start.
-        for {set j [expr {[llength [dict get $entry loads]] - 1}]} {$j >= 0} {incr j -1} {
-            if {[dict size [points [dict get $entry slews] [dict get $entry loads] {} $state $j]] == 0} continue
-            set handed {}
-            foreach edge [input_edges $state] {
-                lassign [dict get $entry measured $key [list 0 $j] $edge] delay transition
-                dict set handed $edge [list [format %.6g [expr {abs($delay) + $transition}]] [format %.6g $transition]]
-            }
-            lappend more [launch $tag $key $j 0 $handed {}]
-        }
     }
 
     # A state that failed never runs the rest of its grid.
