@@ -22,6 +22,18 @@ proc inv_job {tag grid} {
     return [dict create tag $tag netlist $::netlist path $::path arcs $::arcs grid $grid]
 }
 
+# The worker count the suite was started with, which every test leaves as
+# it found it
+set jobs [expr {[info exists env(TIDEMARK_JOBS)] ? $env(TIDEMARK_JOBS) : {}}]
+
+proc restore_jobs {} {
+    if {$::jobs eq {}} {
+        unset -nocomplain ::env(TIDEMARK_JOBS)
+    } else {
+        set ::env(TIDEMARK_JOBS) $::jobs
+    }
+}
+
 proc simulate_fake {jobs settings} {
     set ::env(TIDEMARK_NGSPICE) [file join $::here cases runs_fake_ngspice.sh]
     dict for {name value} $settings {
@@ -33,6 +45,7 @@ proc simulate_fake {jobs settings} {
         foreach name [concat TIDEMARK_NGSPICE [dict keys $settings]] {
             unset -nocomplain ::env($name)
         }
+        restore_jobs
     }
 }
 
@@ -326,7 +339,7 @@ test sessions-jobs-1 {inv_1 in ngspice: one worker and three, and three with eac
     }
     list [same_as_first $outcomes] [lmap {name text} [lindex $outcomes 0 1] {set name}]
 } -cleanup {
-    set ::env(TIDEMARK_JOBS) 2
+    restore_jobs
 } -result {{{1 1} {1 1}} {/column0/round0/deck.sp /column1/round0/deck.sp /column2/round0/deck.sp /first/round0/deck.sp}}
 
 # On one worker the streamed start queues column 0 while the run of the
@@ -354,7 +367,7 @@ test sessions-stream-1 {the stand-in: streamed and at the end of the first sessi
     }
     set results
 } -cleanup {
-    set ::env(TIDEMARK_JOBS) 2
+    restore_jobs
 } -result {{{1 1} {1 1} {1 1}} {1 0} 8 {{1 1} {1 1} {1 1}} {1 0} 32}
 
 # The stand-in's delay is 15 ps, plus 1 ps per fF, plus a tenth of the ramp
@@ -483,7 +496,7 @@ test sessions-progress-3 {two jobs on one worker, counted over the whole run} -b
     simulate_fake [list [inv_job inv $grid] [inv_job other $grid]] {FAKE_SETTLE 0 TIDEMARK_JOBS 1}
     return
 } -cleanup {
-    set ::env(TIDEMARK_JOBS) 2
+    restore_jobs
 } -errorOutput "tables: inv A_Y done, 14 of 16 transients, 2 left\ntables: other A_Y done, 16 of 16 transients, 0 left\n"
 
 # POOL
@@ -573,7 +586,7 @@ proc pool_order {lengths} {
 test sessions-pool-4 {the longest waiting folder starts first, in either order given, and equals in queue order} -body {
     list [pool_order {a 1 b 3 d 2}] [pool_order {a 3 b 1 d 2}] [pool_order {a 2 b 2 d Inf}] [pool_order {a 1 b 1 d 1}]
 } -cleanup {
-    set ::env(TIDEMARK_JOBS) 2
+    restore_jobs
     file delete -force [file join $scratch pool]
 } -result {{b d a} {a d b} {d a b} {a b d}}
 
