@@ -43,13 +43,19 @@ leakage                power from VDD and from every input source at the untied 
 area                   SIZE of the cell in the kit's LEF
 =====================  =======================================================================
 
-Each arc state runs in several ngspice sessions of ``decks/arc.sp``, split by a rule that does not depend on the number of workers, so the tables come out the same whatever ``TIDEMARK_JOBS`` is. The first session runs the fastest slew at every load, loads rising. Once it has every point, each load runs its slower slews in a session of its own, slews rising, and the load sessions of every state share the worker pool. A disable has one load and so one load session. Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
+Each arc state runs in several ngspice sessions of ``decks/arc.sp``, split by a rule that does not depend on the number of workers, so the tables come out the same whatever ``TIDEMARK_JOBS`` is. The first session runs the fastest slew at every load, loads rising. Each load runs its slower slews in a load session of its own, slews rising, which starts as soon as the first session has printed both edges of that load, while the first session goes on with the heavier loads. The worker pool hands each line of output to the tables step as it arrives, and the settling time and slew that a load session is handed are read from those lines as they would be read at the end of the session. Every deck is therefore the one it would be if the load sessions waited for the whole first session, and ``sessions-jobs-1`` in ``tests/sessions.test`` checks that with ngspice on a 3 x 3 grid of ``sg13g2_inv_1``, streamed on one and three workers and started at the end of the first session on three. ``sessions-stream-1`` does the same with a stand-in whose values differ at every point, with and without reruns. A load whose point came back unsettled waits for the rerun of that point. A first session that has printed a fault line starts no more load sessions, and those already started run to their end, so the failure reported is still the first in state and session order. A disable has one load and so one load session. Each grid point runs one transient per input edge, each starting from the DC operating point of its initial input level, so a floating stack node carries no charge from an earlier edge. We started with both edges in one transient, and on ``sg13g2_xor2_1`` (A to X, B = 1, 251.7 ps, 1 fF) the second edge read 114.2 ps where signoff's run from a DC point gave 119.2 ps (``signoff run signoff/tide-mark.toml`` on the tables built at commit abccb93).
 
 Every transient uses Gear integration (``.option method=gear``). With the default trapezoidal method, one centre run of ``make grids`` at commit fee93bb (``sg13g2_nand3b_1``, A_N falling with B = C = 1, 57.6 ps and 0.24 pF) reached its stop time and was then aborted by ``Timestep too small`` on a 6e-24 s remainder, which the run check fails. With Gear, ``make grids`` at commit ba664db gave the same grids with no such line, in 749 s of CPU against 1067 s at commit a14b13f, and a rerun of that one point moved its delay by 0.02 ps.
 
 The time after the edge and the largest time step of a point follow the settling time and output slew of the point run before it in its session, so quiet stretches cost few steps while every output edge gets at least fifteen. In the first session that is the lighter load before it, with the settling time scaled by the load ratio. In a load session it is the same load one slew faster, and the session's first point starts from the values at the fastest slew, which are written into its deck as numbers. Every point is thus sized from the same neighbour as in the former single session over the whole grid. Only the first point of the first session has nothing to start from, and it gets 1 ns after the edge and a 0.2 ps step. We first split the other way, with the lightest load of every row first and a session per row. The scaled wait is then paid in every row, and it is long where the second load is far above the first: ``sg13g2_buf_8`` goes from 1 fF to 47.55 fF, and its whole grid took 33.0 s of CPU against 14.4 s in the single session (`bin/bench` at commit 9b96372, on a machine loaded by other runs). The output must be within 1% of its rail at the stop time before any measure runs, so an unsettled edge never prints an ngspice error. It is run again in a session of its own with twice the time after the edge, at most three times, and the cell then fails. A failed run is never given a default.
 
 Each point sets the input ramp and the load with ``alter`` on the PWL source and the load capacitor, and its transient takes its DC point from the source's altered value at time zero. We used ``alterparam`` and ``reset`` before, and each ``reset`` reloads the circuit (0.8 to 1.0 s of CPU for 100 of them in one ``sg13g2_buf_8`` session). An ``alterparam`` without the ``reset`` is not applied, and ``sg13g2_buf_8`` at 0.0186 ns and 0.1 pF then read 44.37 ps, its 1 fF value. ``sessions-compare-1`` in ``tests/sessions.test`` runs ``sg13g2_inv_1`` on a 4 x 4 grid in the split sessions and in the former whole-grid session with ``alterparam`` and ``reset`` (``tests/cases/arc_reset.sp``), and every delay and slew of both edges must agree within 0.5% or 0.1 ps. The largest difference we measured there was 1.49 ps (0.16%), and on the full committed grids of ``sg13g2_buf_8`` and ``sg13g2_xor2_1`` 2.35 ps (0.30%). The lightest load runs the same steps in both and agreed exactly.
+
+The sessions of every state and cell share one worker pool. First sessions start ahead of every load session, because the load sessions wait on them, and waiting load sessions start longest first. The length of a load session is estimated when it is launched, as the number of time steps its transients would take at their largest step with the settling time and slew it is handed (a rerun uses its fixed waits). The output slew sets the largest step, so the lightest load of ``sg13g2_buf_8`` is its longest load session although its edges are the fastest. In the clocked runs of ``make bench`` at commit 623913f its transients took 3.27 s of CPU at 1 fF and 0.84 s at the heaviest load, and the estimate ranked the load sessions in the order of their transient CPU with a rank correlation of 0.93 for ``sg13g2_buf_8`` and 0.80 for ``sg13g2_xor2_1`` (Spearman, computed from that run's folders by a one-off script, not committed).
+
+``make bench`` at commit 623913f (``reports/bench.txt``) ran each flow three times on 8 workers, in turn. With the streamed start and the longest session first, ``sg13g2_xor2_1`` kept 7.0 ngspice processes busy on average and finished in a median of 15.1 s, a speed-up of 8.3 over one worker. Starting the load sessions at the end of the first session, heaviest load first as before, kept 5.7 busy and took 20.0 s. The order of the queue matters less than the start. In launch order the streamed start took 16.9 s, and on ``sg13g2_buf_8`` the two orders were within the spread of the runs (4.4 s and 4.3 s). ``sg13g2_buf_8`` reached a speed-up of 3.9, because its one arc state cannot end before its first session has run its nine loads one after another (3.5 s of CPU in that run, a fifth of the cell's) and the heaviest load's session has run after it. Note that the CPU a transient takes on this machine moved between 65 and 172 ms over the runs of the same bench, and the one-worker run of ``sg13g2_xor2_1`` took 131.9 ms against 120.7 ms on 8 workers, so the busy count is the steadier figure.
+
+The bench also splits the CPU of each session at its transients. A clock call before and after each ``tran`` command reads the CPU that the ngspice process has used so far (``/proc/PID/schedstat``). ngspice's own ``rusage trantime`` is wall-clock time, and in a one-off run (not committed) of one ``sg13g2_inv_1`` session on a core shared with a busy loop it rose from 0.61 s to 1.44 s while the session's CPU went from 0.72 s to 0.84 s. On one worker, 14.2% of the CPU of ``sg13g2_buf_8`` and 8.6% of ``sg13g2_xor2_1`` lay outside the transients, counting model and netlist loading, ``alter``, the measures and the Tcl process. Most of it is loading, which a session of one grid point and a deck that only loads and quits put at 181 ms and 186 ms (means of 20 runs each, standard deviations 28 ms and 21 ms), so the ten sessions of ``sg13g2_buf_8`` spend about 1.8 s of its 17.9 s on it.
 
 The input charge is integrated over the whole settled edge rather than the ramp alone, because the Miller charge of the first stage flows after the ramp ends. Where no internal node floats, the charge over a settled edge is the difference of two DC states and the rise and fall capacitance of one side state come out nearly equal. Both edges are still measured, because a floating stack node makes them differ.
 
