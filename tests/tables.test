@@ -817,22 +817,22 @@ test tables-cache-2 {a file that turns garbled fails although an earlier text of
     }
 } -result {1 1 2}
 
+# The last sequence reads a again before e, so e drops b, the least
+# recently read.
 test tables-cache-3 {a library stays cached while three others are read after it, and not four} -body {
     cache_case {
         set counts {}
-        foreach others {{b c d} {b c d e}} {
+        foreach names {{a b c d a} {a b c d e a} {a b c d a e a}} {
             set ::tidemark::liberty::parsed {}
             set ::parses 0
-            tidemark::liberty::parse [file join $folder a.lib]
-            foreach name $others {
+            foreach name $names {
                 tidemark::liberty::parse [file join $folder $name.lib]
             }
-            tidemark::liberty::parse [file join $folder a.lib]
             lappend counts $::parses
         }
         set counts
     }
-} -result {4 6}
+} -result {4 6 5}
 
 test tables-cache-4 {a missing library fails} -body {
     cache_case {
