@@ -10,9 +10,9 @@ On a fresh machine with the tools below, from the repository's root:
 |---|---|
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib` |
 | `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
-| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), then `signoff run signoff/tide-mark-full.toml` and `reports/corners.md` (`make signoff-full`). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load |
+| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), then `signoff run signoff/tide-mark-full.toml` and `reports/corners.md` (`make signoff-full`). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load. `JOBS` applies to `make all` only. Plain `make`, `make test` and the other targets run as many ngspice processes at once as the machine has cores (`nproc`), unless `TIDEMARK_JOBS` gives another count |
 | `make ageing` | Steps 4 and 5 on the default corner: the stress map of every device (`bin/tidemark stress`, `reports/stress_CORNER.txt`), aged netlists at 1 and 10 years (`bin/tidemark age --years 1 --years 10`) and the constant-current Vth check of every applied shift (`bin/tidemark vth --years Y`, `reports/vth_CORNER_AGE.txt`). CI runs them at typ_1p20V_25C and typ_1p20V_125C. The BTI parameters in `config/bti.tcl` are assumed values |
-| `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, with transients, CPU per transient, wall speed-up and the share of CPU outside the transients, written to `reports/bench.txt`. A benchmark, not a test |
+| `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, and on all workers in three rounds beside the earlier session orders, with transients, CPU per transient, wall speed-up, busy workers and the share of CPU outside the transients (each session's own CPU clock read around every transient), written to `reports/bench.txt`. A benchmark, not a test |
 | `bin/tidemark library --corner NAME ?CELL ...?` | Writes `build/lib/NAME.lib` from the listed cells' tables. A cell without tables is left out and named, and the step exits 1. With no cell's tables it writes no library |
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
