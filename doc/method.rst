@@ -140,7 +140,7 @@ The shift follows the long-term reaction-diffusion form of "Scheduled Voltage Sc
 
 with k = 8.617333262e-5 eV/K, t the age in seconds (a year is 365.25 days) and T the corner's temperature in kelvin. The factor exp(-R (1 - d) / d) for a duty d is our form of the recovery term exp(-J K) in "Reactive Rejuvenation of CMOS Logic Paths Using Self-Activating Voltage Domains", Chapter One, Eq. 3, with K = (1 - d) / d for the duty and J = R. It gives the full static shift at d = 1 and falls to zero as d goes to zero. A duty of 0 and an age of 0 give exactly no shift. A negative age and a temperature at or below -273.15 C fail.
 
-The documents' degradation tables end at 10 years ("Scheduled Voltage Scaling for Increasing Lifetime in the Presence of NBTI", Tables I and II, and "Applicability of Power-Gating Strategies for Aging Mitigation of CMOS Logic Paths", Table I). We compute an older age and flag it as an extrapolation, as we do a temperature outside -40 to 125 C, and do not refuse it. The form has no saturation, so such a shift only grows with the age. The flag and its reason stand in the shift record, in the header of the aged netlist and in the Vth report.
+The documents give ages up to 10 years: the lifetime constraints of Tables I and II of "Scheduled Voltage Scaling for Increasing Lifetime in the Presence of NBTI" run from 1 to 10 years, and the delay degradation of Table I of "Applicability of Power-Gating Strategies for Aging Mitigation of CMOS Logic Paths" from 2 to 10 years. We compute an older age and flag it as an extrapolation, as we do a temperature outside -40 to 125 C, and do not refuse it. The form has no saturation, so such a shift only grows with the age. The flag and its reason stand in the shift record, in the header of the aged netlist and in the Vth report.
 
 The kit carries no ageing data, so A, T0 and R in ``config/bti.tcl`` are assumed values, and every report states them.
 

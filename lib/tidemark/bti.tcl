@@ -8,10 +8,11 @@ namespace eval tidemark::bti {
     variable year [expr {365.25 * 86400.0}]   ;# s, Julian year
     variable keys {A_nbti A_pbti T0 R}
 
-    # The documents' degradation tables end at 10 years ("Scheduled Voltage
-    # Scaling for Increasing Lifetime in the Presence of NBTI", Tables I and
-    # II, and "Applicability of Power-Gating Strategies for Aging Mitigation
-    # of CMOS Logic Paths", Table I).
+    # The documents give ages up to 10 years: the lifetime constraints of
+    # Tables I and II of "Scheduled Voltage Scaling for Increasing Lifetime in
+    # the Presence of NBTI" and the delay degradation of Table I of
+    # "Applicability of Power-Gating Strategies for Aging Mitigation of CMOS
+    # Logic Paths".
     variable documented 10           ;# years
 }
 
