@@ -245,12 +245,12 @@ Before the corner work was built, its plan went to one reviewer, given only the 
    * - 1
      - A split that ignores the worker count cannot keep eight workers busy on one arc state. Counting one unit a point, a first session of R points and then one session per row bound ``sg13g2_buf_8`` to a speed-up of 3.8 on a 7 x 7 grid and 4.9 on 19 x 19, against the aim of 6.
      - high
-     - Not fixed. The split stays fixed, so the tables do not depend on the worker count, and we split by load instead of by row (finding 10 above). Long-lived sessions fed with work, as the reviewer proposed, are not built. The speed-up we measured is in ``reports/bench.txt`` and stands in ``signoff/pending`` where it misses the aim.
+     - Not fixed. The split stays fixed, so the tables do not depend on the worker count, and we split by load instead of by row (finding 10 above). Long-lived sessions fed with work, as the reviewer proposed, are not built. Each load session now starts as soon as the first session has printed both edges of its load, and the queue takes the longest session first, which gave 3.86 on ``sg13g2_buf_8`` and 8.28 on ``sg13g2_xor2_1`` on 8 workers (``make bench`` at commit 623913f). The speed-up we measured is in ``reports/bench.txt`` and stands in ``signoff/pending`` where it misses the aim.
      - ``make bench``.
    * - 2
      - Each session loads the models and the circuit again (0.11 to 0.19 s of CPU), so R + 1 sessions an arc state put about 8.6% of the CPU outside the transients at seven loads, above the 5% aim.
      - medium
-     - Not fixed, for the same reason. The former single session paid a ``reset`` at every point instead (0.8 to 1.0 s of CPU for 100 of them on ``sg13g2_buf_8``). ``bin/bench`` measures the share as the CPU of a session that loads and runs nothing, times the sessions.
+     - Not fixed, for the same reason. The former single session paid a ``reset`` at every point instead (0.8 to 1.0 s of CPU for 100 of them on ``sg13g2_buf_8``). ``bin/bench`` measures the share from each session's own CPU clock, read just before and after every transient, so loading, ``alter``, the measures and the Tcl process all count outside (14.2% on ``sg13g2_buf_8`` and 8.6% on ``sg13g2_xor2_1``, ``make bench`` at commit 623913f).
      - ``make bench``, and ``signoff/pending`` where it misses the aim.
    * - 3
      - A stop time carried from the row before as an absolute time, or counted from the input's 50% crossing, ends before the output of ``sg13g2_buf_8`` reaches 80% at 2.5074 ns and 1 fF.
