@@ -178,7 +178,7 @@ test vth-netlist-7 {a device whose record shift is exactly 0 and that keeps its 
 } -result {P0 0}
 
 test vth-netlist-8 {with no device shifted there is nothing to run} -body {
-    set job [tidemark::vth::prepare sg13g2_inv_1 typ_1p20V_25C 0y [case vth_inv_1_fresh.sp] \
+    set job [tidemark::vth::prepare sg13g2_inv_1 typ_1p20V_25C 0y [case vth_inv_1_unshifted.sp] \
         {N0 {type nmos duty 1 shift 0.0} P0 {type pmos duty 0 shift 0.0}}]
     list [dict get $job devices] [dict get $job dir] \
         [file exists [tidemark::store::run_dir vth [tidemark::corner typ_1p20V_25C 0y] sg13g2_inv_1]]
@@ -332,7 +332,7 @@ test vth-command-5 {failed runs leave the report as it was} -body {
 } -result {source 1 1 1 exit 1 1 1 netlist 1 1 1 5y 1 1 1}
 
 test vth-command-6 {at an age with no shifted device the step passes, and it and its report say nothing was extracted} -body {
-    aged_build 0y vth_inv_1_fresh.sp {N0 {type nmos duty 1 shift 0.0} P0 {type pmos duty 0 shift 0.0}} {age 0}
+    aged_build 0y vth_inv_1_unshifted.sp {N0 {type nmos duty 1 shift 0.0} P0 {type pmos duty 0 shift 0.0}} {age 0}
     set report [planted_report 0y]
     lassign [run_tidemark vth --years 0 sg13g2_inv_1] code output
     set text [tidemark::read_file $report]
