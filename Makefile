@@ -92,15 +92,28 @@ ci_ageing = $(STEP) stress-$(1) $(TIDEMARK) stress --corner $(1) $(2) || status=
 	$(STEP) age-$(1) $(TIDEMARK) age --corner $(1) $(foreach year,$(YEARS),--years $(year)) $(2) || status=1; \
 	$(foreach year,$(YEARS),$(STEP) vth-$(1)-$(year)y $(TIDEMARK) vth --corner $(1) --years $(year) $(2) || status=1;)
 
+# Step 6 on each corner of an aged entry of the CI sample: one fit for its
+# ages, then the aged library of each age with its held-out check.
+CI_AGED = PDK=$(PDK) $(TIDEMARK) corners --aged
+AGED_CORNERS := $(shell $(CI_AGED) | cut -d' ' -f2)
+AGED_CONFIGS := $(shell $(CI_AGED) | cut -d' ' -f1 | uniq)
+aged_years = $(subst $(comma), ,$(shell $(CI_AGED) | awk '$$2 == "$(1)" { print $$3 }'))
+aged_cells = $(shell $(CI_AGED) | awk '$$2 == "$(1)" { $$1 = ""; $$2 = ""; $$3 = ""; print }')
+comma := ,
+ci_fit = $(STEP) fit-$(1) $(TIDEMARK) fit --corner $(1) $(foreach year,$(2),--years $(year)) $(3) || status=1; \
+	$(foreach year,$(2),$(STEP) library-$(1)-$(year)y $(TIDEMARK) library --corner $(1) --years $(year) $(3) || status=1;)
+
 test:
 	rm -rf build
 	@status=0; \
 	test -n "$(CI_CORNERS)" || { echo "make: bin/tidemark corners --ci gave no corner"; status=1; }; \
+	test -n "$(AGED_CORNERS)" || { echo "make: bin/tidemark corners --aged gave no corner"; status=1; }; \
 	$(STEP) unit tclsh tests/all.tcl || status=1; \
 	$(foreach corner,$(CI_CORNERS),$(call ci_steps,$(corner),$(call ci_cells,$(corner)))) \
 	$(foreach corner,$(AGE_CORNERS),$(call ci_ageing,$(corner),$(call ci_cells,$(corner)))) \
+	$(foreach corner,$(AGED_CORNERS),$(call ci_fit,$(corner),$(call aged_years,$(corner)),$(call aged_cells,$(corner)))) \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
-	$(foreach config,$(CI_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
+	$(foreach config,$(CI_CONFIGS) $(AGED_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
 	$(STEP) plots $(TIDEMARK) plots --corner $(CORNER) || status=1; \
 	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \

@@ -22,7 +22,8 @@ set cells {
 
 # CI SAMPLE
 # One entry per signoff configuration (signoff/NAME.toml), which CI builds and
-# judges whole. The slow and fast corners take four cells, sized by
+# judges whole. An entry with ages holds the aged libraries of a corner that
+# a fresh entry builds, one fit per corner. The slow and fast corners take four cells, sized by
 # transients so that CI with the ageing runs fits 45 minutes on two cores
 # (README, sign-off).
 set ci_sample {
@@ -34,6 +35,12 @@ set ci_sample {
     tide-mark-extremes {
         corners {slow_1p08V_125C fast_1p65V_m40C}
         cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1}
+    }
+    tide-mark-aged {
+        corners {typ_1p20V_125C}
+        ages {1 10}
+        cells {sg13g2_a221oi_1 sg13g2_mux2_2 sg13g2_xor2_1 sg13g2_nand3b_1
+               sg13g2_ebufn_2 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
     }
 }
 

@@ -18,7 +18,7 @@ First review
      - One alpha-power factor per arc cannot follow the table. On buf_8 the falling output slows by 31% at the slow, light corner and by 4.2% at the fast, heavy one.
      - high
      - Fit per point of a 4 x 4 sub-grid on delay, interpolate over the grid, and check the four table corners, two grid points off the sub-grid and two off-grid points.
-     - Not built. Pending row ``todo:step6:alpha-power-fit``.
+     - The fit step and the held-out check of every aged library (``lib/tidemark/aged.tcl``, ``reports/heldout_typ_1p20V_125C_10y.txt``), and ``alpha-heldout-1`` to ``-8`` in ``tests/alpha.test``.
    * - 2
      - Leakage read at the tied point carries the 60 nA tie current, about a thousand times the cell's own.
      - high
@@ -48,7 +48,7 @@ First review
      - Aged libraries kept the fresh leakage, while a 15 mV gate shift at 125 C moves an off current by more than 1.35.
      - medium
      - Leakage operating points rerun on every aged netlist.
-     - Not built. Pending row ``todo:step6:aged-libraries``.
+     - The aged library step reruns them. ``fit-leakage-1`` in ``tests/fit.test`` compares one state with a deck written apart, and signoff's leakage items judge every aged library in CI (``signoff/tide-mark-aged.toml``).
    * - 8
      - The CDL names devices ``MN3`` and the SPICE view ``XN3``, so a literal comparison rejected every cell.
      - low
@@ -79,12 +79,12 @@ A second set of cases came from reading the architecture and the specification. 
      - A multiplicative ageing factor cannot cross zero, so an enable delay that goes from -2 ps to +8 ps has no fit, and interpolating the log of a factor of 11 beside one of 1.24 gives 78 ps where a direct run gives about 31 ps.
      - high
      - Fit the alpha-power law to delay from the start of the input ramp, which stays positive, subtract the fixed time to the input threshold, and interpolate the aged-minus-fresh difference in ps.
-     - Holds by arithmetic. Not simulated, because the enable arc is not built. The rule stands in pending row ``todo:step6:alpha-power-fit``.
+     - Holds by arithmetic. The fit takes delay from the ramp's start and the aged table adds a difference in ps (``lib/tidemark/aged.tcl``). The enable and disable states of ``sg13g2_ebufn_2`` are fitted and pass their held-out check at typ_1p20V_125C, although the cell is left out of that corner's libraries.
    * - 2
      - With only the opposing device aged, the mean shift of the conducting devices is zero and the factor is 1. With ``tests/cases/review_opposing_shift.sp`` (inv_1, 2 ns falling ramp, 1 fF), 5 mV on the NMOS only moves the rising delay from 90.59 ps to 87.42 ps, and 16.7 mV moves it to 80.13 ps (11.5%).
      - high
      - Take the pattern's common scale as the arc's shift (the largest shift of any device in its switching components, opposing devices included) and let alpha take either sign.
-     - Holds. ``review-opposing-1`` in ``tests/review.test``. Not built: pending row ``todo:step6:effective-shift``.
+     - Holds. ``review-opposing-1`` in ``tests/review.test``, and ``fit-switching-1``, ``-2`` and ``fit-effective-1`` in ``tests/fit.test`` for the switching components.
    * - 3
      - The 5 kohm rerun is the same deck as the 10 kohm one, so a swapped edge passes both, and the pull loads the driver before the edge. With ``tests/cases/review_disable_pull.sp``, ebufn_2 driving low sits at 0.117 V (9.7% of VDD) with 10 kohm and at 0.242 V (20%) with 5 kohm, past the 10% threshold before TE_B moves.
      - medium
@@ -313,3 +313,92 @@ Findings 12, 13 and 14 of "Review of the corner and ageing work" concern the str
      - high
      - The deck copies each shifted device's line and its source line from the written aged netlist and renames only their nodes. The sign is judged only above 1 mV.
      - ``vth-netlist-6`` (the deck's lines are the written ones), ``vth-run-2`` (a PMOS source with the NMOS sign fails its cell) in ``tests/vth.test``, and the ``shift_sign`` fault entry, which the aged arc case catches. A one-off run of the Vth step on a copy with that patch applied also failed ``sg13g2_inv_1`` (both devices extracted with the wrong sign).
+
+Review of step 6, part one
+--------------------------
+
+Findings 15, 16 and 17 of "Review of step 6, whole paths and the next release" concern the fit, its cost in CI and the aged configuration. They were fixed in the issue text before the work began.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - ``sg13g2_buf_8``'s rising output at typ_1p20V_25C, 2.5074 ns and 1 fF, first dips and then grows with S (332.03 to 352.98 ps at S = 0 to 2.5), which an alpha-power law alone cannot follow, so its least squares puts a pole just past the largest fitted shift.
+     - high
+     - A linear term of either sign beside the alpha-power term, four fitted scales plus the fresh point, and a fit whose pole lies in the fitted range fails.
+     - ``alpha-fit-5`` in ``tests/alpha.test`` fits the five points within 0.03 ps and predicts S = 1 within 0.02 ps. The held-out check of ``sg13g2_buf_8`` at typ_1p20V_125C passes in CI. How a pole is judged changed with finding 21 below.
+   * - 16
+     - CI with aged libraries at both typical corners would cost 4,250 to 7,180 s of CPU before signoff's re-simulation.
+     - high
+     - Only typ_1p20V_125C is aged in CI, with one fit for 1 and 10 years. The typ_1p20V_25C aged libraries are left to ``make`` and ``make all``.
+     - The ``tide-mark-aged`` entry of ``ci_sample`` in ``config/corners.tcl`` and the step times that ``.ci/run`` prints. The fit took 6,440 transients and 2,118 s of CPU (324 s wall on 8 workers), about three times the plan's 700 s, because each point runs the fresh netlist as well and places breakpoints over the output edge (finding 20).
+   * - 17
+     - CI ran only ``tide-mark.toml``, so an aged configuration would never be judged.
+     - high
+     - CI runs every configuration of the CI sample whole, the aged one included, and fails when any fails.
+     - ``signoff/tide-mark-aged.toml``, run by ``make test`` for each aged entry of ``ci_sample`` (``bin/tidemark corners --aged``). ``corners-ci-1`` in ``tests/corners.test`` checks that it names exactly its libraries and cells.
+
+Changes made while building step 6
+----------------------------------
+
+Four parts of step 6 as built differ from the plan. Each was shown by our own runs at typ_1p20V_125C and 10 years on the aged netlists, and the method notes (``doc/method.rst``, aged delay) give the rule as built. One reviewer, given the requirements, the plan's step 6 and the method notes' section, then hunted faults in the changed rules with runs of their own decks. The reviewer found three faults, none of them high, and they are listed after the changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 20
+     - With the fresh point from the fresh table and the aged points on the table's time grid, ``.meas`` interpolation moves by up to 0.1 ps as the edge slides over the grid. ``sg13g2_inv_1`` at 0.6408 ns and 0.0234 pF then steps its output fall slew by 0.817, 0.794, 0.765, 0.732, 0.706 and 0.806 ps for equal steps of S. With each aged point's largest step sized as the tables step sized that point, 42 of 2,624 fits still put their pole in the fitted range.
+     - high
+     - Each fit session runs the fresh netlist beside the four scales, on the table's own largest step, with a time point every fortieth of the output slew over the output edge. The same steps then fall steadily from 0.791 to 0.671 ps, and the fits that put their pole in the range fell to 19, which finding 21 explains.
+     - ``fit-step-1``, ``fit-breakpoints-1`` and ``-2`` in ``tests/fit.test``, and the fit step in CI, which fits every state of all eight cells.
+   * - 21
+     - Some arcs bend both ways in S, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF grows by 3.30, 3.36, 3.40, 3.42, 3.40 and on down to 3.10 ps for steps of 0.25 S, and with a pole allowed up to the largest shift its least squares presses the pole there. 19 of 2,624 fits failed so, spread over seven cells.
+     - high
+     - VDD - Vth0 is held from 1.25 times the largest fitted shift to 10 V. A fit pressed against the near side is kept when its residuals stay within a tenth of the held-out bound, and otherwise fails on its pole. A fit at 10 V, where nearly straight data fit as well as anywhere, is kept. Both are marked and counted in the step's output and the held-out report.
+     - ``alpha-fit-8`` (a pressed fit with 30 ps residual fails on its pole), ``-14`` (the case above is kept), ``-15`` (the far side), ``-16`` and ``-18`` (the residual limit) in ``tests/alpha.test``.
+   * - 22
+     - Interpolating the difference in log slew and log load misses direct aged runs at 286 of 22,204 grid points of seven cells (typ_1p20V_125C, 10 years), because at slow inputs the difference grows about in proportion to the slew. signoff's arcs check failed ``sg13g2_xor2_1`` B to X with A high at 1.263 ns and 1 fF (168.1 ps against 159.8 ps) and ``sg13g2_nand3b_1``'s A_N to Y rise slew at 0.1353 ns and 6.6 fF (52.75 ps against 48.86 ps).
+     - high
+     - The difference is interpolated bilinearly in slew and load, as the tables are read. That missed no grid point of the seven cells, with the worst at 0.67 of the bound, and signoff's arcs items of both aged libraries pass.
+     - ``alpha-grid-1`` to ``-5`` in ``tests/alpha.test``, the held-out check and ``signoff/tide-mark-aged.toml`` in CI. The whole-grid comparison was a one-off run of the tables step on the aged netlists and is not repeated in CI.
+   * - 23
+     - A descent judged on its parameters creeps along a valley of equal fits when the data hold little curvature. ``sg13g2_inv_1``'s fall delay at the fastest slew and lightest load, fitted almost exactly, had not converged after 100 iterations.
+     - medium
+     - A descent has converged when no fitted value moves by more than 1e-8 ps, within 10,000 iterations.
+     - ``alpha-fit-1`` to ``-4`` (parameters recovered to 1e-9 V), ``-6`` (the limit) and ``-19`` in ``tests/alpha.test``.
+
+.. list-table:: Faults found by the reviewer
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The residual kept by a pressed fit was read on the fitted value, which for a delay runs from the ramp's start. At a 2.5074 ns input that adds 2089.5 ps, and a tenth of the bound on ``sg13g2_ebufn_2``'s enable at 0.001 pF (-188.58 to -28.06 ps at typ_1p20V_25C) became 9.5 ps instead of 0.2 ps.
+     - medium
+     - The limit is taken on the table value, the fitted value less the lead to the input threshold, at its least magnitude.
+     - ``alpha-fit-18`` in ``tests/alpha.test``.
+   * - 25
+     - The plan did not name the damping, and the reviewer's descent in VDD - Vth0 and alpha with Marquardt's damping took 78,568 iterations to its stop on ``sg13g2_inv_1``'s output rise slew at 0.6408 ns and 0.0234 pF (228.272 to 237.978 ps), so the iteration limit would fail a good fit.
+     - low
+     - The method notes name the descent: variable projection for K and b, Levenberg-Marquardt in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0) with Nielsen's update of the damping. It converges on that case within 200 iterations and predicts the 10-year move within 0.05 ps of the reviewer's direct 4.28 ps.
+     - ``alpha-fit-19`` in ``tests/alpha.test``.
+   * - 26
+     - A fit on either bound reports a Vth0 of -8.8 V or an alpha near 0 or above 10, which a reader of the derate report would take for device values.
+     - low
+     - Fits on a bound are counted per cell in the fit step's output and the held-out report. The derate report (step 6, part two) is to mark them and give alpha and Vth0 as fit parameters only.
+     - ``reports/heldout_typ_1p20V_125C_10y.txt``. The derate report is not built (``todo:step6:aged-libraries``).
+
+The reviewer checked linear interpolation of the difference on ``sg13g2_ebufn_2``'s enable rise at 2.5074 ns over 22 loads at 25 C and 125 C, fresh and at 1.0 and 2.5 S, and found it within 2.2 and 4.9 ps of direct runs against bounds of about 109 ps. Twelve data sets of ``sg13g2_inv_1`` and ``sg13g2_buf_8`` fitted with the changed bounds predicted 0.681 S and 1.0 S within 0.23 ps of direct runs. The largest move of an output edge over the fitted scales was 1.95 output slews (``sg13g2_buf_8`` falling at 2.5074 ns and 1 fF), which the breakpoint window covers. The reviewer did not read our code, did not check the held-out point rule, the denser sub-grid rule, aged leakage and capacitance, the disable arc, four of the cells or the other corners, and did not measure the cost of the breakpoints.

@@ -1,7 +1,7 @@
 Method notes
 ============
 
-tide-mark takes each cell from the kit's transistor netlists to NLDM Liberty in three steps, and maps the stress of every device and writes aged netlists in two more, each step reading the previous step's files under ``build/``. Every number in a written library comes from our own ngspice 45 runs on the kit's SPICE view. The kit's Liberty gives the header, the starting index grids and the arcs to compare with, and never a table value.
+tide-mark takes each cell from the kit's transistor netlists to NLDM Liberty in three steps, maps the stress of every device and writes aged netlists in two more, and writes aged libraries from an alpha-power fit in a sixth, each step reading the previous step's files under ``build/``. Every number in a written library comes from our own ngspice 45 runs on the kit's SPICE view or on our aged copies of it. The kit's Liberty gives the header, the starting index grids and the arcs to compare with, and never a table value.
 
 Netlist and function
 --------------------
@@ -204,13 +204,13 @@ Every file a step writes under ``build/`` is keyed by kind, cell, corner and var
 =======================================  ===============================================================
 Path under ``build/``                    Contents
 =======================================  ===============================================================
-``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs``, ``tables``, ``stress`` or ``shift``
+``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs``, ``tables``, ``stress``, ``shift`` or ``fit`` (variant ``fresh``)
 ``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks include
 ``lib/LIBRARY.lib``                      the library, named ``tidemark_sg13g2_LIBRARY``
-``runs/STEP/LIBRARY/...``                ngspice run folders of the states and tables steps
+``runs/STEP/LIBRARY/...``                ngspice run folders of the states, tables, fit and held-out runs
 =======================================  ===============================================================
 
-A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment so that any deck can include the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. The kind ``fit`` is reserved for the aged delay step. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
+A step file begins with its key record, and a read fails when the record is not the one asked for, naming the file and both sets of keys. A file of another corner or variant is therefore never taken for this one. The netlist carries its keys in its first line, which is a SPICE comment so that any deck can include the file as it is, and is checked whenever our code reads it or hands it to a deck. The library is checked by its name. A missing or garbled file fails with its path. ``tables.dict`` also holds the transients and CPU seconds of its cell and corner. A ``fit`` file holds each state's sub-grid, measured values and fitted parameters, and its failures. ``TIDEMARK_BUILD`` moves the whole store, and signoff's own outputs under ``build/signoff/`` are read as signoff writes them.
 
 ``make all`` builds every corner and cell as independent targets (``cell/CORNER/CELL``), each running the netlist, function, arcs and tables steps for its cell, and one library target per corner (``lib/CORNER``) over that corner's cells. The corner list comes from ``bin/tidemark corners``, which reads ``config/corners.tcl``. Two cell targets never write the same file, so any number of them can run at once.
 
@@ -249,7 +249,34 @@ The extracted shift must equal the applied one within 0.5 mV, and must be positi
 
 A cell whose aged netlist shifts no device, as every cell at an age of 0, has nothing to extract. The step then passes and says so for that cell, and when no cell has a shifted device its report says that nothing was extracted. The report ``reports/vth_CORNER_VARIANT.txt`` gives the assumed parameters and the configuration file of the shift records, and repeats every extrapolation flag they carry.
 
+Aged delay
+----------
+
+Every shift at one corner is the cell's pattern scaled by one number, S, the largest shift of any device, because the time and temperature factor is common to all devices. One fit per cell and corner therefore serves every age written there. ``bin/tidemark fit --corner C --years 1 --years 10`` reads the shift records of the ages given, checks that they carry one pattern (each device's shift over S equal within 1e-9, with the same probabilities, parameters and temperature), and fits each arc state and edge at the four scales 0.5, 1.5, 2.0 and 2.5 times the largest S. Each written age must lie at least 0.18 of the largest S from every fit scale and from the fresh point, and the step fails naming the age otherwise (1 year lies at 0.681).
+
+The law fitted at each point is::
+
+    d = K VDD / (VDD - Vth0 - x)^alpha + b x
+
+with x the effective shift of the arc state, which is S times the largest weight of the devices in its switching components. These are the channel-connected components that hold the output pin or a net that swings by more than VDD/2 between the related input's two DC states, both networks included. In ``sg13g2_nand3b_1`` B to Y with A_N low the A_N inverter does not switch and its devices are left out (``fit-switching-1``). Because every device scales with S, the choice of x moves the fitted Vth0 and K but not the prediction.
+
+The sub-grid takes on each axis the first and last index and the two whose positions lie nearest one third and two thirds along, every index where an axis has four or fewer. At each sub-grid point one ngspice session runs the fresh netlist and the four scales in turn by altering the gate sources of a fit netlist written at the largest age's shifts (``build/netlists/CORNER_fit/CELL.sp``). A disable is run at the lightest load and serves every load. Delays are fitted from the start of the input ramp (the 50% delay plus the fixed time from the ramp's start to the input threshold) and slews as they stand, each table with its own fit.
+
+The fresh point is the session's own fresh run and not the fresh table. Each transient takes the largest time step that the tables step took at that point, and the fit netlist carries a source whose breakpoints, set before each point, place a time point every fortieth of the output slew over the output edge (at most 300). With the table's time grid alone the ``.meas`` interpolation moves by up to 0.1 ps as the edge slides over the grid with S. On ``sg13g2_inv_1`` at 0.6408 ns and 0.0234 pF the output fall slew then steps by 0.817, 0.794, 0.765, 0.732, 0.706 and 0.806 ps for equal steps of S, and the step from the fresh table value to the first aged run was about twice the others, which put a pole into most fits. With the breakpoints and the fresh run in the session the same steps run 0.791 to 0.671 ps and fall steadily.
+
+Each fit is least squares over K, Vth0, alpha and b with VDD - Vth0 held between 1.25 times the largest x and 10 V (``lib/tidemark/alpha.tcl``). K and b follow from a linear solve at each (Vth0, alpha), and Levenberg-Marquardt moves the other two. A descent has converged when no fitted value moves by more than 1e-8 ps, and it fails its arc when it has not converged within 10,000 iterations. Some arcs bend both ways as S grows, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF grows by 3.30, 3.36, 3.40, 3.42, 3.40, 3.39, 3.34, 3.27, 3.21 and 3.10 ps for steps of 0.25 S, and its least squares presses the pole against the near bound. Such a fit is kept and marked ``near`` when its largest residual is within a tenth of the held-out bound at its smallest value (``alpha-fit-14``), and otherwise fails with the pole named (``alpha-fit-8``). Nearly straight data fit as well at the far bound, where the power term tends to an exponential in x, and such a fit is kept and marked ``far`` (``alpha-fit-15``). A failed fit fails its cell with the reason, the fit file keeps the reasons and the measured values, and the cell is left out of every aged library of the corner.
+
+At a library's age each sub-grid point gives its aged-minus-fresh difference in ps, fit(x) - fit(0) at the age's own x. The difference is interpolated over the whole grid bilinearly in slew and load, as the tables themselves are read, and added to the fresh table. Weights in log slew and log load put 286 of 22,204 grid points of seven cells past 5% or 2 ps against direct aged runs of the whole grid at typ_1p20V_125C and 10 years, because at slow inputs the difference grows about in proportion to the slew. Linear weights missed none, and the worst point came to 0.67 of the bound.
+
+``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position) and two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too.
+
+Leakage is measured again with the DC session of step 1 on the aged netlist, and each related pin's capacitance comes from the charge of the held-out runs at the fastest slew and lightest load, as in the tables step. A three-state output's capacitance is measured again with its own decks on the aged netlist. ``fit-leakage-1`` compares the aged leakage of ``sg13g2_inv_1`` with A low (P0 39 mV, N0 13 mV at typ_1p20V_125C) with VDD times the supply current of a deck written apart: 1028.41 pW against 1028.41 pW, where the fresh figure is 1345.20 pW.
+
+An aged library keeps the fresh header, grids and operating conditions under its own library and condition name, and its comment states the model, A, T0 and R as assumed values, the age, the temperature, the input probabilities and the extrapolation flag. The step writes ``reports/heldout_LIBRARY.txt`` with each cell's worst held-out point and fit residual.
+
+``aged-case-1`` checks the whole path at one point as well: the product's fit on the case's one grid point, read at the case's age, lands within 5% or 2 ps of the deck written apart.
+
 Not built yet
 -------------
 
-The alpha-power fit, the aged libraries and their leakage, and whole paths. Each stands in ``signoff/pending`` with its reason.
+The derate report, further ages from the fit and the aged libraries of the other corners, and whole paths. Each stands in ``signoff/pending`` with its reason.

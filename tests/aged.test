@@ -111,6 +111,50 @@ proc product_rise {{variant case}} {
     return [expr {[lindex [dict get $outcome states $key tables cell_rise] 0 0] * 1e3}]
 }
 
+# The product's predicted rise through the fit, in ps: fresh tables at the
+# case's grid point, the shift record of the case's age, one fit of that
+# point at the four fit scales, and the aged table at the age's own scale.
+proc product_predicted {{variant predicted}} {
+    set cell [case cell]
+    set corner [case corner]
+    set probabilities [tidemark::stress::probabilities $::netlist {} [case probabilities]]
+    set map [tidemark::stress::map $::netlist $::states $::vdd $probabilities]
+    set devices {}
+    dict for {device entry} $map {
+        dict set devices $device [dict create type [dict get $entry type] duty [dict get $entry duty] \
+            shift [tidemark::bti::shift [case parameters] [dict get $entry type] [dict get $entry duty] \
+                [case years] [case temperature]]]
+    }
+    tidemark::store::write shift $cell $corner $variant [dict create cell $cell corner $corner age [case years] \
+        temperature [case temperature] configuration case parameters [case parameters] model {} \
+        extrapolated 0 extrapolations {} probabilities $probabilities devices $devices]
+
+    set arcs [tidemark::arcs::discover $::netlist [tidemark::switch::truth $::netlist]]
+    set arcs [dict replace $arcs arcs [lmap arc [dict get $arcs arcs] {
+        if {[dict get $arc related_pin] ne [case related]} continue
+        set arc
+    }]]
+    tidemark::store::write netlist $cell $corner fresh $::netlist
+    tidemark::store::write arcs $cell $corner fresh $arcs
+    set grid [list index_1 [case slew] index_2 [case load] source case]
+    set job [dict create tag fresh netlist $::netlist path [file normalize $::freshPath] arcs $arcs grid $grid]
+    set outcome [dict get [tidemark::tables::simulate [list $job] [tidemark::corner $corner] $::header] fresh]
+    if {[dict exists $outcome failed]} {
+        error [dict get $outcome failed]
+    }
+    tidemark::store::write tables $cell $corner fresh [dict create grid $grid simulated [dict get $outcome states] \
+        entry {} transients [dict get $outcome transients] cpu [dict get $outcome cpu]]
+
+    lassign [tidemark::aged::fit_step $corner [list $variant] [list $cell]] lines failed
+    if {[llength $failed] > 0} {
+        error [join $lines \n]
+    }
+    set fit [tidemark::store::read fit $cell $corner fresh]
+    set aged [tidemark::aged::cell_tables $fit [dict get $outcome states] [dict get $fit ages $variant scale]]
+    set key [list [case pin] [case related] [case side] combinational]
+    return [expr {[lindex [dict get $aged $key cell_rise] 0 0] * 1e3}]
+}
+
 # STRESS MAP AGAINST THE LABELLED ONE
 test aged-map-1 {the product's stressed states and duties equal the case's labelled map} -body {
     set probabilities [tidemark::stress::probabilities $netlist {} [case probabilities]]
@@ -129,7 +173,8 @@ test aged-map-1 {the product's stressed states and duties equal the case's label
 # THE CASE ITSELF
 # C.t must be at least 1e4, the aged rise of the written deck must move more
 # than three tolerances from the fresh one, and the product must land within
-# one tolerance of the written deck.
+# one tolerance of the written deck, by a direct run on its aged netlist and,
+# in the next case, by its fit.
 test aged-case-1 {the product's aged B to Y rise of nand3b_1 matches the deck written apart} -body {
     set fresh [written_rise fresh [dict map {device entry} [case stressed] {expr {0.0}}]]
     set expected [written_rise expected [labelled_shifts correct]]
@@ -138,6 +183,15 @@ test aged-case-1 {the product's aged B to Y rise of nand3b_1 matches the deck wr
     list [expr {[own_ct] >= 1e4}] [expr {abs($expected - $fresh) > 3.0 * [tolerance $expected]}] \
         [within $ours $expected] [format "fresh %.1f ps, expected %.1f ps, product %.1f ps" $fresh $expected $ours]
 } -match glob -result {1 1 1 *}
+
+# The same point through the fit: the fit scales take the case's shifts to
+# 2.5 times their 10-year values.
+test aged-case-2 {the product's aged B to Y rise of nand3b_1 predicted by its fit matches the deck written apart} -body {
+    set expected [written_rise expected [labelled_shifts correct]]
+    set predicted [product_predicted]
+    puts [format "aged-case-2: expected %.2f ps, predicted by the fit %.2f ps" $expected $predicted]
+    list [within $predicted $expected] [format "expected %.1f ps, predicted %.1f ps" $expected $predicted]
+} -match glob -result {1 *}
 
 # THE PRODUCT UNDER EACH FAULT
 # Each patch of tests/faults is applied to a copy of lib/, decks/ and

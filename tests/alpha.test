@@ -99,10 +99,61 @@ test alpha-fit-7 {three points fail} -body {
 } -returnCodes error -result {3 points cannot fit the four parameters K, Vth0, alpha and b}
 
 # Points that rise steeply at the last shift: the least squares takes the
-# pole to the largest x, while the same shifts with a gentle rise fit.
+# pole against the near bound with a residual far past a tenth of the
+# held-out bound, while the same shifts with a gentle rise fit.
 test alpha-fit-8 {a pole pressed against the fitted range fails naming the pole} -body {
     tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103 110 400} 1.2
-} -returnCodes error -match glob -result {the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (125.000* mV) against the largest x (125.0000 mV)}
+} -returnCodes error -match glob -result {the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (156.2500 mV) against 1.25 times the largest x (125.0000 mV), where its largest residual is 30.08* ps, past 0.5000 ps}
+
+# sg13g2_inv_1 A to Y at typ_1p20V_125C, 2.5074 ns and 0.0648 pF: the output
+# fall slew, whose slope in S rises and then falls, at the fresh run and S =
+# 0.5, 1.5, 2.0 and 2.5 times the 10-year scale, as the fit step's decks
+# measured it. Its pole is pressed and kept, well within 2 ps / 10.
+test alpha-fit-14 {a pressed fit whose residuals stay within a tenth of the bound is kept and marked} -body {
+    set xs {0 0.019443862 0.058331587 0.077775449 0.097219312}
+    set fit [tidemark::alpha::fit $xs {853.476 862.552 880.089 888.210 895.713} 1.2]
+    list [dict get $fit bound] [expr {[dict get $fit residual] < 0.1 * 0.05 * 853.476}] \
+        [expr {abs(1.2 - [dict get $fit Vth0] - 1.25 * 0.097219312) < 1e-3 * 0.097219312}]
+} -result {near 1 1}
+
+# The fall delay of the same cell at the fastest slew and lightest load, from
+# the ramp's start, rises almost straight, and its least squares runs to the
+# far bound.
+test alpha-fit-15 {an optimum at the far bound is kept and marked} -body {
+    set xs {0.0 0.019443862 0.058331587 0.077775449 0.097219312}
+    set fit [tidemark::alpha::fit $xs {33.7610 33.9617 34.3823 34.6018 34.8272} 1.2]
+    list [dict get $fit bound] [format %.2f [expr {1.2 - [dict get $fit Vth0]}]] [expr {[dict get $fit residual] < 0.001}]
+} -result {far 10.00 1}
+
+test alpha-fit-16 {the residual a pressed fit may keep, just inside and past 2 ps and 5%} -body {
+    list [tidemark::alpha::pressed_limit {30 20 25}] [tidemark::alpha::pressed_limit {40.01 50 60}] \
+        [tidemark::alpha::pressed_limit {900 800 850}] [tidemark::alpha::pressed_limit {-900 800}]
+} -result {0.2 0.20005000000000003 4.0 4.0}
+
+# A delay fitted from the ramp's start: 2089.5 ps of lead at a 2.5074 ns
+# input leaves the enable of sg13g2_ebufn_2 at -188.58 to -28.06 ps as a
+# table value, so the limit is a tenth of 2 ps and not of 5% of 2061 ps.
+test alpha-fit-18 {the residual limit of a pressed delay is taken on the table value} -body {
+    lmap value [list [tidemark::alpha::pressed_limit {1900.92 2061.44} 2089.5] \
+        [tidemark::alpha::pressed_limit {1900.92 2061.44}] [tidemark::alpha::pressed_limit {-160 -300} -100]] {
+        format %.6g $value
+    }
+} -result {0.2 9.5046 0.3}
+
+# sg13g2_inv_1, output rise slew at typ_1p20V_125C, 0.6408 ns and 0.0234 pF,
+# at the fresh run and 0.5, 1.5, 2.0 and 2.5 times the 10-year scale. The
+# design review's descent in VDD - Vth0 and alpha with Marquardt's damping
+# took 78,568 iterations to its stop on these points, and a direct run at
+# the 10-year scale moved the slew by 4.28 ps.
+test alpha-fit-19 {a slow valley converges well within the limit and predicts the 10-year move} -body {
+    set fit [tidemark::alpha::fit {0.0 0.019443862 0.058331587 0.077775449 0.097219312} \
+        {228.272 230.451 234.525 236.344 237.978} 1.2]
+    list [expr {[dict get $fit iterations] < 200}] [expr {abs([tidemark::alpha::difference $fit 0.038887724] - 4.28) < 0.05}]
+} -result {1 1}
+
+test alpha-fit-17 {a garbled value has no residual limit} -body {
+    tidemark::alpha::pressed_limit {30 2x0}
+} -returnCodes error -result {values: '2x0' is not a number}
 
 test alpha-fit-9 {the same shifts with a gentle rise fit} -body {
     set fit [tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103 104.5 106.3} 1.2]
@@ -158,20 +209,20 @@ set subRows {0 2 3}
 set subColumns {0 2}
 set subMatrix {{1.0 -4.0} {7.5 12.0} {20.0 31.0}}
 
-proc log_bilinear {x0 x1 y0 y1 q00 q01 q10 q11 x y} {
-    set u [expr {log($x / $x0) / log($x1 / $x0)}]
-    set v [expr {log($y / $y0) / log($y1 / $y0)}]
+proc bilinear {x0 x1 y0 y1 q00 q01 q10 q11 x y} {
+    set u [expr {($x - $x0) / ($x1 - $x0)}]
+    set v [expr {($y - $y0) / ($y1 - $y0)}]
     return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
 }
 
 test alpha-grid-1 {off the sub-grid in both axes, and in the last interval of the loads} -body {
     set grid [tidemark::alpha::difference_grid $slews $loads $subRows $subColumns $subMatrix]
-    near [lindex $grid 1 1] [log_bilinear 0.02 0.5 0.001 0.064 1.0 -4.0 7.5 12.0 0.1 0.004] 1e-12
+    near [lindex $grid 1 1] [bilinear 0.02 0.5 0.001 0.064 1.0 -4.0 7.5 12.0 0.1 0.004] 1e-12
 } -result 1
 
 test alpha-grid-2 {off the sub-grid in both axes, in the last interval of both} -body {
     set grid [tidemark::alpha::difference_grid {0.02 0.1 0.5 1.0 2.5} $loads {0 2 4} $subColumns $subMatrix]
-    near [lindex $grid 3 1] [log_bilinear 0.5 2.5 0.001 0.064 7.5 12.0 20.0 31.0 1.0 0.004] 1e-12
+    near [lindex $grid 3 1] [bilinear 0.5 2.5 0.001 0.064 7.5 12.0 20.0 31.0 1.0 0.004] 1e-12
 } -result 1
 
 test alpha-grid-3 {sub-grid points keep their values} -body {
@@ -185,7 +236,7 @@ test alpha-grid-4 {a table of one value} -body {
 
 test alpha-grid-5 {one slew and several loads} -body {
     set grid [tidemark::alpha::difference_grid {0.5} $loads {0} {0 2} {{2.0 6.0}}]
-    near [lindex $grid 0 1] [expr {2.0 + 4.0 * log(4.0) / log(64.0)}] 1e-12
+    near [lindex $grid 0 1] [expr {2.0 + 4.0 * 0.003 / 0.063}] 1e-12
 } -result 1
 
 test alpha-grid-6 {a matrix of the wrong shape fails} -body {

@@ -121,15 +121,22 @@ proc configuration {path} {
     return [list $corners $libraries [lsort [regexp -all -inline {[A-Za-z0-9_]+} $list]]]
 }
 
+# An aged entry's corners are its fresh corners at each of its ages.
 test corners-ci-1 {every configuration of the CI sample names exactly its corners, libraries and cells} -body {
     set result {}
     dict for {name settings} [dict get [tidemark::corner_table] ci_sample] {
+        set names [dict get $settings corners]
+        if {[dict exists $settings ages]} {
+            set names [concat {*}[lmap corner $names {
+                lmap years [dict get $settings ages] {string cat $corner _ [tidemark::bti::variant $years]}
+            }]]
+        }
         lassign [configuration [file join $::tidemark::home signoff $name.toml]] corners libraries cells
-        lappend result $name [expr {$corners eq [dict get $settings corners]}] \
-            [expr {$libraries eq [dict get $settings corners]}] [expr {$cells eq [lsort [dict get $settings cells]]}]
+        lappend result $name [expr {$corners eq $names}] \
+            [expr {$libraries eq $names}] [expr {$cells eq [lsort [dict get $settings cells]]}]
     }
     set result
-} -result {tide-mark 1 1 1 tide-mark-extremes 1 1 1}
+} -result {tide-mark 1 1 1 tide-mark-extremes 1 1 1 tide-mark-aged 1 1 1}
 
 test corners-ci-2 {the full configuration names every corner of the table and every cell} -body {
     lassign [configuration [file join $::tidemark::home signoff tide-mark-full.toml]] corners libraries cells
@@ -139,13 +146,20 @@ test corners-ci-2 {the full configuration names every corner of the table and ev
 } -result {1 1 1}
 
 # A fresh library is judged on the kit's own SPICE view, so no fresh
-# configuration names our copy of it.
-test corners-ci-3 {no fresh configuration names a netlist of ours} -body {
-    set names [concat [dict keys [dict get [tidemark::corner_table] ci_sample]] tide-mark-full]
-    lmap name $names {
-        regexp -line {^\s*netlist\s*=} [tidemark::read_file [file join $::tidemark::home signoff $name.toml]]
+# configuration names our copy of it, and an aged one names our aged
+# netlists.
+test corners-ci-3 {only an aged configuration names a netlist of ours} -body {
+    set names {}
+    dict for {name settings} [dict get [tidemark::corner_table] ci_sample] {
+        lappend names $name [dict exists $settings ages]
     }
-} -result {0 0 0}
+    lappend names tide-mark-full 0
+    lmap {name aged} $names {
+        set text [tidemark::read_file [file join $::tidemark::home signoff $name.toml]]
+        list $name $aged [regexp -line {^\s*netlist\s*=\s*"build/netlists/\{corner\}/\{cell\}\.sp"\s*$} $text] \
+            [regexp -line {^\s*netlist\s*=} $text]
+    }
+} -result {{tide-mark 0 0 0} {tide-mark-extremes 0 0 0} {tide-mark-aged 1 1 1} {tide-mark-full 0 0 0}}
 
 
 cleanupTests

@@ -294,15 +294,17 @@ test store-library-step-3 {tables of another variant are not taken for the fresh
     file delete -force $scratch
 } -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/tables.dict holds kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant 10y, not kind tables cell sg13g2_inv_1 corner typ_1p20V_25C variant fresh} 0}
 
-test store-library-step-4 {a variant's library is built from that variant's tables alone} -body {
+# An aged library comes from the corner's fit and never from a variant's
+# own tables.
+test store-library-step-4 {a variant's tables alone give no aged library} -body {
     tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C 10y [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library --variant 10y sg13g2_inv_1] code output
     list $code [string map [list $scratch BUILD] $output] \
         [file exists [tidemark::store::path library {} typ_1p20V_25C fresh]] \
-        [file tail [tidemark::store::read library {} typ_1p20V_25C 10y]]
+        [file exists [tidemark::store::path library {} typ_1p20V_25C 10y]]
 } -cleanup {
     file delete -force $scratch
-} -result {0 {library: BUILD/lib/typ_1p20V_25C_10y.lib holds 1 cells} 0 typ_1p20V_25C_10y.lib}
+} -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/fit.dict is missing} 0 0}
 
 test store-library-step-5 {a cell left out at a corner is named with its reason, and the step passes} -setup {
     set config [config_copy [file join $scratch config]]

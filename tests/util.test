@@ -78,8 +78,12 @@ foreach {case message} {
     default     {default_corner 'typ_1p2V_25C' is not a corner of the table}
     ci_cells    {ci_sample: tide-mark: 'sg13g2_buf_8' is not in cells}
     ci_corners  {ci_sample: tide-mark: 'fast' is not in corners}
-    ci_twice    {ci_sample: corner typ_1p20V_25C is in both tide-mark and tide-mark-extremes}
-    ci_settings {ci_sample: tide-mark: settings 'corners typ_1p20V_25C' are not 'corners {...} cells {...}'}
+    ci_twice    {ci_sample: library typ_1p20V_25C is in both tide-mark and tide-mark-extremes}
+    ci_settings {ci_sample: tide-mark: settings 'corners typ_1p20V_25C' are not 'corners {...} cells {...}' with 'ages {...}' for aged libraries}
+    ci_aged_corner {ci_sample: tide-mark-aged: corner slow_1p08V_125C is aged but not built fresh by any entry}
+    ci_aged_cell {ci_sample: tide-mark-aged: sg13g2_nand2_1 is aged at typ_1p20V_25C but not built fresh there}
+    ci_aged_age {ci_sample: tide-mark-aged: age '1e1' is not a plain decimal number of years (such as 10 or 0.5)}
+    ci_aged_twice {ci_sample: library typ_1p20V_25C_10y is in both tide-mark-aged and tide-mark-old}
     left_corner {left_out: 'fast' is not in corners}
     left_cell   {left_out: typ_1p20V_25C: 'sg13g2_buf_8' is not in cells}
     left_reason {left_out: typ_1p20V_25C: sg13g2_inv_1 has no reason}

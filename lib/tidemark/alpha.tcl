@@ -1,11 +1,13 @@
 namespace eval tidemark::alpha {
-    variable iterationLimit 100      ;# of each descent
+    variable iterationLimit 10000    ;# of each descent
     variable topMaximum 10.0         ;# V, largest VDD - Vth0
-    variable poleMargin 1e-6         ;# least (VDD - Vth0) / largest x - 1
+    variable poleMargin 0.25         ;# least (VDD - Vth0) / largest x - 1
+    variable pressedShare 0.1        ;# of the held-out bound, a pressed fit's largest residual
     variable boundReach 1e-3         ;# of a bound, counted as on it
     variable costFloor 1e-18         ;# ps^2, an exact fit
     variable costTolerance 1e-10
     variable stepTolerance 1e-6
+    variable valueTolerance 1e-8     ;# ps, move of every fitted value
 
     # Scan for the starts: VDD - Vth0 - largest x as a fraction of VDD,
     # and alpha. The scan skips alpha = -1 and -1/2, where the curvature of
@@ -57,8 +59,16 @@ proc tidemark::alpha::Count {what value} {
 # solve at each (c, w) (variable projection), and Levenberg-Marquardt moves
 # c and w. The valley of equal curvature, which bends sharply in
 # (Vth0, alpha), is nearly straight in (c, w), and the box on w keeps the
-# pole past the largest x.
-proc tidemark::alpha::fit {xs values vdd {limit {}}} {
+# pole past the largest x. An optimum on the far side of the box (VDD - Vth0
+# at topMaximum) is kept and marked, because nearly straight data fit there
+# as well as anywhere, where the power term tends to an exponential in x.
+# The near side holds the pole a quarter of the fitted range past its end.
+# Some arcs bend both ways as S grows (sg13g2_inv_1 at 2.5074 ns and
+# 0.0648 pF, the output fall slew, whose slope in S rises and then falls),
+# which the law cannot follow, and their least squares presses the pole
+# against that side. Such a fit is kept and marked when its residuals stay
+# within a tenth of the held-out bound, and otherwise fails on its pole.
+proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     variable iterationLimit
     variable topMaximum
     variable poleMargin
@@ -98,7 +108,9 @@ proc tidemark::alpha::fit {xs values vdd {limit {}}} {
     # Every start runs, and the least cost is kept
     set best {}
     foreach start [Starts $xs $values $vdd $xmax] {
-        set run [Descend $xs $values $vdd {*}$start $bounds $limit]
+        lassign $start c w
+        set w [expr {min(max($w, [lindex $bounds 0]), [lindex $bounds 1])}]
+        set run [Descend $xs $values $vdd $c $w $bounds $limit]
         if {$best eq "" || [dict get $run cost] < [dict get $best cost]
                 || ([dict get $run cost] == [dict get $best cost] && [dict get $run end] eq "converged")} {
             set best $run
@@ -107,16 +119,21 @@ proc tidemark::alpha::fit {xs values vdd {limit {}}} {
 
     set w [dict get $best w]
     set top [expr {1.0 / $w}]
+    set residual 0.0
+    foreach r [dict get $best residuals] {
+        set residual [expr {max($residual, abs($r))}]
+    }
     switch -- [dict get $best end] {
         limit {
             tidemark::fail "the fit did not converge within $limit iterations"
         }
         pole {
-            tidemark::fail [format "the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (%.4f mV) against the largest x (%.4f mV)" \
-                [expr {$top * 1e3}] [expr {$xmax * 1e3}]]
-        }
-        far {
-            tidemark::fail [format "the fit has no finite optimum: VDD - Vth0 runs to its %.4g V bound, where the power term turns into an exponential in x" $top]
+            set allowed [pressed_limit $values $offset]
+            if {$residual > $allowed} {
+                tidemark::fail [format "the fit's pole lies in the fitted range: its least squares presses VDD - Vth0\
+                    (%.4f mV) against %g times the largest x (%.4f mV), where its largest residual is %.4f ps,\
+                    past %.4f ps" [expr {$top * 1e3}] [expr {1.0 + $poleMargin}] [expr {$xmax * 1e3}] $residual $allowed]
+            }
         }
     }
     set alpha [expr {[dict get $best c] * $top}]
@@ -124,12 +141,25 @@ proc tidemark::alpha::fit {xs values vdd {limit {}}} {
         tidemark::fail [format "the fit's K overflows a double (VDD - Vth0 = %.4g V, alpha = %.4g)" $top $alpha]
     }
     set k [expr {[dict get $best F] * exp($alpha * log($top))}]
-    set residual 0.0
-    foreach r [dict get $best residuals] {
-        set residual [expr {max($residual, abs($r))}]
-    }
+    set bound [dict get {converged {} far far pole near} [dict get $best end]]
     return [dict create K $k Vth0 [expr {$vdd - $top}] alpha $alpha b [dict get $best b] \
-        vdd $vdd residual $residual cost [dict get $best cost] iterations [dict get $best iterations]]
+        vdd $vdd residual $residual cost [dict get $best cost] iterations [dict get $best iterations] bound $bound]
+}
+
+# The largest residual that a fit pressed against the near bound may keep: a
+# tenth of the held-out bound at the table value of least magnitude, in ps.
+# A delay is fitted from the start of the input ramp, so the offset, the
+# time from there to the input threshold, is taken off first, or a 2.5 ns
+# input would loosen the bound ninefold.
+proc tidemark::alpha::pressed_limit {values {offset 0.0}} {
+    variable pressedShare
+    Numbers values $values
+    Numbers offset [list $offset]
+    if {[llength $values] == 0} {
+        tidemark::fail "no values to bound a residual by"
+    }
+    set least [tcl::mathfunc::min {*}[lmap value $values {expr {abs($value - $offset)}}]]
+    return [expr {$pressedShare * max(0.05 * $least, 2.0)}]
 }
 
 # The best point of the scan for each sign of alpha, because a descent
@@ -154,10 +184,13 @@ proc tidemark::alpha::Starts {xs values vdd xmax} {
 
 # One Levenberg-Marquardt descent, with Nielsen's update of the damping.
 # An iteration is one Jacobian. The descent has converged when an accepted
-# step changes the cost by at most costTolerance of itself (or leaves it
-# below costFloor) and moves c by at most stepTolerance of (1 + |c|) and w
-# by at most stepTolerance of its distance to the nearer bound. A descent
-# that creeps toward a bound therefore runs on until it lies on it. It ends
+# step moves no fitted value by more than valueTolerance, or changes the
+# cost by at most costTolerance of itself (or leaves it below costFloor)
+# and moves c by at most stepTolerance of (1 + |c|) and w by at most
+# stepTolerance of its distance to the nearer bound. Where the data hold
+# little curvature, c and w drift along a valley of equal fits, so the
+# fitted values decide. A descent that creeps toward a bound with its fitted
+# values still moving runs on until it lies on it. It ends
 # on the pole when it converges within boundReach of the upper bound of w,
 # and far when within boundReach of the lower. A point from which no damped
 # step lowers the cost is stationary and counts as converged.
@@ -165,6 +198,7 @@ proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
     variable costFloor
     variable costTolerance
     variable stepTolerance
+    variable valueTolerance
     variable boundReach
     lassign $bounds low high
     set here [Project $xs $values $vdd $c $w]
@@ -218,13 +252,17 @@ proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
             break
         }
         set before $cost
+        set moved 0.0
+        foreach old [lindex $here 3] new [lindex $next 3] {
+            set moved [expr {max($moved, abs($new - $old))}]
+        }
         set c $cNext
         set w $wNext
         set here $next
         set cost [lindex $here 0]
-        if {($before - $cost <= $costTolerance * $before || $cost <= $costFloor)
+        if {$moved <= $valueTolerance || (($before - $cost <= $costTolerance * $before || $cost <= $costFloor)
                 && abs($dc) <= $stepTolerance * (1.0 + abs($c))
-                && abs($dw) <= $stepTolerance * min($w - $low, $high - $w)} {
+                && abs($dw) <= $stepTolerance * min($w - $low, $high - $w))} {
             set end converged
             break
         }
@@ -379,7 +417,11 @@ proc tidemark::alpha::CheckAxis {what axis count} {
 }
 
 # Per grid index: the sub-grid position below it and the weight of the one
-# above, in log of the index value
+# above, linear in the index value as the tables themselves are read. At slow
+# inputs the difference grows about in proportion to the slew, and weights in
+# log slew put sg13g2_nand3b_1's aged B to Y rise slew at 0.0585 ns and
+# 0.0038 pF at 62.31 ps against 57.43 ps from a direct run (typ_1p20V_125C,
+# 10 years), where linear weights miss no grid point of seven cells.
 proc tidemark::alpha::Weights {index axis} {
     set result {}
     set k 0
@@ -392,9 +434,9 @@ proc tidemark::alpha::Weights {index axis} {
         while {$k < $last - 1 && $i > [lindex $axis $k+1]} {
             incr k
         }
-        set low [expr {log([lindex $index [lindex $axis $k]])}]
-        set high [expr {log([lindex $index [lindex $axis $k+1]])}]
-        lappend result [list $k [expr {(log([lindex $index $i]) - $low) / ($high - $low)}]]
+        set low [lindex $index [lindex $axis $k]]
+        set high [lindex $index [lindex $axis $k+1]]
+        lappend result [list $k [expr {double([lindex $index $i] - $low) / ($high - $low)}]]
     }
     return $result
 }

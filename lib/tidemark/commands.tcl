@@ -388,6 +388,9 @@ proc tidemark::GridName {source} {
 proc tidemark::library_cmd {options} {
     set cornerName [dict get $options corner]
     set variant [dict get $options variant]
+    if {$variant ne "fresh"} {
+        return [AgedLibrary $cornerName $variant [dict get $options cells]]
+    }
     set corner [tidemark::corner $cornerName $variant]
     set name [store::library $cornerName $variant]
     file delete [store::path library {} $cornerName $variant]
@@ -428,6 +431,52 @@ proc tidemark::library_cmd {options} {
     }
     puts "library: $path holds [dict size $cells] cells"
     return 0
+}
+
+# STEP 6 FIT
+# One fit per cell and corner serves every age given. A cell whose fit
+# fails keeps its reasons in its fit file and fails the step.
+proc tidemark::fit_cmd {options} {
+    set started [clock milliseconds]
+    set ages [AgeOptions [dict get $options years]]
+    lassign [aged::fit_step [dict get $options corner] [dict keys $ages] [dict get $options cells]] lines failed
+    puts [join $lines \n]
+    set transients 0
+    set cpu 0.0
+    foreach cell [dict get $options cells] {
+        set fit [store::read fit $cell [dict get $options corner] fresh]
+        incr transients [dict get $fit transients]
+        set cpu [expr {$cpu + [dict get $fit cpu]}]
+    }
+    puts [format "fit: %d transients, %.1f s CPU, %.1f s wall on %d workers" $transients $cpu \
+        [expr {([clock milliseconds] - $started) / 1000.0}] [pool::size]]
+    if {[llength $failed] > 0} {
+        puts "fit: [join $failed {, }] failed and will be left out of the aged libraries"
+        return 1
+    }
+    return 0
+}
+
+# STEP 6 LIBRARY AT AN AGE
+# A cell that misses its held-out check is left out and the step passes, so
+# that signoff judges the rest and the cell's row in signoff/pending gives
+# its error. A cell whose runs failed fails the step.
+proc tidemark::AgedLibrary {cornerName variant cells} {
+    set started [clock milliseconds]
+    lassign [aged::library_step $cornerName $variant $cells] status lines report
+    puts [join [concat $report $lines] \n]
+    puts [format "library: %.1f s wall on %d workers" [expr {([clock milliseconds] - $started) / 1000.0}] [pool::size]]
+    foreach line $lines {
+        if {[regexp {: left out of \S+: (a held-out run failed|aged leakage or capacitance failed)} $line]} {
+            set status 1
+        }
+    }
+    if {$status == 0} {
+        set name [store::library $cornerName $variant]
+        ProjectReport heldout_$name.txt [join [concat [list "Held-out check of $name, made by\
+            'bin/tidemark library --corner $cornerName --variant $variant' at commit [CommitId]." {}] $report {{}} $lines] \n]\n
+    }
+    return $status
 }
 
 # GRID REFINEMENT
@@ -737,13 +786,21 @@ proc tidemark::corners_cmd {options} {
     if {[dict exists $options report] && [dict get $options report]} {
         return [CornersReport $table]
     }
-    if {![dict exists $options ci] || ![dict get $options ci]} {
+    if {![dict exists $options aged]} {
+        dict set options aged 0
+    }
+    if {(![dict exists $options ci] || ![dict get $options ci]) && ![dict get $options aged]} {
         puts [join [dict keys [dict get $table corners]] \n]
         return 0
     }
     dict for {configuration settings} [dict get $table ci_sample] {
+        if {[dict exists $settings ages] != [dict get $options aged]} continue
         foreach corner [dict get $settings corners] {
-            puts [join [list $configuration $corner {*}[dict get $settings cells]]]
+            if {[dict get $options aged]} {
+                puts [join [list $configuration $corner [join [dict get $settings ages] ,] {*}[dict get $settings cells]]]
+            } else {
+                puts [join [list $configuration $corner {*}[dict get $settings cells]]]
+            }
         }
     }
     return 0

@@ -1,7 +1,7 @@
 namespace eval tidemark::store {
     variable kinds {netlist states arcs tables stress shift fit}
 
-    # Keys that a step file of each kind must hold, and fit is not written yet
+    # Keys that a step file of each kind must hold
     variable needs {
         netlist {cell ports pins inputs outputs power ground devices spice}
         states  {cell corner vdd inputs outputs logic states}
@@ -10,7 +10,8 @@ namespace eval tidemark::store {
         stress  {cell corner vdd probabilities devices}
         shift   {cell corner age temperature configuration parameters model extrapolated extrapolations
                  probabilities devices}
-        fit     {}
+        fit     {cell corner vdd weights ages largest scales probabilities configuration parameters temperature
+                 grid states failures residual passes transients cpu}
     }
 }
 

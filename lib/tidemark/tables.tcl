@@ -57,7 +57,7 @@ proc tidemark::tables::edge {sense inputEdge} {
 # Each point sets the ramp and the load with 'alter' on VIN and CLOAD. An
 # 'alterparam' takes effect only on a 'reset', which reloads the whole
 # circuit, and without one the transient runs the old values.
-proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {fixed {}}} {
+proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {fixed {}} {before {}}} {
     variable start
     variable settle
     variable guess
@@ -90,6 +90,9 @@ proc tidemark::tables::session {slews loads levels state vdd part {handed {}} {f
         set to [expr {$vdd - $from}]
 
         lappend lines "echo TM start point $i $j $inputEdge"
+        if {[dict exists $before $id]} {
+            lappend lines {*}[dict get $before $id]
+        }
 
         # time after the edge and largest step
         if {$wait ne {}} {
@@ -559,7 +562,7 @@ proc tidemark::tables::connections {netlist pin related side vdd what} {
     return [list $nodes $sides]
 }
 
-proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {part first} {handed {}} {fixed {}}} {
+proc tidemark::tables::deck {netlist corner netlistPath key state levels slews loads {part first} {handed {}} {fixed {}} {before {}}} {
     lassign $key pin related side
     set vdd [dict get $corner vdd]
     lassign [connections $netlist $pin $related $side $vdd "side state"] nodes sides
@@ -584,7 +587,7 @@ proc tidemark::tables::deck {netlist corner netlistPath key state levels slews l
         CORNER [dict get $corner name] SECTION [dict get $corner section] NETLIST $netlistPath \
         TEMP [dict get $corner temp] VDD $vdd SIDES [join $sides \n] INPUT in OUTPUT out \
         START $start END [expr {$start + [ramp $levels [lindex $slews 0] rise]}] CLOAD [lindex $loads 0] \
-        PORTS [join $nodes] HOLD $hold POINTS [session $slews $loads $levels $state $vdd $part $handed $fixed]]]
+        PORTS [join $nodes] HOLD $hold POINTS [session $slews $loads $levels $state $vdd $part $handed $fixed $before]]]
 }
 
 # RESULTS

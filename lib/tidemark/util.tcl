@@ -229,9 +229,11 @@ proc tidemark::corner_table {} {
         if {![regexp {^[A-Za-z0-9_-]+$} $configuration]} {
             {*}$bad "ci_sample: configuration name '$configuration' is not a plain name"
         }
-        if {![string is list $settings] || [llength $settings] != 4
-                || [lsort [dict keys $settings]] ne {cells corners}} {
-            {*}$bad "ci_sample: $configuration: settings '$settings' are not 'corners {...} cells {...}'"
+        if {![string is list $settings] || [llength $settings] % 2
+                || [lsort [dict keys $settings]] ni {{cells corners} {ages cells corners}}
+                || [llength $settings] != 2 * [dict size $settings]} {
+            {*}$bad "ci_sample: $configuration: settings '$settings' are not 'corners {...} cells {...}'\
+                with 'ages {...}' for aged libraries"
         }
         foreach {var known what} [list corners [dict keys $checked] corners cells $cells cells] {
             set names [dict get $settings $var]
@@ -244,11 +246,43 @@ proc tidemark::corner_table {} {
                 }
             }
         }
-        foreach corner [dict get $settings corners] {
-            if {[dict exists $owner $corner]} {
-                {*}$bad "ci_sample: corner $corner is in both [dict get $owner $corner] and $configuration"
+        set libraries [dict get $settings corners]
+        if {[dict exists $settings ages]} {
+            if {[llength [dict get $settings ages]] == 0} {
+                {*}$bad "ci_sample: $configuration: ages is empty"
             }
-            dict set owner $corner $configuration
+            set libraries {}
+            foreach corner [dict get $settings corners] {
+                foreach years [dict get $settings ages] {
+                    try {
+                        lappend libraries ${corner}_[bti::variant $years "ci_sample: $configuration: age"]
+                    } trap TIDEMARK {message} {
+                        {*}$bad $message
+                    }
+                }
+            }
+        }
+        foreach library $libraries {
+            if {[dict exists $owner $library]} {
+                {*}$bad "ci_sample: library $library is in both [dict get $owner $library] and $configuration"
+            }
+            dict set owner $library $configuration
+        }
+    }
+
+    # An aged entry ages corners and cells that a fresh entry builds.
+    foreach {configuration settings} $sample {
+        if {![dict exists $settings ages]} continue
+        foreach corner [dict get $settings corners] {
+            if {![dict exists $owner $corner]} {
+                {*}$bad "ci_sample: $configuration: corner $corner is aged but not built fresh by any entry"
+            }
+            set fresh [dict get $sample [dict get $owner $corner]]
+            foreach cell [dict get $settings cells] {
+                if {$cell ni [dict get $fresh cells]} {
+                    {*}$bad "ci_sample: $configuration: $cell is aged at $corner but not built fresh there"
+                }
+            }
         }
     }
 
