@@ -268,7 +268,7 @@ Each fit is least squares over K, Vth0, alpha and b with VDD - Vth0 held between
 
 At a library's age each sub-grid point gives its aged-minus-fresh difference in ps, fit(x) - fit(0) at the age's own x. The difference is interpolated over the whole grid bilinearly in slew and load, as the tables themselves are read, and added to the fresh table. Weights in log slew and log load put 286 of 22,204 grid points of seven cells past 5% or 2 ps against direct aged runs of the whole grid at typ_1p20V_125C and 10 years, because at slow inputs the difference grows about in proportion to the slew. Linear weights missed none, and the worst point came to 0.67 of the bound.
 
-``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position) and two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too.
+``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position) and two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. The four corners are sub-grid points, and a denser sub-grid can take in a held-out grid point, but every held-out run is at the library's own scale, which the fit never ran, because each written age lies at least 0.18 S from every fit scale. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too.
 
 Leakage is measured again with the DC session of step 1 on the aged netlist, and each related pin's capacitance comes from the charge of the held-out runs at the fastest slew and lightest load, as in the tables step. A three-state output's capacitance is measured again with its own decks on the aged netlist. ``fit-leakage-1`` compares the aged leakage of ``sg13g2_inv_1`` with A low (P0 39 mV, N0 13 mV at typ_1p20V_125C) with VDD times the supply current of a deck written apart: 1028.41 pW against 1028.41 pW, where the fresh figure is 1345.20 pW.
 

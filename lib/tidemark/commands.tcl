@@ -473,8 +473,9 @@ proc tidemark::AgedLibrary {cornerName variant cells} {
     }
     if {$status == 0} {
         set name [store::library $cornerName $variant]
-        ProjectReport heldout_$name.txt [join [concat [list "Held-out check of $name, made by\
-            'bin/tidemark library --corner $cornerName --variant $variant' at commit [CommitId]." {}] $report {{}} $lines] \n]\n
+        set text [join [concat [list "Held-out check of $name, made by\
+            'bin/tidemark library --corner $cornerName --variant $variant' at commit [CommitId]." {}] $report {{}} $lines] \n]
+        ProjectReport heldout_$name.txt [string map [list $::tidemark::home/ {}] $text]\n
     }
     return $status
 }
