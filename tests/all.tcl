@@ -13,8 +13,11 @@ rename ::tcltest::test ::tcltest::TidemarkTest
 proc ::tcltest::test {name args} {
     variable numTests
     set before $numTests(Failed)
+    set skipped $numTests(Skipped)
     set code [catch {uplevel 1 [list ::tcltest::TidemarkTest $name {*}$args]} result options]
-    lappend ::ran $name
+    if {$numTests(Skipped) == $skipped} {
+        lappend ::ran $name
+    }
     if {$numTests(Failed) > $before} {
         lappend ::failedNames $name
     }
@@ -56,7 +59,9 @@ if {[catch {tidemark::report::pending $pending} rows]} {
     puts "pending list: $rows"
     exit 1
 }
-set outcome [tidemark::report::test_misses $rows $failedNames $ran]
+# A run narrowed by options (a fault's command runs one test) judges only the
+# listed tests it ran.
+set outcome [tidemark::report::test_misses $rows $failedNames $ran [expr {[llength $argv] == 0}]]
 foreach name [dict get $outcome misses] {
     puts "listed miss: $name ([dict get $rows todo:test:$name])"
 }

@@ -65,6 +65,11 @@ test report-misses-3 {a listed test that passed or never ran fails the list} -bo
     dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {a-1 b-1}] stale
 } -result {{a-1 is listed in the pending list but passed} {d-1 is listed in the pending list but did not run}}
 
+test report-misses-4 {a part of the suite judges only the listed tests it ran} -body {
+    list [dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {b-1} 0] stale] \
+        [dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {a-1 b-1} 0] stale]
+} -result {{} {{a-1 is listed in the pending list but passed}}}
+
 # KIT ERROR HISTOGRAMS
 proc reference_of {text} {
     set path [file join [scratch report] reference.csv]

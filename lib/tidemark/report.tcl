@@ -38,8 +38,9 @@ proc tidemark::report::pending {path} {
 # LISTED TEST MISSES
 # A failing test named by a todo:test:NAME row is a listed miss and does not
 # fail the suite. A listed test that passed or never ran fails it, so the row
-# goes once the case is mended.
-proc tidemark::report::test_misses {rows failed ran} {
+# goes once the case is mended. A run of part of the suite (whole 0) judges
+# only the listed tests that it ran.
+proc tidemark::report::test_misses {rows failed ran {whole 1}} {
     set listed {}
     foreach key [dict keys $rows] {
         if {[regexp {^todo:test:(.+)$} $key -> name]} {
@@ -58,7 +59,9 @@ proc tidemark::report::test_misses {rows failed ran} {
     set stale {}
     foreach name $listed {
         if {$name ni $ran} {
-            lappend stale "$name is listed in the pending list but did not run"
+            if {$whole} {
+                lappend stale "$name is listed in the pending list but did not run"
+            }
         } elseif {$name ni $failed} {
             lappend stale "$name is listed in the pending list but passed"
         }
