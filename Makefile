@@ -12,10 +12,15 @@ CELL_TARGETS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),cell/$(corne
 LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
 .PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending bench ageing clean
-.PHONY: all signoff-full $(CELL_TARGETS) $(LIB_TARGETS)
+AGED_TARGETS := $(addprefix aged/,$(CORNERS))
+.PHONY: all signoff-full signoff-all $(CELL_TARGETS) $(LIB_TARGETS) $(AGED_TARGETS)
 
 # MAIN JOB ON THE DEFAULT CORNER
-main: library
+# Fresh library, steps 4 and 5, and step 6 at each of YEARS: one fit, then
+# each aged library with its held-out check and derate report.
+main: library ageing
+	$(TIDEMARK) fit --corner $(CORNER) $(foreach year,$(YEARS),--years $(year)) $(CELLS)
+	$(foreach year,$(YEARS),$(TIDEMARK) library --corner $(CORNER) --years $(year) $(CELLS) &&) true
 
 netlist:
 	$(TIDEMARK) netlist --corner $(CORNER) $(CELLS)
@@ -36,7 +41,7 @@ library: tables
 # make's -j gives the parallelism, so each cell runs JOBS ngspice processes.
 # The cell targets are listed cell by cell, so that make -j starts
 # sg13g2_a221oi_1, by far the longest, at every corner first.
-all: $(CELL_TARGETS) $(LIB_TARGETS) signoff-full
+all: $(CELL_TARGETS) $(LIB_TARGETS) $(AGED_TARGETS) signoff-all
 
 $(CELL_TARGETS): cell/%:
 	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) netlist --corner $(*D) $(*F)
@@ -47,10 +52,26 @@ $(CELL_TARGETS): cell/%:
 $(LIB_TARGETS): lib/%: $(addprefix cell/%/,$(CELLS))
 	$(TIDEMARK) library --corner $* $(CELLS)
 
-# The corner report is written whatever the verdict, which it states.
+# Steps 4 to 6 at one corner, after its fresh library: the stress map, aged
+# netlists and their Vth check at each of YEARS, one fit, and each aged
+# library. The fit shares the machine as the tables do, JOBS at a time.
+$(AGED_TARGETS): aged/%: lib/%
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) stress --corner $* $(CELLS)
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) age --corner $* $(foreach year,$(YEARS),--years $(year)) $(CELLS)
+	$(foreach year,$(YEARS),TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) vth --corner $* --years $(year) $(CELLS) &&) true
+	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) fit --corner $* $(foreach year,$(YEARS),--years $(year)) $(CELLS)
+	$(foreach year,$(YEARS),TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) library --corner $* --years $(year) $(CELLS) &&) true
+
+# The corner report is written whatever the verdicts, which it states.
 signoff-full: $(LIB_TARGETS)
 	@test -n "$(CORNERS)" || { echo "make: bin/tidemark corners gave no corner"; exit 1; }
 	@status=0; signoff run signoff/tide-mark-full.toml || status=1; \
+	$(TIDEMARK) corners --report || status=1; exit $$status
+
+signoff-all: $(LIB_TARGETS) $(AGED_TARGETS)
+	@test -n "$(CORNERS)" || { echo "make: bin/tidemark corners gave no corner"; exit 1; }
+	@status=0; signoff run signoff/tide-mark-full.toml || status=1; \
+	signoff run signoff/tide-mark-full-aged.toml || status=1; \
 	$(TIDEMARK) corners --report || status=1; exit $$status
 
 # STEPS 4 AND 5 ON THE DEFAULT CORNER

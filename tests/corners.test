@@ -145,6 +145,15 @@ test corners-ci-2 {the full configuration names every corner of the table and ev
         [expr {$cells eq [lsort [dict get $table cells]]}]
 } -result {1 1 1}
 
+test corners-ci-4 {the full aged configuration names every corner at 1 and 10 years, every cell, and our aged netlists} -body {
+    set path [file join $::tidemark::home signoff tide-mark-full-aged.toml]
+    lassign [configuration $path] corners libraries cells
+    set table [tidemark::corner_table]
+    set names [concat {*}[lmap corner [dict keys [dict get $table corners]] {list ${corner}_1y ${corner}_10y}]]
+    list [expr {$corners eq $names}] [expr {$libraries eq $names}] [expr {$cells eq [lsort [dict get $table cells]]}] \
+        [regexp -line {^netlist = "build/netlists/\{corner\}/\{cell\}\.sp"$} [tidemark::read_file $path]]
+} -result {1 1 1 1}
+
 # A fresh library is judged on the kit's own SPICE view, so no fresh
 # configuration names our copy of it, and an aged one names our aged
 # netlists.

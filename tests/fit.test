@@ -203,7 +203,7 @@ test fit-store-3 {an age whose fit is missing fails and writes no library} -body
     set library [tidemark::store::path library {} typ_1p20V_125C p10y]
     tidemark::write_file $library "earlier library\n"
     set code [catch {tidemark::aged::library_step typ_1p20V_125C p10y sg13g2_inv_1} message]
-    list $code [string match "file */sg13g2_inv_1/typ_1p20V_125C/fresh/fit.dict is missing" $message] [file exists $library]
+    list $code [string match "sg13g2_inv_1 has no fit at typ_1p20V_125C (*/sg13g2_inv_1/typ_1p20V_125C/fresh/fit.dict is missing), so no aged library of typ_1p20V_125C can be written" $message] [file exists $library]
 } -result {1 1 0}
 
 # AGED LEAKAGE

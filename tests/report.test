@@ -70,6 +70,15 @@ test report-misses-4 {a part of the suite judges only the listed tests it ran} -
         [dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {a-1 b-1} 0] stale]
 } -result {{} {{a-1 is listed in the pending list but passed}}}
 
+# AGED LIBRARY ROWS
+test report-aged-1 {an aged library's row of the corner report, open on a listed miss} -body {
+    set summary {corner typ_1p20V_125C_10y misses {{liberty sg13g2_ebufn_2/typ_1p20V_125C_10y/present fail {} 1}} items 700
+        worst {grid {name a/grid ps 1.5 pct 1.2 ratio 0.3} between {name b/between ps -2.5 pct -2.0 ratio 0.626}}}
+    set aged {library typ_1p20V_125C_10y worst {cell sg13g2_inv_1 state A_Y table rise_transition error 21.17 percent 1.67 over 0.33}
+        left_out {sg13g2_ebufn_2 {left out of the fresh library}} transients 608 cpu 123.2 fit_transients 6440 fit_cpu 2180.6}
+    lindex [split [tidemark::report::aged_text [list [list $summary $aged]]] \n] 2
+} -result {| typ_1p20V_125C_10y | open | sg13g2_inv_1 A_Y rise_transition, +21.17 ps (+1.67%), 0.330 | a/grid, 1.50 ps (1.20%), 0.300 | b/between, -2.50 ps (-2.00%), 0.626 | sg13g2_ebufn_2 | 608 | 123 | 6440 | 2181 |}
+
 # KIT ERROR HISTOGRAMS
 proc reference_of {text} {
     set path [file join [scratch report] reference.csv]

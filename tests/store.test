@@ -304,7 +304,7 @@ test store-library-step-4 {a variant's tables alone give no aged library} -body 
         [file exists [tidemark::store::path library {} typ_1p20V_25C 10y]]
 } -cleanup {
     file delete -force $scratch
-} -result {1 {tidemark library: file BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/fit.dict is missing} 0 0}
+} -result {1 {tidemark library: sg13g2_inv_1 has no fit at typ_1p20V_25C (BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/fit.dict is missing), so no aged library of typ_1p20V_25C can be written} 0 0}
 
 test store-library-step-5 {a cell left out at a corner is named with its reason, and the step passes} -setup {
     set config [config_copy [file join $scratch config]]
@@ -354,15 +354,21 @@ test store-corners-1 {the corners command lists the table's corners, one a line}
     list $code [expr {[split $output \n] eq [dict keys [dict get [tidemark::corner_table] corners]]}]
 } -result {0 1}
 
-test store-make-1 {make all builds every corner and cell of the table, then runs the full signoff and the corner report} -body {
+test store-make-1 {make all builds every corner and cell of the table, ages and fits every corner, then runs both full signoffs and the corner report} -body {
     set lines [split [exec make --no-print-directory -C $::tidemark::home -n all] \n]
     set table [tidemark::corner_table]
     set cells [llength [lsearch -all -glob $lines {TIDEMARK_JOBS=1 bin/tidemark tables --corner *}]]
     set libraries [lsearch -all -inline -glob $lines {bin/tidemark library --corner *}]
+    set fits [lsearch -all -inline -glob $lines {TIDEMARK_JOBS=1 bin/tidemark fit --corner * --years 1 --years 10 *}]
+    set aged [lsearch -all -inline -glob $lines {TIDEMARK_JOBS=1 bin/tidemark library --corner * --years 1 * --years 10 *}]
     list [expr {$cells == [dict size [dict get $table corners]] * [llength [dict get $table cells]]}] \
-        [lsort [lmap line $libraries {lindex $line 3}]] [regexp {signoff run signoff/tide-mark-full.toml} [lindex $lines end-1]] \
+        [lsort [lmap line $libraries {lindex $line 3}]] [lsort [lmap line $fits {lindex $line 4}]] \
+        [lsort [lmap line $aged {lindex $line 4}]] \
+        [regexp {signoff run signoff/tide-mark-full.toml} [lindex $lines end-2]] \
+        [regexp {signoff run signoff/tide-mark-full-aged.toml} [lindex $lines end-1]] \
         [regexp {bin/tidemark corners --report} [lindex $lines end]]
-} -result [list 1 [lsort [dict keys [dict get [tidemark::corner_table] corners]]] 1 1]
+} -result [list 1 [lsort [dict keys [dict get [tidemark::corner_table] corners]]] \
+    [lsort [dict keys [dict get [tidemark::corner_table] corners]]] [lsort [dict keys [dict get [tidemark::corner_table] corners]]] 1 1 1]
 
 file delete -force $scratch
 unset env(TIDEMARK_BUILD)

@@ -574,9 +574,15 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
         file delete [tidemark::store::path fit $cell $cornerName fresh]
     }
 
-    # jobs
+    # jobs, but none for a cell whose grid leaves it out, which has no tables
     set jobs {}
+    set lines {}
     foreach cell $cells {
+        set grid [tidemark::tables::grid $cell $kit $cornerName]
+        if {[dict exists $grid left_out]} {
+            lappend lines "$cell: left out by its grid at $cornerName, so it has no tables to fit: [dict get $grid left_out]"
+            continue
+        }
         set pattern [pattern $cell $cornerName $variants]
         set scaleVolts [tidemark::alpha::scales [lmap {variant age} [dict get $pattern ages] {dict get $age scale}]]
         set largest [tcl::mathfunc::max {*}[lmap {variant age} [dict get $pattern ages] {dict get $age scale}]]
@@ -597,7 +603,6 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
     set jobs [Measure $jobs $corner $header]
 
     # fits
-    set lines {}
     set failed {}
     dict for {cell job} $jobs {
         set failures [dict get $job failures]
@@ -764,6 +769,15 @@ proc tidemark::aged::library_step {cornerName variant cells} {
     set jobs {}
     set dropped {}
     foreach cell $cells {
+        set grid [tidemark::tables::grid $cell $kit $cornerName]
+        if {[dict exists $grid left_out]} {
+            dict set dropped $cell "left out by its grid at $cornerName: [dict get $grid left_out]"
+            continue
+        }
+        if {![file exists [tidemark::store::path fit $cell $cornerName fresh]]} {
+            tidemark::fail "$cell has no fit at $cornerName ([tidemark::store::path fit $cell $cornerName fresh] is\
+                missing), so no aged library of $cornerName can be written"
+        }
         set fit [tidemark::store::read fit $cell $cornerName fresh]
         lassign [age_scale $cell $cornerName $variant $fit] scale pattern
         if {[llength [dict get $fit failures]] > 0} {
@@ -821,7 +835,7 @@ proc tidemark::aged::library_step {cornerName variant cells} {
                 set state [dict get $fitState state]
                 set own [judge_state [dict get $job grid] $state $points [dict get $aged $key] \
                     [dict get $job direct $key] $levels]
-                set own [lmap item $own {dict set item key $key}]
+                set own [lmap item $own {dict merge $item [dict create key $key cell $cell]}]
                 lappend judged {*}$own
                 set misses [lmap item $own {if {![dict get $item miss]} continue; set item}]
                 if {[llength $misses] == 0 || $pass >= $passes} continue
@@ -842,9 +856,11 @@ proc tidemark::aged::library_step {cornerName variant cells} {
     set entries {}
     set transients 0
     set cpu 0.0
+    set derate {}
     dict for {cell job} $jobs {
         set worst [tidemark::alpha::worst [dict get $job judged]]
         lappend report [Worst $cell $worst [dict get $job fit]]
+        lappend derate {*}[Derate $cell $job]
         if {[dict exists $leftOut $cornerName $cell]} {
             dict set dropped $cell "left out of the fresh library at $cornerName: [dict get $leftOut $cornerName $cell]"
             continue
@@ -873,15 +889,102 @@ proc tidemark::aged::library_step {cornerName variant cells} {
     }
     if {[dict size $entries] == 0} {
         lappend lines "library: no cell passed at $name, so no library is written"
-        return [list 1 $lines $report]
+        return [list 1 $lines $report $derate]
     }
+    set overall [tidemark::alpha::worst [concat {*}[lmap {cell job} $jobs {dict get $job judged}]]]
+    set fitCpu 0.0
+    set fitTransients 0
+    dict for {cell job} $jobs {
+        set fitCpu [expr {$fitCpu + [dict get $job fit cpu]}]
+        incr fitTransients [dict get $job fit transients]
+    }
+    tidemark::write_file [tidemark::store::folder aged $name.dict] [list library $name \
+        worst [list cell [dict get $overall cell] state [tidemark::tables::state_name [dict get $overall key]] \
+            table [dict get $overall table] error [dict get $overall error] percent [dict get $overall percent] \
+            over [dict get $overall over]] \
+        left_out $dropped transients $transients cpu $cpu fit_transients $fitTransients fit_cpu $fitCpu]\n
     set shift [tidemark::store::read shift [lindex [dict keys $entries] 0] $cornerName $variant]
     set library [dict create name [tidemark::tables::library_name $corner] comment [Comment $shift $entries $cornerName $variant] \
         header [Header $header $corner] cells $entries]
     set path [tidemark::store::write library {} $cornerName $variant $library]
     lappend lines {*}$fitRuns [format "library: %s holds %d cells; held-out and aged runs %d transients, %.1f s CPU" \
         $path [dict size $entries] $transients $cpu]
-    return [list 0 $lines $report]
+    return [list 0 $lines $report $derate]
+}
+
+# DERATE REPORT
+# Per arc state and output edge: fresh and aged delay at the grid centre
+# (the middle index of each axis, the lower of two), their ratio, the fit of
+# the sub-grid point nearest the centre with the effective shift at this
+# age, the state's worst fit residual and its worst held-out point. Alpha
+# and Vth0 are fit parameters, and a fit on a bound of its box says so.
+proc tidemark::aged::Derate {cell job} {
+    set grid [dict get $job grid]
+    set centre [list [expr {([llength [dict get $grid index_1]] - 1) / 2}] \
+        [expr {([llength [dict get $grid index_2]] - 1) / 2}]]
+    set lines {}
+    dict for {key fitState} [dict get $job fit states] {
+        set state [dict get $fitState state]
+        set nearest [Nearest $grid $fitState $centre]
+        set x [expr {[dict get $job scale] * [dict get $fitState weight]}]
+        set judged [lmap item [dict get $job judged] {
+            if {[dict get $item key] ne $key} continue
+            set item
+        }]
+        foreach inputEdge [tidemark::tables::input_edges $state] {
+            set outputEdge [tidemark::tables::output_edge $state $inputEdge]
+            set name cell_$outputEdge
+            set fresh [expr {1e3 * [lindex [dict get $job fresh $key tables $name] {*}$centre]}]
+            set aged [expr {1e3 * [lindex [dict get $job aged $key $name] {*}$centre]}]
+            set fit [dict get $fitState tables $name $nearest]
+            set residual 0.0
+            foreach table [list $name ${outputEdge}_transition] {
+                dict for {point one} [dict get $fitState tables $table] {
+                    set residual [expr {max($residual, [dict get $one residual])}]
+                }
+            }
+            set own [lmap item $judged {
+                if {[dict get $item table] ni [list $name ${outputEdge}_transition]} continue
+                set item
+            }]
+            set worst [tidemark::alpha::worst $own]
+            lappend lines [list $cell [tidemark::tables::state_name $key] $outputEdge \
+                [format %.2f $fresh] [format %.2f $aged] \
+                [expr {$fresh == 0.0 ? "-" : [format %.4f [expr {$aged / $fresh}]]}] \
+                [format %.4g [dict get $fit alpha]] [format %.4f [dict get $fit Vth0]] \
+                [format %.3f [expr {1e3 * $x}]] [expr {[dict get $fit bound] eq "" ? "-" : [dict get $fit bound]}] \
+                [format %.3f $residual] [format %+.2f [dict get $worst error]] [format %.2f [dict get $worst over]]]
+        }
+    }
+    return $lines
+}
+
+# The sub-grid point nearest a grid point in index position, scaled to 0..1
+# on each axis, ties going to the lower indices
+proc tidemark::aged::Nearest {grid fitState point} {
+    set spans [list [expr {max(1, [llength [dict get $grid index_1]] - 1)}] \
+        [expr {max(1, [llength [dict get $grid index_2]] - 1)}]]
+    set best {}
+    foreach i [dict get $fitState rows] {
+        foreach j [dict get $fitState columns] {
+            set distance [expr {(($i - [lindex $point 0]) / double([lindex $spans 0])) ** 2
+                + (($j - [lindex $point 1]) / double([lindex $spans 1])) ** 2}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance [list $i $j]]
+            }
+        }
+    }
+    return [lindex $best 1]
+}
+
+# Derate report text, one line per arc state and output edge
+proc tidemark::aged::derate_text {rows} {
+    set lines [list [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" cell "arc state" edge \
+        "fresh ps" "aged ps" ratio alpha "Vth0 V" "dVth mV" bound "resid ps" "held ps" "/bound"]]
+    foreach row $rows {
+        lappend lines [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" {*}$row]
+    }
+    return [join $lines \n]
 }
 
 # The fresh header under the aged library's own condition name

@@ -444,6 +444,7 @@ proc tidemark::fit_cmd {options} {
     set transients 0
     set cpu 0.0
     foreach cell [dict get $options cells] {
+        if {![file exists [store::path fit $cell [dict get $options corner] fresh]]} continue
         set fit [store::read fit $cell [dict get $options corner] fresh]
         incr transients [dict get $fit transients]
         set cpu [expr {$cpu + [dict get $fit cpu]}]
@@ -463,7 +464,7 @@ proc tidemark::fit_cmd {options} {
 # its error. A cell whose runs failed fails the step.
 proc tidemark::AgedLibrary {cornerName variant cells} {
     set started [clock milliseconds]
-    lassign [aged::library_step $cornerName $variant $cells] status lines report
+    lassign [aged::library_step $cornerName $variant $cells] status lines report derate
     puts [join [concat $report $lines] \n]
     puts [format "library: %.1f s wall on %d workers" [expr {([clock milliseconds] - $started) / 1000.0}] [pool::size]]
     foreach line $lines {
@@ -476,6 +477,16 @@ proc tidemark::AgedLibrary {cornerName variant cells} {
         set text [join [concat [list "Held-out check of $name, made by\
             'bin/tidemark library --corner $cornerName --variant $variant' at commit [CommitId]." {}] $report {{}} $lines] \n]
         ProjectReport heldout_$name.txt [string map [list $::tidemark::home/ {}] $text]\n
+        set shift [store::read shift [lindex $cells 0] $cornerName $variant]
+        set text "Derate of $name, made by 'bin/tidemark library --corner $cornerName --variant $variant' at commit\
+            [CommitId].\n\n[BtiAssumptions [dict get $shift parameters] [dict get $shift configuration]]\n\n"
+        append text "Per arc state and output edge: the delay at the grid centre (the middle index of each axis),\
+            fresh and aged, and their ratio; alpha, Vth0 and the bound of the fit at the sub-grid point nearest the\
+            centre, which are fit parameters and not device values (near: VDD - Vth0 held at 1.25 times the largest\
+            fitted shift, far: at 10 V); the effective shift at this age; the state's worst fit residual over its\
+            delay and slew of that edge; and its worst held-out error with its share of the bound (5% or 2 ps).\n\n"
+        append text [aged::derate_text $derate]\n
+        ProjectReport derate_$name.txt $text
     }
     return $status
 }
@@ -826,6 +837,27 @@ proc tidemark::CornersReport {table} {
     append text ", reading signoff's report of signoff/tide-mark-full.toml ([file tail $path], verdict [report::verdict $path])"
     append text " and each cell's tables at each corner.\n\n"
     append text [report::corners_text $summaries $costs]\n
+
+    # One row per aged library of the full aged configuration
+    set configuration [file join $::tidemark::home signoff tide-mark-full-aged.toml]
+    set agedPath [store::folder signoff tide-mark-full-aged report.json]
+    set rows {}
+    foreach line [split [read_file $configuration] \n] {
+        if {![regexp {^name = "([A-Za-z0-9_]+)"$} $line -> library]} continue
+        set summary [report::corner_summary $agedPath $library aged]
+        set file [store::folder aged $library.dict]
+        set aged [read_file $file]
+        foreach key {worst left_out transients cpu fit_transients fit_cpu} {
+            if {![string is list $aged] || [llength $aged] % 2 || ![dict exists $aged $key]} {
+                fail "file $file has no $key"
+            }
+        }
+        lappend rows [list $summary $aged]
+    }
+    append text "\n## Aged libraries\n\n"
+    append text "From signoff's report of signoff/tide-mark-full-aged.toml (verdict [report::verdict $agedPath])\
+        and each aged library's record of its held-out check under build/aged/.\n\n"
+    append text [report::aged_text $rows]\n
     append text "\n## Throughput of the tables step\n\n"
     set bench [file join $::tidemark::home reports bench.txt]
     if {[file exists $bench]} {

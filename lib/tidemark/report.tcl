@@ -752,3 +752,39 @@ proc tidemark::report::corners_text {summaries costs} {
     }
     return [join $lines \n]
 }
+
+# AGED LIBRARIES
+# Verdict, worst held-out point, worst arcs items, cells left out, and the
+# transients and CPU of the held-out runs with those of the corner's fit
+proc tidemark::report::aged_text {rows} {
+    set lines [list "| Library | Verdict | Worst held-out, error, error / bound | Worst grid item, error, error / bound\
+        | Worst between item, error, error / bound | Cells left out | Held-out transients | CPU s | Fit transients | Fit CPU s |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lassign $row summary aged
+        set verdict pass
+        foreach miss [dict get $summary misses] {
+            if {![lindex $miss 4]} {
+                set verdict fail
+                break
+            }
+            set verdict open
+        }
+        set worst [dict get $aged worst]
+        set percent -
+        if {[dict get $worst percent] ne ""} {
+            set percent [format %+.2f [dict get $worst percent]]
+        }
+        set cells [list [format "%s %s %s, %+.2f ps (%s%%), %.3f" [dict get $worst cell] [dict get $worst state] \
+            [dict get $worst table] [dict get $worst error] $percent [dict get $worst over]]]
+        foreach point {grid between} {
+            set item [dict get $summary worst $point]
+            lappend cells [format "%s, %.2f ps (%.2f%%), %.3f" [dict get $item name] [dict get $item ps] \
+                [dict get $item pct] [dict get $item ratio]]
+        }
+        set left [expr {[dict size [dict get $aged left_out]] ? [join [dict keys [dict get $aged left_out]] {, }] : "none"}]
+        lappend lines "| [dict get $summary corner] | $verdict | [join $cells { | }] | $left | [dict get $aged transients]\
+            | [format %.0f [dict get $aged cpu]] | [dict get $aged fit_transients] | [format %.0f [dict get $aged fit_cpu]] |"
+    }
+    return [join $lines \n]
+}

@@ -8,14 +8,14 @@ On a fresh machine with the tools below, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib` |
+| `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib`, then steps 4 to 6 there: the stress map, aged netlists at 1 and 10 years with their Vth check, one alpha-power fit, and the aged libraries `build/lib/typ_1p20V_25C_1y.lib` and `_10y.lib` with their held-out check (`reports/heldout_LIBRARY.txt`) and derate report (`reports/derate_LIBRARY.txt`) |
 | `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), steps 4 and 5 at both typical corners, the step 6 fit and the aged libraries of each aged entry of `ci_sample` (typ_1p20V_125C at 1 and 10 years), the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
-| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), then `signoff run signoff/tide-mark-full.toml` and `reports/corners.md` (`make signoff-full`). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load. `JOBS` applies to `make all` only. Plain `make`, `make test` and the other targets run as many ngspice processes at once as the machine has cores (`nproc`), unless `TIDEMARK_JOBS` gives another count |
+| `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), steps 4 to 6 at every corner after its library (`aged/CORNER`: stress, ages 1 and 10 years, Vth check, fit and both aged libraries), then `signoff run` on `signoff/tide-mark-full.toml` and `signoff/tide-mark-full-aged.toml` and `reports/corners.md` (`make signoff-all`; `make signoff-full` judges the fresh libraries alone). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load. `JOBS` applies to `make all` only. Plain `make`, `make test` and the other targets run as many ngspice processes at once as the machine has cores (`nproc`), unless `TIDEMARK_JOBS` gives another count |
 | `make ageing` | Steps 4 and 5 on the default corner: the stress map of every device (`bin/tidemark stress`, `reports/stress_CORNER.txt`), aged netlists at 1 and 10 years (`bin/tidemark age --years 1 --years 10`) and the constant-current Vth check of every applied shift (`bin/tidemark vth --years Y`, `reports/vth_CORNER_AGE.txt`). CI runs them at typ_1p20V_25C and typ_1p20V_125C. The BTI parameters in `config/bti.tcl` are assumed values |
 | `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, and on all workers in three rounds beside the earlier session orders, with transients, CPU per transient, wall speed-up, busy workers and the share of CPU outside the transients (each session's own CPU clock read around every transient), written to `reports/bench.txt`. A benchmark, not a test |
 | `bin/tidemark library --corner NAME ?CELL ...?` | Writes `build/lib/NAME.lib` from the listed cells' tables. A cell without tables is left out and named, and the step exits 1. With no cell's tables it writes no library |
 | `bin/tidemark fit --corner NAME --years Y ... ?CELL ...?` | Step 6: one alpha-power fit per cell and corner for the ages given, whose shift records `bin/tidemark age` wrote, on a sub-grid of each arc state's grid (`doc/method.rst`, aged delay) |
-| `bin/tidemark library --corner NAME --years Y ?CELL ...?` | Writes the aged library `build/lib/NAME_Yy.lib` from the fit, after the held-out check of every cell against direct runs on its aged netlist, with aged leakage and pin capacitance and `reports/heldout_NAME_Yy.txt`. A cell that misses is left out and named. A cell without a fit fails the step, which then writes no library |
+| `bin/tidemark library --corner NAME --years Y ?CELL ...?` | Writes the aged library `build/lib/NAME_Yy.lib` from the fit, after the held-out check of every cell against direct runs on its aged netlist, with aged leakage and pin capacitance, `reports/heldout_NAME_Yy.txt` and `reports/derate_NAME_Yy.txt`. Any age whose shift records `bin/tidemark age --years Y` wrote is written from the fit alone, and one past 2.5 times the largest fitted age's shift fails naming the fitted range. A cell that misses is left out and named. A cell without a fit fails the step, naming the corner, and no library is written |
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
@@ -54,7 +54,9 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 | CI, every landing (`make test`) | `sg13g2_xor2_1`, `sg13g2_nand3b_1`, `sg13g2_buf_8` and `sg13g2_inv_1` at slow_1p08V_125C and fast_1p65V_m40C | `signoff/tide-mark-extremes.toml` |
 | CI, every landing (`make test`) | all eight cells at typ_1p20V_125C aged 1 and 10 years, re-simulated on our aged netlists | `signoff/tide-mark-aged.toml` |
 | `make -j N all` | all eight cells at all seven corners | `signoff/tide-mark-full.toml` |
+| `make -j N all` | all eight cells at all seven corners aged 1 and 10 years | `signoff/tide-mark-full-aged.toml` |
+| `make` | all eight cells at typ_1p20V_25C aged 1 and 10 years, held-out check and derate report only | none |
 
-`sg13g2_ebufn_2` is left out of five corners' libraries and stands in `signoff/pending` with its measured error. At four of them signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time (`doc/method.rst`, three-state arcs). At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of typ_1p20V_125C too, although its fit and held-out check run there. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C and of the other corners are not built yet.
+`sg13g2_ebufn_2` is left out of five corners' libraries and stands in `signoff/pending` with its measured error. At four of them signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time (`doc/method.rst`, three-state arcs). At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of typ_1p20V_125C too, although its fit and held-out check run there. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C are built by `make` and `make all`, and those of every other corner by `make all` only.
 
 CI took 584 s on 8 cores here (clean clone at commit 770f94f, empty HOME), steps 4 and 5 included, of which the tests took 114 s and the two signoff runs 41 s. Its tables took 3043 s of CPU, against 3391 s at commit 94ad541 and 2789 s at commit 6827615, since CPU a transient varies between runs on this machine. The Vth checks took 64 s of CPU and the stress maps and aged netlists under a second. From these figures a 2-core machine would need about 30 minutes for the whole run (an estimate, not run on 2 cores), and step 6's fits, direct aged runs, aged leakage and the signoff of four aged libraries are estimated at about 800 s of CPU, another 7 minutes there, for about 37 minutes in all. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
