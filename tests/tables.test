@@ -49,7 +49,7 @@ proc one_cell_tables {corner centre} {
 }
 
 proc one_cell {corner centre {percent 2.5} {floor 0.001}} {
-    return [llength [tidemark::tables::misses {*}[one_cell_tables $corner $centre] $percent $floor]]
+    return [llength [tidemark::refine::misses {*}[one_cell_tables $corner $centre] $percent $floor]]
 }
 
 test tables-misses-1 {2.5% just inside and just past, on a 100 ps value} -body {
@@ -90,7 +90,7 @@ proc two_tables {order} {
         dict set tables $name [list [list $value $value] [list $value $value]]
         dict set centres $name [list [list [dict get $middles $name]]]
     }
-    set misses [tidemark::tables::misses $grid [dict create {X A {}} [dict create tables $tables]] \
+    set misses [tidemark::refine::misses $grid [dict create {X A {}} [dict create tables $tables]] \
         [dict create {X A {}} [dict create tables $centres]]]
     return [lmap miss $misses {lindex $miss 4}]
 }
@@ -109,7 +109,7 @@ set missC {2 2 3.0 5.0 rise_transition {X A {B 1}} 2.0}
 
 test tables-rank-1 {worst first by error over bound, whatever the order given} -body {
     lmap order [list [list $missA $missB $missC] [list $missC $missB $missA] [list $missB $missA $missC]] {
-        lmap miss [tidemark::tables::rank $order] {lindex $miss 4}
+        lmap miss [tidemark::refine::rank $order] {lindex $miss 4}
     }
 } -result {{rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise} {rise_transition cell_fall cell_rise}}
 
@@ -119,38 +119,38 @@ test tables-refine-1 {worst miss first, given first or last} -body {
     set kit {index_1 {0 1 2} index_2 {0 1 2}}
     set small {0 0 1.5 2.0 cell_rise {X A {}} 1.5}
     set large {1 1 9.0 6.0 cell_rise {X A {}} 2.4}
-    set first [tidemark::tables::refine $kit $kit [list $large $small] 1]
-    set last [tidemark::tables::refine $kit $kit [list $small $large] 1]
+    set first [tidemark::refine::refine $kit $kit [list $large $small] 1]
+    set last [tidemark::refine::refine $kit $kit [list $small $large] 1]
     list [dict get $first index_1] [dict get $last index_1] [dict get $last index_2]
 } -result {{0 1 1.5 2} {0 1 1.5 2} {0 1 1.5 2}}
 
 test tables-refine-2 {no axis gains more than six points over the kit grid} -body {
     set kit {index_1 {0 1} index_2 {0 1}}
     set grid {index_1 {0 0.125 0.25 0.375 0.5 0.75 1} index_2 {0 1}}
-    set refined [tidemark::tables::refine $grid $kit {{0 0 2.0 3.0 cell_rise {X A {}} 2.0} {5 0 2.0 3.0 cell_rise {X A {}} 2.0}}]
+    set refined [tidemark::refine::refine $grid $kit {{0 0 2.0 3.0 cell_rise {X A {}} 2.0} {5 0 2.0 3.0 cell_rise {X A {}} 2.0}}]
     list [llength [dict get $refined index_1]] [dict get $refined index_2]
 } -result {8 {0 0.5 1}}
 
 test tables-refine-3 {with one point to add, the miss furthest over its bound wins over the largest in ps or percent} -body {
     set kit {index_1 {0 1 2 3} index_2 {0 1 2 3}}
-    set forward [tidemark::tables::refine $kit $kit [list $missA $missB $missC] 1]
-    set backward [tidemark::tables::refine $kit $kit [list $missC $missB $missA] 1]
+    set forward [tidemark::refine::refine $kit $kit [list $missA $missB $missC] 1]
+    set backward [tidemark::refine::refine $kit $kit [list $missC $missB $missA] 1]
     list [dict get $forward index_1] [dict get $forward index_2] [dict get $backward index_1] [dict get $backward index_2]
 } -result {{0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3} {0 1 2 2.5 3}}
 
 test tables-report-1 {the grid report names the miss furthest over its bound, in either order} -body {
     set grid {index_1 {0 1 2 3} index_2 {0 1 2 3}}
-    list [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missA $missB $missC]] \
-        [tidemark::tables::pass_line sg13g2_xor2_1 1 $grid [list $missC $missB $missA]]
+    list [tidemark::refine::pass_line sg13g2_xor2_1 1 $grid [list $missA $missB $missC]] \
+        [tidemark::refine::pass_line sg13g2_xor2_1 1 $grid [list $missC $missB $missA]]
 } -result {{sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1} {sg13g2_xor2_1: pass 1, grid 4 x 4, 3 grid cells miss, worst 3.00 ps (5.00%) in rise_transition of A_X_B1}}
 
 test tables-report-2 {a pass without misses says so} -body {
-    tidemark::tables::pass_line sg13g2_buf_8 2 {index_1 {0 1 2} index_2 {0 1}} {}
+    tidemark::refine::pass_line sg13g2_buf_8 2 {index_1 {0 1 2} index_2 {0 1}} {}
 } -result {sg13g2_buf_8: pass 2, grid 3 x 2, every centre within 2.5% or 1 ps}
 
 # LEAVE-OUT RULE
 proc left_out {corner centre} {
-    return [tidemark::tables::leave_out {*}[one_cell_tables $corner $centre]]
+    return [tidemark::refine::leave_out {*}[one_cell_tables $corner $centre]]
 }
 
 test tables-leave-1 {5% just past and just inside, on a 100 ps value} -body {
@@ -851,7 +851,7 @@ proc axes_case {loadMiddles slewMiddles} {
     set loads [dict create $key [dict create tables [list cell_rise $loadMiddles]]]
     set slews [dict create $key [dict create tables [list cell_rise $slewMiddles]]]
     set miss {0 0 9.0 4.0 cell_rise {X A {}} 1.8}
-    lindex [tidemark::tables::miss_axes {index_1 {0.1 0.2} index_2 {0.01 0.02}} $states $loads $slews [list $miss]] 0 7
+    lindex [tidemark::refine::miss_axes {index_1 {0.1 0.2} index_2 {0.01 0.02}} $states $loads $slews [list $miss]] 0 7
 }
 
 test tables-axes-1 {the bending axis alone is refined, both when neither edge bends} -body {
@@ -868,8 +868,8 @@ test tables-axes-2 {an edge just past half the bound bends, one just inside does
 test tables-refine-4 {a miss with its axes adds the midpoint of those axes only} -body {
     set grid {index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.04}}
     set kit $grid
-    list [tidemark::tables::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 load}}] \
-        [tidemark::tables::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 slew}}]
+    list [tidemark::refine::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 load}}] \
+        [tidemark::refine::refine $grid $kit {{1 0 9.0 4.0 cell_rise {X A {}} 1.8 slew}}]
 } -result {{index_1 {0.1 0.2 0.4} index_2 {0.01 0.015 0.02 0.04} source refined} {index_1 {0.1 0.2 0.30000000000000004 0.4} index_2 {0.01 0.02 0.04} source refined}}
 
 # DECK CONNECTIONS

@@ -546,9 +546,9 @@ proc tidemark::grids_cmd {options} {
             }
             set states [dict get $simulated $cell/grid states]
             set centres [dict get $simulated $cell/centre states]
-            set misses [tables::misses $grid $states $centres]
-            lappend lines [tables::pass_line $cell $pass $grid $misses]
-            set reason [tables::leave_out $grid $states $centres]
+            set misses [refine::misses $grid $states $centres]
+            lappend lines [refine::pass_line $cell $pass $grid $misses]
+            set reason [refine::leave_out $grid $states $centres]
             set axes [dict exists $simulated $cell/loads]
             dict unset beyond $cell
             if {$reason ne {}} {
@@ -568,25 +568,25 @@ proc tidemark::grids_cmd {options} {
             # Two passes chase the target. Later passes add only the midpoints
             # of grid cells past the bound, with room for more points.
             if {$pass < 2} {
-                set refined [tables::refine $grid [dict get $kitGrids $cell] $misses]
+                set refined [refine::refine $grid [dict get $kitGrids $cell] $misses]
             } else {
-                dict set left $cell [lindex [tables::rank $misses] 0]
+                dict set left $cell [lindex [refine::rank $misses] 0]
                 if {$reason eq {}} {
                     dict unset grids $cell left_out
                     continue
                 }
                 dict set grids $cell left_out $reason
-                set far [tables::misses $grid $states $centres 5.0 0.002]
+                set far [refine::misses $grid $states $centres 5.0 0.002]
                 if {$axes} {
-                    set far [tables::miss_axes $grid $states [dict get $simulated $cell/loads states] \
+                    set far [refine::miss_axes $grid $states [dict get $simulated $cell/loads states] \
                         [dict get $simulated $cell/slews states] $far]
                 }
-                set refined [tables::refine $grid [dict get $kitGrids $cell] $far 12]
+                set refined [refine::refine $grid [dict get $kitGrids $cell] $far 12]
                 dict set refined left_out $reason
             }
             if {[dict get $refined index_1] eq [dict get $grid index_1]
                     && [dict get $refined index_2] eq [dict get $grid index_2]} {
-                dict set left $cell [lindex [tables::rank $misses] 0]
+                dict set left $cell [lindex [refine::rank $misses] 0]
                 if {$pass < 2 && $reason ne {}} {
                     dict set grids $cell left_out $reason
                 }
