@@ -109,27 +109,27 @@ test threestate-points-1 {points of each kind of state} -body {
 # DISABLE TABLES ALONG THE SLEW
 test threestate-slew-1 {a disable delay that drops with slew is reported, in either row order} -body {
     lmap rows {{{0.03 0.03} {0.0299999 0.0299999}} {{0.0299999 0.0299999} {0.03 0.03}}} {
-        tidemark::tables::disable_check [dict create cell_rise $rows] {0.01 0.1}
+        tidemark::threestate::disable_check [dict create cell_rise $rows] {0.01 0.1}
     }
 } -result {{{cell_rise falls from 0.03 to 0.0299999 ns between slews 0.01 and 0.1 ns}} {}}
 
 test threestate-slew-2 {a disable delay of zero or less fails, one just above zero passes} -body {
-    list [catch {tidemark::tables::disable_check {cell_fall {{0.0 0.0} {0.01 0.01}}} {0.01 0.1}} message] $message \
-        [catch {tidemark::tables::disable_check {cell_fall {{1e-7 1e-7} {0.01 0.01}}} {0.01 0.1}}]
+    list [catch {tidemark::threestate::disable_check {cell_fall {{0.0 0.0} {0.01 0.01}}} {0.01 0.1}} message] $message \
+        [catch {tidemark::threestate::disable_check {cell_fall {{1e-7 1e-7} {0.01 0.01}}} {0.01 0.1}}]
 } -result {1 {cell_fall holds 0.0 ns at slew 0.01 ns, which is not a positive delay} 0}
 
 # THREE-STATE TABLES FROM TWO STATES
 test threestate-tables-1 {rise tables from one state and fall tables from the other, in either order} -body {
     set rising {cell_rise {{1}} rise_transition {{2}}}
     set falling {cell_fall {{3}} fall_transition {{4}}}
-    list [tidemark::tables::three_state_tables [list $rising $falling] c] \
-        [tidemark::tables::three_state_tables [list $falling $rising] c]
+    list [tidemark::threestate::three_state_tables [list $rising $falling] c] \
+        [tidemark::threestate::three_state_tables [list $falling $rising] c]
 } -result {{cell_rise {{1}} rise_transition {{2}} cell_fall {{3}} fall_transition {{4}}} {cell_fall {{3}} fall_transition {{4}} cell_rise {{1}} rise_transition {{2}}}}
 
 test threestate-tables-2 {two states of one edge, or an edge with no state, fail} -body {
     set rising {cell_rise {{1}} rise_transition {{2}}}
-    list [catch {tidemark::tables::three_state_tables [list $rising $rising] c} one] $one \
-        [catch {tidemark::tables::three_state_tables [list $rising] c} two] $two
+    list [catch {tidemark::threestate::three_state_tables [list $rising $rising] c} one] $one \
+        [catch {tidemark::threestate::three_state_tables [list $rising] c} two] $two
 } -result {1 {c: two states give cell_rise} 1 {c: no state gives cell_fall}}
 
 test threestate-states-1 {a timing type with no deck fails with the cell named} -body {
@@ -147,7 +147,7 @@ set released {inputs {A TE_B} logic {Z {function A three_state TE_B}} states {
     {0 0} {outputs {Z 0}} {0 1} {outputs {Z Z}} {1 0} {outputs {Z 1}} {1 1} {outputs {Z Z}}}}
 
 test threestate-released-1 {released states are those whose output is Z} -body {
-    tidemark::tables::released_states $released Z
+    tidemark::threestate::released_states $released Z
 } -result {{A 0 TE_B 1} {A 1 TE_B 1}}
 
 # The product takes the charge over a ramp at the fastest slew. The deck in
@@ -157,7 +157,7 @@ test threestate-released-1 {released states are those whose output is Z} -body {
 # larger average of the two A states.
 test threestate-capacitance-1 {Z capacitance with the driver off against an AC deck} -body {
     set job [dict create tag ebufn netlist $netlist path $netlistPath grid {index_1 {0.0186} index_2 {0.0054993}}]
-    set pins [dict get [tidemark::tables::output_capacitance $job $released $corner $header] pins Z]
+    set pins [dict get [tidemark::threestate::output_capacitance $job $released $corner $header] pins Z]
     set written [expr {([dict get $pins rise_capacitance] + [dict get $pins fall_capacitance]) / 2.0}]
     set second [second_deck pin_capacitance_ebufn_2]
     set ac [expr {max([lindex [dict get $second {ac 0}] 0], [lindex [dict get $second {ac 1.2}] 0]) * 1e12}]
@@ -169,9 +169,9 @@ test threestate-capacitance-1 {Z capacitance with the driver off against an AC d
 test threestate-capacitance-2 {the largest rise and fall capacitance over two unequal states, in either order} -body {
     set first {rise 0.0057 fall 0.00483}
     set second {rise 0.00428 fall 0.00495}
-    list [tidemark::tables::largest_capacitance [list $first $second] Z] \
-        [tidemark::tables::largest_capacitance [list $second $first] Z] \
-        [tidemark::tables::largest_capacitance [list $first $first] Z]
+    list [tidemark::threestate::largest_capacitance [list $first $second] Z] \
+        [tidemark::threestate::largest_capacitance [list $second $first] Z] \
+        [tidemark::threestate::largest_capacitance [list $first $first] Z]
 } -result {{rise_capacitance 0.0057 fall_capacitance 0.00495} {rise_capacitance 0.0057 fall_capacitance 0.00495} {rise_capacitance 0.0057 fall_capacitance 0.00483}}
 
 test threestate-capacitance-3 {a state short of an edge, a garbled value or no state at all fails} -body {
@@ -180,7 +180,7 @@ test threestate-capacitance-3 {a state short of an edge, a garbled value or no s
         {{rise 0.0057 fall 0.00483} {rise 0.00428 fall nan}}
         {}
     } {
-        catch {tidemark::tables::largest_capacitance $values "sg13g2_ebufn_2 Z"} message
+        catch {tidemark::threestate::largest_capacitance $values "sg13g2_ebufn_2 Z"} message
         set message
     }
 } -result {{sg13g2_ebufn_2 Z: a released state has no fall capacitance} {sg13g2_ebufn_2 Z fall capacitance 'nan' is not a number} {sg13g2_ebufn_2 Z: no released state to take a capacitance from}}
@@ -190,13 +190,13 @@ test threestate-capacitance-3 {a state short of an edge, a garbled value or no s
 # and the A = 0 state must give less on both edges, so taking the least fails.
 test threestate-capacitance-4 {Z capacitance equals the A = 1 state alone, above A = 0 on both edges} -body {
     set job [dict create tag ebufn netlist $netlist path $netlistPath grid {index_1 {0.0186} index_2 {0.0054993}}]
-    set written [dict get [tidemark::tables::output_capacitance $job $released $corner $header] pins Z]
+    set written [dict get [tidemark::threestate::output_capacitance $job $released $corner $header] pins Z]
     set alone {}
     foreach level {0 1} {
         set dir [file join $scratch pin_A$level]
-        tidemark::spice::prepare $dir [tidemark::tables::pin_deck $netlist $corner $netlistPath Z \
+        tidemark::spice::prepare $dir [tidemark::threestate::pin_deck $netlist $corner $netlistPath Z \
             [list A $level TE_B 1] $levels 1.86e-11]
-        dict for {edge charge} [tidemark::tables::pin_results [tidemark::spice::run $dir] $dir] {
+        dict for {edge charge} [tidemark::threestate::pin_results [tidemark::spice::run $dir] $dir] {
             dict set alone $level $edge [expr {abs($charge) / [dict get $corner vdd] * 1e12}]
         }
     }
@@ -220,13 +220,13 @@ test threestate-pin-1 {a pin run that is unsettled, garbled or short of an edge 
         "TM pin rise ok -6e-15\n"
         "TM pin rise ok -6e-15\nTM pin rise ok -6e-15\nTM pin fall ok 6e-15\n"
     } {
-        catch {tidemark::tables::pin_results $output run} message
+        catch {tidemark::threestate::pin_results $output run} message
         set message
     }
 } -result {{run: the current into the released output is still above 1.0% of its peak at the stop time of the fall edge} {run: fall charge 'nan' is not a number} {run: the fall edge did not come back} {run: the rise edge came back twice}}
 
 test threestate-pin-2 {a pin run gives both charges} -body {
-    tidemark::tables::pin_results "TM pin rise ok -6e-15\nTM pin fall ok 5.5e-15\n" run
+    tidemark::threestate::pin_results "TM pin rise ok -6e-15\nTM pin fall ok 5.5e-15\n" run
 } -result {rise -6e-15 fall 5.5e-15}
 
 # Z LOAD AS OPENSTA READS IT

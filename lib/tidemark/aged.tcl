@@ -1021,12 +1021,12 @@ proc tidemark::aged::Entry {cell job corner header levels} {
         set state [dict get $job fit states $key state]
         set tables [dict get $job aged $key]
         if {[dict get $state type] eq "three_state_disable"} {
-            tidemark::tables::disable_check $tables [dict get $job grid index_1]
+            tidemark::threestate::disable_check $tables [dict get $job grid index_1]
         }
         dict set simulated $key [dict merge [dict create tables $tables] \
             [capacitance $state $points [dict get $job direct $key] $vdd]]
     }
-    set outputs [tidemark::tables::output_capacitance [dict create netlist $netlist path [dict get $job agedPath] \
+    set outputs [tidemark::threestate::output_capacitance [dict create netlist $netlist path [dict get $job agedPath] \
         grid [dict get $job grid]] $states $corner $header]
     set transients 0
     if {[dict size $outputs]} {

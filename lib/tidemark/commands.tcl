@@ -323,7 +323,7 @@ proc tidemark::tables_cmd {options} {
         try {
             set states [store::read states $cell $cornerName $variant]
             lassign [liberty::lef_size [kit_file lef] $cell] width height
-            set outputs [tables::output_capacitance $job $states $corner $header]
+            set outputs [threestate::output_capacitance $job $states $corner $header]
             set entry [tables::cell_entry [dict get $job netlist] $states [dict get $job arcs] \
                 [dict get $outcome states] [dict get $job grid] [expr {$width * $height}] \
                 [expr {[dict size $outputs] ? [dict get $outputs pins] : {}}]]
