@@ -274,9 +274,15 @@ Leakage is measured again with the DC session of step 1 on the aged netlist, and
 
 An aged library keeps the fresh header, grids and operating conditions under its own library and condition name, and its comment states the model, A, T0 and R as assumed values, the age, the temperature, the input probabilities and the extrapolation flag. The step writes ``reports/heldout_LIBRARY.txt`` with each cell's worst held-out point and fit residual.
 
-``aged-case-1`` checks the whole path at one point as well: the product's fit on the case's one grid point, read at the case's age, lands within 5% or 2 ps of the deck written apart.
+``aged-case-2`` checks the product's fit on the aged arc case's one grid point, read at the case's age, against the deck written apart. It is a listed miss (``signoff/pending``), because at the case's test parameters the fit presses its pole with a residual just past its limit and the product refuses the arc.
+
+The library step also writes the derate report ``reports/derate_LIBRARY.txt``, one line per arc state and output edge: the delay at the grid centre (the middle index of each axis, the lower of two) fresh and aged and their ratio, alpha, Vth0 and the bound of the fit at the sub-grid point nearest the centre, the effective shift at the library's age, the state's worst fit residual over that edge's delay and slew, and its worst held-out point. Alpha and Vth0 are fit parameters, and on a bound of the fit's box they are no device values, which the report says. ``derate-ratio-1`` in ``tests/derate.test`` compares the ratio of ``sg13g2_inv_1`` at the centre of its grid (0.3294 ns and 0.039 pF, typ_1p20V_125C, 10 years) with direct fresh and aged runs: 1.0733 against 1.0676 for the rising output and 1.0210 against 1.0219 for the falling one (``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file derate.test`` at commit 9564db2). The two edges differ by more than three times the test's tolerance of 0.01, so a swapped edge fails.
+
+Any age of a fitted corner is written from the fit alone: ``bin/tidemark age --years 3`` writes its shift records and aged netlists, and ``bin/tidemark library --years 3`` the library, with its own held-out check (``derate-age-1``). An age whose largest shift lies past 2.5 times the largest fitted age's fails, naming the fitted range, and writes no library (``derate-age-2``, 5000 years). A corner without a fit fails the library step of its aged libraries, naming the corner (``derate-fit-1``). A cell whose grid leaves it out of the fresh library has no tables and no fit, and is left out of the corner's aged libraries with the same reason.
+
+``make`` runs the main job at typ_1p20V_25C fresh and at 1 and 10 years: steps 4 and 5, one fit, and both aged libraries with their held-out check and derate report. ``make all`` adds a target ``aged/CORNER`` for every corner after its fresh library, which runs the same steps there, and ``make signoff-all`` judges the fresh libraries with ``signoff/tide-mark-full.toml`` and the aged ones with ``signoff/tide-mark-full-aged.toml``. ``reports/corners.md`` gives a row per aged library with its verdict, worst held-out point, worst arcs items, cells left out and the transients and CPU of its held-out runs and of its corner's fit, which the library step records under ``build/aged/``.
 
 Not built yet
 -------------
 
-The derate report, further ages from the fit and the aged libraries of the other corners, and whole paths. Each stands in ``signoff/pending`` with its reason.
+Whole paths. It stands in ``signoff/pending`` with its reason.
