@@ -308,7 +308,7 @@ test timing-sdf-9 {a missing file, a missing instance, an open group, a value of
         [failure {tidemark::timing::sdf_iopath $open u1}] \
         [failure {tidemark::timing::sdf_iopath $fields u1}] \
         [failure {tidemark::timing::sdf_iopath $timescale u1}]
-} -match glob -result {{SDF */none.sdf is missing} {SDF * has 0 cells for instance u9, not one} {SDF *timing_open.sdf line 1: '(' is not closed} {SDF *timing_fields.sdf line *: delay value '1:2:3:4' is not v or min:typ:max} {SDF *timing_timescale.sdf has 0 TIMESCALE entries, not one}}
+} -match glob -result {{SDF */none.sdf is missing} {SDF * has no cell for instance u9} {SDF *timing_open.sdf line 1: '(' is not closed} {SDF *timing_fields.sdf line *: delay value '1:2:3:4' is not v or min:typ:max} {SDF *timing_timescale.sdf has 0 TIMESCALE entries, not one}}
 
 # YOSYS LINK
 test timing-link-1 {the sample links with no warning, one of each cell of the chain} -body {

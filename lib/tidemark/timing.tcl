@@ -489,7 +489,7 @@ proc tidemark::timing::SdfValue {path node scale} {
             lappend values {}
             continue
         }
-        if {![regexp {^-?[0-9]+(?:\.([0-9]+))?$} $field -> fraction]} {
+        if {![regexp {^-?(?:0|[1-9][0-9]*)(?:\.([0-9]+))?$} $field -> fraction]} {
             tidemark::fail "SDF $path line [dict get $node line]: delay value '$text' is not a number"
         }
         set decimals [expr {max($decimals, [string length $fraction])}]
@@ -532,8 +532,8 @@ proc tidemark::timing::SdfIopath {path node cond scale} {
 }
 
 # Every IOPATH of the file is read, so a garbled entry in any cell fails.
-# Returns the entries of one instance.
-proc tidemark::timing::sdf_iopath {path instance} {
+# Returns a dictionary of instance to its entries.
+proc tidemark::timing::sdf_cells {path} {
     if {![file isfile $path]} {
         tidemark::fail "SDF $path is missing"
     }
@@ -551,16 +551,17 @@ proc tidemark::timing::sdf_iopath {path instance} {
     }
     set scale [expr {$size * [dict get {s 1e12 ms 1e9 us 1e6 ns 1e3 ps 1.0 fs 1e-3} $unit]}]
 
-    set found 0
-    set entries {}
+    set cells {}
     foreach cell [Children $tree CELL] {
         set names [Children $cell INSTANCE]
         if {[llength $names] != 1} {
             tidemark::fail "SDF $path line [dict get $cell line]: CELL has [llength $names] INSTANCE entries, not one"
         }
         set name [join [lmap item [lrange [dict get [lindex $names 0] items] 1 end] {lindex $item 1}]]
-        set own [expr {$name eq $instance}]
-        incr found $own
+        if {[dict exists $cells $name]} {
+            tidemark::fail "SDF $path line [dict get $cell line]: instance '$name' has a second CELL"
+        }
+        dict set cells $name {}
         foreach delay [Children $cell DELAY] {
             foreach item [lrange [dict get $delay items] 1 end] {
                 set block [lindex $item 1]
@@ -595,21 +596,25 @@ proc tidemark::timing::sdf_iopath {path instance} {
                             tidemark::fail "SDF $path line [dict get $node line]: entry '[Keyword $node]' is not understood"
                         }
                     }
-                    set iopath [SdfIopath $path $node $cond $scale]
-                    if {$own} {
-                        lappend entries $iopath
-                    }
+                    dict lappend cells $name [SdfIopath $path $node $cond $scale]
                 }
             }
         }
     }
-    if {$found != 1} {
-        tidemark::fail "SDF $path has $found cells for instance $instance, not one"
+    return $cells
+}
+
+proc tidemark::timing::sdf_iopath {path instance {cells {}}} {
+    if {$cells eq ""} {
+        set cells [sdf_cells $path]
     }
-    if {[llength $entries] == 0} {
+    if {![dict exists $cells $instance]} {
+        tidemark::fail "SDF $path has no cell for instance $instance"
+    }
+    if {[llength [dict get $cells $instance]] == 0} {
         tidemark::fail "SDF $path has no IOPATH for instance $instance"
     }
-    return $entries
+    return [dict get $cells $instance]
 }
 
 # IOPATH AGAINST REPORT_DCALC
@@ -700,6 +705,7 @@ proc tidemark::timing::sta_path {library chain folder {slew 0.1} {load 0.01} {re
 
     # Stage arcs and their IOPATH
     set sdf [file join $folder chain.sdf]
+    set cells [sdf_cells $sdf]
     set dcalc {}
     set compared {}
     foreach stage [dict get $pins rise] {
@@ -715,7 +721,7 @@ proc tidemark::timing::sta_path {library chain folder {slew 0.1} {load 0.01} {re
         set sets [dcalc_report [dict get $part text] [dict get $part line]]
         dict set dcalc $instance $sets
         set entries {}
-        foreach entry [sdf_iopath $sdf $instance] {
+        foreach entry [sdf_iopath $sdf $instance $cells] {
             if {[dict get $entry from] eq $from && [dict get $entry to] eq $to} {
                 lappend entries $entry
             }
