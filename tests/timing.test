@@ -310,6 +310,13 @@ test timing-sdf-9 {a missing file, a missing instance, an open group, a value of
         [failure {tidemark::timing::sdf_iopath $timescale u1}]
 } -match glob -result {{SDF */none.sdf is missing} {SDF * has no cell for instance u9} {SDF *timing_open.sdf line 1: '(' is not closed} {SDF *timing_fields.sdf line *: delay value '1:2:3:4' is not v or min:typ:max} {SDF *timing_timescale.sdf has 0 TIMESCALE entries, not one}}
 
+test timing-sdf-10 {an instance with a second CELL, or a value with a leading zero, fails} -body {
+    set good [dict get [fresh_path] sdf]
+    set twice [variant $good timing_twice.sdf {"(INSTANCE u7)" "(INSTANCE u6)"}]
+    set zero [variant $good timing_zero.sdf {"(IOPATH A_N Y (0." "(IOPATH A_N Y (00."}]
+    list [failure {tidemark::timing::sdf_iopath $twice u6}] [failure {tidemark::timing::sdf_iopath $zero u2}]
+} -match glob -result {{SDF *timing_twice.sdf line *: instance 'u6' has a second CELL} {SDF *timing_zero.sdf line *: delay value '00.*' is not a number}}
+
 # YOSYS LINK
 test timing-link-1 {the sample links with no warning, one of each cell of the chain} -body {
     tidemark::timing::link $fresh $chain [file join $scratch link_fresh]
