@@ -11,7 +11,7 @@ CORNERS := $(shell PDK=$(PDK) $(TIDEMARK) corners)
 CELL_TARGETS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),cell/$(corner)/$(cell)))
 LIB_TARGETS := $(addprefix lib/,$(CORNERS))
 
-.PHONY: main netlist function arcs tables library grids reports test unit map signoff histograms plots pending bench ageing clean
+.PHONY: main netlist function arcs tables library grids reports test unit map paths signoff histograms plots pending bench ageing clean
 AGED_TARGETS := $(addprefix aged/,$(CORNERS))
 .PHONY: all signoff-full signoff-all $(CELL_TARGETS) $(LIB_TARGETS) $(AGED_TARGETS)
 
@@ -21,6 +21,8 @@ AGED_TARGETS := $(addprefix aged/,$(CORNERS))
 main: library ageing
 	$(TIDEMARK) fit --corner $(CORNER) $(foreach year,$(YEARS),--years $(year)) $(CELLS)
 	$(foreach year,$(YEARS),$(TIDEMARK) library --corner $(CORNER) --years $(year) $(CELLS) &&) true
+	$(TIDEMARK) paths --corner $(CORNER) $(CELLS)
+	$(foreach year,$(YEARS),$(TIDEMARK) paths --corner $(CORNER) --years $(year) $(CELLS) &&) true
 
 netlist:
 	$(TIDEMARK) netlist --corner $(CORNER) $(CELLS)
@@ -61,6 +63,8 @@ $(AGED_TARGETS): aged/%: lib/%
 	$(foreach year,$(YEARS),TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) vth --corner $* --years $(year) $(CELLS) &&) true
 	TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) fit --corner $* $(foreach year,$(YEARS),--years $(year)) $(CELLS)
 	$(foreach year,$(YEARS),TIDEMARK_JOBS=$(JOBS) $(TIDEMARK) library --corner $* --years $(year) $(CELLS) &&) true
+	$(TIDEMARK) paths --corner $* $(CELLS)
+	$(foreach year,$(YEARS),$(TIDEMARK) paths --corner $* --years $(year) $(CELLS) &&) true
 
 # The corner report is written whatever the verdicts, which it states.
 signoff-full: $(LIB_TARGETS)
@@ -124,6 +128,11 @@ comma := ,
 ci_fit = $(STEP) fit-$(1) $(TIDEMARK) fit --corner $(1) $(foreach year,$(2),--years $(year)) $(3) || status=1; \
 	$(foreach year,$(2),$(STEP) library-$(1)-$(year)y $(TIDEMARK) library --corner $(1) --years $(year) $(3) || status=1;)
 
+# Whole paths on every library of the CI sample, fresh and aged
+ci_paths = $(foreach corner,$(CI_CORNERS),$(STEP) paths-$(corner) $(TIDEMARK) paths --corner $(corner) $(call ci_cells,$(corner)) || status=1;) \
+	$(foreach corner,$(AGED_CORNERS),$(foreach year,$(call aged_years,$(corner)),\
+	$(STEP) paths-$(corner)-$(year)y $(TIDEMARK) paths --corner $(corner) --years $(year) $(call aged_cells,$(corner)) || status=1;))
+
 test:
 	rm -rf build
 	@status=0; \
@@ -135,6 +144,7 @@ test:
 	$(foreach corner,$(AGED_CORNERS),$(call ci_fit,$(corner),$(call aged_years,$(corner)),$(call aged_cells,$(corner)))) \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(foreach config,$(CI_CONFIGS) $(AGED_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
+	$(ci_paths) \
 	$(STEP) histograms $(TIDEMARK) histograms --corner $(CORNER) || status=1; \
 	$(STEP) plots $(TIDEMARK) plots --corner $(CORNER) || status=1; \
 	$(STEP) pending $(TIDEMARK) pending signoff/pending || status=1; \
@@ -142,6 +152,15 @@ test:
 
 unit:
 	tclsh tests/all.tcl
+
+# WHOLE PATHS ON EVERY LIBRARY OF THE LAST BUILD
+# A library name is its corner, with _Yy for an aged one.
+paths:
+	@status=0; for library in build/lib/*.lib; do \
+	  name=$$(basename $$library .lib); variant=$$(echo $$name | sed -n 's/.*_\([0-9p]*y\)$$/\1/p'); \
+	  corner=$${name%_$$variant}; test -n "$$variant" || { variant=fresh; corner=$$name; }; \
+	  $(TIDEMARK) paths --corner $$corner --variant $$variant || status=1; \
+	done; exit $$status
 
 # Maps designs/small.v onto the library of the last library run
 map:

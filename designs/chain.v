@@ -14,8 +14,8 @@ module chain (
     // A to X with B = 0: X = A
     sg13g2_xor2_1 u3 (.A(n2), .B(1'b0), .X(n3));
 
-    // C1 to Y with A1 = 0, A2 = 1, B1 = 0 and B2 = 1: Y = !C1
-    sg13g2_a221oi_1 u4 (.A1(1'b0), .A2(1'b1), .B1(1'b0), .B2(1'b1), .C1(n3), .Y(n4));
+    // C1 to Y with A1, A2, B1 and B2 low: Y = !C1, the arc with when !A1&!A2&!B1&!B2
+    sg13g2_a221oi_1 u4 (.A1(1'b0), .A2(1'b0), .B1(1'b0), .B2(1'b0), .C1(n3), .Y(n4));
 
     // S to X with A0 = 0 and A1 = 1: X = S, the arc with when !A0&A1
     sg13g2_mux2_2 u5 (.A0(1'b0), .A1(1'b1), .S(n4), .X(n5));

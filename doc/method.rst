@@ -282,7 +282,19 @@ Any age of a fitted corner is written from the fit alone: ``bin/tidemark age --y
 
 ``make`` runs the main job at typ_1p20V_25C fresh and at 1 and 10 years: steps 4 and 5, one fit, and both aged libraries with their held-out check and derate report. ``make all`` adds a target ``aged/CORNER`` for every corner after its fresh library, which runs the same steps there, and ``make signoff-all`` judges the fresh libraries with ``signoff/tide-mark-full.toml`` and the aged ones with ``signoff/tide-mark-full-aged.toml``. ``reports/corners.md`` gives a row per aged library with its verdict, worst held-out point, worst arcs items, cells left out and the transients and CPU of its held-out runs and of its corner's fit, which the library step records under ``build/aged/``.
 
-Not built yet
--------------
+Whole paths
+-----------
 
-Whole paths. It stands in ``signoff/pending`` with its reason.
+``designs/chain.v`` is one timed path from ``in`` to ``out`` through ``sg13g2_buf_8`` A to X, ``sg13g2_nand3b_1`` A_N to Y (B and C high), ``sg13g2_xor2_1`` A to X (B low), ``sg13g2_a221oi_1`` C1 to Y (A1, A2, B1 and B2 low), ``sg13g2_mux2_2`` S to X (A0 low, A1 high) and ``sg13g2_ebufn_2`` A to Z (TE_B low), ending on ``sg13g2_inv_1``. Each side input is tied with a Verilog constant, and the side levels of ``sg13g2_a221oi_1`` and ``sg13g2_mux2_2`` are those of an arc with a ``when``, so OpenSTA times the same state that ngspice simulates. With A2 and B2 high instead, ``sg13g2_a221oi_1`` has no ``when`` arc, OpenSTA takes its default arc, the greatest over every side state, and the falling path came out 11.1% above ngspice at typ_1p20V_25C. The stages and their senses are read from the file and the cells' switch networks, and a side level that blocks the path fails with the stage named before anything runs (``paths-chain-1``).
+
+``bin/tidemark paths --corner C ?--years Y?`` runs on one written library:
+
+* Yosys links the chain (``read_liberty -lib``, ``hierarchy -check -top chain``, ``stat -liberty``) and maps ``designs/small.v`` with ``abc -liberty`` and its equivalence check, with no warning.
+* OpenSTA (``sta/path.tcl``) reads the library and the chain, sets a 0.1 ns input transition at ``in`` and 0.01 pF on ``out``, and reports the unconstrained path for a rising and a falling input with each stage's delay and slew. It writes the chain's SDF, reads it back into a fresh design with no error or warning, and every stage delay read back must equal the timed one. One IOPATH entry of each stage with one arc set is compared with ``report_dcalc`` of that stage.
+* ngspice (``decks/chain.sp``) simulates the same chain from the library's own netlists, the aged ones for an aged library, with the cells connected by pin name, the same side levels, a straight ramp whose threshold-to-threshold time times the derate is 0.1 ns, and 0.01 pF on ``out``. It measures the path delay and each stage's delay at the library's thresholds.
+
+The OpenSTA path delay must lie within 10% of ngspice's for both input edges, or the step fails. ``reports/paths_LIBRARY.txt`` lists each stage's two delays and their difference. A library that lacks a cell of the chain is timed on a copy of the chain without that stage, its output net joined to its input net, and the report says so. That is allowed only where the cell is left out at the corner (by the corner table, its grid or the aged library step) or was not built in the run (the CI sample's slow and fast corners build four cells). Any other missing cell fails, naming it.
+
+The ``sg13g2_ebufn_2`` stage is where OpenSTA's reading of Z shows, because it adds Z's own rise or fall capacitance to the load at which it reads our Z tables. OpenSTA also carries the worst slew over every arc into a pin, the cross edges of ``sg13g2_xor2_1``'s non-unate arcs included, so the stage after it sees a slower input than the simulated one.
+
+``make test`` runs the step on every library of the CI sample, fresh and aged, ``make`` on typ_1p20V_25C fresh and aged, ``make all`` on every library it writes, and ``make paths`` on every library under ``build/lib/``.

@@ -92,7 +92,7 @@ proc inv_deck {} {
 test chainsim-stages-1 {designs/chain.v gives its seven stages in order with their side levels and senses} -body {
     brief [tidemark::chainsim::stages $chainFile]
 } -result {{u1 A X {} in n1 positive} {u2 A_N Y {B 1 C 1} n1 n2 positive} {u3 A X {B 0} n2 n3 positive}\
-    {u4 C1 Y {A1 0 A2 1 B1 0 B2 1} n3 n4 negative} {u5 S X {A0 0 A1 1} n4 n5 positive}\
+    {u4 C1 Y {A1 0 A2 0 B1 0 B2 0} n3 n4 negative} {u5 S X {A0 0 A1 1} n4 n5 positive}\
     {u6 A Z {TE_B 0} n5 n6 positive} {u7 A Y {} n6 out negative}}
 
 test chainsim-stages-2 {each stage names its cell} -body {
@@ -102,7 +102,7 @@ test chainsim-stages-2 {each stage names its cell} -body {
 # A reduced chain joins the input net of a missing stage to its output net,
 # by one name or by an assign.
 test chainsim-stages-3 {a chain with stages removed, joined by name and by assign} -body {
-    set pairs [list "    sg13g2_a221oi_1 u4 (.A1(1'b0), .A2(1'b1), .B1(1'b0), .B2(1'b1), .C1(n3), .Y(n4));\n" {} \
+    set pairs [list "    sg13g2_a221oi_1 u4 (.A1(1'b0), .A2(1'b0), .B1(1'b0), .B2(1'b0), .C1(n3), .Y(n4));\n" {} \
         "    sg13g2_mux2_2 u5 (.A0(1'b0), .A1(1'b1), .S(n4), .X(n5));\n" {}]
     set renamed [variant $chainFile reduced_renamed.v [concat $pairs {{.A(n5), .TE_B} {.A(n3), .TE_B}}]]
     set joined [variant $chainFile reduced_assign.v [concat $pairs [list "endmodule" "    assign n5 = n3;\nendmodule"]]]
@@ -191,7 +191,7 @@ test chainsim-deck-1 {every cell's ports are connected by name in its .subckt or
     set deck [tidemark::chainsim::deck [tidemark::chainsim::stages $chainFile] $corner $netlists $levels $slew $load rise]
     regexp -all -inline -line {^X.*$} $deck
 } -result {{Xu1 n1 in vdd vss sg13g2_buf_8} {Xu2 n2 n1 vdd vdd vdd vss sg13g2_nand3b_1}\
-    {Xu3 n3 n2 vss vdd vss sg13g2_xor2_1} {Xu4 n4 vss vdd vss vdd n3 vdd vss sg13g2_a221oi_1}\
+    {Xu3 n3 n2 vss vdd vss sg13g2_xor2_1} {Xu4 n4 vss vss vss vss n3 vdd vss sg13g2_a221oi_1}\
     {Xu5 n5 vss vdd n4 vdd vss sg13g2_mux2_2} {Xu6 n6 n5 vss vdd vss sg13g2_ebufn_2} {Xu7 out n6 vdd vss sg13g2_inv_1}}
 
 test chainsim-deck-2 {a netlist whose .subckt lists its ports in another order is connected by name} -body {

@@ -491,6 +491,23 @@ proc tidemark::AgedLibrary {cornerName variant cells} {
     return $status
 }
 
+# WHOLE PATHS
+# A path past 10% of ngspice fails the step, and the report is written only
+# for a step that ran to its end.
+proc tidemark::paths_cmd {options} {
+    set cornerName [dict get $options corner]
+    set variant [dict get $options variant]
+    set started [clock milliseconds]
+    lassign [paths::run $cornerName $variant [dict get $options cells]] status lines mapped
+    set name [store::library $cornerName $variant]
+    puts [join $lines \n]
+    puts [format "paths: small.v mapped onto %s, chip area %.2f; %.1f s wall" $name [dict get $mapped area] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    ProjectReport paths_$name.txt "[lindex $lines 0] Made by 'bin/tidemark paths --corner $cornerName --variant\
+        $variant' at commit [CommitId].\n[join [lrange $lines 1 end] \n]\n"
+    return $status
+}
+
 # GRID REFINEMENT
 # At the default corner, starts from the kit cell's own index, adds midpoints
 # for two passes at most, and checks the final grid with one more run. Writes

@@ -19,6 +19,8 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
+`make paths` times `designs/chain.v`, one path through the six brief cells and an inverter, on every library under `build/lib/`, with OpenSTA against ngspice on the library's own netlists, and writes `reports/paths_LIBRARY.txt`. A path more than 10% off ngspice fails. It also links the chain with Yosys, maps `designs/small.v` onto each library and writes and reads back the chain's SDF. `make test` runs it on every library of the CI sample.
+
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last library step with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
 `make grids` refines the index grids of the cells at typ_1p20V_25C and rewrites `config/grids/`. `make grids CORNER=NAME` checks those grids at another corner and refines only the cells that miss 5% or 2 ps there, into `config/grids/NAME/`. Both run outside CI, and every other build simulates the committed grids. The tables step prints a line to stderr as each arc state ends, with the transients done and left. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
