@@ -23,9 +23,10 @@ set cells {
 # CI SAMPLE
 # One entry per signoff configuration (signoff/NAME.toml), which CI builds and
 # judges whole. An entry with ages holds the aged libraries of a corner that
-# a fresh entry builds, one fit per corner. The slow and fast corners take four cells, sized by
+# a fresh entry builds, one fit per corner. The slow and fast corners take five cells, sized by
 # transients so that CI with the ageing runs fits 45 minutes on two cores
-# (README, sign-off).
+# (README, sign-off), with sg13g2_nand2_1 because abc maps designs/small.v
+# onto every CI library and needs a 2-input NAND.
 set ci_sample {
     tide-mark {
         corners {typ_1p20V_25C typ_1p20V_125C}
@@ -34,7 +35,7 @@ set ci_sample {
     }
     tide-mark-extremes {
         corners {slow_1p08V_125C fast_1p65V_m40C}
-        cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1}
+        cells {sg13g2_xor2_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1}
     }
     tide-mark-aged {
         corners {typ_1p20V_125C}

@@ -293,7 +293,7 @@ Whole paths
 * OpenSTA (``sta/path.tcl``) reads the library and the chain, sets a 0.1 ns input transition at ``in`` and 0.01 pF on ``out``, and reports the unconstrained path for a rising and a falling input with each stage's delay and slew. It writes the chain's SDF, reads it back into a fresh design with no error or warning, and every stage delay read back must equal the timed one. One IOPATH entry of each stage with one arc set is compared with ``report_dcalc`` of that stage.
 * ngspice (``decks/chain.sp``) simulates the same chain from the library's own netlists, the aged ones for an aged library, with the cells connected by pin name, the same side levels, a straight ramp whose threshold-to-threshold time times the derate is 0.1 ns, and 0.01 pF on ``out``. It measures the path delay and each stage's delay at the library's thresholds.
 
-The OpenSTA path delay must lie within 10% of ngspice's for both input edges, or the step fails. ``reports/paths_LIBRARY.txt`` lists each stage's two delays and their difference. A library that lacks a cell of the chain is timed on a copy of the chain without that stage, its output net joined to its input net, and the report says so. That is allowed only where the cell is left out at the corner (by the corner table, its grid or the aged library step) or was not built in the run (the CI sample's slow and fast corners build four cells). Any other missing cell fails, naming it.
+The OpenSTA path delay must lie within 10% of ngspice's for both input edges, or the step fails. ``reports/paths_LIBRARY.txt`` lists each stage's two delays and their difference. A library that lacks a cell of the chain is timed on a copy of the chain without that stage, its output net joined to its input net, and the report says so. That is allowed only where the cell is left out at the corner (by the corner table, its grid or the aged library step) or was not built in the run (the CI sample's slow and fast corners build five cells, with a NAND for the mapping). Any other missing cell fails, naming it.
 
 The ``sg13g2_ebufn_2`` stage is where OpenSTA's reading of Z shows, because it adds Z's own rise or fall capacitance to the load at which it reads our Z tables. OpenSTA also carries the worst slew over every arc into a pin, the cross edges of ``sg13g2_xor2_1``'s non-unate arcs included, so the stage after it sees a slower input than the simulated one.
 

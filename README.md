@@ -53,7 +53,7 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 | Build | Corners and cells | Configuration |
 |---|---|---|
 | CI, every landing (`make test`) | all eight cells at typ_1p20V_25C and typ_1p20V_125C | `signoff/tide-mark.toml` |
-| CI, every landing (`make test`) | `sg13g2_xor2_1`, `sg13g2_nand3b_1`, `sg13g2_buf_8` and `sg13g2_inv_1` at slow_1p08V_125C and fast_1p65V_m40C | `signoff/tide-mark-extremes.toml` |
+| CI, every landing (`make test`) | `sg13g2_xor2_1`, `sg13g2_nand3b_1`, `sg13g2_buf_8`, `sg13g2_inv_1` and `sg13g2_nand2_1` at slow_1p08V_125C and fast_1p65V_m40C | `signoff/tide-mark-extremes.toml` |
 | CI, every landing (`make test`) | all eight cells at typ_1p20V_125C aged 1 and 10 years, re-simulated on our aged netlists | `signoff/tide-mark-aged.toml` |
 | `make -j N all` | all eight cells at all seven corners | `signoff/tide-mark-full.toml` |
 | `make -j N all` | all eight cells at all seven corners aged 1 and 10 years | `signoff/tide-mark-full-aged.toml` |
