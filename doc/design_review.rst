@@ -398,7 +398,7 @@ Four parts of step 6 as built differ from the plan. Each was shown by our own ru
    * - 26
      - A fit on either bound reports a Vth0 of -8.8 V or an alpha near 0 or above 10, which a reader of the derate report would take for device values.
      - low
-     - Fits on a bound are counted per cell in the fit step's output and the held-out report. The derate report (step 6, part two) is to mark them and give alpha and Vth0 as fit parameters only.
-     - ``reports/heldout_typ_1p20V_125C_10y.txt``. The derate report is not built (``todo:step6:aged-libraries``).
+     - Fits on a bound are counted per cell in the fit step's output and the held-out report. The derate report marks each fit on a bound (near or far) and says that alpha and Vth0 are fit parameters and not device values.
+     - ``reports/heldout_typ_1p20V_125C_10y.txt`` and ``reports/derate_typ_1p20V_125C_10y.txt``.
 
 The reviewer checked linear interpolation of the difference on ``sg13g2_ebufn_2``'s enable rise at 2.5074 ns over 22 loads at 25 C and 125 C, fresh and at 1.0 and 2.5 S, and found it within 2.2 and 4.9 ps of direct runs against bounds of about 109 ps. Twelve data sets of ``sg13g2_inv_1`` and ``sg13g2_buf_8`` fitted with the changed bounds predicted 0.681 S and 1.0 S within 0.23 ps of direct runs. The largest move of an output edge over the fitted scales was 1.95 output slews (``sg13g2_buf_8`` falling at 2.5074 ns and 1 fF), which the breakpoint window covers. The reviewer did not read our code, did not check the held-out point rule, the denser sub-grid rule, aged leakage and capacitance, the disable arc, four of the cells or the other corners, and did not measure the cost of the breakpoints.
