@@ -346,7 +346,7 @@ Findings 15, 16 and 17 of "Review of step 6, whole paths and the next release" c
 Changes made while building step 6
 ----------------------------------
 
-Four parts of step 6 as built differ from the plan. Each was shown by our own runs at typ_1p20V_125C and 10 years on the aged netlists, and the method notes (``doc/method.rst``, aged delay) give the rule as built. One reviewer, given the requirements, the plan's step 6 and the method notes' section, then hunted faults in the changed rules with runs of their own decks. The reviewer found three faults, none of them high, and they are listed after the changes.
+Four parts of step 6 as built differ from the plan. Each was shown by our own runs at typ_1p20V_125C and 10 years on the aged netlists, one-off runs of the fit step and of the tables step on the aged netlists made while building it, before commit 7d8de91, which no committed command repeats, and the method notes (``doc/method.rst``, aged delay) give the rule as built. One reviewer, given the requirements, the plan's step 6 and the method notes' section, then hunted faults in the changed rules with runs of their own decks. The reviewer found three faults, none of them high, and they are listed after the changes.
 
 .. list-table::
    :header-rows: 1
