@@ -336,7 +336,7 @@ Findings 15, 16 and 17 of "Review of step 6, whole paths and the next release" c
      - CI with aged libraries at both typical corners would cost 4,250 to 7,180 s of CPU before signoff's re-simulation.
      - high
      - Only typ_1p20V_125C is aged in CI, with one fit for 1 and 10 years. The typ_1p20V_25C aged libraries are left to ``make`` and ``make all``.
-     - The ``tide-mark-aged`` entry of ``ci_sample`` in ``config/corners.tcl`` and the step times that ``.ci/run`` prints. The fit took 6,440 transients and 2,118 s of CPU (324 s wall on 8 workers), about three times the plan's 700 s, because each point runs the fresh netlist as well and places breakpoints over the output edge (finding 20).
+     - The ``tide-mark-aged`` entry of ``ci_sample`` in ``config/corners.tcl`` and the step times that ``.ci/run`` prints. The fit took 6,440 transients and 1,846 s of CPU (251 s wall on 8 workers, CI at commit 0cd2745), about 2.6 times the plan's 700 s, because each point runs the fresh netlist as well and places breakpoints over the output edge (finding 20).
    * - 17
      - CI ran only ``tide-mark.toml``, so an aged configuration would never be judged.
      - high
