@@ -42,6 +42,18 @@ test paths-absent-1 {a missing chain cell is allowed only where it is left out o
         $message
 } -result {{sg13g2_ebufn_2 {left out at typ_1p20V_125C}} {sg13g2_ebufn_2 {not built in this run}} 1 {library typ_1p20V_25C lacks sg13g2_ebufn_2 of the chain, which is not left out at typ_1p20V_25C}}
 
+# CHAINS
+test paths-chains-1 {each timed chain reads as a path, and the short one passes through ebufn_2 A to Z} -body {
+    set result {}
+    dict for {design settings} $tidemark::paths::chains {
+        set stages [tidemark::chainsim::stages [file join [file dirname $here] designs $design]]
+        lappend result $design [dict get $settings slew] [dict get $settings load] [llength $stages]
+    }
+    lappend result [lmap stage [tidemark::chainsim::stages [file join [file dirname $here] designs chain_ebufn.v]] {
+        list [dict get $stage cell] [dict get $stage from] [dict get $stage sense]
+    }]
+} -result {chain.v 0.1 0.01 7 chain_ebufn.v 0.05 0.005 3 {{sg13g2_inv_1 A negative} {sg13g2_ebufn_2 A positive} {sg13g2_inv_1 A negative}}}
+
 # THE GATE
 # 10% of 500 ps is 50 ps.
 test paths-judge-1 {the path delay just inside and just past 10% in both directions} -body {

@@ -503,8 +503,8 @@ proc tidemark::paths_cmd {options} {
     puts [join $lines \n]
     puts [format "paths: small.v mapped onto %s, chip area %.2f; %.1f s wall" $name [dict get $mapped area] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
-    ProjectReport paths_$name.txt "[lindex $lines 0] Made by 'bin/tidemark paths --corner $cornerName --variant\
-        $variant' at commit [CommitId].\n[join [lrange $lines 1 end] \n]\n"
+    ProjectReport paths_$name.txt "Whole paths on $name, made by 'bin/tidemark paths --corner $cornerName --variant\
+        $variant' at commit [CommitId].\n\n[join $lines \n]\n"
     return $status
 }
 

@@ -1,7 +1,13 @@
 namespace eval tidemark::paths {
     variable bound 10.0     ;# percent of the ngspice path delay
-    variable slew 0.1       ;# ns at the chain's input, as the library measures slew
-    variable load 0.01      ;# pF on the chain's output
+
+    # Each chain under designs/ with the slew at in (ns, as the library
+    # measures slew) and the load on out (pF). The short one holds the
+    # ebufn_2 stage at a light load, where Z's own capacitance counts most.
+    variable chains {
+        chain.v       {slew 0.1 load 0.01}
+        chain_ebufn.v {slew 0.05 load 0.005}
+    }
 }
 
 # REDUCED CHAIN
@@ -102,60 +108,78 @@ proc tidemark::paths::absent {chainCells present cornerName variant cells} {
 }
 
 # THE PATH STEP
-# Links the chain to the library with Yosys, maps designs/small.v onto it,
-# times the chain with OpenSTA and simulates it with ngspice on the library's
-# own netlists, for a rising and a falling input. Returns {status lines
-# report}: status 1 when a path misses its bound.
+# Maps designs/small.v onto the library with Yosys, then links each chain to
+# it, times the chain with OpenSTA and simulates it with ngspice on the
+# library's own netlists, for a rising and a falling input. Returns {status
+# lines mapped}: status 1 when a path misses its bound.
 proc tidemark::paths::run {cornerName variant cells} {
-    variable slew
-    variable load
+    variable chains
     set name [tidemark::store::library $cornerName $variant]
     set library [file normalize [tidemark::store::read library {} $cornerName $variant]]
-    set corner [tidemark::corner $cornerName $variant]
     set folder [tidemark::store::folder paths $name]
     file delete -force $folder
     file mkdir $folder
-
-    # chain
-    set full [file join $::tidemark::home designs chain.v]
-    set chainCells [lmap stage [tidemark::chainsim::stages $full] {dict get $stage cell}]
-    set tree [tidemark::liberty::parse $library]
-    set absent [absent $chainCells [tidemark::liberty::cell_names $tree] $cornerName $variant $cells]
-    lassign [reduce $full [dict keys $absent]] text removed
-    set chain [file join $folder chain.v]
-    tidemark::write_file $chain $text\n
-    set stages [tidemark::chainsim::stages $chain]
-
-    # Yosys
-    tidemark::timing::link $library $chain $folder
     set mapped [tidemark::mapping::run [file join $::tidemark::home designs small.v] $library [file join $folder map] \
         {} {apply {{line} {}}}]
 
-    # OpenSTA and ngspice
-    set sta [tidemark::timing::sta_path $library $chain [file join $folder sta] $slew $load]
+    set status 0
+    set lines {}
+    dict for {design settings} $chains {
+        lassign [Chain $cornerName $variant $cells $library $design [dict get $settings slew] [dict get $settings load] \
+            [file join $folder [file rootname $design]]] miss text
+        set status [expr {$status || $miss}]
+        if {[llength $lines] > 0} {
+            lappend lines ""
+        }
+        lappend lines {*}$text
+    }
+    return [list $status $lines $mapped]
+}
+
+# One chain on one library. Returns {miss lines}.
+proc tidemark::paths::Chain {cornerName variant cells library design slew load folder} {
+    set name [tidemark::store::library $cornerName $variant]
+    set corner [tidemark::corner $cornerName $variant]
+    file mkdir $folder
+
+    set full [file join $::tidemark::home designs $design]
+    set chainCells [lmap stage [tidemark::chainsim::stages $full] {dict get $stage cell}]
+    set tree [tidemark::liberty::parse $library]
+    set present [tidemark::liberty::cell_names $tree]
+    set libraries [list $library]
+    set absent [absent $chainCells $present $cornerName $variant $cells]
+    lassign [reduce $full [dict keys $absent]] text removed
+    set chain [file join $folder $design]
+    tidemark::write_file $chain $text\n
+    set stages [tidemark::chainsim::stages $chain]
+
+    # Yosys, OpenSTA and ngspice
+    tidemark::timing::link $libraries $chain $folder
+    set sta [tidemark::timing::sta_path $libraries $chain [file join $folder sta] $slew $load]
     set levels [tidemark::tables::levels [tidemark::liberty::header $tree] [dict get $corner vdd]]
     set netlists {}
     foreach stage $stages {
         dict set netlists [dict get $stage cell] \
             [file normalize [tidemark::store::read spice [dict get $stage cell] $cornerName $variant]]
     }
-    set status 0
+    set miss 0
     set report {}
     foreach edge {rise fall} {
         set spice [tidemark::chainsim::run [file join $folder spice_$edge] $stages $corner $netlists $levels \
             [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $edge]
         set judged [judge [dict get $sta $edge path] [dict get $spice path]]
         if {[dict get $judged miss]} {
-            set status 1
+            set miss 1
         }
         dict set report $edge [dict create judged $judged sta [dict get $sta $edge stages] spice [dict get $spice stages]]
     }
-    return [list $status [report_text $name $report $absent $removed $slew $load] $mapped]
+    set lines [report_text $name $design $report $absent $removed $slew $load]
+    return [list $miss $lines]
 }
 
 # Per edge, the path delays and their difference, then each stage's
 # OpenSTA and ngspice delay and their difference, with the worst stage
-proc tidemark::paths::report_text {name report absent removed slew load} {
+proc tidemark::paths::report_text {name design report absent removed slew load} {
     set lines {}
     foreach edge {rise fall} {
         set judged [dict get $report $edge judged]
@@ -189,9 +213,9 @@ proc tidemark::paths::report_text {name report absent removed slew load} {
     if {[dict size $absent] > 0} {
         lappend lines "Timed without [join $removed {, }]: [join [lmap {cell why} $absent {string cat $cell ", " $why}] {; }]."
     } else {
-        lappend lines "Every stage of designs/chain.v is timed."
+        lappend lines "Every stage of designs/$design is timed."
     }
-    return [concat [list "Whole path on $name: designs/chain.v from in to out, $slew ns input slew as the library\
+    return [concat [list "Whole path on $name: designs/$design from in to out, $slew ns input slew as the library\
         measures slew, $load pF on out, OpenSTA against ngspice on the library's own netlists. A path must lie\
         within 10% of ngspice." {}] $lines]
 }
