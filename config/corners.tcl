@@ -47,8 +47,12 @@ set ci_sample {
 
 # CELLS LEFT OUT OF A CORNER'S LIBRARY
 # Each stands in signoff/pending as tide-mark...:liberty:CELL/CORNER/present
-# with its measured error.
+# with its measured error. Where its tables are built, the cell goes to the
+# corner's left-out library (build/lib/left_out/) for our own checks.
 set left_out {
+    typ_1p20V_25C {
+        sg13g2_ebufn_2 {signoff places the index_2 value outside Z while our Z index adds the pin's own capacitance, as OpenSTA reads it, and reads A to Z fall at 0.174 ns and 16.18 fF 7.1% slower than our table}
+    }
     typ_1p20V_125C {
         sg13g2_ebufn_2 {signoff holds Z for a few ns from a floating DC point before the enable and reads 52.83 ps where our settled start gives 56.17 ps}
     }
@@ -60,5 +64,8 @@ set left_out {
     }
     fast_1p32V_m40C {
         sg13g2_ebufn_2 {signoff's enable rise at a grid point, after a hold of a few ns from a floating DC point, reads 13.05 ps where our settled start gives 18.66 ps}
+    }
+    fast_1p65V_m40C {
+        sg13g2_ebufn_2 {signoff places the index_2 value outside Z while our Z index adds the pin's own capacitance, as OpenSTA reads it, and reads the enable rise at 0.0966 ns and 11.29 fF as 38.42 ps where our table gives 27.44 ps}
     }
 }

@@ -1,7 +1,9 @@
 # SETTINGS
 source $env(TIDEMARK_PATH_SETTINGS)
 
-read_liberty $library
+foreach library $libraries {
+    read_liberty $library
+}
 read_verilog $chain
 link_design chain
 set_cmd_units -time ns -capacitance pF

@@ -32,15 +32,15 @@ test paths-reduce-1 {stages a library lacks are removed and their nets joined} -
 } -result {u6 {{u1 in n1} {u2 n1 n2} {u3 n2 n3} {u4 n3 n4} {u5 n4 n5} {u7 n5 out}} 0 {u5 u6} {{u1 in n1} {u2 n1 n2} {u3 n2 n3} {u4 n3 n4} {u7 n4 out}} 0}
 
 # CELLS A LIBRARY MAY LACK
-# ebufn_2 is left out at typ_1p20V_125C by the corner table, and
-# typ_1p20V_25C leaves out no cell.
+# ebufn_2 is left out at typ_1p20V_125C by the corner table, and no corner
+# leaves out inv_1.
 test paths-absent-1 {a missing chain cell is allowed only where it is left out or not built} -body {
     set chainCells {sg13g2_buf_8 sg13g2_inv_1 sg13g2_ebufn_2}
     list [tidemark::paths::absent $chainCells {sg13g2_buf_8 sg13g2_inv_1} typ_1p20V_125C fresh $chainCells] \
         [tidemark::paths::absent $chainCells {sg13g2_buf_8 sg13g2_inv_1} typ_1p20V_25C fresh {sg13g2_buf_8 sg13g2_inv_1}] \
-        [catch {tidemark::paths::absent $chainCells {sg13g2_buf_8 sg13g2_inv_1} typ_1p20V_25C fresh $chainCells} message] \
+        [catch {tidemark::paths::absent $chainCells {sg13g2_buf_8 sg13g2_ebufn_2} typ_1p20V_25C fresh $chainCells} message] \
         $message
-} -result {{sg13g2_ebufn_2 {left out at typ_1p20V_125C}} {sg13g2_ebufn_2 {not built in this run}} 1 {library typ_1p20V_25C lacks sg13g2_ebufn_2 of the chain, which is not left out at typ_1p20V_25C}}
+} -result {{sg13g2_ebufn_2 {left out at typ_1p20V_125C}} {sg13g2_ebufn_2 {not built in this run}} 1 {library typ_1p20V_25C lacks sg13g2_inv_1 of the chain, which is not left out at typ_1p20V_25C}}
 
 # CHAINS
 test paths-chains-1 {each timed chain reads as a path, and the short one passes through ebufn_2 A to Z} -body {

@@ -184,6 +184,13 @@ test report-own-4 {skipped points are counted in the report text} -body {
         [lindex [split $text \n] end]
 } -result {1 1 {Grid points outside the kit's index, left out: three_state_disable cell_fall 3, three_state_disable fall_transition 3.}}
 
+test report-own-8 {the left-out cells are measured in every class, with their skipped points} -body {
+    set measured [tidemark::report::own_comparison $own $kit {}]
+    set text [tidemark::report::left_out_text $measured build/lib/left_out/typ_1p20V_25C.lib report_kit.lib]
+    list [lsort [dict keys $measured]] [regexp {leaves out of the library stand in build/lib/left_out/typ_1p20V_25C.lib} $text] \
+        [regexp {combinational cell_rise \| } $text] [lindex [split $text \n] end]
+} -result {{{combinational cell_fall} {combinational cell_rise} {combinational fall_transition} {combinational rise_transition} {three_state_disable cell_fall} {three_state_disable cell_rise} {three_state_disable fall_transition} {three_state_disable rise_transition}} 1 1 {Grid points outside the kit's index, left out: three_state_disable cell_fall 3, three_state_disable fall_transition 3.}}
+
 test report-own-5 {a library with no class outside signoff's table adds none and says so in one line} -body {
     set known [concat $combinational {{three_state_disable cell_rise} {three_state_disable rise_transition}
         {three_state_disable cell_fall} {three_state_disable fall_transition}}]

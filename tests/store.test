@@ -31,13 +31,13 @@ proc failure {script} {
 test store-path-1 {fresh files keep the paths signoff reads, a variant gets its own library} -body {
     set paths {}
     foreach variant {fresh 10y} {
-        foreach {kind cell} {arcs sg13g2_inv_1 spice sg13g2_inv_1 library {}} {
+        foreach {kind cell} {arcs sg13g2_inv_1 spice sg13g2_inv_1 library {} left_out {}} {
             lappend paths [tidemark::store::path $kind $cell typ_1p20V_25C $variant]
         }
         lappend paths [tidemark::store::run_dir tables [tidemark::corner typ_1p20V_25C $variant] inv A_Y]
     }
     string map [list $scratch BUILD] $paths
-} -result {BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict BUILD/netlists/typ_1p20V_25C/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C.lib BUILD/runs/tables/typ_1p20V_25C/inv/A_Y BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/10y/arcs.dict BUILD/netlists/typ_1p20V_25C_10y/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C_10y.lib BUILD/runs/tables/typ_1p20V_25C_10y/inv/A_Y}
+} -result {BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/arcs.dict BUILD/netlists/typ_1p20V_25C/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C.lib BUILD/lib/left_out/typ_1p20V_25C.lib BUILD/runs/tables/typ_1p20V_25C/inv/A_Y BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/10y/arcs.dict BUILD/netlists/typ_1p20V_25C_10y/sg13g2_inv_1.sp BUILD/lib/typ_1p20V_25C_10y.lib BUILD/lib/left_out/typ_1p20V_25C_10y.lib BUILD/runs/tables/typ_1p20V_25C_10y/inv/A_Y}
 
 test store-path-2 {the library name carries the variant, except for fresh} -body {
     lmap variant {fresh 10y} {
@@ -50,7 +50,7 @@ test store-name-1 {a kind outside the list, a variant that is a path and a libra
         [failure {tidemark::store::path arcs sg13g2_inv_1 typ_1p20V_25C ../10y}] \
         [failure {tidemark::corner typ_1p20V_25C 10y/}] \
         [failure {tidemark::store::path library sg13g2_inv_1 typ_1p20V_25C fresh}]
-} -result {{TIDEMARK {unknown kind 'slews' of build file; the kinds are netlist, states, arcs, tables, stress, shift, fit, spice, library}} {TIDEMARK {variant '../10y' is not a plain name (letters, digits and underscores)}} {TIDEMARK {variant '10y/' is not a plain name (letters, digits and underscores)}} {TIDEMARK {a library belongs to no one cell, yet cell 'sg13g2_inv_1' was given}}}
+} -result {{TIDEMARK {unknown kind 'slews' of build file; the kinds are netlist, states, arcs, tables, stress, shift, fit, spice, library, left_out}} {TIDEMARK {variant '../10y' is not a plain name (letters, digits and underscores)}} {TIDEMARK {variant '10y/' is not a plain name (letters, digits and underscores)}} {TIDEMARK {a library belongs to no one cell, yet cell 'sg13g2_inv_1' was given}}}
 
 # STEP FILES
 test store-dict-1 {a written step file reads back, begins with its keys and ends with its end record} -body {
@@ -264,6 +264,26 @@ TIDEMARK {file BUILD/lib/typ_1p50V_25C.lib does not begin with a library group}
 TIDEMARK {a library not named tidemark_sg13g2_typ_1p20V_125C cannot be written to BUILD/lib/typ_1p20V_125C.lib}
 0}
 
+# The left-out library of a corner carries a name of its own, so neither
+# library is taken for the other.
+test store-library-2 {a left-out library is checked by its own name} -body {
+    set library [library_of typ_1p20V_25C fresh [dict create sg13g2_inv_1 $inverter]]
+    set main [tidemark::store::write library {} typ_1p20V_25C fresh $library]
+    set aside [tidemark::store::write left_out {} typ_1p20V_25C fresh \
+        [dict replace $library name tidemark_sg13g2_typ_1p20V_25C_left_out]]
+    set swapped [tidemark::store::path left_out {} typ_1p20V_25C 10y]
+    file copy $main $swapped
+    join [list [string equal [tidemark::store::read left_out {} typ_1p20V_25C fresh] $aside] \
+        [failure {tidemark::store::read left_out {} typ_1p20V_25C 10y}] \
+        [failure {tidemark::store::write left_out {} typ_1p20V_25C fresh $library}] \
+        [failure {tidemark::store::path left_out sg13g2_inv_1 typ_1p20V_25C fresh}]] \n
+} -cleanup {
+    file delete -force $scratch
+} -result {1
+TIDEMARK {file BUILD/lib/left_out/typ_1p20V_25C_10y.lib holds library tidemark_sg13g2_typ_1p20V_25C, not tidemark_sg13g2_typ_1p20V_25C_10y_left_out}
+TIDEMARK {a library not named tidemark_sg13g2_typ_1p20V_25C_left_out cannot be written to BUILD/lib/left_out/typ_1p20V_25C.lib}
+TIDEMARK {a library belongs to no one cell, yet cell 'sg13g2_inv_1' was given}}
+
 # LIBRARY STEP
 test store-library-step-1 {a cell without tables is left out and named, and the step fails} -body {
     tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
@@ -306,7 +326,7 @@ test store-library-step-4 {a variant's tables alone give no aged library} -body 
     file delete -force $scratch
 } -result {1 {tidemark library: sg13g2_inv_1 has no fit at typ_1p20V_25C (BUILD/cells/sg13g2_inv_1/typ_1p20V_25C/fresh/fit.dict is missing), so no aged library of typ_1p20V_25C can be written} 0 0}
 
-test store-library-step-5 {a cell left out at a corner is named with its reason, and the step passes} -setup {
+test store-library-step-5 {a cell left out at a corner is named with its reason and goes to the left-out library} -setup {
     set config [config_copy [file join $scratch config]]
     set text [tidemark::read_file [file join $config corners.tcl]]
     regsub {set left_out \{.*\}\n$} $text "set left_out {typ_1p20V_25C {sg13g2_nand2_1 {a reason of our own}}}\n" text
@@ -316,13 +336,20 @@ test store-library-step-5 {a cell left out at a corner is named with its reason,
     tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
     tidemark::store::write tables sg13g2_nand2_1 typ_1p20V_25C fresh [dict create entry $inverter transients 0 cpu 0.0]
     lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
-    list $code [string map [list $scratch BUILD] $output] \
-        [tidemark::liberty::cell_names [tidemark::liberty::parse [tidemark::store::read library {} typ_1p20V_25C fresh]]]
+    set first [list $code [string map [list $scratch BUILD] $output] \
+        [tidemark::liberty::cell_names [tidemark::liberty::parse [tidemark::store::read library {} typ_1p20V_25C fresh]]] \
+        [tidemark::liberty::cell_names [tidemark::liberty::parse [tidemark::store::read left_out {} typ_1p20V_25C fresh]]]]
+
+    # A run without the cell's tables leaves no earlier left-out library behind.
+    file delete [tidemark::store::path tables sg13g2_nand2_1 typ_1p20V_25C fresh]
+    lassign [run_tidemark library sg13g2_inv_1 sg13g2_nand2_1] code output
+    lappend first $code [file exists [tidemark::store::path left_out {} typ_1p20V_25C fresh]]
 } -cleanup {
     unset ::env(TIDEMARK_CONFIG)
     file delete -force $scratch
 } -result {0 {sg13g2_nand2_1: left out of the library at typ_1p20V_25C: a reason of our own
-library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells} sg13g2_inv_1}
+library: BUILD/lib/typ_1p20V_25C.lib holds 1 cells
+library: BUILD/lib/left_out/typ_1p20V_25C.lib holds the left-out sg13g2_nand2_1 for our own checks} sg13g2_inv_1 sg13g2_nand2_1 0 0}
 
 test store-library-step-7 {a tables file without its entry fails the step with its path and the key, not a trace} -body {
     tidemark::store::write tables sg13g2_inv_1 typ_1p20V_25C fresh [dict create transients 0 cpu 0.0]

@@ -205,7 +205,7 @@ test threestate-capacitance-4 {Z capacitance equals the A = 1 state alone, above
         [join [lmap level {0 1} {format "A = %s rise %.3f fall %.3f" $level \
             [expr {1e3 * [dict get $alone $level rise]}] [expr {1e3 * [dict get $alone $level fall]}]}] {, }]"
     set sample [dict get [tidemark::liberty::pin_attributes [tidemark::liberty::parse \
-        [file join [file dirname $here] samples typ_1p20V_25C.lib]] sg13g2_ebufn_2] Z]
+        [file join [file dirname $here] samples left_out typ_1p20V_25C.lib]] sg13g2_ebufn_2] Z]
     lmap edge {rise fall} {
         list [expr {[dict get $written ${edge}_capacitance] == [dict get $alone 1 $edge]}] \
             [expr {[format %.6g [dict get $sample ${edge}_capacitance]] eq [format %.6g [dict get $alone 1 $edge]]}] \
@@ -230,19 +230,18 @@ test threestate-pin-2 {a pin run gives both charges} -body {
 } -result {rise -6e-15 fall 5.5e-15}
 
 # Z LOAD AS OPENSTA READS IT
-# Our Z tables take index_2 as the load outside the pin, as signoff's decks
-# do, while OpenSTA adds the driver pin's own capacitance to the net. OpenSTA
-# reads the committed sample with ebufn_2 driving the output port z, and
-# report_dcalc gives the net load at which it looks up A to Z. Each external
-# load is chosen so that it plus Z's rise_capacitance (rise) or
-# fall_capacitance (fall) lands on the index point 0.0112243 pF, so the
-# lookup needs no interpolation. Our deck then runs at the external load,
-# which is what the net holds, and at OpenSTA's load, where it must agree
-# with the sample within signoff's 5% or 2 ps.
-set zload_sample [file join [file dirname $here] samples typ_1p20V_25C.lib]
+# OpenSTA looks a driver's table up at the net's whole load, the load
+# outside the pin plus the pin's rise_capacitance for a rising output and its
+# fall_capacitance for a falling one. Our Z tables are simulated at the load
+# outside the pin and indexed at that sum. OpenSTA reads the committed
+# left-out sample with ebufn_2 driving the output port z at a grid load, and
+# report_dcalc gives the net load and the delay. The delay must be the table's
+# value at that index point, and it must agree with our deck run at the load
+# outside the pin within 5% or 2 ps. A table indexed at the outside load
+# alone would be read at the heavier point, which our deck runs too.
+set zload_sample [file join [file dirname $here] samples left_out typ_1p20V_25C.lib]
 set zload_slew 0.3294
-set zload_index 0.0112243
-set zload_outside {rise 0.00552977 fall 0.00627126}
+set zload_outside 0.0112243
 
 # Load and delay of the rising and of the falling output, each from the
 # report_dcalc block run at that edge's external load
@@ -286,12 +285,12 @@ proc zload_report {output} {
     return $values
 }
 
-test threestate-zload-1 {OpenSTA loads Z with its rise or fall capacitance, and the delay error that gives} -body {
+test threestate-zload-1 {OpenSTA reads Z at the outside load plus its rise or fall capacitance, and agrees with our deck} -body {
     set lines [list "read_liberty $zload_sample" "read_verilog [file join $here cases zload_ebufn_2.v]" \
         "link_design zload_ebufn_2" "set_cmd_units -time ns -capacitance pF" \
         "set_input_transition $zload_slew \[get_ports a\]"]
-    dict for {edge load} $zload_outside {
-        lappend lines "puts {zload $edge}" "set_load $load \[get_ports z\]" \
+    foreach edge {rise fall} {
+        lappend lines "puts {zload $edge}" "set_load $zload_outside \[get_ports z\]" \
             "report_dcalc -from driver/A -to driver/Z -digits 6"
     }
     set script [file join $scratch zload.tcl]
@@ -300,38 +299,38 @@ test threestate-zload-1 {OpenSTA loads Z with its rise or fall capacitance, and 
 
     set tree [tidemark::liberty::parse $zload_sample]
     set pin [dict get [tidemark::liberty::pin_attributes $tree sg13g2_ebufn_2] Z]
-    set states [one_arc combinational $zload_slew [list {*}[dict values $zload_outside] $zload_index]]
+    set heavier [lmap edge {rise fall} {expr {$zload_outside + [dict get $pin ${edge}_capacitance]}}]
+    set states [one_arc combinational $zload_slew [list $zload_outside {*}$heavier]]
     set deck [dict get $states {Z A {TE_B 0} combinational} tables]
     set result {}
-    foreach edge {rise fall} position {0 1} {
-        set outside [dict get $zload_outside $edge]
+    foreach edge {rise fall} position {1 2} {
         set load [dict get $sta $edge load]
-        set expected [expr {$outside + [dict get $pin ${edge}_capacitance]}]
-        set mean [expr {$outside + [dict get $pin capacitance]}]
+        set expected [expr {$zload_outside + [dict get $pin ${edge}_capacitance]}]
+        set mean [expr {$zload_outside + [dict get $pin capacitance]}]
         set table {}
         foreach entry [tidemark::liberty::tables $tree sg13g2_ebufn_2] {
             if {[dict get $entry related_pin] eq "A" && [dict get $entry table] eq "cell_$edge"} {
                 set row [lsearch -exact -real [dict get $entry index_1] $zload_slew]
-                set column [lsearch -exact -real [dict get $entry index_2] $zload_index]
+                set column [lsearch -exact [lmap value [dict get $entry index_2] {format %.5g $value}] [format %.5g $expected]]
                 set table [lindex [dict get $entry values] $row $column]
             }
         }
         set delay [dict get $sta $edge delay]
-        set atOutside [expr {[lindex [dict get $deck cell_$edge] 0 $position] * 1e3}]
-        set atSta [expr {[lindex [dict get $deck cell_$edge] 0 2] * 1e3}]
-        puts [format "A to Z %s at %.4f ns: OpenSTA at %.6f pF reads %.2f ps, our deck gives %.2f ps there\
-            and %.2f ps at the external %.6f pF, an error of %+.2f ps (%+.1f%%)" $edge $zload_slew $load \
-            [expr {$delay * 1e3}] $atSta $atOutside $outside [expr {$delay * 1e3 - $atOutside}] \
-            [expr {100.0 * ($delay * 1e3 / $atOutside - 1)}]]
+        set atOutside [expr {[lindex [dict get $deck cell_$edge] 0 0] * 1e3}]
+        set atNet [expr {[lindex [dict get $deck cell_$edge] 0 $position] * 1e3}]
+        set bound [expr {max(0.05 * $atOutside, 2.0)}]
+        puts [format "A to Z %s at %.4f ns: OpenSTA at %.6f pF reads %.2f ps, our deck gives %.2f ps at the outside\
+            %.6f pF (%+.2f ps, %+.1f%%) and %.2f ps at %.6f pF" $edge $zload_slew $load [expr {$delay * 1e3}] \
+            $atOutside $zload_outside [expr {$delay * 1e3 - $atOutside}] [expr {100.0 * ($delay * 1e3 / $atOutside - 1)}] \
+            $atNet $expected]
         lappend result $edge [expr {[format %.6f $load] eq [format %.6f $expected]}] \
             [expr {[format %.6f $load] ne [format %.6f $mean]}] \
-            [expr {[format %.6f $load] eq [format %.6f $zload_index]}] \
-            [expr {abs($delay - $table) <= 1e-6}] \
-            [expr {abs($delay * 1e3 - $atSta) <= max(0.05 * $atSta, 2.0)}] \
-            [expr {$delay * 1e3 > $atOutside}]
+            [expr {$table ne {} && abs($delay - $table) <= 1e-6}] \
+            [expr {abs($delay * 1e3 - $atOutside) <= $bound}] \
+            [expr {$delay * 1e3 < $atNet - $bound}]
     }
     set result
-} -result {rise 1 1 1 1 1 1 fall 1 1 1 1 1 1}
+} -result {rise 1 1 1 1 1 fall 1 1 1 1 1}
 
 test threestate-zload-2 {a report without a load or a delay of an edge, or with a warning, fails} -body {
     set good [join {

@@ -9,7 +9,10 @@ set cases [file join $here cases]
 set scratch [scratch timing]
 file delete -force $scratch
 file mkdir $scratch
-set fresh [file join $tidemark::home samples typ_1p20V_25C.lib]
+# sg13g2_ebufn_2 stands in the left-out library of the corner, the other
+# cells of the chain in the library itself
+set fresh [list [file join $tidemark::home samples typ_1p20V_25C.lib] \
+    [file join $tidemark::home samples left_out typ_1p20V_25C.lib]]
 set aged [file join $tidemark::home samples typ_1p20V_125C_10y.lib]
 set chain [file join $tidemark::home designs chain.v]
 set report_case [file join $cases timing_path_rise.rpt]
@@ -78,7 +81,7 @@ proc show_path {name result} {
 # PATH
 test timing-path-1 {each edge's path delay is positive and the sum of its stage delays} -body {
     set result [fresh_path]
-    show_path "sta_path on samples/typ_1p20V_25C.lib and designs/chain.v" $result
+    show_path "sta_path on samples/typ_1p20V_25C.lib with its left-out library and designs/chain.v" $result
     set outcome {}
     foreach edge {rise fall} {
         set sum 0.0
@@ -164,7 +167,7 @@ proc table_tolerance {table slew load value} {
 
 test timing-mux-1 {u5 takes the table of the select arc whose when is true with A0 = 0 and A1 = 1} -body {
     set result [fresh_path]
-    set tree [tidemark::liberty::parse $fresh]
+    set tree [tidemark::liberty::parse [lindex $fresh 0]]
     set outcome {}
     foreach edge {rise fall} {
         set stage [lsearch -inline -index 1 [dict get $result $edge stages] u5]
@@ -254,7 +257,7 @@ proc xor_arc_set {sense} {
 }
 
 test timing-sdf-5 {u3's IOPATH under B == 1'b0 matches report_dcalc, and with rise and fall swapped it fails} -body {
-    set tree [tidemark::liberty::parse $fresh]
+    set tree [tidemark::liberty::parse [lindex $fresh 0]]
     foreach arc [tidemark::liberty::arcs $tree sg13g2_xor2_1] {
         if {[dict get $arc sdf_cond] eq "B == 1'b0"} break
     }
@@ -338,10 +341,16 @@ test timing-link-3 {stat counts that miss the cells total, or no stat at all, fa
         [failure {tidemark::timing::stat_counts [string map {"=== chain ===" ""} $log] none.log}]
 } -result {{yosys log short.log lists 6 cells of module chain by type against a total of 7} {yosys log none.log gives no cell count for module chain}}
 
-test timing-link-4 {a missing library or chain fails before Yosys runs} -body {
+test timing-link-4 {a missing library or chain, or no library at all, fails before Yosys runs} -body {
     list [failure {tidemark::timing::link [file join $scratch none.lib] $chain [file join $scratch link_none]}] \
-        [failure {tidemark::timing::link $fresh [file join $scratch none.v] [file join $scratch link_none]}]
-} -match glob -result {{library */none.lib is missing} {chain netlist */none.v is missing}}
+        [failure {tidemark::timing::link [list [lindex $fresh 0] [file join $scratch none.lib]] $chain [file join $scratch link_none]}] \
+        [failure {tidemark::timing::link $fresh [file join $scratch none.v] [file join $scratch link_none]}] \
+        [failure {tidemark::timing::link {} $chain [file join $scratch link_none]}]
+} -match glob -result {{library */none.lib is missing} {library */none.lib is missing} {chain netlist */none.v is missing} {no library was given for the chain *chain.v}}
+
+test timing-link-5 {the library alone lacks sg13g2_ebufn_2, which its left-out library holds} -body {
+    failure {tidemark::timing::link [lindex $fresh 0] $chain [file join $scratch link_main]}
+} -match glob -result {yosys log *link.log line * is an error: ERROR: Module `\\sg13g2_ebufn_2' referenced in module `\\chain' in cell `\\u6' is not part of the design.}
 
 # REPORT PARSER
 

@@ -757,7 +757,8 @@ proc tidemark::aged::library_step {cornerName variant cells} {
     set fresh [tidemark::corner $cornerName]
     set vdd [dict get $corner vdd]
     set name [tidemark::store::library $cornerName $variant]
-    file delete [tidemark::store::path library {} $cornerName $variant]
+    file delete [tidemark::store::path library {} $cornerName $variant] \
+        [tidemark::store::path left_out {} $cornerName $variant]
     set kit [tidemark::liberty::parse [tidemark::kit_file liberty $cornerName]]
     set header [tidemark::tables::library_header $kit $fresh]
     set levels [tidemark::tables::levels $header $vdd]
@@ -852,8 +853,10 @@ proc tidemark::aged::library_step {cornerName variant cells} {
         lappend fitRuns {*}[dict get $refit lines]
     }
 
-    # aged leakage, pin capacitance and the library entries
+    # aged leakage, pin capacitance and the library entries. A cell that the
+    # corner table leaves out goes to the left-out library when it passes.
     set entries {}
+    set aside {}
     set transients 0
     set cpu 0.0
     set derate {}
@@ -861,9 +864,10 @@ proc tidemark::aged::library_step {cornerName variant cells} {
         set worst [tidemark::alpha::worst [dict get $job judged]]
         lappend report [Worst $cell $worst [dict get $job fit]]
         lappend derate {*}[Derate $cell $job]
+        set target entries
         if {[dict exists $leftOut $cornerName $cell]} {
             dict set dropped $cell "left out of the fresh library at $cornerName: [dict get $leftOut $cornerName $cell]"
-            continue
+            set target aside
         }
         if {[dict get $worst miss]} {
             dict set dropped $cell [format "held-out %s %s at %.4g ns, %.4g pF: aged table %.2f ps, direct run %.2f ps\
@@ -879,7 +883,7 @@ proc tidemark::aged::library_step {cornerName variant cells} {
             dict set dropped $cell "aged leakage or capacitance failed: $message"
             continue
         }
-        dict set entries $cell [dict get $entry entry]
+        dict set $target $cell [dict get $entry entry]
         incr transients [expr {[dict get $job transients] + [dict get $entry transients]}]
         set cpu [expr {$cpu + [dict get $job cpu] + [dict get $entry cpu]}]
     }
@@ -909,6 +913,11 @@ proc tidemark::aged::library_step {cornerName variant cells} {
     set path [tidemark::store::write library {} $cornerName $variant $library]
     lappend lines {*}$fitRuns [format "library: %s holds %d cells; held-out and aged runs %d transients, %.1f s CPU" \
         $path [dict size $entries] $transients $cpu]
+    if {[dict size $aside] > 0} {
+        set asidePath [tidemark::store::write left_out {} $cornerName $variant [dict merge $library [dict create \
+            name [tidemark::tables::library_name $corner]_left_out cells $aside]]]
+        lappend lines "library: $asidePath holds the left-out [join [dict keys $aside] {, }] for our own checks"
+    }
     return [list 0 $lines $report $derate]
 }
 

@@ -393,9 +393,10 @@ proc tidemark::library_cmd {options} {
     }
     set corner [tidemark::corner $cornerName $variant]
     set name [store::library $cornerName $variant]
-    file delete [store::path library {} $cornerName $variant]
+    file delete [store::path library {} $cornerName $variant] [store::path left_out {} $cornerName $variant]
 
     set cells {}
+    set aside {}
     set missing {}
     set leftOut [dict get [corner_table] left_out]
     set kit [liberty::parse [kit_file liberty $cornerName]]
@@ -403,6 +404,9 @@ proc tidemark::library_cmd {options} {
         set grid [tables::grid $cell $kit $cornerName]
         if {[dict exists $leftOut $cornerName $cell]} {
             puts "$cell: left out of the library at $name: [dict get $leftOut $cornerName $cell]"
+            if {[file exists [store::path tables $cell $cornerName $variant]]} {
+                dict set aside $cell [dict get [store::read tables $cell $cornerName $variant] entry]
+            }
             continue
         }
         if {[dict exists $grid left_out]} {
@@ -427,10 +431,15 @@ proc tidemark::library_cmd {options} {
     set path [store::write library {} $cornerName $variant $library]
     if {[llength $missing] > 0} {
         puts "library: $path holds [dict size $cells] cells; [join $missing {, }] have no tables and are left out"
-        return 1
+    } else {
+        puts "library: $path holds [dict size $cells] cells"
     }
-    puts "library: $path holds [dict size $cells] cells"
-    return 0
+    if {[dict size $aside] > 0} {
+        set asidePath [store::write left_out {} $cornerName $variant [dict merge $library [dict create \
+            name [tables::library_name $corner]_left_out cells $aside]]]
+        puts "library: $asidePath holds the left-out [join [dict keys $aside] {, }] for our own checks"
+    }
+    return [expr {[llength $missing] > 0}]
 }
 
 # STEP 6 FIT
@@ -690,6 +699,10 @@ proc tidemark::histograms_cmd {options} {
     append text "The classes below come from signoff's reference table (build/signoff/tide-mark/models/reference.$corner.csv).\n\n"
     append text [report::histogram_text $reference]\n\n
     append text [report::own_text $measured build/lib/$corner.lib [file tail [kit_file liberty $corner]]]\n\n
+    if {[file exists [store::path left_out {} $corner fresh]]} {
+        set aside [report::own_comparison [store::read left_out {} $corner fresh] [kit_file liberty $corner] {}]
+        append text [report::left_out_text $aside build/lib/left_out/$corner.lib [file tail [kit_file liberty $corner]]]\n\n
+    }
     append text [report::items_text $items]\n
     puts -nonewline $text
     write_file [file join $::tidemark::home reports reference_$corner.txt] $text

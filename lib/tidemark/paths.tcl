@@ -142,11 +142,24 @@ proc tidemark::paths::Chain {cornerName variant cells library design slew load f
     set corner [tidemark::corner $cornerName $variant]
     file mkdir $folder
 
+    # Cells that the corner table leaves out are timed from the left-out
+    # library, where their tables stand.
     set full [file join $::tidemark::home designs $design]
     set chainCells [lmap stage [tidemark::chainsim::stages $full] {dict get $stage cell}]
     set tree [tidemark::liberty::parse $library]
     set present [tidemark::liberty::cell_names $tree]
     set libraries [list $library]
+    set aside {}
+    if {[file exists [tidemark::store::path left_out {} $cornerName $variant]]} {
+        set other [file normalize [tidemark::store::read left_out {} $cornerName $variant]]
+        lappend libraries $other
+        foreach cell [tidemark::liberty::cell_names [tidemark::liberty::parse $other]] {
+            if {$cell in $chainCells} {
+                lappend aside $cell
+            }
+            lappend present $cell
+        }
+    }
     set absent [absent $chainCells $present $cornerName $variant $cells]
     lassign [reduce $full [dict keys $absent]] text removed
     set chain [file join $folder $design]
@@ -174,6 +187,10 @@ proc tidemark::paths::Chain {cornerName variant cells library design slew load f
         dict set report $edge [dict create judged $judged sta [dict get $sta $edge stages] spice [dict get $spice stages]]
     }
     set lines [report_text $name $design $report $absent $removed $slew $load]
+    if {[llength $aside] > 0} {
+        lappend lines "Timed from the left-out library [tidemark::store::library $cornerName $variant]_left_out:\
+            [join $aside {, }], which the corner table leaves out of $name."
+    }
     return [list $miss $lines]
 }
 

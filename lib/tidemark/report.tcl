@@ -307,7 +307,11 @@ proc tidemark::report::own_text {measured library kit} {
     set lines [list "The classes below are not in signoff's reference table. They come from our own comparison of $library\
         with the kit's tables in $kit: each of our grid points inside the kit table's index is compared with the kit\
         table interpolated bilinearly there." ""]
-    lappend lines [histogram_text $measured] ""
+    lappend lines [histogram_text $measured] [Skipped $measured]
+    return [join $lines \n]
+}
+
+proc tidemark::report::Skipped {measured} {
     set skipped {}
     dict for {class entry} $measured {
         if {[dict get $entry skipped] > 0} {
@@ -315,10 +319,17 @@ proc tidemark::report::own_text {measured library kit} {
         }
     }
     if {[llength $skipped] == 0} {
-        lappend lines "Every one of our grid points lies inside the kit's index."
-    } else {
-        lappend lines "Grid points outside the kit's index, left out: [join $skipped {, }]."
+        return "\nEvery one of our grid points lies inside the kit's index."
     }
+    return "\nGrid points outside the kit's index, left out: [join $skipped {, }]."
+}
+
+# Cells that the corner table leaves out of the library are compared with the
+# kit by the same method, from the left-out library.
+proc tidemark::report::left_out_text {measured library kit} {
+    set lines [list "The cells that the corner table leaves out of the library stand in $library. Every class of theirs\
+        comes from our own comparison with the kit's tables in $kit, by the method above." ""]
+    lappend lines [histogram_text $measured] [Skipped $measured]
     return [join $lines \n]
 }
 

@@ -35,10 +35,10 @@ proc tidemark::store::CheckName {what name} {
 
 proc tidemark::store::Keys {kind cell corner variant} {
     variable kinds
-    if {$kind ni [concat $kinds spice library]} {
-        tidemark::fail "unknown kind '$kind' of build file; the kinds are [join [concat $kinds spice library] {, }]"
+    if {$kind ni [concat $kinds spice library left_out]} {
+        tidemark::fail "unknown kind '$kind' of build file; the kinds are [join [concat $kinds spice library left_out] {, }]"
     }
-    if {$kind eq "library"} {
+    if {$kind in {library left_out}} {
         if {$cell ne {}} {
             tidemark::fail "a library belongs to no one cell, yet cell '$cell' was given"
         }
@@ -56,6 +56,7 @@ proc tidemark::store::path {kind cell corner variant} {
     switch -- $kind {
         spice   { return [tidemark::build_dir netlists [library $corner $variant] $cell.sp] }
         library { return [tidemark::build_dir lib [library $corner $variant].lib] }
+        left_out { return [tidemark::build_dir lib left_out [library $corner $variant].lib] }
         default { return [tidemark::build_dir cells $cell $corner $variant $kind.dict] }
     }
 }
@@ -84,8 +85,8 @@ proc tidemark::store::write {kind cell corner variant value} {
         spice {
             tidemark::write_file $path "* tide-mark $keys\n$value"
         }
-        library {
-            set name [tidemark::tables::library_name [dict create name $corner variant $variant]]
+        library - left_out {
+            set name [LibraryName $kind $corner $variant]
             if {![dict exists $value name] || [dict get $value name] ne $name} {
                 tidemark::fail "a library not named $name cannot be written to $path"
             }
@@ -128,12 +129,12 @@ proc tidemark::store::read {kind cell corner variant} {
             Match $path $stored $keys
             return $path
         }
-        library {
+        library - left_out {
             set first [FirstLine $path]
             if {![regexp {^library \(([A-Za-z0-9_]+)\) \{$} $first -> stored]} {
                 tidemark::fail "file $path does not begin with a library group"
             }
-            set name [tidemark::tables::library_name [dict create name $corner variant $variant]]
+            set name [LibraryName $kind $corner $variant]
             if {$stored ne $name} {
                 tidemark::fail "file $path holds library $stored, not $name"
             }
@@ -158,6 +159,14 @@ proc tidemark::store::read {kind cell corner variant} {
         }
     }
     return $data
+}
+
+# Cells that the corner table leaves out of a library, while their tables
+# stand, go to a library of their own for our checks, which signoff never
+# reads.
+proc tidemark::store::LibraryName {kind corner variant} {
+    set name [tidemark::tables::library_name [dict create name $corner variant $variant]]
+    return [expr {$kind eq "left_out" ? "${name}_left_out" : $name}]
 }
 
 proc tidemark::store::FirstLine {path} {

@@ -272,7 +272,7 @@ proc tidemark::tables::grid {cell kit {corner {}}} {
     return $result
 }
 
-# Our index_2 is the load outside the pin, as signoff's decks place it. The
+# Our load grid is the load outside the pin, which each point simulates. The
 # kit's index of a three-state output starts at its smallest load plus the
 # pin's own capacitance (0.0054993 pF for sg13g2_ebufn_2 Z), so the grid
 # starts at the output's min_capacitance where that lies below the index.
@@ -892,16 +892,41 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outp
             } else {
                 set tables [tidemark::threestate::three_state_tables $tables "[dict get $netlist cell] $type [dict get $arc related_pin]"]
             }
-            lappend timing [dict create related_pin [dict get $arc related_pin] \
+            set group [dict create related_pin [dict get $arc related_pin] \
                 timing_type $type timing_sense [dict get $arc timing_sense] \
                 when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] \
                 index_1 [dict get $grid index_1] index_2 [dict get $grid index_2] tables $tables]
+            if {[dict exists $logic three_state] && $type ne "three_state_disable"} {
+                dict set group table_indices [net_load_indices [dict get $grid index_2] $attributes]
+            }
+            lappend timing $group
         }
         dict set attributes timing $timing
         dict set pins $pin $attributes
     }
     dict set entry pins $pins
     return $entry
+}
+
+# NET LOAD OF A THREE-STATE OUTPUT
+# OpenSTA looks a driver's table up at the whole net, the load outside the pin
+# plus the pin's own rise_capacitance for a rising output and its
+# fall_capacitance for a falling one, as the kit's Z index does. Each point
+# is simulated with the load outside the pin, so the index of the driven
+# tables is that load plus the pin's capacitance of the table's edge. The
+# disable tables do not depend on the load and keep the plain index.
+proc tidemark::tables::net_load_indices {loads attributes} {
+    set result {}
+    foreach edge {rise fall} {
+        set own [dict get $attributes ${edge}_capacitance]
+        if {![string is double -strict $own] || !($own > 0.0 && $own < Inf)} {
+            tidemark::fail "three-state output ${edge}_capacitance '$own' is not a positive capacitance"
+        }
+        set index [lmap load $loads {expr {$load + $own}}]
+        dict set result cell_$edge index_2 $index
+        dict set result ${edge}_transition index_2 $index
+    }
+    return $result
 }
 
 # LIBRARY HEADER

@@ -4,23 +4,19 @@ namespace eval tidemark::timing {
 }
 
 # YOSYS LINK
-# Returns the count of each cell type that stat gives for the chain.
-proc tidemark::timing::link {library chain folder} {
-    foreach {what path} [list library $library "chain netlist" $chain] {
-        if {![file isfile $path]} {
-            tidemark::fail "$what $path is missing"
-        }
-    }
-    set library [file normalize $library]
+# libraries is a list of Liberty files, which together hold the chain's
+# cells. Returns the count of each cell type that stat gives for the chain.
+proc tidemark::timing::link {libraries chain folder} {
+    CheckFiles $libraries $chain
+    set libraries [lmap library $libraries {file normalize $library}]
     set chain [file normalize $chain]
     file mkdir $folder
     set script [file join $folder link.ys]
     set log [file join $folder link.log]
-    tidemark::write_file $script [join [list \
-        "read_liberty -lib \"$library\"" \
-        "read_verilog \"$chain\"" \
-        "hierarchy -check -top chain" \
-        "stat -liberty \"$library\"" ""] \n]
+    tidemark::write_file $script [join [concat \
+        [lmap library $libraries {string cat "read_liberty -lib \"" $library "\""}] \
+        [list "read_verilog \"$chain\"" "hierarchy -check -top chain"] \
+        [list "stat [join [lmap library $libraries {string cat "-liberty \"" $library "\""}]]" ""]] \n]
     set status [tidemark::mapping::run_yosys $script $log]
     tidemark::mapping::check_log $log
     if {$status != 0} {
@@ -65,6 +61,17 @@ proc tidemark::timing::stat_counts {text log} {
     return [lsort -stride 2 -index 0 $counts]
 }
 
+proc tidemark::timing::CheckFiles {libraries chain} {
+    if {[llength $libraries] == 0} {
+        tidemark::fail "no library was given for the chain $chain"
+    }
+    foreach {what path} [concat [concat {*}[lmap library $libraries {list library $library}]] [list "chain netlist" $chain]] {
+        if {![file isfile $path]} {
+            tidemark::fail "$what $path is missing"
+        }
+    }
+}
+
 # OPENSTA RUN
 proc tidemark::timing::sta {} {
     set path [auto_execok sta]
@@ -77,13 +84,9 @@ proc tidemark::timing::sta {} {
 # Runs sta/path.tcl and returns its output, failing on any error or
 # warning line and on a non-zero exit. readback is the SDF read into the
 # fresh design, the one just written unless given.
-proc tidemark::timing::run_sta {library chain folder slew load {readback {}}} {
+proc tidemark::timing::run_sta {libraries chain folder slew load {readback {}}} {
     variable digits
-    foreach {what path} [list library $library "chain netlist" $chain] {
-        if {![file isfile $path]} {
-            tidemark::fail "$what $path is missing"
-        }
-    }
+    CheckFiles $libraries $chain
     foreach {what value} [list slew $slew load $load] {
         if {![string is double -strict $value] || $value <= 0} {
             tidemark::fail "$what '$value' is not a positive number"
@@ -97,7 +100,7 @@ proc tidemark::timing::run_sta {library chain folder slew load {readback {}}} {
     file delete $sdf
     set settings [file join $folder path_settings.tcl]
     set lines {}
-    foreach {name value} [list library [file normalize $library] chain [file normalize $chain] \
+    foreach {name value} [list libraries [lmap library $libraries {file normalize $library}] chain [file normalize $chain] \
             sdf $sdf readback [file normalize $readback] slew $slew load $load digits $digits] {
         lappend lines [list set $name $value]
     }
@@ -677,8 +680,8 @@ proc tidemark::timing::check_readback {timed annotated edge} {
 # with one arc set and one IOPATH between its pins has that IOPATH checked
 # against report_dcalc, and the read-back paths must give every stage delay
 # of the SDF.
-proc tidemark::timing::sta_path {library chain folder {slew 0.1} {load 0.01} {readback {}}} {
-    set output [run_sta $library $chain $folder $slew $load $readback]
+proc tidemark::timing::sta_path {libraries chain folder {slew 0.1} {load 0.01} {readback {}}} {
+    set output [run_sta $libraries $chain $folder $slew $load $readback]
     set parts [sections $output]
     set result {}
     foreach edge {rise fall} {
