@@ -234,51 +234,67 @@ test threestate-pin-2 {a pin run gives both charges} -body {
 # outside the pin plus the pin's rise_capacitance for a rising output and its
 # fall_capacitance for a falling one. Our Z tables are simulated at the load
 # outside the pin and indexed at that sum. OpenSTA reads the committed
-# left-out sample with ebufn_2 driving the output port z at a grid load, and
-# report_dcalc gives the net load and the delay. The delay must be the table's
-# value at that index point, and it must agree with our deck run at the load
-# outside the pin within 5% or 2 ps. A table indexed at the outside load
-# alone would be read at the heavier point, which our deck runs too.
+# left-out sample with ebufn_2 driving the output port z, and report_dcalc
+# gives the net load, the delay and the slew of A to Z and of both enables,
+# at one grid point of each arc and at the centre of a grid cell next to it.
+# The enable points lie at the slowest TE_B and the lightest load, where the
+# delay moves by tens of ps per fF. The net load must be the outside load
+# plus the edge's own capacitance, a grid point must read the table there,
+# and delay and slew must agree with our deck at the outside load within 5%
+# or 2 ps.
 set zload_sample [file join [file dirname $here] samples left_out typ_1p20V_25C.lib]
-set zload_slew 0.3294
-set zload_outside 0.0112243
+set zload_points {
+    A    {grid {0.3294 0.0112243} between {0.40725 0.0140868}}
+    TE_B {grid {2.5074 0.001} between {2.35185 0.00156242}}
+}
 
-# Load and delay of the rising and of the falling output, each from the
-# report_dcalc block run at that edge's external load
+# {ARC EDGE POINT} -> {load delay slew} from the report_dcalc blocks, each
+# headed by a line "zload POINT". Enable edges are named by Z's edge, and
+# the disable arcs of the same report are passed over.
 proc zload_report {output} {
     if {[regexp -nocase -line {^.*(warning|error).*$} $output line]} {
         error "sta: $line"
     }
     set values {}
-    set block {}
-    set edge {}
+    set point {}
+    set key {}
     foreach line [split $output \n] {
-        if {[regexp {^zload (rise|fall)$} $line -> block]} {
-            set edge {}
+        if {[regexp {^zload (\S+)$} $line -> point]} {
+            set key {}
         } elseif {[regexp {^A ([v^]) -> Z ([v^])$} $line -> in out]} {
             if {$in ne $out} {
                 error "sta: A to Z is not positive unate: $line"
             }
-            set edge [expr {$out eq "^" ? "rise" : "fall"}]
-        } elseif {$edge ne $block || $block eq {}} {
+            set key [list A [expr {$out eq "^" ? "rise" : "fall"}] $point]
+        } elseif {[regexp {^TE_B [v^] -> Z (Z1|Z0|0Z|1Z)$} $line -> change]} {
+            set key {}
+            if {$change in {Z1 Z0}} {
+                set key [list TE_B [expr {$change eq "Z1" ? "rise" : "fall"}] $point]
+            }
+        } elseif {$key eq {} || $point eq {}} {
             continue
         } elseif {[regexp {total_output_net_capacitance = (\S+)$} $line -> load]} {
             set load [tidemark::spice::number $load "sta load"]
-            if {[dict exists $values $edge load] && [dict get $values $edge load] != $load} {
-                error "sta: two loads for the $edge edge"
+            if {[dict exists $values $key load] && [dict get $values $key load] != $load} {
+                error "sta: two loads for $key"
             }
-            dict set values $edge load $load
-        } elseif {[regexp {^Delay = (\S+)$} $line -> delay]} {
-            if {[dict exists $values $edge delay]} {
-                error "sta: two delays for the $edge edge"
+            dict set values $key load $load
+        } elseif {[regexp {^(Delay|Slew) = (\S+)$} $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $values $key $name]} {
+                error "sta: two ${name}s for $key"
             }
-            dict set values $edge delay [tidemark::spice::number $delay "sta delay"]
+            dict set values $key $name [tidemark::spice::number $value "sta $name"]
         }
     }
-    foreach edge {rise fall} {
-        foreach name {load delay} {
-            if {![dict exists $values $edge $name]} {
-                error "sta: no $name for the $edge edge"
+    foreach arc {A TE_B} {
+        foreach edge {rise fall} {
+            foreach point {grid between} {
+                foreach name {load delay slew} {
+                    if {![dict exists $values [list $arc $edge $point] $name]} {
+                        error "sta: no $name for $arc $edge at the $point point"
+                    }
+                }
             }
         }
     }
@@ -287,11 +303,14 @@ proc zload_report {output} {
 
 test threestate-zload-1 {OpenSTA reads Z at the outside load plus its rise or fall capacitance, and agrees with our deck} -body {
     set lines [list "read_liberty $zload_sample" "read_verilog [file join $here cases zload_ebufn_2.v]" \
-        "link_design zload_ebufn_2" "set_cmd_units -time ns -capacitance pF" \
-        "set_input_transition $zload_slew \[get_ports a\]"]
-    foreach edge {rise fall} {
-        lappend lines "puts {zload $edge}" "set_load $zload_outside \[get_ports z\]" \
-            "report_dcalc -from driver/A -to driver/Z -digits 6"
+        "link_design zload_ebufn_2" "set_cmd_units -time ns -capacitance pF"]
+    foreach point {grid between} {
+        lappend lines "puts {zload $point}"
+        dict for {arc points} $zload_points {
+            lassign [dict get $points $point] slew load
+            lappend lines "set_input_transition $slew \[get_ports [string tolower $arc]\]" "set_load $load \[get_ports z\]" \
+                "report_dcalc -from driver/$arc -to driver/Z -digits 6"
+        }
     }
     set script [file join $scratch zload.tcl]
     tidemark::write_file $script "[join $lines \n]\nexit\n"
@@ -299,51 +318,75 @@ test threestate-zload-1 {OpenSTA reads Z at the outside load plus its rise or fa
 
     set tree [tidemark::liberty::parse $zload_sample]
     set pin [dict get [tidemark::liberty::pin_attributes $tree sg13g2_ebufn_2] Z]
-    set heavier [lmap edge {rise fall} {expr {$zload_outside + [dict get $pin ${edge}_capacitance]}}]
-    set states [one_arc combinational $zload_slew [list $zload_outside {*}$heavier]]
-    set deck [dict get $states {Z A {TE_B 0} combinational} tables]
     set result {}
-    foreach edge {rise fall} position {1 2} {
-        set load [dict get $sta $edge load]
-        set expected [expr {$zload_outside + [dict get $pin ${edge}_capacitance]}]
-        set mean [expr {$zload_outside + [dict get $pin capacitance]}]
-        set table {}
-        foreach entry [tidemark::liberty::tables $tree sg13g2_ebufn_2] {
-            if {[dict get $entry related_pin] eq "A" && [dict get $entry table] eq "cell_$edge"} {
-                set row [lsearch -exact -real [dict get $entry index_1] $zload_slew]
-                set column [lsearch -exact [lmap value [dict get $entry index_2] {format %.5g $value}] [format %.5g $expected]]
-                set table [lindex [dict get $entry values] $row $column]
+    dict for {arc points} $zload_points {
+        set slews [lmap point {grid between} {lindex [dict get $points $point] 0}]
+        set loads [lmap point {grid between} {lindex [dict get $points $point] 1}]
+        if {$arc eq "A"} {
+            set type combinational
+            set decks [dict create rise {Z A {TE_B 0} combinational} fall {Z A {TE_B 0} combinational}]
+        } else {
+            set type three_state_enable
+            set decks [dict create rise {Z TE_B {A 1} three_state_enable} fall {Z TE_B {A 0} three_state_enable}]
+        }
+        set states [one_arc $type $slews $loads]
+        foreach edge {rise fall} {
+            set tables [dict get $states [dict get $decks $edge] tables]
+            foreach point {grid between} position {0 1} {
+                lassign [dict get $points $point] slew outside
+                set values [dict get $sta [list $arc $edge $point]]
+                set expected [expr {$outside + [dict get $pin ${edge}_capacitance]}]
+                set mean [expr {$outside + [dict get $pin capacitance]}]
+                set delay [expr {[dict get $values delay] * 1e3}]
+                set transition [expr {[dict get $values slew] * 1e3}]
+                set deckDelay [expr {[lindex [dict get $tables cell_$edge] $position $position] * 1e3}]
+                set deckSlew [expr {[lindex [dict get $tables ${edge}_transition] $position $position] * 1e3}]
+                set onTable 1
+                if {$point eq "grid"} {
+                    set onTable 0
+                    foreach entry [tidemark::liberty::tables $tree sg13g2_ebufn_2] {
+                        if {[dict get $entry related_pin] ne $arc || [dict get $entry timing_type] ne $type
+                                || [dict get $entry table] ne "cell_$edge"} continue
+                        set row [lsearch -exact -real [dict get $entry index_1] $slew]
+                        set column [lsearch -exact [lmap value [dict get $entry index_2] {format %.5g $value}] \
+                            [format %.5g $expected]]
+                        set table [lindex [dict get $entry values] $row $column]
+                        set onTable [expr {$table ne {} && abs($delay - 1e3 * $table) <= 1e-3}]
+                    }
+                }
+                puts [format "%s to Z %s at the %s point (%.5g ns, %.6g pF outside): OpenSTA at %.6f pF reads %.2f ps\
+                    and a slew of %.2f ps, our deck %.2f ps and %.2f ps" $arc $edge $point $slew $outside \
+                    [dict get $values load] $delay $transition $deckDelay $deckSlew]
+                lappend result "$arc $edge $point" [list [expr {[format %.6f [dict get $values load]] eq [format %.6f $expected]}] \
+                    [expr {[format %.6f [dict get $values load]] ne [format %.6f $mean]}] $onTable \
+                    [expr {abs($delay - $deckDelay) <= max(0.05 * abs($deckDelay), 2.0)}] \
+                    [expr {abs($transition - $deckSlew) <= max(0.05 * abs($deckSlew), 2.0)}]]
             }
         }
-        set delay [dict get $sta $edge delay]
-        set atOutside [expr {[lindex [dict get $deck cell_$edge] 0 0] * 1e3}]
-        set atNet [expr {[lindex [dict get $deck cell_$edge] 0 $position] * 1e3}]
-        set bound [expr {max(0.05 * $atOutside, 2.0)}]
-        puts [format "A to Z %s at %.4f ns: OpenSTA at %.6f pF reads %.2f ps, our deck gives %.2f ps at the outside\
-            %.6f pF (%+.2f ps, %+.1f%%) and %.2f ps at %.6f pF" $edge $zload_slew $load [expr {$delay * 1e3}] \
-            $atOutside $zload_outside [expr {$delay * 1e3 - $atOutside}] [expr {100.0 * ($delay * 1e3 / $atOutside - 1)}] \
-            $atNet $expected]
-        lappend result $edge [expr {[format %.6f $load] eq [format %.6f $expected]}] \
-            [expr {[format %.6f $load] ne [format %.6f $mean]}] \
-            [expr {$table ne {} && abs($delay - $table) <= 1e-6}] \
-            [expr {abs($delay * 1e3 - $atOutside) <= $bound}] \
-            [expr {$delay * 1e3 < $atNet - $bound}]
     }
     set result
-} -result {rise 1 1 1 1 1 fall 1 1 1 1 1}
+} -result {{A rise grid} {1 1 1 1 1} {A rise between} {1 1 1 1 1} {A fall grid} {1 1 1 1 1} {A fall between} {1 1 1 1 1} {TE_B rise grid} {1 1 1 1 1} {TE_B rise between} {1 1 1 1 1} {TE_B fall grid} {1 1 1 1 1} {TE_B fall between} {1 1 1 1 1}}
 
-test threestate-zload-2 {a report without a load or a delay of an edge, or with a warning, fails} -body {
-    set good [join {
-        {zload rise} {A ^ -> Z ^} {|       total_output_net_capacitance = 0.011224} {Delay = 0.184470}
-        {zload fall} {A v -> Z v} {|       total_output_net_capacitance = 0.011224} {Delay = 0.178820}
-    } \n]
-    lmap output [list $good [string map {{Delay = 0.178820} {}} $good] \
-        [string map {{= 0.011224} {= 0.0112x}} $good] \
-        "Warning: liberty line 3\n$good"] {
-        catch {zload_report $output} message
-        set message
+test threestate-zload-2 {a report without a load, delay or slew of an arc, or with a warning, fails} -body {
+    set block {
+        {zload POINT} {A ^ -> Z ^} {|       total_output_net_capacitance = 0.016919} {Delay = 0.184470} {Slew = 0.060000}
+        {A v -> Z v} {|       total_output_net_capacitance = 0.016177} {Delay = 0.178820} {Slew = 0.050000}
+        {TE_B ^ -> Z 0Z} {|       total_output_net_capacitance = 0.006695} {Delay = 0.226984} {Slew = 0.226984}
+        {TE_B v -> Z Z1} {|       total_output_net_capacitance = 0.006695} {Delay = -0.188477} {Slew = 0.267242}
+        {TE_B v -> Z Z0} {|       total_output_net_capacitance = 0.005953} {Delay = 0.213862} {Slew = 0.045393}
     }
-} -result {{rise {load 0.011224 delay 0.18447} fall {load 0.011224 delay 0.17882}} {sta: no delay for the fall edge} {sta load '0.0112x' is not a number} {sta: Warning: liberty line 3}}
+    set good "[string map {POINT grid} [join $block \n]]\n[string map {POINT between} [join $block \n]]"
+    set parsed [zload_report $good]
+    set result [list [dict get $parsed {TE_B rise between}] [dict get $parsed {A fall grid}]]
+    foreach output [list [string map {{Slew = 0.045393} {}} $good] \
+            [string map {{= 0.016919} {= 0.0169x}} $good] \
+            "Warning: liberty line 3\n$good" \
+            [string map {{Delay = 0.184470} "Delay = 0.184470\nDelay = 0.184470"} $good]] {
+        catch {zload_report $output} message
+        lappend result $message
+    }
+    set result
+} -result {{load 0.006695 delay -0.188477 slew 0.267242} {load 0.016177 delay 0.17882 slew 0.05} {sta: no slew for TE_B fall at the grid point} {sta load '0.0169x' is not a number} {sta: Warning: liberty line 3} {sta: two delays for A rise grid}}
 
 # ENABLE HISTORY
 # Our enable starts from the DC point with Z held at the other rail, the

@@ -877,6 +877,12 @@ proc tidemark::tables::cell_entry {netlist states arcs simulated grid area {outp
             }
             dict set attributes capacitance [expr {([dict get $attributes rise_capacitance]
                 + [dict get $attributes fall_capacitance]) / 2.0}]
+
+            # OpenSTA checks max_capacitance on the net load with the pin's
+            # own capacitance in it, so the limit is the net load at which
+            # both driven tables still hold.
+            dict set attributes max_capacitance [expr {[lindex [dict get $grid index_2] end]
+                + min([dict get $attributes rise_capacitance], [dict get $attributes fall_capacitance])}]
         }
         set timing {}
         foreach arc [dict get $arcs arcs] {

@@ -105,7 +105,7 @@ library (tidemark_sg13g2_typ_1p20V_25C_left_out) {
       direction : "output";
       function : "A";
       three_state : "TE_B";
-      max_capacitance : 0.604499;
+      max_capacitance : 0.609452;
       capacitance : 0.00532379;
       rise_capacitance : 0.00569453;
       fall_capacitance : 0.00495304;
