@@ -60,7 +60,7 @@ First review
      - The case sets C.t of at least 1e4 and shows in closed form that each fault moves its value by more than three tolerances.
      - ``aged-case-1`` in ``tests/aged.test`` asserts C.t of at least 1e4 on ``tests/cases/aged_arc_nand3b_1.tcl``, and the ``exponent_quarter`` fault entry in ``signoff/tide-mark.toml`` fails that test.
 
-The ``index_2`` loads of the kit's ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF). Our Z tables follow signoff's re-simulation instead, with ``index_2`` the load outside the pin (``doc/method.rst``, three-state arcs).
+The ``index_2`` loads of the kit's ebufn_2 Z tables include the pin's own capacitance (0.0054993 pF is 0.001 pF plus 0.0044993 pF), and ours follow the same convention (``doc/method.rst``, three-state arcs).
 
 Second review
 -------------
@@ -193,8 +193,8 @@ Three late changes went to a second reviewer with the same requirements: the cho
    * - 1
      - The kit's Z index is the total net capacitance (rise tables from 0.001 plus 0.0044993 pF, fall tables from 0.001 plus 0.00740361 pF), and OpenSTA adds the driver pin's own capacitance to the net load. With our tables at the load outside the pin, OpenSTA reads a net of 0.001 pF at 0.0055 pF or more. The enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF and -43.1 ps at 0.0055 pF, 145.5 ps apart.
      - high
-     - Not fixed. The issue fixes the Z tables to signoff's re-simulation, which places a capacitor of the ``index_2`` value outside the pin, and tables in the kit's convention would miss signoff's items by the same amount. The conflict is written in the method notes.
-     - Pending row ``todo:ebufn_2:z-load-convention``.
+     - Fixed later (section "Z load of a three-state output"). The A to Z and enable tables are indexed at the outside load plus Z's rise or fall capacitance, and the cell is left out of the signed libraries, because signoff's decks place the whole index value outside the pin.
+     - ``threestate-zload-1`` in ``tests/threestate.test`` and ``designs/chain_ebufn.v`` in the path step.
    * - 2
      - The reviewer took the converged 15 x 19 grid to start at 0.0055 pF, where the first load cell from 0.001 pF misses its midpoint 0.00325 pF by 8.2 ps (-107.6 ps simulated against -115.8 ps).
      - medium
@@ -402,3 +402,22 @@ Four parts of step 6 as built differ from the plan. Each was shown by our own ru
      - ``reports/heldout_typ_1p20V_125C_10y.txt`` and ``reports/derate_typ_1p20V_125C_10y.txt``.
 
 The reviewer checked linear interpolation of the difference on ``sg13g2_ebufn_2``'s enable rise at 2.5074 ns over 22 loads at 25 C and 125 C, fresh and at 1.0 and 2.5 S, and found it within 2.2 and 4.9 ps of direct runs against bounds of about 109 ps. Twelve data sets of ``sg13g2_inv_1`` and ``sg13g2_buf_8`` fitted with the changed bounds predicted 0.681 S and 1.0 S within 0.23 ps of direct runs. The largest move of an output edge over the fitted scales was 1.95 output slews (``sg13g2_buf_8`` falling at 2.5074 ns and 1 fF), which the breakpoint window covers. The reviewer did not read our code, did not check the held-out point rule, the denser sub-grid rule, aged leakage and capacitance, the disable arc, four of the cells or the other corners, and did not measure the cost of the breakpoints.
+
+Z load of a three-state output
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - OpenSTA reads Z tables at the outside load plus Z's capacitance. inv_1, ebufn_2, inv_1 at 0.05 ns and 5 fF was +15.3% and +20.0% at typ_1p20V_25C.
+     - high
+     - Index A to Z and enable tables at that net load.
+     - ``threestate-zload-1``, ``designs/chain_ebufn.v``.
+
+One reviewer, given the requirements and this change, found with a Liberty of its own that OpenSTA 3.1.0 adds the driver's ``rise_capacitance`` for a rising Z and its ``fall_capacitance`` for a falling one, on A to Z, enable and disable arcs, with ``set_load`` and with SPEF. It showed that a check at one A to Z point could not see a rise table indexed with the fall capacitance (+1.2% there, about 34 ps on the enable rise at 2.5074 ns and 1 fF), that the other Z tables had no direct-run check, and that OpenSTA's ``max_capacitance`` check counts the pin's own capacitance. ``threestate-zload-1`` now takes A to Z and both enables at a grid point and a centre, and Z's ``max_capacitance`` adds the smaller of its two capacitances. Its case of the aged enable at slow TE_B took the aged table for the fresh one times a factor, which ours is not, and the held-out check judges those points. It also took ``sg13g2_inv_1`` for a cell we do not characterise, which we do. The reviewer did not check the enable fall, the disable measure, a whole chain, the fast corners or a bus with two drivers.

@@ -71,7 +71,7 @@ Each three-state arc of ``sg13g2_ebufn_2`` has one arc state per level of A, whi
 * Enable. At the DC point Z is held through 1 kohm (a behavioural source) at the rail opposite its enabled level, which is the settled state of a bus that another driver has held. The hold lets go during the first picosecond, 99 ps before the TE_B ramp starts. The point fails unless Z is still within 1% of VDD of that rail when the ramp starts, so a deck that held Z at the wrong rail never times an edge. Delay and slew are then measured as for any arc.
 * Disable. Z is held at VDD/2 by a voltage source, and the delay runs from TE_B at its input threshold to the moment the driver current into that source has fallen to 10% of its value before the edge. The current must be below 1% of that value at the stop time. The load plays no part, so only the lightest load is run and its value is written at every load. The transition tables hold the delay, as the kit's disable tables do. Rise tables come from A = 0 (0 to Z) and fall tables from A = 1 (1 to Z).
 
-We chose the current measure because the candidate before it, a 10% move of Z from its settled level under a 10 kohm pull, goes negative at slow TE_B (16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns in the design review of the changes made while building steps 1 to 3), since P2 is gated by TE_B itself. With the current measure the rise delay grows from 39.2 ps at 0.0186 ns to 227.0 ps at 2.5074 ns, and the fall delay from 25.5 ps to 134.7 ps (``samples/typ_1p20V_25C.lib``). A disable delay of zero or less fails the cell. The fall delay is not monotonic in slew. In the sample it rises to 31.8 ps at 0.0381 ns, falls to 26.3 ps at 0.0966 ns and then grows with the slew, because P2, gated by TE_B itself, turns off along the ramp. A probe in series with P2's drain (design review, late changes to the three-state work) showed P2's own current following the same bump. The tables step prints every such fall, and the values stay as simulated. A one-off sweep of the same set-up at nine slews, not committed, showed a bump of the same kind at 5%, 20% and 50% of the current, and the 20% and 50% delays went negative at slow slews.
+We chose the current measure because the candidate before it, a 10% move of Z from its settled level under a 10 kohm pull, goes negative at slow TE_B (16.8 ps at 0.0186 ns and -806 ps at 2.5074 ns in the design review of the changes made while building steps 1 to 3), since P2 is gated by TE_B itself. With the current measure the rise delay grows from 39.2 ps at 0.0186 ns to 227.0 ps at 2.5074 ns, and the fall delay from 25.5 ps to 134.7 ps (``samples/left_out/typ_1p20V_25C.lib``). A disable delay of zero or less fails the cell. The fall delay is not monotonic in slew. In the sample it rises to 31.8 ps at 0.0381 ns, falls to 26.3 ps at 0.0966 ns and then grows with the slew, because P2, gated by TE_B itself, turns off along the ramp. A probe in series with P2's drain (design review, late changes to the three-state work) showed P2's own current following the same bump. The tables step prints every such fall, and the values stay as simulated. A one-off sweep of the same set-up at nine slews, not committed, showed a bump of the same kind at 5%, 20% and 50% of the current, and the 20% and 50% delays went negative at slow slews.
 
 Signoff re-simulates the enable tables and lists ``three_state_disable`` among the entry types it does not simulate, and its reference table leaves the disable tables out. Our own check stands for them. ``threestate-disable-1`` in ``tests/threestate.test`` runs the product's disable at 0.3294 ns and 2.5074 ns for A = 0 and A = 1 against ``tests/cases/disable_ebufn_2.sp``, a deck written apart that holds Z through 100 ohm, reads the current as the drop across that resistor, takes the 50% time of TE_B from its literal ramp and runs with ngspice's default integration. The two must agree within 5% or 2 ps. The rise and fall delays differ by more than 60 ps at both slews, so a swapped edge or a factor of 2 fails.
 
@@ -86,11 +86,13 @@ typ_1p20V_125C   0.3294     2.687      51.35   53.34  55.12  56.02  56.18       
 fast_1p32V_m40C  0.9519     8.362      12.10   13.51  14.88  15.97  17.14   18.15  18.76
 ===============  =========  =========  ======  =====  =====  =====  ======  =====  =====
 
-The settled start is therefore the slowest history. At -40 C net2 drains more slowly, and a hold of 1 us still leaves the delay 0.61 ps short of ours. Signoff read 52.83 ps at the typ_1p20V_125C point, where our table gave 56.17 ps (CI run at commit 792a3ef), and 13.05 ps at the fast_1p32V_m40C point against our 18.66 ps (``make all`` at commit 8e44334). The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. We keep the settled start, because it is the slowest history and does not depend on how long a test bench holds the bus.
+The settled start is therefore the slowest history. At -40 C net2 drains more slowly, and a hold of 1 us still leaves the delay 0.61 ps short of ours. Signoff read 52.83 ps at the typ_1p20V_125C point, where our table gave 56.17 ps (CI run at commit 792a3ef), and 13.05 ps at the fast_1p32V_m40C point against our 18.66 ps (``make all`` at commit 8e44334). The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. It is left out of the other two for its Z index, as given below. We keep the settled start, because it is the slowest history and does not depend on how long a test bench holds the bus.
 
-``index_2`` of the Z tables is the load outside the pin. Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``cload_z = 1.12243e-14`` for 0.0112243 pF in the deck above), and the cell's own junction and overlap capacitance comes with its netlist, so our decks do the same. The kit's Z index starts at 0.0054993 pF, which is its smallest load of 0.001 pF plus its Z ``rise_capacitance``. Our grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF wherever that lies below the kit's first load, so every legal load lies inside the table.
+Each point of a Z table is simulated with a capacitor of the load outside the pin on Z, and the cell's own junction and overlap capacitance comes with its netlist. OpenSTA looks a driver's table up at the whole load of its net, the load outside the pin plus the driver pin's own ``rise_capacitance`` for a rising output and its ``fall_capacitance`` for a falling one, never its ``capacitance``. The kit's Z tables are indexed the same way: at typ_1p20V_25C the rise index starts at 0.0054993 pF, its smallest load of 0.001 pF plus its Z ``rise_capacitance``, and the fall index at 0.00840361 pF. Our A to Z and enable tables are therefore indexed at the load outside the pin plus Z's ``rise_capacitance`` in ``cell_rise`` and ``rise_transition`` and plus its ``fall_capacitance`` in ``cell_fall`` and ``fall_transition``, each as written in the same library, so an aged library uses its own aged values. The disable tables do not depend on the load and keep the outside load as their index. The load grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF outside the pin, so every legal load lies inside the table. OpenSTA checks ``max_capacitance`` on the same net load, so Z's limit is the largest outside load plus the smaller of its two capacitances, where both driven tables still hold. The fit and the held-out check of an aged library run at outside loads. Bilinear interpolation reads the same values in either index, because the two differ by a constant in each table.
 
-Note that OpenSTA adds the driver pin's own ``rise_capacitance`` to the load of a rising output and its ``fall_capacitance`` to that of a falling one, never its ``capacitance``, so it looks up our Z tables 5.695 fF or 4.953 fF above the load outside the pin (``samples/typ_1p20V_25C.lib``). ``threestate-zload-1`` in ``tests/threestate.test`` reads the sample with OpenSTA, with ``sg13g2_ebufn_2`` driving a port of fixed load, and takes the load that ``report_dcalc`` gives for A to Z. That load must equal the outside load plus the pin's rise or fall capacitance to six decimal places in pF, and OpenSTA's delay must equal the sample's table there. The outside loads are chosen so that OpenSTA's load falls on the index point 0.0112243 pF, and our deck then runs at both loads. At 0.3294 ns OpenSTA gives the rise as 184.47 ps for 5.530 fF outside the pin, where our deck gives 166.88 ps (+17.59 ps, +10.5%), and the fall as 178.82 ps for 6.271 fF, where our deck gives 166.50 ps (+12.32 ps, +7.4%) (the test run named above). The kit's convention serves OpenSTA, and signoff's re-simulation does not, and the issue fixes our tables to signoff's. At slow TE_B and light load the difference is large: the enable rise with A = 1 at 2.5074 ns is -188.6 ps at 0.001 pF outside the pin and -43.1 ps at 0.0055 pF (design review, late changes to the three-state work). The conflict stands in ``signoff/pending``.
+``threestate-zload-1`` in ``tests/threestate.test`` reads ``samples/left_out/typ_1p20V_25C.lib`` with OpenSTA, with ``sg13g2_ebufn_2`` driving a port, and runs our deck at the load outside the pin. It takes A to Z at a grid point (0.3294 ns, 11.2243 fF) and at the centre of the grid cell beyond it, and both enables at the slowest TE_B and lightest load (2.5074 ns, 1 fF) and at the centre of the grid cell below, where the enable rise moves by tens of ps per fF. The load that ``report_dcalc`` gives must equal the outside load plus Z's rise or fall capacitance to six decimal places, and not the outside load plus its ``capacitance``. At a grid point OpenSTA's delay must equal the table there, and at every point its delay and slew must lie within 5% or 2 ps of our deck. The largest difference was 1.21 ps, in the enable rise at the centre (-141.38 ps against -140.17 ps, ``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file threestate.test`` at commit 4009d54). A rise table indexed with the fall capacitance, or the other way round, fails on the load. The Z capacitance itself is held against an AC analysis in ``threestate-capacitance-1``, given below.
+
+Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``alter cload_z = 1.61773e-14`` for the fall index point 0.0161773 pF), so they add the pin's capacitance a second time and read our Z tables slower than they are written. At typ_1p20V_25C signoff read A to Z fall at 0.174 ns and 16.18 fF as 153.7 ps where our table gives 142.8 ps (-7.1%), and at fast_1p65V_m40C the enable rise at 0.0966 ns and 11.29 fF as 38.42 ps against 27.44 ps (-28.6%), in one-off runs of its arcs check on these tables built at commit 5d0370a. The cell is therefore left out of those two libraries too, and of their aged libraries, and each stands in ``signoff/pending``. The library step writes every cell that the corner table leaves out, where its tables stand, to a left-out library of its own (``build/lib/left_out/LIBRARY.lib``, named ``tidemark_sg13g2_LIBRARY_left_out``), which signoff never judges. ``threestate-zload-1`` and the short path ``designs/chain_ebufn.v`` of the path step read it and stand in for signoff's items.
 
 Released output capacitance
 ---------------------------
@@ -207,6 +209,7 @@ Path under ``build/``                    Contents
 ``cells/CELL/CORNER/VARIANT/KIND.dict``  step data of kind ``netlist`` (the parsed CDL), ``states``, ``arcs``, ``tables``, ``stress``, ``shift`` or ``fit`` (variant ``fresh``)
 ``netlists/LIBRARY/CELL.sp``             the SPICE netlist that our decks include
 ``lib/LIBRARY.lib``                      the library, named ``tidemark_sg13g2_LIBRARY``
+``lib/left_out/LIBRARY.lib``             the cells that the corner table leaves out of it, for our own checks only
 ``runs/STEP/LIBRARY/...``                ngspice run folders of the states, tables, fit and held-out runs
 =======================================  ===============================================================
 
@@ -217,7 +220,7 @@ A step file begins with its key record, and a read fails when the record is not 
 Error against the kit
 ---------------------
 
-``bin/tidemark histograms`` reports the error of our tables against the kit's per arc class, that is per timing type and table. Most classes come from signoff's reference table of the last run (``build/signoff/tide-mark/models/reference.CORNER.csv``). Signoff does not simulate ``three_state_disable`` and leaves it out of that table, so we measure every class of our library that the table lacks ourselves. Each of our grid points that lies inside the kit table's index is compared with the kit's table of the same cell, arc and table, interpolated bilinearly at that point. Each kit table is read on its own index, because a cell's fall tables can have another load index than its rise tables (``sg13g2_ebufn_2``). Points outside the kit's index are never extrapolated. They are left out and counted in the report. Our library and the kit's must agree in time and load units and in every threshold, and a missing or garbled file fails the step.
+``bin/tidemark histograms`` reports the error of our tables against the kit's per arc class, that is per timing type and table. Most classes come from signoff's reference table of the last run (``build/signoff/tide-mark/models/reference.CORNER.csv``). Signoff does not simulate ``three_state_disable`` and leaves it out of that table, so we measure every class of our library that the table lacks ourselves. Each of our grid points that lies inside the kit table's index is compared with the kit's table of the same cell, arc and table, interpolated bilinearly at that point. Each kit table is read on its own index, because a cell's fall tables can have another load index than its rise tables (``sg13g2_ebufn_2``). Points outside the kit's index are never extrapolated. They are left out and counted in the report. Our library and the kit's must agree in time and load units and in every threshold, and a missing or garbled file fails the step. The cells that the corner table leaves out of the library are compared the same way from the left-out library, in a section of their own, so a cell left out for signoff's sake keeps its histograms.
 
 The report (``reports/reference_CORNER.txt``) lists the two sources apart. ``bin/tidemark plots`` draws one histogram per class with gnuplot, as ``build/plots/CLASS.png`` with the timing type and table joined by an underscore (``combinational_cell_rise.png``), and writes each class's data file and script beside it. gnuplot runs without ``HOME``, because gnuplot 6.0 crashes at start when ``HOME`` is set but empty.
 
@@ -287,14 +290,16 @@ Whole paths
 
 ``designs/chain.v`` is one timed path from ``in`` to ``out`` through ``sg13g2_buf_8`` A to X, ``sg13g2_nand3b_1`` A_N to Y (B and C high), ``sg13g2_xor2_1`` A to X (B low), ``sg13g2_a221oi_1`` C1 to Y (A1, A2, B1 and B2 low), ``sg13g2_mux2_2`` S to X (A0 low, A1 high) and ``sg13g2_ebufn_2`` A to Z (TE_B low), ending on ``sg13g2_inv_1``. Each side input is tied with a Verilog constant, and the side levels of ``sg13g2_a221oi_1`` and ``sg13g2_mux2_2`` are those of an arc with a ``when``, so OpenSTA times the same state that ngspice simulates. With A2 and B2 high instead, ``sg13g2_a221oi_1`` has no ``when`` arc, OpenSTA takes its default arc, the greatest over every side state, and the falling path came out 11.1% above ngspice at typ_1p20V_25C. The stages and their senses are read from the file and the cells' switch networks, and a side level that blocks the path fails with the stage named before anything runs (``paths-chain-1``).
 
-``bin/tidemark paths --corner C ?--years Y?`` runs on one written library:
+``designs/chain_ebufn.v`` is a short path, ``sg13g2_inv_1``, ``sg13g2_ebufn_2`` A to Z (TE_B low) and ``sg13g2_inv_1``, timed at 0.05 ns and 5 fF. Its ``sg13g2_ebufn_2`` stage is a third of the path and Z drives one inverter, so the pin's own capacitance is most of the net, and a Z table read at the wrong load shows in the path delay. Each chain has its own slew and load in ``lib/tidemark/paths.tcl``.
 
-* Yosys links the chain (``read_liberty -lib``, ``hierarchy -check -top chain``, ``stat -liberty``) and maps ``designs/small.v`` with ``abc -liberty`` and its equivalence check, with no warning.
-* OpenSTA (``sta/path.tcl``) reads the library and the chain, sets a 0.1 ns input transition at ``in`` and 0.01 pF on ``out``, and reports the unconstrained path for a rising and a falling input with each stage's delay and slew. It writes the chain's SDF, reads it back into a fresh design with no error or warning, and every stage delay read back must equal the timed one. One IOPATH entry of each stage with one arc set is compared with ``report_dcalc`` of that stage.
-* ngspice (``decks/chain.sp``) simulates the same chain from the library's own netlists, the aged ones for an aged library, with the cells connected by pin name, the same side levels, a straight ramp whose threshold-to-threshold time times the derate is 0.1 ns, and 0.01 pF on ``out``. It measures the path delay and each stage's delay at the library's thresholds.
+``bin/tidemark paths --corner C ?--years Y?`` runs on one written library, together with its left-out library where there is one:
 
-The OpenSTA path delay must lie within 10% of ngspice's for both input edges, or the step fails. ``reports/paths_LIBRARY.txt`` lists each stage's two delays and their difference. A library that lacks a cell of the chain is timed on a copy of the chain without that stage, its output net joined to its input net, and the report says so. That is allowed only where the cell is left out at the corner (by the corner table, its grid or the aged library step) or was not built in the run (the CI sample's slow and fast corners build five cells, with a NAND for the mapping). Any other missing cell fails, naming it.
+* Yosys maps ``designs/small.v`` onto the library with ``abc -liberty`` and its equivalence check, and links each chain (``read_liberty -lib``, ``hierarchy -check -top chain``, ``stat -liberty``), with no warning.
+* OpenSTA (``sta/path.tcl``) reads the libraries and the chain, sets the chain's input transition at ``in`` and its load on ``out``, and reports the unconstrained path for a rising and a falling input with each stage's delay and slew. It writes the chain's SDF, reads it back into a fresh design with no error or warning, and every stage delay read back must equal the timed one. One IOPATH entry of each stage with one arc set is compared with ``report_dcalc`` of that stage.
+* ngspice (``decks/chain.sp``) simulates the same chain from the library's own netlists, the aged ones for an aged library, with the cells connected by pin name, the same side levels, a straight ramp whose threshold-to-threshold time times the derate is the chain's slew, and its load on ``out``. It measures the path delay and each stage's delay at the library's thresholds.
 
-The ``sg13g2_ebufn_2`` stage is where OpenSTA's reading of Z shows, because it adds Z's own rise or fall capacitance to the load at which it reads our Z tables. OpenSTA also carries the worst slew over every arc into a pin, the cross edges of ``sg13g2_xor2_1``'s non-unate arcs included, so the stage after it sees a slower input than the simulated one.
+The OpenSTA path delay must lie within 10% of ngspice's for both input edges, or the step fails. ``reports/paths_LIBRARY.txt`` lists each stage's two delays and their difference. A cell that the corner table leaves out is timed from the left-out library, and the report names it. A library that lacks a cell of the chain otherwise is timed on a copy of the chain without that stage, its output net joined to its input net, and the report says so. That is allowed only where the cell is left out at the corner (by its grid or the aged library step) or was not built in the run (the CI sample's slow and fast corners build five cells, with a NAND for the mapping). Any other missing cell fails, naming it.
+
+OpenSTA carries the worst slew over every arc into a pin, the cross edges of ``sg13g2_xor2_1``'s non-unate arcs included, so the stage after it sees a slower input than the simulated one.
 
 ``make test`` runs the step on every library of the CI sample, fresh and aged, ``make`` on typ_1p20V_25C fresh and aged, ``make all`` on every library it writes, and ``make paths`` on every library under ``build/lib/``.
