@@ -726,7 +726,7 @@ proc tidemark::aged::denser {grid fitState misses} {
     set loadPlaces {}
     foreach miss $misses {
         set point [dict get $miss point]
-        if {[dict get $point kind] eq "off"} {
+        if {[dict get $point kind] ni {corner grid}} {
             set k [tidemark::tables::interval $index1 [dict get $point slew]]
             lappend slewPlaces [list $k [expr {$k + 1}]]
             set k [tidemark::tables::interval $index2 [dict get $point load]]
@@ -742,6 +742,137 @@ proc tidemark::aged::denser {grid fitState misses} {
         return {}
     }
     return [list $rows $columns]
+}
+
+# LISTED HELD-OUT POINTS
+# The rows of config/heldout.tcl for one library, by cell. Each row gets the
+# state keys of the arc it names and its point, which joins the held-out
+# points of every one of those states. A row that names no arc of its cell,
+# or a point outside the grid, fails.
+namespace eval tidemark::aged {
+    variable listed_keys {library cell related_pin when table slew load}
+}
+
+proc tidemark::aged::listed_rows {name jobs} {
+    variable listed_keys
+    set path [file join [tidemark::config_dir] heldout.tcl]
+    set config [tidemark::config heldout]
+    if {![dict exists $config listed] || ![string is list [dict get $config listed]]} {
+        tidemark::fail "$path: no list named listed"
+    }
+    set result {}
+    set number 0
+    foreach row [dict get $config listed] {
+        incr number
+        set what "$path row $number"
+        if {![string is list $row] || [llength $row] % 2 || [lsort [dict keys $row]] ne [lsort $listed_keys]} {
+            tidemark::fail "$what: a row holds exactly the keys [join $listed_keys {, }]"
+        }
+        if {[dict get $row table] ni {cell_rise rise_transition cell_fall fall_transition}} {
+            tidemark::fail "$what: '[dict get $row table]' is not a delay or transition table"
+        }
+        foreach {key quantity} {slew slew load load} {
+            set value [dict get $row $key]
+            if {![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
+                tidemark::fail "$what: $key '$value' is not a positive $quantity"
+            }
+        }
+        if {[dict get $row library] ne $name} continue
+        set cell [dict get $row cell]
+        if {![dict exists $jobs $cell]} {
+            dict lappend result $cell [dict merge $row [dict create number $number keys {}]]
+            continue
+        }
+        set job [dict get $jobs $cell]
+        set found {}
+        foreach arc [dict get $job arcs arcs] {
+            if {[dict get $arc related_pin] eq [dict get $row related_pin] && [dict get $arc timing_type] eq "combinational"
+                    && [tidemark::arcs::same_when [dict get $arc when] [dict get $row when]]} {
+                lappend found $arc
+            }
+        }
+        if {[llength $found] != 1} {
+            tidemark::fail "$what: $cell has [llength $found] combinational arcs from [dict get $row related_pin] with\
+                when '[dict get $row when]', not one"
+        }
+        set arc [lindex $found 0]
+        set keys [lmap state [dict get $arc states] {
+            list [dict get $arc pin] [dict get $arc related_pin] [dict get $state side] combinational
+        }]
+        set grid [dict get $job grid]
+        foreach {axis index value} [list slew [dict get $grid index_1] [dict get $row slew] \
+                load [dict get $grid index_2] [dict get $row load]] {
+            if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+                tidemark::fail "$what: $axis $value lies outside $cell's grid, [lindex $index 0] to [lindex $index end]"
+            }
+        }
+        dict lappend result $cell [dict merge $row [dict create number $number keys $keys]]
+    }
+    return $result
+}
+
+proc tidemark::aged::listed_point {grid row} {
+    set positions {}
+    foreach index [list [dict get $grid index_1] [dict get $grid index_2]] value [list [dict get $row slew] [dict get $row load]] {
+        set k [lsearch -exact -real $index $value]
+        if {$k < 0} {
+            set k [tidemark::tables::interval $index $value]
+            set k [list $k [expr {$k + 1}]]
+        }
+        lappend positions $k
+    }
+    return [dict create kind listed slew [dict get $row slew] load [dict get $row load] \
+        position1 [lindex $positions 0] position2 [lindex $positions 1]]
+}
+
+# A row's table as a timing tool reads it, the greatest over the arc's states
+# at each grid point read bilinearly, against the slowest direct run there.
+proc tidemark::aged::judge_listed {grid row aged direct heldout fitStates levels} {
+    set name [dict get $row table]
+    set scale [expr {[string match *_transition $name] ? 1e12 * [dict get $levels derate] : 1e12}]
+    set column [expr {[string match *_transition $name] ? 1 : 0}]
+    set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+    set matrix {}
+    set slowest {}
+    foreach key [dict get $row keys] {
+        set table [dict get $aged $key $name]
+        if {$matrix eq {}} {
+            set matrix $table
+        } else {
+            set matrix [lmap mine $matrix other $table {lmap a $mine b $other {expr {max($a, $b)}}}]
+        }
+        set place [lsearch -exact [lmap point [dict get $heldout $key] {
+            expr {[dict get $point kind] eq "listed" ? [list [dict get $point slew] [dict get $point load]] : {}}
+        }] [list [dict get $row slew] [dict get $row load]]]
+        set state [dict get $fitStates $key state]
+        set inputEdge {}
+        foreach candidate {rise fall} {
+            if {[tidemark::tables::output_edge $state $candidate] eq $edge} {
+                set inputEdge $candidate
+            }
+        }
+        if {$place < 0 || ![dict exists $direct $key [list $place $place] $inputEdge]} {
+            tidemark::fail "listed point [dict get $row number] has no direct run on [tidemark::tables::state_name $key]"
+        }
+        set value [expr {[lindex [dict get $direct $key [list $place $place] $inputEdge] $column] * $scale}]
+        if {$slowest eq {} || $value > $slowest} {
+            set slowest $value
+        }
+    }
+    set predicted [expr {1e3 * [lookup [dict get $grid index_1] [dict get $grid index_2] $matrix \
+        [dict get $row slew] [dict get $row load]]}]
+    return [dict merge [tidemark::alpha::judge $slowest $predicted] [dict create direct $slowest predicted $predicted]]
+}
+
+proc tidemark::aged::listed_text {cell row judged} {
+    set arc "[dict get $row related_pin] to [lindex [dict get $row keys] 0 0]"
+    if {[dict get $row when] ne ""} {
+        append arc " when [dict get $row when]"
+    }
+    return [format "%s: listed point %d, %s %s at %.4g ns, %.4g pF: table %.2f ps, slowest direct %.2f ps (%+.2f ps, %.2f of\
+        the bound)%s" $cell [dict get $row number] $arc [dict get $row table] [dict get $row slew] [dict get $row load] \
+        [dict get $judged predicted] [dict get $judged direct] [dict get $judged error] [dict get $judged over] \
+        [expr {[dict get $judged miss] ? ", past 5% or 2 ps" : ""}]]
 }
 
 # STEP 6 LIBRARY AT AN AGE
@@ -802,6 +933,19 @@ proc tidemark::aged::library_step {cornerName variant cells} {
             arcs [tidemark::store::read arcs $cell $cornerName fresh] transients 0 cpu 0.0]
     }
 
+    # listed points join the held-out points of their arc's states
+    set listed [listed_rows $name $jobs]
+    dict for {cell rows} $listed {
+        if {![dict exists $jobs $cell]} continue
+        foreach row $rows {
+            set point [listed_point [dict get $jobs $cell grid] $row]
+            foreach key [dict get $row keys] {
+                set points [dict get $jobs $cell heldout $key]
+                dict set jobs $cell heldout $key [linsert $points end $point]
+            }
+        }
+    }
+
     # held-out runs
     set specs {}
     dict for {cell job} $jobs {
@@ -853,6 +997,25 @@ proc tidemark::aged::library_step {cornerName variant cells} {
         lappend fitRuns {*}[dict get $refit lines]
     }
 
+    # listed points, judged on the arc's table
+    set listedMiss {}
+    dict for {cell rows} $listed {
+        foreach row $rows {
+            if {![dict exists $jobs $cell]} {
+                set why [expr {[dict exists $dropped $cell] ? [dict get $dropped $cell] : "not given to this run"}]
+                lappend report "$cell: listed point [dict get $row number] not judged, the cell is left out: $why"
+                continue
+            }
+            set job [dict get $jobs $cell]
+            set judged [judge_listed [dict get $job grid] $row [dict get $job aged] [dict get $job direct] \
+                [dict get $job heldout] [dict get $job fit states] $levels]
+            lappend report [listed_text $cell $row $judged]
+            if {[dict get $judged miss] && ![dict exists $listedMiss $cell]} {
+                dict set listedMiss $cell [string range [listed_text $cell $row $judged] [string length "$cell: "] end]
+            }
+        }
+    }
+
     # aged leakage, pin capacitance and the library entries. A cell that the
     # corner table leaves out goes to the left-out library when it passes.
     set entries {}
@@ -868,6 +1031,10 @@ proc tidemark::aged::library_step {cornerName variant cells} {
         if {[dict exists $leftOut $cornerName $cell]} {
             dict set dropped $cell "left out of the fresh library at $cornerName: [dict get $leftOut $cornerName $cell]"
             set target aside
+        }
+        if {[dict exists $listedMiss $cell]} {
+            dict set dropped $cell [dict get $listedMiss $cell]
+            continue
         }
         if {[dict get $worst miss]} {
             dict set dropped $cell [format "held-out %s %s at %.4g ns, %.4g pF: aged table %.2f ps, direct run %.2f ps\
