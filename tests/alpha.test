@@ -268,8 +268,9 @@ proc short {points} {
 }
 
 # The count, whether all are distinct and inside the table, whether each
-# off-grid point lies strictly between the grid values of its interval, and
-# whether the last interval of both axes holds one of them
+# off-grid point lies strictly between the grid values of its interval, or
+# on the grid value of an axis where its position is one index, and whether
+# the last interval of both axes holds one of them
 proc properties {index1 index2 points} {
     set distinct [llength [lsort -unique [lmap point $points {list [dict get $point slew] [dict get $point load]}]]]
     set inside 1
@@ -284,11 +285,18 @@ proc properties {index1 index2 points} {
         if {[dict get $point kind] ne "off"} {
             continue
         }
+        foreach value [list $slew $load] index [list $index1 $index2] position [list [dict get $point position1] [dict get $point position2]] {
+            lassign $position low high
+            if {$high eq ""} {
+                if {$value != [lindex $index $low]} {
+                    set between 0
+                }
+            } elseif {!($value > [lindex $index $low] && $value < [lindex $index $high])} {
+                set between 0
+            }
+        }
         lassign [dict get $point position1] k1 k2
         lassign [dict get $point position2] m1 m2
-        if {!($slew > [lindex $index1 $k1] && $slew < [lindex $index1 $k2] && $load > [lindex $index2 $m1] && $load < [lindex $index2 $m2])} {
-            set between 0
-        }
         if {$k2 == [llength $index1] - 1 && $m2 == [llength $index2] - 1} {
             set last 1
         }
@@ -301,26 +309,26 @@ proc held_out {index1 index2} {
         [tidemark::alpha::subgrid_axis [llength $index1]] [tidemark::alpha::subgrid_axis [llength $index2]]
 }
 
-test alpha-heldout-1 {4x4: every grid point in the sub-grid, so four off-grid points} -body {
+test alpha-heldout-1 {4x4: every grid point in the sub-grid, so four off-grid points, three in the first load interval and one in the first slew interval} -body {
     set index1 {0.1 0.2 0.4 0.8}
     set index2 {1 2 4 8}
     set points [held_out $index1 $index2]
     list [short $points] [properties $index1 $index2 $points]
-} -result {{{corner 0 0} {corner 0 3} {corner 3 0} {corner 3 3} {off 0.565685 5.65685 {2 3} {2 3}} {off 0.282843 2.82843 {1 2} {1 2}} {off 0.118921 6.72717 {0 1} {2 3}} {off 0.672717 1.18921 {2 3} {0 1}}} {8 8 1 1 1}}
+} -result {{{corner 0 0} {corner 0 3} {corner 3 0} {corner 3 3} {off 0.565685 5.65685 {2 3} {2 3}} {off 0.282843 2.82843 {1 2} {1 2}} {off 0.118921 6.72717 {0 1} {2 3}} {off 0.672717 1.18921 {2 3} {0 1}} {off 0.1 1.5 0 {0 1}} {off 0.15 1.5 {0 1} {0 1}} {off 0.6 1.5 {2 3} {0 1}} {off 0.15 1 {0 1} 0}} {12 12 1 1 1}}
 
 test alpha-heldout-2 {5x5: the centre and a point beside it off the sub-grid} -body {
     set index1 {0.1 0.2 0.4 0.8 1.6}
     set index2 {1 2 4 8 16}
     set points [held_out $index1 $index2]
     list [short $points] [properties $index1 $index2 $points]
-} -result {{{corner 0 0} {corner 0 4} {corner 4 0} {corner 4 4} {grid 2 2} {grid 1 2} {off 1.13137 11.3137 {3 4} {3 4}} {off 0.282843 2.82843 {1 2} {1 2}}} {8 8 1 1 1}}
+} -result {{{corner 0 0} {corner 0 4} {corner 4 0} {corner 4 4} {grid 2 2} {grid 1 2} {off 1.13137 11.3137 {3 4} {3 4}} {off 0.282843 2.82843 {1 2} {1 2}} {off 0.1 1.5 0 {0 1}} {off 0.15 1.5 {0 1} {0 1}} {off 1.2 1.5 {3 4} {0 1}} {off 0.15 1 {0 1} 0}} {12 12 1 1 1}}
 
 test alpha-heldout-3 {7x7: the centre, then the lowest tie near (1/4, 3/4)} -body {
     set index1 {1 2 3 4 5 6 7}
     set index2 {10 20 30 40 50 60 70}
     set points [held_out $index1 $index2]
     list [short $points] [properties $index1 $index2 $points]
-} -result {{{corner 0 0} {corner 0 6} {corner 6 0} {corner 6 6} {grid 3 3} {grid 1 4} {off 6.48074 64.8074 {5 6} {5 6}} {off 3.4641 34.641 {2 3} {2 3}}} {8 8 1 1 1}}
+} -result {{{corner 0 0} {corner 0 6} {corner 6 0} {corner 6 6} {grid 3 3} {grid 1 4} {off 6.48074 64.8074 {5 6} {5 6}} {off 3.4641 34.641 {2 3} {2 3}} {off 1 15 0 {0 1}} {off 1.5 15 {0 1} {0 1}} {off 6.5 15 {5 6} {0 1}} {off 1.5 10 {0 1} 0}} {12 12 1 1 1}}
 
 test alpha-heldout-4 {the committed grid of ebufn_2} -body {
     set grid [dict create]
@@ -333,16 +341,16 @@ test alpha-heldout-4 {the committed grid of ebufn_2} -body {
     set index2 [dict get $grid index_2]
     set points [held_out $index1 $index2]
     list [llength $index1] [llength $index2] [short $points] [properties $index1 $index2 $points]
-} -result {15 19 {{corner 0 0} {corner 0 18} {corner 14 0} {corner 14 18} {grid 7 9} {grid 3 13} {off 2.3467 0.541183 {13 14} {17 18}} {off 0.39974 0.0381689 {6 7} {8 9}}} {8 8 1 1 1}}
+} -result {15 19 {{corner 0 0} {corner 0 18} {corner 14 0} {corner 14 18} {grid 7 9} {grid 3 13} {off 2.3467 0.541183 {13 14} {17 18}} {off 0.39974 0.0381689 {6 7} {8 9}} {off 0.0186 0.00156241 0 {0 1}} {off 0.02835 0.00156241 {0 1} {0 1}} {off 2.35185 0.00156241 {13 14} {0 1}} {off 0.02835 0.001 {0 1} 0}} {12 12 1 1 1}}
 
-test alpha-heldout-5 {2x2: the middle interval is the last, so a quarter of it} -body {
+test alpha-heldout-5 {2x2: the middle interval is the last, so a quarter of it, and the first slew interval is the last} -body {
     set points [held_out {0.1 0.4} {1 16}]
     list [short $points] [properties {0.1 0.4} {1 16} $points]
-} -result {{{corner 0 0} {corner 0 1} {corner 1 0} {corner 1 1} {off 0.2 4 {0 1} {0 1}} {off 0.141421 2 {0 1} {0 1}} {off 0.141421 8 {0 1} {0 1}} {off 0.282843 2 {0 1} {0 1}}} {8 8 1 1 1}}
+} -result {{{corner 0 0} {corner 0 1} {corner 1 0} {corner 1 1} {off 0.2 4 {0 1} {0 1}} {off 0.141421 2 {0 1} {0 1}} {off 0.141421 8 {0 1} {0 1}} {off 0.282843 2 {0 1} {0 1}} {off 0.1 8.5 0 {0 1}} {off 0.25 8.5 {0 1} {0 1}} {off 0.25 1 {0 1} 0}} {11 11 1 1 1}}
 
 test alpha-heldout-6 {one slew: points vary in load only, each once} -body {
     short [held_out {0.5} {1 16}]
-} -result {{corner 0 0} {corner 0 1} {off 0.5 4 0 {0 1}} {off 0.5 2 0 {0 1}} {off 0.5 8 0 {0 1}}}
+} -result {{corner 0 0} {corner 0 1} {off 0.5 4 0 {0 1}} {off 0.5 2 0 {0 1}} {off 0.5 8 0 {0 1}} {off 0.5 8.5 0 {0 1}}}
 
 test alpha-heldout-7 {a table of one value has one point} -body {
     short [held_out {0.5} {0.01}]

@@ -559,7 +559,36 @@ proc tidemark::alpha::heldout_points {index1 index2 rows columns} {
         lappend seen [list $slew $load]
         lappend points [dict create kind off slew $slew load $load position1 $position1 position2 $position2]
     }
+
+    # The first load interval at the fastest slew, in the first slew interval
+    # and in the last, and the first slew interval at the lightest load, each
+    # at the arithmetic midpoint, where linear interpolation misses a bent
+    # table the most
+    foreach {place1 place2} {fastest first first first last first first fastest} {
+        lassign [Midpoint $index1 $place1] slew position1
+        lassign [Midpoint $index2 $place2] load position2
+        if {[llength $position1] == 1 && [llength $position2] == 1} {
+            continue
+        }
+        if {[list $slew $load] in $seen} {
+            continue
+        }
+        lappend seen [list $slew $load]
+        lappend points [dict create kind off slew $slew load $load position1 $position1 position2 $position2]
+    }
     return $points
+}
+
+# The arithmetic midpoint of the first or last interval of an axis, or its
+# first value (fastest, the lightest load on the load axis), as {value
+# position}
+proc tidemark::alpha::Midpoint {index where} {
+    set count [llength $index]
+    if {$count == 1 || $where eq "fastest"} {
+        return [list [lindex $index 0] 0]
+    }
+    set k [expr {$where eq "first" ? 0 : $count - 2}]
+    return [list [expr {([lindex $index $k] + [lindex $index $k+1]) / 2.0}] [list $k [expr {$k + 1}]]]
 }
 
 proc tidemark::alpha::GridPoint {kind index1 index2 i j} {

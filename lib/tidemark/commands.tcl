@@ -548,6 +548,7 @@ proc tidemark::grids_cmd {options} {
     set cpu 0.0
     set left {}
     set beyond {}
+    set last {}
     for {set pass 0} {[llength $active] > 0} {incr pass} {
         set jobs {}
         foreach cell $active {
@@ -584,6 +585,7 @@ proc tidemark::grids_cmd {options} {
             set states [dict get $simulated $cell/grid states]
             set centres [dict get $simulated $cell/centre states]
             set misses [refine::misses $grid $states $centres]
+            dict set last $cell $misses
             lappend lines [refine::pass_line $cell $pass $grid $misses]
             set reason [refine::leave_out $grid $states $centres]
             set axes [dict exists $simulated $cell/loads]
@@ -634,6 +636,65 @@ proc tidemark::grids_cmd {options} {
         }
         set active $next
     }
+
+    # FIRST INTERVALS
+    # At the typical corner a last pass refines the first slew interval and
+    # the first load interval to the target: a centre of the first row or
+    # column of grid cells that misses 2.5% or 1 ps adds the midpoint of that
+    # interval, and the grid is checked once more. The fastest slews and
+    # lightest loads have the smallest values against a bound of 2 ps, and an
+    # aged table adds the error of its interpolated difference there.
+    set active {}
+    if {$cornerName eq $typical} {
+        dict for {cell misses} $last {
+            if {[dict exists $grids $cell left_out]} continue
+            set first [refine::first_intervals $misses]
+            if {[llength $first] == 0} continue
+            set grid [dict get $grids $cell]
+            set refined [refine::refine $grid [dict get $kitGrids $cell] $first 12]
+            if {[dict get $refined index_1] eq [dict get $grid index_1]
+                    && [dict get $refined index_2] eq [dict get $grid index_2]} continue
+            dict set grids $cell $refined
+            lappend active $cell
+        }
+    }
+    if {[llength $active] > 0} {
+        set jobs {}
+        foreach cell $active {
+            set grid [dict get $grids $cell]
+            set common [JobInputs $cell $cornerName fresh]
+            lappend jobs [dict merge $common [dict create tag $cell/grid grid $grid]]
+            lappend jobs [dict merge $common [dict create tag $cell/centre grid [dict create \
+                index_1 [tables::centres [dict get $grid index_1]] \
+                index_2 [tables::centres [dict get $grid index_2]]]]]
+        }
+        set simulated [tables::simulate $jobs $corner $header]
+        foreach cell $active {
+            set grid [dict get $grids $cell]
+            foreach part {grid centre} {
+                set outcome [dict get $simulated $cell/$part]
+                if {[dict exists $outcome failed]} {
+                    puts "$cell: FAILED: [dict get $outcome failed]"
+                    return 1
+                }
+                incr transients [dict get $outcome transients]
+                set cpu [expr {$cpu + [dict get $outcome cpu]}]
+            }
+            set states [dict get $simulated $cell/grid states]
+            set centres [dict get $simulated $cell/centre states]
+            set misses [refine::misses $grid $states $centres]
+            lappend lines "[refine::pass_line $cell $pass $grid $misses], first intervals"
+            dict unset left $cell
+            if {[llength $misses] > 0} {
+                dict set left $cell [lindex [refine::rank $misses] 0]
+            }
+            set reason [refine::leave_out $grid $states $centres]
+            if {$reason ne {}} {
+                dict set grids $cell left_out $reason
+            }
+        }
+    }
+
     foreach cell [dict get $options cells] {
         if {$cornerName eq $typical} {
             write_file [file join [config_dir] grids $cell.tcl] \

@@ -86,6 +86,28 @@ proc tidemark::refine::refine {grid kitGrid misses {limit 6}} {
         index_2 [lsort -real [concat $index2 $new2]] source refined]
 }
 
+# FIRST INTERVALS
+# Misses in the first row of grid cells refine the first slew interval and
+# those in the first column the first load interval, each along that axis
+# alone. Returns those misses with their axes appended.
+proc tidemark::refine::first_intervals {misses} {
+    set result {}
+    foreach miss $misses {
+        lassign $miss i j
+        set axes {}
+        if {$i == 0} {
+            lappend axes slew
+        }
+        if {$j == 0} {
+            lappend axes load
+        }
+        if {[llength $axes] > 0} {
+            lappend result [concat [lrange $miss 0 6] [list $axes]]
+        }
+    }
+    return $result
+}
+
 # AXIS OF A MISS
 # For each missed grid cell, the midpoints along one axis at the cell's two
 # grid values of the other tell which axis bends (loadEdges are the states of
