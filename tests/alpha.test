@@ -341,7 +341,7 @@ test alpha-heldout-4 {the committed grid of ebufn_2} -body {
     set index2 [dict get $grid index_2]
     set points [held_out $index1 $index2]
     list [llength $index1] [llength $index2] [short $points] [properties $index1 $index2 $points]
-} -result {15 19 {{corner 0 0} {corner 0 18} {corner 14 0} {corner 14 18} {grid 7 9} {grid 3 13} {off 2.3467 0.541183 {13 14} {17 18}} {off 0.39974 0.0381689 {6 7} {8 9}} {off 0.0186 0.00156241 0 {0 1}} {off 0.02835 0.00156241 {0 1} {0 1}} {off 2.35185 0.00156241 {13 14} {0 1}} {off 0.02835 0.001 {0 1} 0}} {12 12 1 1 1}}
+} -result {15 20 {{corner 0 0} {corner 0 19} {corner 14 0} {corner 14 19} {grid 7 9} {grid 3 14} {off 2.3467 0.541183 {13 14} {18 19}} {off 0.39974 0.0381689 {6 7} {9 10}} {off 0.0186 0.00128121 0 {0 1}} {off 0.02835 0.00128121 {0 1} {0 1}} {off 2.35185 0.00128121 {13 14} {0 1}} {off 0.02835 0.001 {0 1} 0}} {12 12 1 1 1}}
 
 test alpha-heldout-5 {2x2: the middle interval is the last, so a quarter of it, and the first slew interval is the last} -body {
     set points [held_out {0.1 0.4} {1 16}]
