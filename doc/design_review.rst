@@ -421,3 +421,22 @@ Z load of a three-state output
      - ``threestate-zload-1``, ``designs/chain_ebufn.v``.
 
 One reviewer, given the requirements and this change, found with a Liberty of its own that OpenSTA 3.1.0 adds the driver's ``rise_capacitance`` for a rising Z and its ``fall_capacitance`` for a falling one, on A to Z, enable and disable arcs, with ``set_load`` and with SPEF. It showed that a check at one A to Z point could not see a rise table indexed with the fall capacitance (+1.2% there, about 34 ps on the enable rise at 2.5074 ns and 1 fF), that the other Z tables had no direct-run check, and that OpenSTA's ``max_capacitance`` check counts the pin's own capacitance. ``threestate-zload-1`` now takes A to Z and both enables at a grid point and a centre, and Z's ``max_capacitance`` adds the smaller of its two capacitances. Its case of the aged enable at slow TE_B took the aged table for the fresh one times a factor, which ours is not, and the held-out check judges those points. It also took ``sg13g2_inv_1`` for a cell we do not characterise, which we do. The reviewer did not check the enable fall, the disable measure, a whole chain, the fast corners or a bus with two drivers.
+
+First intervals and listed held-out points
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Aged tables missed between points in the first load and slew intervals, mux2_2's A1 to X fall slew at 0.0186 ns and 6.725 fF by 1.18 of the bound at 10 years.
+     - high
+     - First-interval refinement pass, four held-out points there, listed points.
+     - ``config/heldout.tcl``, held-out reports.
+
+One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.

@@ -15,7 +15,7 @@ On a fresh machine with the tools below, from the repository's root:
 | `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, and on all workers in three rounds beside the earlier session orders, with transients, CPU per transient, wall speed-up, busy workers and the share of CPU outside the transients (each session's own CPU clock read around every transient), written to `reports/bench.txt`. A benchmark, not a test |
 | `bin/tidemark library --corner NAME ?CELL ...?` | Writes `build/lib/NAME.lib` from the listed cells' tables. A cell without tables is left out and named, and the step exits 1. With no cell's tables it writes no library |
 | `bin/tidemark fit --corner NAME --years Y ... ?CELL ...?` | Step 6: one alpha-power fit per cell and corner for the ages given, whose shift records `bin/tidemark age` wrote, on a sub-grid of each arc state's grid (`doc/method.rst`, aged delay) |
-| `bin/tidemark library --corner NAME --years Y ?CELL ...?` | Writes the aged library `build/lib/NAME_Yy.lib` from the fit, after the held-out check of every cell against direct runs on its aged netlist, with aged leakage and pin capacitance, `reports/heldout_NAME_Yy.txt` and `reports/derate_NAME_Yy.txt`. Any age whose shift records `bin/tidemark age --years Y` wrote is written from the fit alone, and one past 2.5 times the largest fitted age's shift fails naming the fitted range. A cell that misses is left out and named. A cell without a fit fails the step, naming the corner, and no library is written |
+| `bin/tidemark library --corner NAME --years Y ?CELL ...?` | Writes the aged library `build/lib/NAME_Yy.lib` from the fit, after the held-out check of every cell against direct runs on its aged netlist (with the points that `config/heldout.tcl` lists for that library), with aged leakage and pin capacitance, `reports/heldout_NAME_Yy.txt` and `reports/derate_NAME_Yy.txt`. Any age whose shift records `bin/tidemark age --years Y` wrote is written from the fit alone, and one past 2.5 times the largest fitted age's shift fails naming the fitted range. A cell that misses is left out and named. A cell without a fit fails the step, naming the corner, and no library is written |
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
@@ -23,7 +23,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last library step with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
-`make grids` refines the index grids of the cells at typ_1p20V_25C and rewrites `config/grids/`. `make grids CORNER=NAME` checks those grids at another corner and refines only the cells that miss 5% or 2 ps there, into `config/grids/NAME/`. Both run outside CI, and every other build simulates the committed grids. The tables step prints a line to stderr as each arc state ends, with the transients done and left. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
+`make grids` refines the index grids of the cells at typ_1p20V_25C, with a last pass over the first slew and load intervals, and rewrites `config/grids/`. `make grids CORNER=NAME` checks those grids at another corner and refines only the cells that miss 5% or 2 ps there, into `config/grids/NAME/`. Both run outside CI, and every other build simulates the committed grids. The tables step prints a line to stderr as each arc state ends, with the transients done and left. `make reports` rewrites the step 1 and step 2 reports. The short reports under `reports/` each name the command and commit that made them.
 
 A step that fails exits non-zero and leaves none of its own output behind for that cell. The tables step writes the tables of each cell that passed, and the library step deletes the corner's library before it writes a new one, so signoff never judges a library of an earlier run. Every file under `build/` is keyed by cell, corner and variant, as `doc/method.rst` describes.
 
