@@ -98,7 +98,8 @@ reports:
 
 # EVERY TEST
 # The CI sample comes from config/corners.tcl, one line per corner with its
-# configuration and cells. Signoff runs even when an earlier step failed, so
+# configuration and cells. The tests under tests/built read the build and
+# run after the fits. Signoff runs even when an earlier step failed, so
 # its verdict is always printed; the target fails if any step failed. The
 # build folder is emptied first, so signoff never judges a library or netlist
 # of an earlier run.
@@ -142,6 +143,7 @@ test:
 	$(foreach corner,$(CI_CORNERS),$(call ci_steps,$(corner),$(call ci_cells,$(corner)))) \
 	$(foreach corner,$(AGE_CORNERS),$(call ci_ageing,$(corner),$(call ci_cells,$(corner)))) \
 	$(foreach corner,$(AGED_CORNERS),$(call ci_fit,$(corner),$(call aged_years,$(corner)),$(call aged_cells,$(corner)))) \
+	$(STEP) built tclsh tests/all.tcl -testdir tests/built || status=1; \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(foreach config,$(CI_CONFIGS) $(AGED_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \
 	$(ci_paths) \

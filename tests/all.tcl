@@ -48,13 +48,15 @@ proc ::source {args} {
     }
     return -options $options $result
 }
-file mkdir [file join [file dirname $here] build tests]
+# Test files set their own here, so the root is taken first.
+set root [file dirname $here]
+file mkdir [file join $root build tests]
 runAllTests
 rename ::source {}
 rename ::tidemark_source ::source
 
 # LISTED MISSES
-set pending [file join [file dirname $here] signoff pending]
+set pending [file join $root signoff pending]
 if {[catch {tidemark::report::pending $pending} rows]} {
     puts "pending list: $rows"
     exit 1
