@@ -80,7 +80,7 @@ test alpha-fit-21 {known parameters come back, the pole 0.2 V past the largest s
 
 test alpha-fit-22 {a fit holds K, Vth0 and alpha and no linear term} -body {
     lsort [dict keys [fitted 200.0 0.4 1.3]]
-} -result {K Vth0 alpha alpha_bound bound cost iterations residual vdd}
+} -result {K Vth0 alpha alpha_bound bound cost iterations residual sign vdd}
 
 # buf_8, rising output at typ_1p20V_25C, 2.5074 ns and 1 fF: the delay first
 # dips and then grows with S. The law bends only upward and cannot dip, so
@@ -253,17 +253,22 @@ test alpha-box-6 {alpha high side: 9.9 comes back unmarked, 9.995 is marked high
         [marked [fitted 5.0 0.4 10.1]]
 } -result {{1 1 1 1 1 {} {}} 1 high {0.407092 10.000000 0.026593 {} high}}
 
-test alpha-box-7 {data that fall with x end on alpha's low side and the far side, both marked} -body {
-    marked [tidemark::alpha::fit $shifts {100 99.5 98.6 98.1 97.7} 1.2]
-} -result {0.000000 0.010000 1.276189 far low}
+test alpha-box-7 {data that fall with x turn the sign of the shifts and fit inside the box} -body {
+    set fit [tidemark::alpha::fit $shifts {100 99.5 98.6 98.1 97.7} 1.2]
+    list [marked $fit] [dict get $fit sign]
+} -result {{0.164437 0.204709 0.027348 {} {}} -1}
 
 # sg13g2_inv_1 A to Y at typ_1p20V_125C, 2.5074 ns and 0.001 pF (index 12
 # and 0), the fall delay from the ramp's start: it falls by 68 ps over the
-# fitted range. The law cannot fall, so the fit is flat, marked on both
-# sides and kept with a residual of 36.87 ps; the held-out check judges it.
-test alpha-box-8 {a speed-up from the fit step's runs ends flat and marked, whatever its residual} -body {
-    marked [tidemark::alpha::fit $straightShifts {2210.882 2196.487 2168.8119 2155.6427 2143.0111} 1.2 {} 2089.5]
-} -result {0.000000 0.010000 36.869885 far low}
+# fitted range, because the weaker PMOS lets the output fall sooner. The
+# shifts enter with their sign turned, and the law follows within 0.08 ps.
+# The same points rising in the other order keep the sign positive.
+test alpha-box-8 {a speed-up from the fit step's runs turns the sign and follows, and the reversed rise does not} -body {
+    set values {2210.882 2196.487 2168.8119 2155.6427 2143.0111}
+    set down [tidemark::alpha::fit $straightShifts $values 1.2 {} 2089.5]
+    set up [tidemark::alpha::fit $straightShifts [lreverse $values] 1.2 {} 2089.5]
+    list [marked $down] [dict get $down sign] [dict get $up sign]
+} -result {{0.514652 0.235322 0.072392 {} {}} -1 1}
 
 # The rise slew of the same arc at 2.5074 ns and 0.001 pF dips by 0.5 ps
 # and then rises by 3.8 ps. Its fit presses the pole with alpha on its low
@@ -283,13 +288,21 @@ test alpha-box-9 {a dip presses the pole with alpha low, the same in either orde
 } -result {{1.078476 0.010000 0.765049 near low} {1.078476 0.010000 0.765049 near low} 1 1 1}
 
 # PREDICTION
-set knownFit {K 200.0 Vth0 0.4 alpha 1.3 vdd 1.2}
+set knownFit {K 200.0 Vth0 0.4 alpha 1.3 sign 1 vdd 1.2}
 
 test alpha-predict-1 {the law at a shift, and the difference from the fresh value} -body {
     list [near [tidemark::alpha::predict $knownFit 0.08] [law 200.0 0.4 1.3 1.2 0.08] 1e-9] \
         [near [tidemark::alpha::difference $knownFit 0.08] \
             [expr {[law 200.0 0.4 1.3 1.2 0.08] - [law 200.0 0.4 1.3 1.2 0]}] 1e-9]
 } -result {1 1}
+
+test alpha-predict-4 {a turned sign moves the threshold down, and a sign other than 1 or -1 fails} -body {
+    set down [dict replace $knownFit sign -1]
+    list [near [tidemark::alpha::predict $down 0.08] [law 200.0 0.4 1.3 1.2 -0.08] 1e-9] \
+        [expr {[tidemark::alpha::difference $down 0.08] < 0}] \
+        [catch {tidemark::alpha::predict [dict replace $knownFit sign 2] 0.05} message] $message \
+        [catch {tidemark::alpha::predict [dict remove $knownFit sign] 0.05} message] $message
+} -result {1 1 1 {fit's sign '2' is neither 1 nor -1} 1 {fit has no number for sign}}
 
 test alpha-predict-2 {a shift at the pole fails} -body {
     tidemark::alpha::predict $knownFit 0.8

@@ -608,7 +608,7 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
         set failures [dict get $job failures]
         set fitted {}
         set residual 0.0
-        set bounds {{} 0 near 0 far 0}
+        set bounds {{} 0 near 0 far 0 alpha 0 turned 0}
         if {[llength $failures] == 0} {
             lassign [axes [dict get $job grid]] - - slews
             dict for {key plan} [dict get $job plan] {
@@ -619,6 +619,12 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
                     dict for {point fit} $fits {
                         set residual [expr {max($residual, [dict get $fit residual])}]
                         dict incr bounds [dict get $fit bound]
+                        if {[dict get $fit alpha_bound] ne ""} {
+                            dict incr bounds alpha
+                        }
+                        if {[dict get $fit sign] < 0} {
+                            dict incr bounds turned
+                        }
                     }
                 }
                 dict set fitted $key [dict merge [dict remove $plan todo] \
@@ -640,9 +646,10 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
             lappend lines "$cell: FAILED: [lindex $failures 0][expr {[llength $failures] > 1 ? " ([llength $failures] failures)" : ""}]"
         } else {
             lappend lines [format "%s: %d arc states fitted, worst residual %.3f ps, %d of %d fits on the near\
-                bound and %d on the far, %d transients, %.1f s CPU" $cell [dict size $fitted] $residual \
-                [dict get $bounds near] [tcl::mathop::+ {*}[dict values $bounds]] [dict get $bounds far] \
-                [dict get $job transients] [dict get $job cpu]]
+                bound, %d on the far, %d with alpha on a bound and %d with the shift turned, %d transients,\
+                %.1f s CPU" $cell [dict size $fitted] $residual [dict get $bounds near] \
+                [expr {[dict get $bounds {}] + [dict get $bounds near] + [dict get $bounds far]}] [dict get $bounds far] \
+                [dict get $bounds alpha] [dict get $bounds turned] [dict get $job transients] [dict get $job cpu]]
         }
     }
     return [list $lines $failed]
@@ -1128,11 +1135,20 @@ proc tidemark::aged::Derate {cell job} {
                 [format %.2f $fresh] [format %.2f $aged] \
                 [expr {$fresh == 0.0 ? "-" : [format %.4f [expr {$aged / $fresh}]]}] \
                 [format %.4g [dict get $fit alpha]] [format %.4f [dict get $fit Vth0]] \
-                [format %.3f [expr {1e3 * $x}]] [expr {[dict get $fit bound] eq "" ? "-" : [dict get $fit bound]}] \
+                [format %.3f [expr {1e3 * [dict get $fit sign] * $x}]] [Bounds $fit] \
                 [format %.3f $residual] [format %+.2f [dict get $worst error]] [format %.2f [dict get $worst over]]]
         }
     }
     return $lines
+}
+
+# The sides of the box a fit lies on, or - for none
+proc tidemark::aged::Bounds {fit} {
+    set sides [lmap name {bound alpha_bound} {
+        if {[dict get $fit $name] eq ""} continue
+        dict get $fit $name
+    }]
+    return [expr {[llength $sides] ? [join $sides +] : "-"}]
 }
 
 # The sub-grid point nearest a grid point in index position, scaled to 0..1
@@ -1155,10 +1171,10 @@ proc tidemark::aged::Nearest {grid fitState point} {
 
 # Derate report text, one line per arc state and output edge
 proc tidemark::aged::derate_text {rows} {
-    set lines [list [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" cell "arc state" edge \
+    set lines [list [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %8s %8s %9s %6s" cell "arc state" edge \
         "fresh ps" "aged ps" ratio alpha "Vth0 V" "dVth mV" bound "resid ps" "held ps" "/bound"]]
     foreach row $rows {
-        lappend lines [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" {*}$row]
+        lappend lines [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %8s %8s %9s %6s" {*}$row]
     }
     return [join $lines \n]
 }
@@ -1198,22 +1214,29 @@ proc tidemark::aged::Comment {shift entries cornerName variant} {
 # A fit on a bound of its box is counted, because its Vth0 and alpha are
 # fit parameters there and not device properties.
 proc tidemark::aged::Worst {cell worst fit} {
-    set bounds {near 0 far 0}
+    set bounds {near 0 far 0 alpha 0 turned 0}
     dict for {key entry} [dict get $fit states] {
         dict for {name fits} [dict get $entry tables] {
             dict for {point one} $fits {
                 if {[dict get $one bound] ne ""} {
                     dict incr bounds [dict get $one bound]
                 }
+                if {[dict get $one alpha_bound] ne ""} {
+                    dict incr bounds alpha
+                }
+                if {[dict get $one sign] < 0} {
+                    dict incr bounds turned
+                }
             }
         }
     }
     return [format "%s: worst held-out %s %s at %.4g ns, %.4g pF: aged table %.2f ps, direct %.2f ps (%+.2f ps, %+.2f%%,\
-        %.2f of the bound); worst fit residual %.3f ps; fits on the near bound %d, on the far %d; sub-grid passes %d" \
+        %.2f of the bound); worst fit residual %.3f ps; fits on the near bound %d, on the far %d, with alpha on a\
+        bound %d, with the shift turned %d; sub-grid passes %d" \
         $cell [tidemark::tables::state_name [dict get $worst key]] [dict get $worst table] [dict get $worst point slew] \
         [dict get $worst point load] [dict get $worst predicted] [dict get $worst direct] [dict get $worst error] \
         [dict get $worst percent] [dict get $worst over] [dict get $fit residual] [dict get $bounds near] \
-        [dict get $bounds far] [dict get $fit passes]]
+        [dict get $bounds far] [dict get $bounds alpha] [dict get $bounds turned] [dict get $fit passes]]
 }
 
 # Runs the new sub-grid points of the states that missed, fits them and

@@ -63,9 +63,14 @@ proc tidemark::alpha::Count {what value} {
 # The box keeps the law's meaning: u from a quarter past the largest x (the
 # near side, the pole) to VDD (the far side, Vth0 = 0), and alpha from
 # alphaMin to alphaMax, which in (c, w) is c from alphaMin * w to
-# alphaMax * w. The law only bends upward, so data that grow about straight
-# in x end on the far side, and data that fall with x end at alphaMin; both
-# are kept and marked. Some arcs bend both ways as S grows (sg13g2_inv_1 at
+# alphaMax * w. With alpha above zero the law rises with x. An edge that
+# speeds up with age (the fall delay of sg13g2_inv_1 at 2.5074 ns and 1 fF,
+# where the weaker PMOS lets the output fall sooner on a slow ramp) moves its
+# effective threshold down, so where the value at the largest shift lies
+# below the fresh one the shifts enter with their sign turned, and the fit
+# keeps that sign. The law bends upward in x, so data that grow about
+# straight end on the far side and are kept and marked, as are fits with
+# alpha on a side of its box. Some arcs bend both ways as S grows (sg13g2_inv_1 at
 # 2.5074 ns and 0.0648 pF, the output fall slew, whose slope in S rises and
 # then falls), and their least squares presses the pole against the near
 # side. Such a fit is kept and marked when its residuals stay within a tenth
@@ -108,7 +113,13 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     }
     set bounds [list [expr {1.0 / $vdd}] [expr {1.0 / $near}]]
 
-    set run [Descend $xs $values $vdd {*}[Start $xs $values $vdd $xmax $bounds] $bounds $limit]
+    # An edge that speeds up with age has its effective threshold moving
+    # down, so its shifts enter the law with their sign turned
+    set order [lsort -real -indices $xs]
+    set sign [expr {[lindex $values [lindex $order end]] >= [lindex $values [lindex $order 0]] ? 1 : -1}]
+    set signed [lmap x $xs {expr {$sign * $x}}]
+
+    set run [Descend $signed $values $vdd {*}[Start $signed $values $vdd $xmax $bounds] $bounds $limit]
     if {[dict get $run end] eq "limit"} {
         tidemark::fail "the fit did not converge within $limit iterations"
     }
@@ -117,7 +128,7 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
         set residual [expr {max($residual, abs($r))}]
     }
     set top [expr {min(1.0 / [dict get $run w], $vdd)}]
-    if {[dict get $run bound] eq "near"} {
+    if {[dict get $run bound] eq "near" && $sign > 0} {
         set allowed [pressed_limit $values $offset]
         if {$residual > $allowed} {
             tidemark::fail [format "the fit's pole lies in the fitted range: its least squares presses VDD - Vth0\
@@ -127,7 +138,7 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     }
     set alpha [expr {[dict get $run c] * $top}]
     set k [expr {[dict get $run F] * $top ** $alpha}]
-    return [dict create K $k Vth0 [expr {$vdd - $top}] alpha $alpha vdd $vdd residual $residual \
+    return [dict create K $k Vth0 [expr {$vdd - $top}] alpha $alpha sign $sign vdd $vdd residual $residual \
         cost [dict get $run cost] iterations [dict get $run iterations] bound [dict get $run bound] \
         alpha_bound [dict get $run alpha_bound]]
 }
@@ -372,16 +383,19 @@ proc tidemark::alpha::Normal {xs c w here} {
 
 # PREDICTION
 proc tidemark::alpha::predict {fit x} {
-    foreach key {K Vth0 alpha vdd} {
+    foreach key {K Vth0 alpha sign vdd} {
         if {![dict exists $fit $key] || ![tidemark::Decimal [dict get $fit $key]]} {
             tidemark::fail "fit has no number for $key"
         }
+    }
+    if {[dict get $fit sign] ni {1 -1}} {
+        tidemark::fail "fit's sign '[dict get $fit sign]' is neither 1 nor -1"
     }
     if {![tidemark::Decimal $x]} {
         tidemark::fail "shift '$x' is not a number"
     }
     dict with fit {}
-    set base [expr {$vdd - $Vth0 - $x}]
+    set base [expr {$vdd - $Vth0 - $sign * $x}]
     if {$base <= 0} {
         tidemark::fail [format "shift %.4f mV lies at or past the fit's pole at %.4f mV" [expr {$x * 1e3}] [expr {($vdd - $Vth0) * 1e3}]]
     }
