@@ -440,3 +440,22 @@ First intervals and listed held-out points
      - ``config/heldout.tcl``, held-out reports.
 
 One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.
+
+The alpha-power law alone
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The fit carried a free linear term b x, and 1,269 of 2,568 slowing fits at typ_1p20V_125C had alpha at or below zero.
+     - medium
+     - The law alone, Vth0 from 0 V, alpha from 0.01 to 10, the shift's sign turned for speed-ups.
+     - ``tests/built/fitlaw.test``, held-out check.
+
+One reviewer, given the requirements and this change, refitted the 5,428 stored sub-grid points of both typical corners by a bounded search of its own. It showed that at slow inputs the three-state arcs of ``sg13g2_ebufn_2`` move in a straight line with x, at about the input ramp's rate (the enable rise at 125 C by 2,073 ps/V), which a law that bends upward for every alpha above zero cannot follow: 23 points miss, all of that cell, and holding Vth0 at 0 V alone adds one. A miss of the law is a miss of the arc, so the cell is left out of its aged libraries (``signoff/pending``). It showed that a pole test read on the least value of a whole table, or applied to a fit whose sign is turned, where the law has no pole in the fitted range, would refuse 33 fits that meet the bound. Ours takes the least value of the point's own five values and tests only fits whose sign is positive, under which reading it found nothing refused. On data that fall and then rise the sign follows the largest shift, and 34 point-ages predict a change of the wrong sign, the worst at 0.29 of the bound. It also noted that only 6% of the fits have alpha between 1 and 2 and Vth0 between 0.2 and 0.6 V, and that a turned sign is a threshold of the arc, not of a device, so the derate report keeps calling alpha and Vth0 fit parameters. It did not run the product's descent, the fast and slow corners or direct runs at the library ages.

@@ -42,6 +42,18 @@ test paths-absent-1 {a missing chain cell is allowed only where it is left out o
         $message
 } -result {{sg13g2_ebufn_2 {left out at typ_1p20V_125C}} {sg13g2_ebufn_2 {not built in this run}} 1 {library typ_1p20V_25C lacks sg13g2_inv_1 of the chain, which is not left out at typ_1p20V_25C}}
 
+# The aged library step's own reason wins over the corner table's, because
+# an aged library may leave a cell out for a held-out miss as well.
+test paths-absent-2 {a cell left out of an aged library takes that library's reason} -setup {
+    set env(TIDEMARK_BUILD) [file join $scratch build]
+    tidemark::write_file [tidemark::store::folder aged typ_1p20V_125C_10y.dict] \
+        [list library typ_1p20V_125C_10y left_out {sg13g2_ebufn_2 {a held-out miss of our own}}]\n
+} -body {
+    tidemark::paths::absent {sg13g2_inv_1 sg13g2_ebufn_2} sg13g2_inv_1 typ_1p20V_125C 10y {sg13g2_inv_1 sg13g2_ebufn_2}
+} -cleanup {
+    unset env(TIDEMARK_BUILD)
+} -result {sg13g2_ebufn_2 {left out of the aged library: a held-out miss of our own}}
+
 # CHAINS
 test paths-chains-1 {each timed chain reads as a path, and the short one passes through ebufn_2 A to Z} -body {
     set result {}

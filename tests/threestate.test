@@ -245,7 +245,7 @@ test threestate-pin-2 {a pin run gives both charges} -body {
 set zload_sample [file join [file dirname $here] samples left_out typ_1p20V_25C.lib]
 set zload_points {
     A    {grid {0.3294 0.0112243} between {0.40725 0.0140868}}
-    TE_B {grid {2.5074 0.001} between {2.35185 0.00156242}}
+    TE_B {grid {2.5074 0.001} between {2.35185 0.00128121}}
 }
 
 # {ARC EDGE POINT} -> {load delay slew} from the report_dcalc blocks, each

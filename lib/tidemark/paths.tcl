@@ -92,12 +92,12 @@ proc tidemark::paths::absent {chainCells present cornerName variant cells} {
         if {$cell in $present} continue
         if {$cell ni $cells} {
             set why "not built in this run"
+        } elseif {[dict exists $aged $cell]} {
+            set why "left out of the aged library: [dict get $aged $cell]"
         } elseif {[dict exists $leftOut $cornerName $cell]} {
             set why "left out at $cornerName"
         } elseif {[dict exists [tidemark::tables::grid $cell $kit $cornerName] left_out]} {
             set why "left out by its grid at $cornerName"
-        } elseif {[dict exists $aged $cell]} {
-            set why "left out of the aged library"
         } else {
             tidemark::fail "library [tidemark::store::library $cornerName $variant] lacks $cell of the chain, which is not\
                 left out at $cornerName"
