@@ -86,7 +86,7 @@ typ_1p20V_125C   0.3294     2.687      51.35   53.34  55.12  56.02  56.18       
 fast_1p32V_m40C  0.9519     8.362      12.10   13.51  14.88  15.97  17.14   18.15  18.76
 ===============  =========  =========  ======  =====  =====  =====  ======  =====  =====
 
-The settled start is therefore the slowest history. At -40 C net2 drains more slowly, and a hold of 1 us still leaves the delay 0.61 ps short of ours. Signoff read 52.83 ps at the typ_1p20V_125C point, where our table gave 56.17 ps (CI run at commit 792a3ef), and 13.05 ps at the fast_1p32V_m40C point against our 18.66 ps (``make all`` at commit 8e44334). The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. It is left out of the other two for its Z index, as given below. We keep the settled start, because it is the slowest history and does not depend on how long a test bench holds the bus.
+The settled start is therefore the slowest of these held histories. At -40 C net2 drains more slowly, and a hold of 1 us still leaves the delay 0.61 ps short of ours. Signoff read 52.83 ps at the typ_1p20V_125C point, where our table gave 56.17 ps (CI run at commit 792a3ef), and 13.05 ps at the fast_1p32V_m40C point against our 18.66 ps (``make all`` at commit 8e44334). The difference passed signoff's items at typ_1p20V_25C and fast_1p65V_m40C and missed them at typ_1p20V_125C, slow_1p08V_125C, slow_1p35V_125C and fast_1p32V_m40C (``make all`` at commit 8e44334), so the cell is left out of those four libraries and each stands in ``signoff/pending``. It is left out of the other two for its Z index, as given below. We keep the settled start, because it is the slowest held history and does not depend on how long a test bench holds the bus. It is not the slowest of every history. When A changes while the driver is disabled, charge coupled through the driver moves a floating Z beyond its rail, and the enable that follows is later than the tables, which do not cover that case.
 
 Each point of a Z table is simulated with a capacitor of the load outside the pin on Z, and the cell's own junction and overlap capacitance comes with its netlist. OpenSTA looks a driver's table up at the whole load of its net, the load outside the pin plus the driver pin's own ``rise_capacitance`` for a rising output and its ``fall_capacitance`` for a falling one, never its ``capacitance``. The kit's Z tables are indexed the same way: at typ_1p20V_25C the rise index starts at 0.0054993 pF, its smallest load of 0.001 pF plus its Z ``rise_capacitance``, and the fall index at 0.00840361 pF. Our A to Z and enable tables are therefore indexed at the load outside the pin plus Z's ``rise_capacitance`` in ``cell_rise`` and ``rise_transition`` and plus its ``fall_capacitance`` in ``cell_fall`` and ``fall_transition``, each as written in the same library, so an aged library uses its own aged values. The disable tables do not depend on the load and keep the outside load as their index. The load grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF outside the pin, so every legal load lies inside the table. OpenSTA checks ``max_capacitance`` on the same net load, so Z's limit is the largest outside load plus the smaller of its two capacitances, where both driven tables still hold. The fit and the held-out check of an aged library run at outside loads. Bilinear interpolation reads the same values in either index, because the two differ by a constant in each table.
 
