@@ -90,7 +90,7 @@ The settled start is therefore the slowest of these held histories. At -40 C net
 
 Each point of a Z table is simulated with a capacitor of the load outside the pin on Z, and the cell's own junction and overlap capacitance comes with its netlist. OpenSTA looks a driver's table up at the whole load of its net, the load outside the pin plus the driver pin's own ``rise_capacitance`` for a rising output and its ``fall_capacitance`` for a falling one, never its ``capacitance``. The kit's Z tables are indexed the same way: at typ_1p20V_25C the rise index starts at 0.0054993 pF, its smallest load of 0.001 pF plus its Z ``rise_capacitance``, and the fall index at 0.00840361 pF. Our A to Z and enable tables are therefore indexed at the load outside the pin plus Z's ``rise_capacitance`` in ``cell_rise`` and ``rise_transition`` and plus its ``fall_capacitance`` in ``cell_fall`` and ``fall_transition``, each as written in the same library, so an aged library uses its own aged values. The disable tables do not depend on the load and keep the outside load as their index. The load grid keeps the kit's points and starts at the pin's ``min_capacitance`` of 0.001 pF outside the pin, so every legal load lies inside the table. OpenSTA checks ``max_capacitance`` on the same net load, so Z's limit is the largest outside load plus the smaller of its two capacitances, where both driven tables still hold. The fit and the held-out check of an aged library run at outside loads. Bilinear interpolation reads the same values in either index, because the two differ by a constant in each table.
 
-``threestate-zload-1`` in ``tests/threestate.test`` reads ``samples/left_out/typ_1p20V_25C.lib`` with OpenSTA, with ``sg13g2_ebufn_2`` driving a port, and runs our deck at the load outside the pin. It takes A to Z at a grid point (0.3294 ns, 11.2243 fF) and at the centre of the grid cell beyond it, and both enables at the slowest TE_B and lightest load (2.5074 ns, 1 fF) and at the centre of the grid cell below, where the enable rise moves by tens of ps per fF. The load that ``report_dcalc`` gives must equal the outside load plus Z's rise or fall capacitance to six decimal places, and not the outside load plus its ``capacitance``. At a grid point OpenSTA's delay must equal the table there, and at every point its delay and slew must lie within 5% or 2 ps of our deck. The largest difference was 1.21 ps, in the enable rise at the centre (-141.38 ps against -140.17 ps, ``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file threestate.test`` at commit 4009d54). A rise table indexed with the fall capacitance, or the other way round, fails on the load. The Z capacitance itself is held against an AC analysis in ``threestate-capacitance-1``, given below.
+``threestate-zload-1`` in ``tests/threestate.test`` reads ``samples/left_out/typ_1p20V_25C.lib`` with OpenSTA, with ``sg13g2_ebufn_2`` driving a port, and runs our deck at the load outside the pin. It takes A to Z at a grid point (0.3294 ns, 11.2243 fF) and at the centre of the grid cell beyond it, and both enables at the slowest TE_B and lightest load (2.5074 ns, 1 fF) and at the centre of the grid cell below, where the enable rise moves by tens of ps per fF. The load that ``report_dcalc`` gives must equal the outside load plus Z's rise or fall capacitance to six decimal places, and not the outside load plus its ``capacitance``. At a grid point OpenSTA's delay must equal the table there, and at every point its delay and slew must lie within 5% or 2 ps of our deck. The largest difference was 0.94 ps, in A to Z fall at the centre (198.63 ps against 199.57 ps), and the enable rise at the centre read -151.25 ps against -150.57 ps (``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file threestate.test`` at commit 68f7ff0). A rise table indexed with the fall capacitance, or the other way round, fails on the load. The Z capacitance itself is held against an AC analysis in ``threestate-capacitance-1``, given below.
 
 Signoff's decks place a capacitor of exactly the ``index_2`` value on Z (``alter cload_z = 1.61773e-14`` for the fall index point 0.0161773 pF), so they add the pin's capacitance a second time and read our Z tables slower than they are written. At typ_1p20V_25C signoff read A to Z fall at 0.174 ns and 16.18 fF as 153.7 ps where our table gives 142.8 ps (-7.1%), and at fast_1p65V_m40C the enable rise at 0.0966 ns and 11.29 fF as 38.42 ps against 27.44 ps (-28.6%), in one-off runs of its arcs check on these tables built at commit 5d0370a. The cell is therefore left out of those two libraries too, and of their aged libraries, and each stands in ``signoff/pending``. The library step writes every cell that the corner table leaves out, where its tables stand, to a left-out library of its own (``build/lib/left_out/LIBRARY.lib``, named ``tidemark_sg13g2_LIBRARY_left_out``), which signoff never judges. ``threestate-zload-1`` and the short path ``designs/chain_ebufn.v`` of the path step read it and stand in for signoff's items.
 
@@ -283,7 +283,7 @@ An aged library keeps the fresh header, grids and operating conditions under its
 
 ``aged-case-2`` checks the product's fit on the aged arc case's one grid point, read at the case's age, against the deck written apart. It is a listed miss (``signoff/pending``), because at the case's test parameters, which take the largest fitted shift to 375.5 mV, the rise slew's fit presses its pole with a residual past its limit and the product refuses the arc.
 
-The library step also writes the derate report ``reports/derate_LIBRARY.txt``, one line per arc state and output edge: the delay at the grid centre (the middle index of each axis, the lower of two) fresh and aged and their ratio, alpha, Vth0 and the sides of its box that the fit at the sub-grid point nearest the centre lies on, the effective shift at the library's age (negative where the edge speeds up), the state's worst fit residual over that edge's delay and slew, and its worst held-out point. Alpha and Vth0 are fit parameters, and on a side of the fit's box they are no device values, which the report says. ``derate-ratio-1`` in ``tests/derate.test`` compares the ratio of ``sg13g2_inv_1`` at the centre of its grid (0.3294 ns and 0.039 pF, typ_1p20V_125C, 10 years) with direct fresh and aged runs: 1.0733 against 1.0676 for the rising output and 1.0210 against 1.0219 for the falling one (``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file derate.test`` at commit 9564db2). The two edges differ by more than three times the test's tolerance of 0.01, so a swapped edge fails.
+The library step also writes the derate report ``reports/derate_LIBRARY.txt``, one line per arc state and output edge: the delay at the grid centre (the middle index of each axis, the lower of two) fresh and aged and their ratio, alpha, Vth0 and the sides of its box that the fit at the sub-grid point nearest the centre lies on, the effective shift at the library's age (negative where the edge speeds up), the state's worst fit residual over that edge's delay and slew, and its worst held-out point. Alpha and Vth0 are fit parameters, and on a side of the fit's box they are no device values, which the report says. ``derate-ratio-1`` in ``tests/derate.test`` compares the ratio of ``sg13g2_inv_1`` at the centre of its grid (0.3294 ns and 0.039 pF, typ_1p20V_125C, 10 years) with direct fresh and aged runs: 1.0722 against 1.0676 for the rising output and 1.0214 against 1.0219 for the falling one (``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file derate.test`` at commit 68f7ff0). The two edges differ by more than three times the test's tolerance of 0.01, so a swapped edge fails.
 
 Any age of a fitted corner is written from the fit alone: ``bin/tidemark age --years 3`` writes its shift records and aged netlists, and ``bin/tidemark library --years 3`` the library, with its own held-out check (``derate-age-1``). An age whose largest shift lies past 2.5 times the largest fitted age's fails, naming the fitted range, and writes no library (``derate-age-2``, 5000 years). A corner without a fit fails the library step of its aged libraries, naming the corner (``derate-fit-1``). A cell whose grid leaves it out of the fresh library has no tables and no fit, and is left out of the corner's aged libraries with the same reason.
 

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib`, then steps 4 to 6 there: the stress map, aged netlists at 1 and 10 years with their Vth check, one alpha-power fit, and the aged libraries `build/lib/typ_1p20V_25C_1y.lib` and `_10y.lib` with their held-out check (`reports/heldout_LIBRARY.txt`) and derate report (`reports/derate_LIBRARY.txt`), and the whole path on all three libraries (`reports/paths_LIBRARY.txt`) |
-| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), steps 4 and 5 at both typical corners, the step 6 fit and the aged libraries of each aged entry of `ci_sample` (typ_1p20V_125C at 1 and 10 years), the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
+| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), steps 4 and 5 at both typical corners, the step 6 fit and the aged libraries of each aged entry of `ci_sample` (typ_1p20V_125C at 1 and 10 years), the tests under `tests/built`, which read those fits, the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
 | `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), steps 4 to 6 at every corner after its library (`aged/CORNER`: stress, ages 1 and 10 years, Vth check, fit and both aged libraries), then `signoff run` on `signoff/tide-mark-full.toml` and `signoff/tide-mark-full-aged.toml` and `reports/corners.md` (`make signoff-all`; `make signoff-full` judges the fresh libraries alone). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load. `JOBS` applies to `make all` only. Plain `make`, `make test` and the other targets run as many ngspice processes at once as the machine has cores (`nproc`), unless `TIDEMARK_JOBS` gives another count |
 | `make ageing` | Steps 4 and 5 on the default corner: the stress map of every device (`bin/tidemark stress`, `reports/stress_CORNER.txt`), aged netlists at 1 and 10 years (`bin/tidemark age --years 1 --years 10`) and the constant-current Vth check of every applied shift (`bin/tidemark vth --years Y`, `reports/vth_CORNER_AGE.txt`). CI runs them at typ_1p20V_25C and typ_1p20V_125C. The BTI parameters in `config/bti.tcl` are assumed values |
 | `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, and on all workers in three rounds beside the earlier session orders, with transients, CPU per transient, wall speed-up, busy workers and the share of CPU outside the transients (each session's own CPU clock read around every transient), written to `reports/bench.txt`. A benchmark, not a test |
