@@ -572,16 +572,7 @@ proc tidemark::alpha::heldout_points {index1 index2 rows columns} {
     lappend places {*}[lrange $spares 0 [expr {1 - [llength $chosen]}]]
     foreach place $places {
         lassign $place where1 fraction1 where2 fraction2
-        lassign [Between $index1 $where1 $fraction1] slew position1
-        lassign [Between $index2 $where2 $fraction2] load position2
-        if {[llength $position1] == 1 && [llength $position2] == 1} {
-            continue
-        }
-        if {[list $slew $load] in $seen} {
-            continue
-        }
-        lappend seen [list $slew $load]
-        lappend points [dict create kind off slew $slew load $load position1 $position1 position2 $position2]
+        OffPoint points seen {*}[Between $index1 $where1 $fraction1] {*}[Between $index2 $where2 $fraction2]
     }
 
     # The first load interval at the fastest slew, in the first slew interval
@@ -589,18 +580,23 @@ proc tidemark::alpha::heldout_points {index1 index2 rows columns} {
     # at the arithmetic midpoint, where linear interpolation misses a bent
     # table the most
     foreach {place1 place2} {fastest first first first last first first fastest} {
-        lassign [Midpoint $index1 $place1] slew position1
-        lassign [Midpoint $index2 $place2] load position2
-        if {[llength $position1] == 1 && [llength $position2] == 1} {
-            continue
-        }
-        if {[list $slew $load] in $seen} {
-            continue
-        }
-        lappend seen [list $slew $load]
-        lappend points [dict create kind off slew $slew load $load position1 $position1 position2 $position2]
+        OffPoint points seen {*}[Midpoint $index1 $place1] {*}[Midpoint $index2 $place2]
     }
     return $points
+}
+
+# An off-grid point joins the list unless it lies on the grid in both axes
+# or is there already
+proc tidemark::alpha::OffPoint {pointsName seenName slew position1 load position2} {
+    upvar 1 $pointsName points $seenName seen
+    if {[llength $position1] == 1 && [llength $position2] == 1} {
+        return
+    }
+    if {[list $slew $load] in $seen} {
+        return
+    }
+    lappend seen [list $slew $load]
+    lappend points [dict create kind off slew $slew load $load position1 $position1 position2 $position2]
 }
 
 # The arithmetic midpoint of the first or last interval of an axis, or its

@@ -556,10 +556,7 @@ proc tidemark::grids_cmd {options} {
         foreach cell $active {
             set grid [dict get $grids $cell]
             set common [JobInputs $cell $cornerName fresh]
-            lappend jobs [dict merge $common [dict create tag $cell/grid grid $grid]]
-            lappend jobs [dict merge $common [dict create tag $cell/centre grid [dict create \
-                index_1 [tables::centres [dict get $grid index_1]] \
-                index_2 [tables::centres [dict get $grid index_2]]]]]
+            lappend jobs {*}[GridJobs $cell $grid $cornerName]
 
             # Cells past the bound also run the midpoints of each axis alone,
             # so that a later pass refines only the axis that bends.
@@ -574,15 +571,8 @@ proc tidemark::grids_cmd {options} {
         set next {}
         foreach cell $active {
             set grid [dict get $grids $cell]
-            foreach part {grid centre loads slews} {
-                if {![dict exists $simulated $cell/$part]} continue
-                set outcome [dict get $simulated $cell/$part]
-                if {[dict exists $outcome failed]} {
-                    puts "$cell: FAILED: [dict get $outcome failed]"
-                    return 1
-                }
-                incr transients [dict get $outcome transients]
-                set cpu [expr {$cpu + [dict get $outcome cpu]}]
+            if {![GridOutcomes $simulated $cell transients cpu]} {
+                return 1
             }
             set states [dict get $simulated $cell/grid states]
             set centres [dict get $simulated $cell/centre states]
@@ -663,24 +653,13 @@ proc tidemark::grids_cmd {options} {
     if {[llength $active] > 0} {
         set jobs {}
         foreach cell $active {
-            set grid [dict get $grids $cell]
-            set common [JobInputs $cell $cornerName fresh]
-            lappend jobs [dict merge $common [dict create tag $cell/grid grid $grid]]
-            lappend jobs [dict merge $common [dict create tag $cell/centre grid [dict create \
-                index_1 [tables::centres [dict get $grid index_1]] \
-                index_2 [tables::centres [dict get $grid index_2]]]]]
+            lappend jobs {*}[GridJobs $cell [dict get $grids $cell] $cornerName]
         }
         set simulated [tables::simulate $jobs $corner $header]
         foreach cell $active {
             set grid [dict get $grids $cell]
-            foreach part {grid centre} {
-                set outcome [dict get $simulated $cell/$part]
-                if {[dict exists $outcome failed]} {
-                    puts "$cell: FAILED: [dict get $outcome failed]"
-                    return 1
-                }
-                incr transients [dict get $outcome transients]
-                set cpu [expr {$cpu + [dict get $outcome cpu]}]
+            if {![GridOutcomes $simulated $cell transients cpu]} {
+                return 1
             }
             set states [dict get $simulated $cell/grid states]
             set centres [dict get $simulated $cell/centre states]
@@ -721,6 +700,31 @@ proc tidemark::grids_cmd {options} {
     write_file [file join $::tidemark::home reports grids_$cornerName.txt] \
         "Grid refinement at $cornerName, made by 'bin/tidemark grids --corner $cornerName [join [dict get $options cells]]' at commit $commit.\n\n[join $lines \n]\n"
     return 0
+}
+
+# A grid's own points and the centres of its grid cells
+proc tidemark::GridJobs {cell grid cornerName} {
+    set common [JobInputs $cell $cornerName fresh]
+    return [list [dict merge $common [dict create tag $cell/grid grid $grid]] \
+        [dict merge $common [dict create tag $cell/centre grid [dict create \
+            index_1 [tables::centres [dict get $grid index_1]] index_2 [tables::centres [dict get $grid index_2]]]]]]
+}
+
+# Adds a cell's transients and CPU from each of its runs, or prints the
+# first failure and returns 0
+proc tidemark::GridOutcomes {simulated cell transientsName cpuName} {
+    upvar 1 $transientsName transients $cpuName cpu
+    foreach part {grid centre loads slews} {
+        if {![dict exists $simulated $cell/$part]} continue
+        set outcome [dict get $simulated $cell/$part]
+        if {[dict exists $outcome failed]} {
+            puts "$cell: FAILED: [dict get $outcome failed]"
+            return 0
+        }
+        incr transients [dict get $outcome transients]
+        set cpu [expr {$cpu + [dict get $outcome cpu]}]
+    }
+    return 1
 }
 
 proc tidemark::CommitId {} {
