@@ -439,7 +439,7 @@ First intervals and listed held-out points
      - First-interval refinement pass, four held-out points there, listed points.
      - ``config/heldout.tcl``, held-out reports.
 
-One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.
+One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The one-off comparison of every grid-cell centre and first-interval midpoint in the method notes found the reviewer's point (1.5741 ns, 9.5875 fF) of ``sg13g2_mux2_2`` within the bound at both typical corners and ages, where that cell's worst point was 0.77 of the bound. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.
 
 The alpha-power law alone
 -------------------------

@@ -275,6 +275,21 @@ At a library's age each sub-grid point gives its aged-minus-fresh difference in 
 
 ``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position), two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid, and four points at arithmetic midpoints, where linear interpolation misses a bent table the most: the first load interval at the fastest slew, in the first slew interval and in the last, and the first slew interval at the lightest load. The first intervals hold the smallest values against the 2 ps floor. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. The four corners are sub-grid points, and a denser sub-grid can take in a held-out grid point, but every held-out run is at the library's own scale, which the fit never ran, because each written age lies at least 0.18 S from every fit scale. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too. ``sg13g2_ebufn_2`` misses there as well: at slow TE_B its three-state arcs move about straight with the shift, at the input ramp's own rate, which a law that bends upward for every alpha above zero cannot follow, and its disable fall slew at 2.507 ns and 1 fF comes to 2.72 of the bound at typ_1p20V_125C and 10 years and 5.04 at typ_1p20V_25C (``reports/heldout_typ_1p20V_125C_10y.txt`` of the CI run and the held-out report of ``make``'s steps at 25 C, both at commit 925450b). It therefore stays out of the left-out aged libraries, and the path step times ``designs/chain_ebufn.v`` on an aged library without it.
 
+A one-off comparison, not committed, read every table of the libraries of the run at commit 925450b bilinearly at the centre of every grid cell, at the midpoint of the first load interval at every grid slew and at the midpoint of the first slew interval at every grid load, against direct runs on each library's own netlists, a default arc against the slowest of its states. None of the points lay past 5% or 2 ps:
+
+===================  =====  ======  =========================================================================
+Library              Cells  Points  Worst, of the bound
+===================  =====  ======  =========================================================================
+typ_1p20V_25C        7      27,208  0.57, ``sg13g2_xor2_1`` B to X fall slew at 0.0381 ns and 1 fF
+typ_1p20V_25C_1y     7      27,208  0.62, ``sg13g2_mux2_2`` A1 to X fall slew at 0.796 ns and 3.86 fF
+typ_1p20V_25C_10y    7      27,208  0.69, the same point
+typ_1p20V_125C       7      27,208  0.66, ``sg13g2_xor2_1`` B to X fall slew at 0.0381 ns and 1 fF
+typ_1p20V_125C_1y    7      27,208  0.70, ``sg13g2_nand2_1`` A to Y rise delay at 1.5741 ns and 2.4 fF
+typ_1p20V_125C_10y   7      27,208  0.81, ``sg13g2_nand2_1`` A to Y rise slew at 0.0771 ns and 5.2 fF
+slow_1p08V_125C      5      8,284   0.54, ``sg13g2_xor2_1`` B to X rise slew at 0.213 ns and 2.4 fF
+fast_1p65V_m40C      5      9,604   0.77, ``sg13g2_xor2_1`` B to X rise delay at 1.5741 ns and 9.4 fF
+===================  =====  ======  =========================================================================
+
 ``config/heldout.tcl`` lists further points, each for one library, cell and arc, where an aged table once missed: the cases of ``sg13g2_mux2_2``, ``sg13g2_nand2_1`` and ``sg13g2_a221oi_1`` in the first load and slew intervals. The library step adds each point to the held-out points of every state of its arc, so each state is judged there and a miss grows its sub-grid, and it also judges the arc's table as a timing tool reads it: the greatest over the arc's states at each grid point, read bilinearly, against the slowest direct run. The held-out report gives each listed point, and a miss leaves the cell out of the library with the point named.
 
 Leakage is measured again with the DC session of step 1 on the aged netlist, and each related pin's capacitance comes from the charge of the held-out runs at the fastest slew and lightest load, as in the tables step. A three-state output's capacitance is measured again with its own decks on the aged netlist. ``fit-leakage-1`` compares the aged leakage of ``sg13g2_inv_1`` with A low (P0 39 mV, N0 13 mV at typ_1p20V_125C) with VDD times the supply current of a deck written apart: 1028.41 pW against 1028.41 pW, where the fresh figure is 1345.20 pW.

@@ -61,4 +61,4 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 `sg13g2_ebufn_2` is left out of every corner's library and stands in `signoff/pending` with its measured error. Its A to Z and enable tables are indexed at the load outside the pin plus Z's own rise or fall capacitance, the load at which OpenSTA reads a driver's table, while signoff's decks place a capacitor of the whole index value outside the pin and read them slower (`doc/method.rst`, three-state arcs). That leaves it out at typ_1p20V_25C and fast_1p65V_m40C. At four other corners signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of those corners too, although its fit and held-out check run there, and its aged model misses that check at both typical corners, because the alpha-power law alone cannot follow its three-state arcs at slow TE_B (`signoff/pending`). Wherever its tables stand, the library step writes it to the corner's left-out library (`build/lib/left_out/LIBRARY.lib`), which our own checks read and signoff never judges. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C are built by `make` and `make all`, and those of every other corner by `make all` only. The last `make all` (commit 9564db2, `reports/corners.md`) ended `SIGNOFF FAIL` on `tide-mark-full-aged.toml`, on five items of `sg13g2_ebufn_2`'s enable rise at slow TE_B in the 1-year libraries of typ_1p20V_25C and fast_1p65V_m40C, which `signoff/pending` describes.
 
-CI took 1005 s on 8 cores here (clean clone at commit b3e2392, empty HOME), of which the tests took 151 s, the step 6 fit at typ_1p20V_125C 248 s and the whole paths of the six CI libraries 35 s. At commit 0cd2745, before the paths, it took 978 s, with the fresh tables at 469 s, the fit at 251 s (6,440 transients, 1,846 s of CPU), its two aged libraries at 38 s and the three signoff runs at 51 s. CPU a transient varies between runs on this machine. From these figures a 2-core machine would need about 50 minutes for the whole run, which is an estimate and was not run on 2 cores. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
+CI took 1804 s on 8 cores here (clean clone at commit 925450b, empty HOME), of which the tests took 308 s, the fresh tables of both typical corners 663 s, the step 6 fit at typ_1p20V_125C 410 s (6,440 transients, 3,177 s of CPU) and its two aged libraries 87 s, while a review's scripts shared two cores. That run failed only signoff's rebuilt check of the committed samples, which it wrote anew. CPU a transient varies between runs on this machine. CI has not been run on 2 cores. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
