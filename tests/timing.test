@@ -269,7 +269,7 @@ test timing-sdf-5 {u3's IOPATH under B == 1'b0 matches report_dcalc, and with ri
     list [dict get $arc related_pin] [dict get $arc timing_sense] \
         [tidemark::timing::compare_iopath $entry $arcs "stage u3"] \
         [failure {tidemark::timing::compare_iopath $swapped $arcs "stage u3"}]
-} -match glob -result {A positive_unate 0.001 {stage u3: the IOPATH at line * gives 117.4100 ps for the rise output where report_dcalc gives 95.3480 ps, +22.0620 ps apart against a rounding of 0.0010 ps}}
+} -match glob -result {A positive_unate 0.001 {stage u3: the IOPATH at line * gives 118.3340 ps for the rise output where report_dcalc gives 95.6540 ps, +22.6800 ps apart against a rounding of 0.0010 ps}}
 
 test timing-sdf-6 {the IOPATH check passes just inside the rounding and fails just past it, either way} -body {
     set entry [xor_entry]
