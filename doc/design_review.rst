@@ -434,7 +434,7 @@ First intervals and listed held-out points
      - Fix
      - Covered by
    * - 28
-     - Aged tables missed between points in the first load and slew intervals, mux2_2's A1 to X fall slew at 0.0186 ns and 6.725 fF by 1.18 of the bound at 10 years.
+     - Aged tables missed between points in the first load and slew intervals, mux2_2's A1 to X fall slew at 0.0186 ns and 6.725 fF by 1.07 of the bound at 25 C, 10 years (5d0370a build).
      - high
      - First-interval refinement pass, four held-out points there, listed points.
      - ``config/heldout.tcl``, held-out reports.
@@ -453,7 +453,7 @@ The alpha-power law alone
      - Fix
      - Covered by
    * - 29
-     - The fit carried a free linear term b x, and 1,269 of 2,568 slowing fits at typ_1p20V_125C had alpha at or below zero.
+     - The fit carried a free linear term b x, and 1,269 of 2,568 slowing fits at typ_1p20V_125C had alpha at or below zero (5d0370a build).
      - medium
      - The law alone, Vth0 from 0 V, alpha from 0.01 to 10, the shift's sign turned for speed-ups.
      - ``tests/built/fitlaw.test``, held-out check.

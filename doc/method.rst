@@ -120,7 +120,7 @@ Index grids
 
 A cell that still misses 5% or 2 ps at a centre gets further passes. Each adds only midpoints of the grid cells past 5% or 2 ps, worst first, with at most twelve added points per axis, and the passes stop when every centre meets the bound or no point can be added. Such a cell also runs two more grids in each further pass, its grid slews with every load midpoint and every slew midpoint with its grid loads. A grid cell past the bound gets the load midpoint where linear interpolation along load misses either of its two simulated load midpoints by more than 2.5% or 1 ps, the slew midpoint likewise, and both where neither misses, because the miss then lies in curvature that bends both axes at once. After the first two passes of ``make grids`` at commit ac7f972, ``sg13g2_inv_1`` missed by 8.15 ps (5.04%) at 1.5741 ns and 0.0038 pF, where the delay is concave in load between 0.001 and 0.0066 pF, and the enable ``cell_rise`` of ``sg13g2_ebufn_2`` missed by 35.7 ps (19%) at 2.35 ns and 0.0169 pF, where the enable delay at slow TE_B changes from negative to +326 ps within 0.03 pF because P2 conducts before TE_B reaches 50%. Adding both midpoints of every such grid cell filled both axes of ``sg13g2_ebufn_2`` and left it out at 14.7 ps (16.4%, ``make grids`` at commit 9e2eb11), while refining only the axis that bends brought it to a 15 x 19 grid within the bound (``bin/tidemark grids`` on the two cells at commit 7e0d4fa, before the full run of the grid report). A cell that misses 5% or 2 ps at a centre when no point can be added is left out of the library and listed in ``signoff/pending`` with its error. The grids are written to ``config/grids/CELL.tcl`` and every other build, CI included, simulates them.
 
-At the typical corner a last pass refines the first slew interval and the first load interval. A centre of the first row or the first column of grid cells that misses 2.5% or 1 ps adds the midpoint of that first interval, along that axis alone, and the grid is checked once more against 5% or 2 ps. The target is not chased further there. The fastest slews and lightest loads have the smallest values against the 2 ps floor, and an aged table adds the error of its interpolated difference on top of the fresh table's. Without this pass ``sg13g2_mux2_2``'s A1 to X fall slew at 0.0186 ns and 6.725 fF was 0.999 of the bound fresh at typ_1p20V_25C and 1.07 of it at 10 years, after the fit's denser sub-grid (a one-off run of the library step on the CI build of commit 5d0370a). The pass added 0.0381 ns to five cells and a load to all eight (``make grids`` on the refinement of commit b8d0b21, ``reports/grids_typ_1p20V_25C.txt``), and the earlier passes gave the grids they gave before, point for point.
+At the typical corner a last pass refines the first slew interval and the first load interval. A centre of the first row or the first column of grid cells that misses 2.5% or 1 ps adds the midpoint of that first interval, along that axis alone, and the grid is checked once more against 5% or 2 ps. The target is not chased further there. The fastest slews and lightest loads have the smallest values against the 2 ps floor, and an aged table adds the error of its interpolated difference on top of the fresh table's. Without this pass ``sg13g2_mux2_2``'s A1 to X fall slew at 0.0186 ns and 6.725 fF was 1.07 of the bound at typ_1p20V_25C and 10 years, after the fit's denser sub-grid (a one-off run of the library step on the CI build of commit 5d0370a). The pass added 0.0381 ns to five cells and a load to all eight (``make grids`` on the refinement of commit b8d0b21, ``reports/grids_typ_1p20V_25C.txt``), and the earlier passes gave the grids they gave before, point for point.
 
 The grids were refined at typ_1p20V_25C and serve every corner unless that corner's own run says otherwise. ``make grids CORNER=X`` simulates the committed typical grid and every centre at X. A cell whose centres all lie within 5% or 2 ps of bilinear interpolation keeps the typical grid at X, and the grid report says so. Any other cell is refined at X by the same passes, starting from the typical grid and counting the added points from it, and its grid goes to ``config/grids/X/CELL.tcl``, whose first line names the corner that made it. The tables step at X takes that file where it exists. The keep rule is signoff's bound and not the refinement's 2.5% or 1 ps target, which most cells miss somewhere even at the corner where they were refined. signoff's arcs items at every corner, judged in ``make all``, remain the verdict on whether a grid is fine enough.
 

@@ -608,7 +608,6 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
         set failures [dict get $job failures]
         set fitted {}
         set residual 0.0
-        set bounds {{} 0 near 0 far 0 alpha 0 turned 0}
         if {[llength $failures] == 0} {
             lassign [axes [dict get $job grid]] - - slews
             dict for {key plan} [dict get $job plan] {
@@ -618,13 +617,6 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
                 dict for {name fits} $fitTables {
                     dict for {point fit} $fits {
                         set residual [expr {max($residual, [dict get $fit residual])}]
-                        dict incr bounds [dict get $fit bound]
-                        if {[dict get $fit alpha_bound] ne ""} {
-                            dict incr bounds alpha
-                        }
-                        if {[dict get $fit sign] < 0} {
-                            dict incr bounds turned
-                        }
                     }
                 }
                 dict set fitted $key [dict merge [dict remove $plan todo] \
@@ -645,10 +637,11 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
         if {[llength $failures] > 0} {
             lappend lines "$cell: FAILED: [lindex $failures 0][expr {[llength $failures] > 1 ? " ([llength $failures] failures)" : ""}]"
         } else {
+            set bounds [Sides $fitted]
             lappend lines [format "%s: %d arc states fitted, worst residual %.3f ps, %d of %d fits on the near\
                 bound, %d on the far, %d with alpha on a bound and %d with the shift turned, %d transients,\
                 %.1f s CPU" $cell [dict size $fitted] $residual [dict get $bounds near] \
-                [expr {[dict get $bounds {}] + [dict get $bounds near] + [dict get $bounds far]}] [dict get $bounds far] \
+                [dict get $bounds fits] [dict get $bounds far] \
                 [dict get $bounds alpha] [dict get $bounds turned] [dict get $job transients] [dict get $job cpu]]
         }
     }
@@ -1142,6 +1135,29 @@ proc tidemark::aged::Derate {cell job} {
     return $lines
 }
 
+# Fits of the states in all, on the near and far sides of the box, with
+# alpha on a side, and with the shift's sign turned
+proc tidemark::aged::Sides {states} {
+    set counts {fits 0 near 0 far 0 alpha 0 turned 0}
+    dict for {key entry} $states {
+        dict for {name fits} [dict get $entry tables] {
+            dict for {point one} $fits {
+                dict incr counts fits
+                if {[dict get $one bound] ne ""} {
+                    dict incr counts [dict get $one bound]
+                }
+                if {[dict get $one alpha_bound] ne ""} {
+                    dict incr counts alpha
+                }
+                if {[dict get $one sign] < 0} {
+                    dict incr counts turned
+                }
+            }
+        }
+    }
+    return $counts
+}
+
 # The sides of the box a fit lies on, or - for none
 proc tidemark::aged::Bounds {fit} {
     set sides [lmap name {bound alpha_bound} {
@@ -1214,22 +1230,7 @@ proc tidemark::aged::Comment {shift entries cornerName variant} {
 # A fit on a bound of its box is counted, because its Vth0 and alpha are
 # fit parameters there and not device properties.
 proc tidemark::aged::Worst {cell worst fit} {
-    set bounds {near 0 far 0 alpha 0 turned 0}
-    dict for {key entry} [dict get $fit states] {
-        dict for {name fits} [dict get $entry tables] {
-            dict for {point one} $fits {
-                if {[dict get $one bound] ne ""} {
-                    dict incr bounds [dict get $one bound]
-                }
-                if {[dict get $one alpha_bound] ne ""} {
-                    dict incr bounds alpha
-                }
-                if {[dict get $one sign] < 0} {
-                    dict incr bounds turned
-                }
-            }
-        }
-    }
+    set bounds [Sides [dict get $fit states]]
     return [format "%s: worst held-out %s %s at %.4g ns, %.4g pF: aged table %.2f ps, direct %.2f ps (%+.2f ps, %+.2f%%,\
         %.2f of the bound); worst fit residual %.3f ps; fits on the near bound %d, on the far %d, with alpha on a\
         bound %d, with the shift turned %d; sub-grid passes %d" \

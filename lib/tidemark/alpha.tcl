@@ -70,11 +70,11 @@ proc tidemark::alpha::Count {what value} {
 # below the fresh one the shifts enter with their sign turned, and the fit
 # keeps that sign. The law bends upward in x, so data that grow about
 # straight end on the far side and are kept and marked, as are fits with
-# alpha on a side of its box. Some arcs bend both ways as S grows (sg13g2_inv_1 at
-# 2.5074 ns and 0.0648 pF, the output fall slew, whose slope in S rises and
-# then falls), and their least squares presses the pole against the near
-# side. Such a fit is kept and marked when its residuals stay within a tenth
-# of the held-out bound, and otherwise fails on its pole.
+# alpha on a side of its box. Some arcs bend both ways as S grows
+# (sg13g2_inv_1 at 2.5074 ns and 0.0648 pF, the output fall slew, whose slope
+# in S rises and then falls), and their least squares presses the pole
+# against the near side. Such a fit is kept and marked when its residuals
+# stay within a tenth of the held-out bound, and otherwise fails on its pole.
 proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     variable iterationLimit
     variable poleMargin
@@ -113,8 +113,7 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     }
     set bounds [list [expr {1.0 / $vdd}] [expr {1.0 / $near}]]
 
-    # An edge that speeds up with age has its effective threshold moving
-    # down, so its shifts enter the law with their sign turned
+    # sign of the shift
     set order [lsort -real -indices $xs]
     set sign [expr {[lindex $values [lindex $order end]] >= [lindex $values [lindex $order 0]] ? 1 : -1}]
     set signed [lmap x $xs {expr {$sign * $x}}]

@@ -556,7 +556,7 @@ proc tidemark::grids_cmd {options} {
         foreach cell $active {
             set grid [dict get $grids $cell]
             set common [JobInputs $cell $cornerName fresh]
-            lappend jobs {*}[GridJobs $cell $grid $cornerName]
+            lappend jobs {*}[GridJobs $cell $grid $common]
 
             # Cells past the bound also run the midpoints of each axis alone,
             # so that a later pass refines only the axis that bends.
@@ -574,9 +574,7 @@ proc tidemark::grids_cmd {options} {
             if {![GridOutcomes $simulated $cell transients cpu]} {
                 return 1
             }
-            set states [dict get $simulated $cell/grid states]
-            set centres [dict get $simulated $cell/centre states]
-            set misses [refine::misses $grid $states $centres]
+            lassign [GridMisses $simulated $cell $grid] states centres misses
             dict set last $cell $misses
             lappend lines [refine::pass_line $cell $pass $grid $misses]
             set reason [refine::leave_out $grid $states $centres]
@@ -653,7 +651,7 @@ proc tidemark::grids_cmd {options} {
     if {[llength $active] > 0} {
         set jobs {}
         foreach cell $active {
-            lappend jobs {*}[GridJobs $cell [dict get $grids $cell] $cornerName]
+            lappend jobs {*}[GridJobs $cell [dict get $grids $cell] [JobInputs $cell $cornerName fresh]]
         }
         set simulated [tables::simulate $jobs $corner $header]
         foreach cell $active {
@@ -661,9 +659,7 @@ proc tidemark::grids_cmd {options} {
             if {![GridOutcomes $simulated $cell transients cpu]} {
                 return 1
             }
-            set states [dict get $simulated $cell/grid states]
-            set centres [dict get $simulated $cell/centre states]
-            set misses [refine::misses $grid $states $centres]
+            lassign [GridMisses $simulated $cell $grid] states centres misses
             lappend lines "[refine::pass_line $cell $pass $grid $misses], first intervals"
             dict unset left $cell
             if {[llength $misses] > 0} {
@@ -703,8 +699,7 @@ proc tidemark::grids_cmd {options} {
 }
 
 # A grid's own points and the centres of its grid cells
-proc tidemark::GridJobs {cell grid cornerName} {
-    set common [JobInputs $cell $cornerName fresh]
+proc tidemark::GridJobs {cell grid common} {
     return [list [dict merge $common [dict create tag $cell/grid grid $grid]] \
         [dict merge $common [dict create tag $cell/centre grid [dict create \
             index_1 [tables::centres [dict get $grid index_1]] index_2 [tables::centres [dict get $grid index_2]]]]]]
@@ -725,6 +720,13 @@ proc tidemark::GridOutcomes {simulated cell transientsName cpuName} {
         set cpu [expr {$cpu + [dict get $outcome cpu]}]
     }
     return 1
+}
+
+# The states of a cell's grid and centre runs, and its missed centres
+proc tidemark::GridMisses {simulated cell grid} {
+    set states [dict get $simulated $cell/grid states]
+    set centres [dict get $simulated $cell/centre states]
+    return [list $states $centres [refine::misses $grid $states $centres]]
 }
 
 proc tidemark::CommitId {} {
