@@ -129,10 +129,20 @@ comma := ,
 ci_fit = $(STEP) fit-$(1) $(TIDEMARK) fit --corner $(1) $(foreach year,$(2),--years $(year)) $(3) || status=1; \
 	$(foreach year,$(2),$(STEP) library-$(1)-$(year)y $(TIDEMARK) library --corner $(1) --years $(year) $(3) || status=1;)
 
+# Step 6 for sg13g2_ebufn_2 at typ_1p20V_25C, where the corner table leaves
+# it out and its tables go to the left-out libraries, with the other cells
+# of designs/chain_ebufn.v and those that abc needs to map designs/small.v:
+# tests/built/threestate_aged.test reads its left-out aged libraries, and
+# the path step times both chains on them at each age.
+THREESTATE_CORNER := typ_1p20V_25C
+THREESTATE_CELLS := sg13g2_ebufn_2 sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_1
+
 # Whole paths on every library of the CI sample, fresh and aged
 ci_paths = $(foreach corner,$(CI_CORNERS),$(STEP) paths-$(corner) $(TIDEMARK) paths --corner $(corner) $(call ci_cells,$(corner)) || status=1;) \
 	$(foreach corner,$(AGED_CORNERS),$(foreach year,$(call aged_years,$(corner)),\
-	$(STEP) paths-$(corner)-$(year)y $(TIDEMARK) paths --corner $(corner) --years $(year) $(call aged_cells,$(corner)) || status=1;))
+	$(STEP) paths-$(corner)-$(year)y $(TIDEMARK) paths --corner $(corner) --years $(year) $(call aged_cells,$(corner)) || status=1;)) \
+	$(foreach year,$(YEARS),$(STEP) paths-$(THREESTATE_CORNER)-$(year)y $(TIDEMARK) paths --corner $(THREESTATE_CORNER) \
+	--years $(year) $(THREESTATE_CELLS) || status=1;)
 
 test:
 	rm -rf build
@@ -143,6 +153,7 @@ test:
 	$(foreach corner,$(CI_CORNERS),$(call ci_steps,$(corner),$(call ci_cells,$(corner)))) \
 	$(foreach corner,$(AGE_CORNERS),$(call ci_ageing,$(corner),$(call ci_cells,$(corner)))) \
 	$(foreach corner,$(AGED_CORNERS),$(call ci_fit,$(corner),$(call aged_years,$(corner)),$(call aged_cells,$(corner)))) \
+	$(call ci_fit,$(THREESTATE_CORNER),$(YEARS),$(THREESTATE_CELLS)) \
 	$(STEP) built tclsh tests/all.tcl -testdir tests/built || status=1; \
 	$(STEP) map $(TIDEMARK) map --corner $(CORNER) designs/small.v || status=1; \
 	$(foreach config,$(CI_CONFIGS) $(AGED_CONFIGS),$(STEP) signoff-$(config) signoff run signoff/$(config).toml || status=1;) \

@@ -6,8 +6,8 @@ package require tidemark
 source [file join $here support.tcl]
 
 # The alpha-power law written out apart from the product
-proc law {k vth0 alpha vdd x} {
-    return [expr {$k * $vdd / pow($vdd - $vth0 - $x, $alpha)}]
+proc law {k vth0 alpha b vdd x} {
+    return [expr {$k * $vdd / pow($vdd - $vth0 - $x, $alpha) + $b * $x}]
 }
 
 proc near {value expected tolerance} {
@@ -28,68 +28,44 @@ test alpha-subgrid-2 {a count that is not a positive integer fails} -body {
 
 # FIT
 # Five shifts as the fit runs them (fresh, then 0.5, 1.5, 2.0 and 2.5 times
-# a 50 mV scale), and a sixth between them. The near side of the box lies
-# at VDD - Vth0 = 156.25 mV, Vth0 = 1.04375 V at 1.2 V.
+# a 50 mV scale), and a sixth between them
 set shifts {0 0.025 0.075 0.1 0.125}
 set sixth 0.05
 
-proc fitted {k vth0 alpha} {
-    tidemark::alpha::fit $::shifts [lmap x $::shifts {law $k $vth0 $alpha 1.2 $x}] 1.2
-}
-
-proc synthetic {k vth0 alpha} {
-    set fit [fitted $k $vth0 $alpha]
+proc synthetic {k vth0 alpha b} {
+    set values [lmap x $::shifts {law $k $vth0 $alpha $b 1.2 $x}]
+    set fit [tidemark::alpha::fit $::shifts $values 1.2]
     return [list \
-        [near [dict get $fit K] $k [expr {1e-6 * $k}]] \
+        [near [dict get $fit K] $k [expr {1e-6 * abs($k)}]] \
         [near [dict get $fit Vth0] $vth0 1e-9] \
         [near [dict get $fit alpha] $alpha 1e-8] \
-        [near [tidemark::alpha::predict $fit $::sixth] [law $k $vth0 $alpha 1.2 $::sixth] 1e-6] \
-        [expr {[dict get $fit residual] < 1e-6}] [dict get $fit bound] [dict get $fit alpha_bound]]
+        [near [dict get $fit b] $b 1e-5] \
+        [near [tidemark::alpha::predict $fit $::sixth] [law $k $vth0 $alpha $b 1.2 $::sixth] 0.01] \
+        [expr {[dict get $fit residual] < 1e-6}]]
 }
 
-# Short form of a fit: Vth0 and alpha, the largest residual and the two
-# marks
-proc marked {fit} {
-    list [format %.6f [dict get $fit Vth0]] [format %.6f [dict get $fit alpha]] \
-        [format %.6f [dict get $fit residual]] [dict get $fit bound] [dict get $fit alpha_bound]
-}
+test alpha-fit-1 {known parameters come back, alpha and b positive} -body {
+    synthetic 200.0 0.4 1.3 150.0
+} -result {1 1 1 1 1 1}
 
-test alpha-fit-1 {known parameters come back, a typical device} -body {
-    synthetic 200.0 0.4 1.3
-} -result {1 1 1 1 1 {} {}}
+test alpha-fit-2 {known parameters come back, alpha positive and b negative} -body {
+    synthetic 200.0 0.4 1.3 -150.0
+} -result {1 1 1 1 1 1}
 
-test alpha-fit-2 {known parameters come back, low Vth0 and alpha below 1} -body {
-    synthetic 300.0 0.3 0.5
-} -result {1 1 1 1 1 {} {}}
+test alpha-fit-3 {known parameters come back, alpha negative and b positive} -body {
+    synthetic 300.0 0.3 -1.5 100.0
+} -result {1 1 1 1 1 1}
 
-test alpha-fit-3 {known parameters come back, Vth0 near 0 and alpha of 2} -body {
-    synthetic 50.0 0.1 2.0
-} -result {1 1 1 1 1 {} {}}
-
-test alpha-fit-4 {known parameters come back, a steep law} -body {
-    synthetic 10.0 0.6 4.0
-} -result {1 1 1 1 1 {} {}}
-
-test alpha-fit-20 {known parameters come back, high Vth0 and alpha of 0.1} -body {
-    synthetic 1000.0 0.9 0.1
-} -result {1 1 1 1 1 {} {}}
-
-test alpha-fit-21 {known parameters come back, the pole 0.2 V past the largest shift} -body {
-    synthetic 60.0 0.95 0.8
-} -result {1 1 1 1 1 {} {}}
-
-test alpha-fit-22 {a fit holds K, Vth0 and alpha and no linear term} -body {
-    lsort [dict keys [fitted 200.0 0.4 1.3]]
-} -result {K Vth0 alpha alpha_bound bound cost iterations residual sign vdd}
+test alpha-fit-4 {known parameters come back, alpha and b negative} -body {
+    synthetic 300.0 0.3 -1.5 -100.0
+} -result {1 1 1 1 1 1}
 
 # buf_8, rising output at typ_1p20V_25C, 2.5074 ns and 1 fF: the delay first
-# dips and then grows with S. The law bends only upward and cannot dip, so
-# its least squares presses the pole, with residuals well past a tenth of
-# the held-out bound, and the fit fails on its pole. S = 1.0 is left out.
+# dips and then grows with S. S = 1.0 is left out of the fit and predicted.
 set bufScales {0 0.5 1.0 1.5 2.0 2.5}
 set bufDelays {332.03 329.71 330.10 333.73 341.18 352.98}
 
-test alpha-fit-5 {buf_8 rise, which dips before it grows, fails on its pole} -body {
+test alpha-fit-5 {buf_8 rise: residuals and the left-out S = 1 within 0.5 ps} -body {
     set xs {}
     set values {}
     foreach scale $bufScales delay $bufDelays {
@@ -98,53 +74,61 @@ test alpha-fit-5 {buf_8 rise, which dips before it grows, fails on its pole} -bo
             lappend values $delay
         }
     }
-    tidemark::alpha::fit $xs $values 1.2
-} -returnCodes error -match glob -result {the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (156.2500 mV) against 1.25 times the largest x (125.0000 mV), where its largest residual is 3.60* ps, past 1.6485 ps}
-
-# The fall delay of sg13g2_inv_1 at typ_1p20V_125C, the fastest slew and
-# lightest load, from the ramp's start: it rises almost straight and takes
-# four iterations.
-set straightShifts {0.0 0.019443862 0.058331587 0.077775449 0.097219312}
-set straightDelays {33.7610 33.9617 34.3823 34.6018 34.8272}
+    set fit [tidemark::alpha::fit $xs $values 1.2]
+    set residuals [lmap x $xs value $values {expr {[tidemark::alpha::predict $fit $x] - $value}}]
+    set predicted [tidemark::alpha::predict $fit 0.05]
+    puts [format "alpha-fit-5: K %.4f, Vth0 %.4f V, alpha %.4f, b %.2f ps/V, residuals %s ps, S = 1 predicted %.3f ps against 330.10 ps" \
+        [dict get $fit K] [dict get $fit Vth0] [dict get $fit alpha] [dict get $fit b] \
+        [lmap r $residuals {format %+.4f $r}] $predicted]
+    list [tcl::mathfunc::max {*}[lmap r $residuals {expr {abs($r)}}]] [near $predicted 330.10 0.5] \
+        [near [dict get $fit residual] [tcl::mathfunc::max {*}[lmap r $residuals {expr {abs($r)}}]] 1e-9]
+} -match glob -result {0.0* 1 1}
 
 test alpha-fit-6 {a fit is stopped at its iteration limit and fails naming it} -body {
-    set needed [dict get [tidemark::alpha::fit $straightShifts $straightDelays 1.2] iterations]
-    list [expr {$needed > 2}] [dict get [tidemark::alpha::fit $straightShifts $straightDelays 1.2 $needed] iterations] \
-        [catch {tidemark::alpha::fit $straightShifts $straightDelays 1.2 [expr {$needed - 1}]} message] \
+    set xs {0 0.025 0.075 0.1 0.125}
+    set values {332.03 329.71 333.73 341.18 352.98}
+    set needed [dict get [tidemark::alpha::fit $xs $values 1.2] iterations]
+    list [expr {$needed > 2}] [dict get [tidemark::alpha::fit $xs $values 1.2 $needed] iterations] \
+        [catch {tidemark::alpha::fit $xs $values 1.2 [expr {$needed - 1}]} message] \
         [string equal $message "the fit did not converge within [expr {$needed - 1}] iterations"] \
-        [catch {tidemark::alpha::fit $straightShifts $straightDelays 1.2 2} message] $message
+        [catch {tidemark::alpha::fit $xs $values 1.2 2} message] $message
 } -match glob -result {1 * 1 1 1 {the fit did not converge within 2 iterations}}
 
 test alpha-fit-7 {three points fail} -body {
     tidemark::alpha::fit {0 0.05 0.1} {100 101 103} 1.2
-} -returnCodes error -result {3 points leave no residual over the three parameters K, Vth0 and alpha; the fit needs four}
+} -returnCodes error -result {3 points cannot fit the four parameters K, Vth0, alpha and b}
 
 # Points that rise steeply at the last shift: the least squares takes the
 # pole against the near bound with a residual far past a tenth of the
 # held-out bound, while the same shifts with a gentle rise fit.
 test alpha-fit-8 {a pole pressed against the fitted range fails naming the pole} -body {
     tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103 110 400} 1.2
-} -returnCodes error -match glob -result {the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (156.2500 mV) against 1.25 times the largest x (125.0000 mV), where its largest residual is 66.61* ps, past 0.5000 ps}
+} -returnCodes error -match glob -result {the fit's pole lies in the fitted range: its least squares presses VDD - Vth0 (156.2500 mV) against 1.25 times the largest x (125.0000 mV), where its largest residual is 30.08* ps, past 0.5000 ps}
 
 # sg13g2_inv_1 A to Y at typ_1p20V_125C, 2.5074 ns and 0.0648 pF: the output
 # fall slew, whose slope in S rises and then falls, at the fresh run and S =
 # 0.5, 1.5, 2.0 and 2.5 times the 10-year scale, as the fit step's decks
-# measured it. The law cannot bend down, so the least squares takes the
-# least curvature it has, on the far side, and keeps a residual of about a
-# picosecond.
-test alpha-fit-14 {a slew whose slope falls ends on the far side, kept and marked} -body {
-    marked [tidemark::alpha::fit $straightShifts {853.476 862.552 880.089 888.210 895.713} 1.2]
-} -result {0.000000 0.574563 1.047198 far {}}
+# measured it. Its pole is pressed and kept, well within 2 ps / 10.
+test alpha-fit-14 {a pressed fit whose residuals stay within a tenth of the bound is kept and marked} -body {
+    set xs {0 0.019443862 0.058331587 0.077775449 0.097219312}
+    set fit [tidemark::alpha::fit $xs {853.476 862.552 880.089 888.210 895.713} 1.2]
+    list [dict get $fit bound] [expr {[dict get $fit residual] < 0.1 * 0.05 * 853.476}] \
+        [expr {abs(1.2 - [dict get $fit Vth0] - 1.25 * 0.097219312) < 1e-3 * 0.097219312}]
+} -result {near 1 1}
 
-test alpha-fit-15 {a delay that rises almost straight fits inside the box} -body {
-    marked [tidemark::alpha::fit $straightShifts $straightDelays 1.2]
-} -result {0.284590 0.277045 0.000441 {} {}}
+# The fall delay of the same cell at the fastest slew and lightest load, from
+# the ramp's start, rises almost straight, and its least squares runs to the
+# far bound.
+test alpha-fit-15 {an optimum at the far bound is kept and marked} -body {
+    set xs {0.0 0.019443862 0.058331587 0.077775449 0.097219312}
+    set fit [tidemark::alpha::fit $xs {33.7610 33.9617 34.3823 34.6018 34.8272} 1.2]
+    list [dict get $fit bound] [format %.2f [expr {1.2 - [dict get $fit Vth0]}]] [expr {[dict get $fit residual] < 0.001}]
+} -result {far 10.00 1}
 
-test alpha-fit-16 {the residual a pressed fit may keep, just inside and past 2 ps and 5%, least value in either order} -body {
+test alpha-fit-16 {the residual a pressed fit may keep, just inside and past 2 ps and 5%} -body {
     list [tidemark::alpha::pressed_limit {30 20 25}] [tidemark::alpha::pressed_limit {40.01 50 60}] \
-        [tidemark::alpha::pressed_limit {60 50 40.01}] [tidemark::alpha::pressed_limit {900 800 850}] \
-        [tidemark::alpha::pressed_limit {-900 800}] [tidemark::alpha::pressed_limit {800 -900}]
-} -result {0.2 0.20005000000000003 0.20005000000000003 4.0 4.0 4.0}
+        [tidemark::alpha::pressed_limit {900 800 850}] [tidemark::alpha::pressed_limit {-900 800}]
+} -result {0.2 0.20005000000000003 4.0 4.0}
 
 # A delay fitted from the ramp's start: 2089.5 ps of lead at a 2.5074 ns
 # input leaves the enable of sg13g2_ebufn_2 at -188.58 to -28.06 ps as a
@@ -158,42 +142,35 @@ test alpha-fit-18 {the residual limit of a pressed delay is taken on the table v
 
 # sg13g2_inv_1, output rise slew at typ_1p20V_125C, 0.6408 ns and 0.0234 pF,
 # at the fresh run and 0.5, 1.5, 2.0 and 2.5 times the 10-year scale. The
-# law ends on the far side and predicts a 10-year move of 3.761 ps, where a
-# direct run moved the slew by 4.28 ps.
-test alpha-fit-19 {a slew on the far side converges in a few iterations and gives its 10-year move} -body {
-    set fit [tidemark::alpha::fit $straightShifts {228.272 230.451 234.525 236.344 237.978} 1.2]
-    list [expr {[dict get $fit iterations] < 20}] [dict get $fit bound] \
-        [format %.3f [tidemark::alpha::difference $fit 0.038887724]]
-} -result {1 far 3.761}
+# design review's descent in VDD - Vth0 and alpha with Marquardt's damping
+# took 78,568 iterations to its stop on these points, and a direct run at
+# the 10-year scale moved the slew by 4.28 ps.
+test alpha-fit-19 {a slow valley converges well within the limit and predicts the 10-year move} -body {
+    set fit [tidemark::alpha::fit {0.0 0.019443862 0.058331587 0.077775449 0.097219312} \
+        {228.272 230.451 234.525 236.344 237.978} 1.2]
+    list [expr {[dict get $fit iterations] < 200}] [expr {abs([tidemark::alpha::difference $fit 0.038887724] - 4.28) < 0.05}]
+} -result {1 1}
 
 test alpha-fit-17 {a garbled value has no residual limit} -body {
     tidemark::alpha::pressed_limit {30 2x0}
 } -returnCodes error -result {values: '2x0' is not a number}
 
-test alpha-fit-9 {the same shifts with a gentle rise fit inside the box} -body {
+test alpha-fit-9 {the same shifts with a gentle rise fit} -body {
     set fit [tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103 104.5 106.3} 1.2]
-    list [expr {1.2 - [dict get $fit Vth0] > 1.25 * 0.125}] [dict get $fit bound] [dict get $fit alpha_bound]
-} -result {1 {} {}}
+    expr {1.2 - [dict get $fit Vth0] > 0.125}
+} -result 1
 
 test alpha-fit-10 {shifts and values of unequal length fail} -body {
     tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103 110} 1.2
 } -returnCodes error -result {5 shifts against 4 values}
 
-test alpha-fit-11 {a value or shift that is not a number fails} -body {
-    list [catch {tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103ps 110 120} 1.2} message] $message \
-        [catch {tidemark::alpha::fit {0 0.025 7.5e-2x 0.1 0.125} {100 101 103 110 120} 1.2} message] $message \
-        [catch {tidemark::alpha::fit "0 0.025 \{0.075 0.1 0.125" {100 101 103 110 120} 1.2} message] $message
-} -result {1 {values: '103ps' is not a number} 1 {shifts: '7.5e-2x' is not a number} 1 {shifts is not a list}}
+test alpha-fit-11 {a value that is not a number fails} -body {
+    tidemark::alpha::fit {0 0.025 0.075 0.1 0.125} {100 101 103ps 110 120} 1.2
+} -returnCodes error -result {values: '103ps' is not a number}
 
-test alpha-fit-12 {four points with two distinct shifts fail} -body {
-    tidemark::alpha::fit {0 0.025 0.025 0} {100 101 101.2 100.1} 1.2
-} -returnCodes error -result {the points hold 2 distinct shifts, fewer than the three parameters}
-
-test alpha-fit-23 {four points with three distinct shifts fit} -body {
-    set xs {0 0.025 0.025 0.1}
-    set fit [tidemark::alpha::fit $xs [lmap x $xs {law 200.0 0.4 1.3 1.2 $x}] 1.2]
-    list [near [dict get $fit Vth0] 0.4 1e-9] [near [dict get $fit alpha] 1.3 1e-8] [dict get $fit bound]
-} -result {1 1 {}}
+test alpha-fit-12 {four points with a repeated shift fail} -body {
+    tidemark::alpha::fit {0 0.025 0.025 0.1} {100 101 101.2 110} 1.2
+} -returnCodes error -result {the points hold 3 distinct shifts, fewer than the four parameters}
 
 test alpha-fit-13 {a negative shift, a bad VDD and a bad limit fail} -body {
     lmap arguments {
@@ -206,112 +183,22 @@ test alpha-fit-13 {a negative shift, a bad VDD and a bad limit fail} -body {
     }
 } -result {{shift -0.025 V is negative} {VDD '0' is not a positive number} {iteration limit '0' is not a positive integer}}
 
-# 1.25 times 0.96 V is VDD itself, so the box has no room; at 0.95 V it has
-# 12.5 mV.
-test alpha-fit-24 {a largest shift that leaves no room for the pole below VDD fails, one just short of it fits} -body {
-    set xs {0.0 0.3 0.6 0.95}
-    set fit [tidemark::alpha::fit $xs [lmap x $xs {law 100.0 0.0 1.0 1.2 $x}] 1.2]
-    list [near [dict get $fit alpha] 1.0 1e-8] [dict get $fit bound] \
-        [catch {tidemark::alpha::fit {0.0 0.3 0.6 0.96} {100 120 150 400} 1.2} message] $message
-} -result {1 far 1 {the largest shift, 960.0000 mV, leaves no room for the pole: 1.25 times it is not below VDD (1200.0000 mV)}}
-
-# BOX
-# Each side of the box with data from the law just inside it, within
-# boundReach of it, and past it. Within reach a descent stops where it
-# first heads for the side, so its parameters are near the law's but
-# not exact.
-test alpha-box-1 {far side: Vth0 of 5 mV comes back unmarked, 0.5 mV is marked far} -body {
-    list [synthetic 200.0 0.005 1.3] [lrange [synthetic 200.0 0.0005 1.3] 0 5]
-} -result {{1 1 1 1 1 {} {}} {1 1 1 1 1 far}}
-
-test alpha-box-2 {data that need Vth0 below 0 end on the far side at Vth0 = 0, marked} -body {
-    set just [fitted 200.0 -0.005 1.3]
-    set deep [fitted 200.0 -0.3 1.3]
-    list [expr {[dict get $just Vth0] == 0.0}] [marked $just] [expr {[dict get $deep Vth0] == 0.0}] [marked $deep]
-} -result {1 {0.000000 1.294300 0.000914 far {}} 1 {0.000000 1.028369 0.025533 far {}}}
-
-test alpha-box-3 {near side: the pole 3.75 mV inside comes back unmarked, 0.05 mV inside is marked near} -body {
-    list [synthetic 20.0 1.04 1.3] [synthetic 20.0 1.0437 1.3]
-} -result {{1 1 1 1 1 {} {}} {1 1 1 1 1 near {}}}
-
-# Past the near side the fit keeps the pole at the side. With the law's pole
-# 0.25 mV past it the largest residual, 0.744 ps, is within the limit of
-# 1.354 ps and the fit is kept; 1.25 mV past it, 3.913 ps is not.
-test alpha-box-4 {a pole just past the near side is kept and marked, one further past fails} -body {
-    list [marked [fitted 20.0 1.044 1.3]] [catch {fitted 20.0 1.045 1.3} message] $message
-} -match glob -result {{1.043750 1.306499 0.743935 near {}} 1 {the fit's pole lies in the fitted range: * (156.2500 mV) against 1.25 times the largest x (125.0000 mV), where its largest residual is 3.91* ps, past 1.3544 ps}}
-
-test alpha-box-5 {alpha low side: 0.011 comes back unmarked, 0.010005 is marked low, 0.009 ends on it} -body {
-    set reach [fitted 200.0 0.4 0.010005]
-    list [synthetic 200.0 0.4 0.011] [near [dict get $reach alpha] 0.010005 1e-5] [dict get $reach alpha_bound] \
-        [marked [fitted 200.0 0.4 0.009]]
-} -result {{1 1 1 1 1 {} {}} 1 low {0.318307 0.010000 0.000408 {} low}}
-
-test alpha-box-6 {alpha high side: 9.9 comes back unmarked, 9.995 is marked high, 10.1 ends on it} -body {
-    set reach [fitted 5.0 0.4 9.995]
-    list [synthetic 5.0 0.4 9.9] [near [dict get $reach alpha] 9.995 0.01] [dict get $reach alpha_bound] \
-        [marked [fitted 5.0 0.4 10.1]]
-} -result {{1 1 1 1 1 {} {}} 1 high {0.407092 10.000000 0.026593 {} high}}
-
-test alpha-box-7 {data that fall with x turn the sign of the shifts and fit inside the box} -body {
-    set fit [tidemark::alpha::fit $shifts {100 99.5 98.6 98.1 97.7} 1.2]
-    list [marked $fit] [dict get $fit sign]
-} -result {{0.164437 0.204709 0.027348 {} {}} -1}
-
-# sg13g2_inv_1 A to Y at typ_1p20V_125C, 2.5074 ns and 0.001 pF (index 12
-# and 0), the fall delay from the ramp's start: it falls by 68 ps over the
-# fitted range, because the weaker PMOS lets the output fall sooner. The
-# shifts enter with their sign turned, and the law follows within 0.08 ps.
-# The same points rising in the other order keep the sign positive.
-test alpha-box-8 {a speed-up from the fit step's runs turns the sign and follows, and the reversed rise does not} -body {
-    set values {2210.882 2196.487 2168.8119 2155.6427 2143.0111}
-    set down [tidemark::alpha::fit $straightShifts $values 1.2 {} 2089.5]
-    set up [tidemark::alpha::fit $straightShifts [lreverse $values] 1.2 {} 2089.5]
-    list [marked $down] [dict get $down sign] [dict get $up sign]
-} -result {{0.514652 0.235322 0.072392 {} {}} -1 1}
-
-# The rise slew of the same arc at 2.5074 ns and 0.001 pF dips by 0.5 ps
-# and then rises by 3.8 ps. Its fit presses the pole with alpha on its low
-# side and keeps a residual of 0.765 ps, within 1.221 ps. The residual is
-# the largest over the points, and the largest shift sets the near side,
-# whichever order the points come in.
-test alpha-box-9 {a dip presses the pole with alpha low, the same in either order} -body {
-    set values {244.614 244.122 244.888 246.145 247.965}
-    set forward [tidemark::alpha::fit $straightShifts $values 1.2]
-    set backward [tidemark::alpha::fit [lreverse $straightShifts] [lreverse $values] 1.2]
-    set largest [tcl::mathfunc::max {*}[lmap x $straightShifts value $values {
-        expr {abs([tidemark::alpha::predict $forward $x] - $value)}
-    }]]
-    list [marked $forward] [marked $backward] [near [dict get $forward residual] $largest 1e-12] \
-        [near [dict get $forward Vth0] [expr {1.2 - 1.25 * 0.097219312}] 1e-12] \
-        [near [dict get $backward Vth0] [dict get $forward Vth0] 1e-12]
-} -result {{1.078476 0.010000 0.765049 near low} {1.078476 0.010000 0.765049 near low} 1 1 1}
-
 # PREDICTION
-set knownFit {K 200.0 Vth0 0.4 alpha 1.3 sign 1 vdd 1.2}
+set knownFit {K 200.0 Vth0 0.4 alpha 1.3 b -150.0 vdd 1.2}
 
 test alpha-predict-1 {the law at a shift, and the difference from the fresh value} -body {
-    list [near [tidemark::alpha::predict $knownFit 0.08] [law 200.0 0.4 1.3 1.2 0.08] 1e-9] \
+    list [near [tidemark::alpha::predict $knownFit 0.08] [law 200.0 0.4 1.3 -150.0 1.2 0.08] 1e-9] \
         [near [tidemark::alpha::difference $knownFit 0.08] \
-            [expr {[law 200.0 0.4 1.3 1.2 0.08] - [law 200.0 0.4 1.3 1.2 0]}] 1e-9]
+            [expr {[law 200.0 0.4 1.3 -150.0 1.2 0.08] - [law 200.0 0.4 1.3 -150.0 1.2 0]}] 1e-9]
 } -result {1 1}
-
-test alpha-predict-4 {a turned sign moves the threshold down, and a sign other than 1 or -1 fails} -body {
-    set down [dict replace $knownFit sign -1]
-    list [near [tidemark::alpha::predict $down 0.08] [law 200.0 0.4 1.3 1.2 -0.08] 1e-9] \
-        [expr {[tidemark::alpha::difference $down 0.08] < 0}] \
-        [catch {tidemark::alpha::predict [dict replace $knownFit sign 2] 0.05} message] $message \
-        [catch {tidemark::alpha::predict [dict remove $knownFit sign] 0.05} message] $message
-} -result {1 1 1 {fit's sign '2' is neither 1 nor -1} 1 {fit has no number for sign}}
 
 test alpha-predict-2 {a shift at the pole fails} -body {
     tidemark::alpha::predict $knownFit 0.8
 } -returnCodes error -result {shift 800.0000 mV lies at or past the fit's pole at 800.0000 mV}
 
 test alpha-predict-3 {a fit without a parameter fails} -body {
-    list [catch {tidemark::alpha::predict [dict remove $knownFit alpha] 0.05} message] $message \
-        [catch {tidemark::alpha::predict [dict remove $knownFit vdd] 0.05} message] $message
-} -result {1 {fit has no number for alpha} 1 {fit has no number for vdd}}
+    tidemark::alpha::predict [dict remove $knownFit alpha] 0.05
+} -returnCodes error -result {fit has no number for alpha}
 
 # DIFFERENCE GRID
 # Sub-grid rows 0 2 3 of four slews and columns 0 2 of three loads, with

@@ -639,10 +639,9 @@ proc tidemark::aged::fit_step {cornerName variants cells} {
         } else {
             set bounds [Sides $fitted]
             lappend lines [format "%s: %d arc states fitted, worst residual %.3f ps, %d of %d fits on the near\
-                bound, %d on the far, %d with alpha on a bound and %d with the shift turned, %d transients,\
-                %.1f s CPU" $cell [dict size $fitted] $residual [dict get $bounds near] \
-                [dict get $bounds fits] [dict get $bounds far] \
-                [dict get $bounds alpha] [dict get $bounds turned] [dict get $job transients] [dict get $job cpu]]
+                bound and %d on the far, %d transients, %.1f s CPU" $cell [dict size $fitted] $residual \
+                [dict get $bounds near] [dict get $bounds fits] [dict get $bounds far] \
+                [dict get $job transients] [dict get $job cpu]]
         }
     }
     return [list $lines $failed]
@@ -1128,17 +1127,16 @@ proc tidemark::aged::Derate {cell job} {
                 [format %.2f $fresh] [format %.2f $aged] \
                 [expr {$fresh == 0.0 ? "-" : [format %.4f [expr {$aged / $fresh}]]}] \
                 [format %.4g [dict get $fit alpha]] [format %.4f [dict get $fit Vth0]] \
-                [format %.3f [expr {1e3 * [dict get $fit sign] * $x}]] [Bounds $fit] \
+                [format %.3f [expr {1e3 * $x}]] [expr {[dict get $fit bound] eq "" ? "-" : [dict get $fit bound]}] \
                 [format %.3f $residual] [format %+.2f [dict get $worst error]] [format %.2f [dict get $worst over]]]
         }
     }
     return $lines
 }
 
-# Fits of the states in all, on the near and far sides of the box, with
-# alpha on a side, and with the shift's sign turned
+# Fits of the states in all, and those on the near and far bounds
 proc tidemark::aged::Sides {states} {
-    set counts {fits 0 near 0 far 0 alpha 0 turned 0}
+    set counts {fits 0 near 0 far 0}
     dict for {key entry} $states {
         dict for {name fits} [dict get $entry tables] {
             dict for {point one} $fits {
@@ -1146,25 +1144,10 @@ proc tidemark::aged::Sides {states} {
                 if {[dict get $one bound] ne ""} {
                     dict incr counts [dict get $one bound]
                 }
-                if {[dict get $one alpha_bound] ne ""} {
-                    dict incr counts alpha
-                }
-                if {[dict get $one sign] < 0} {
-                    dict incr counts turned
-                }
             }
         }
     }
     return $counts
-}
-
-# The sides of the box a fit lies on, or - for none
-proc tidemark::aged::Bounds {fit} {
-    set sides [lmap name {bound alpha_bound} {
-        if {[dict get $fit $name] eq ""} continue
-        dict get $fit $name
-    }]
-    return [expr {[llength $sides] ? [join $sides +] : "-"}]
 }
 
 # The sub-grid point nearest a grid point in index position, scaled to 0..1
@@ -1187,10 +1170,10 @@ proc tidemark::aged::Nearest {grid fitState point} {
 
 # Derate report text, one line per arc state and output edge
 proc tidemark::aged::derate_text {rows} {
-    set lines [list [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %8s %8s %9s %6s" cell "arc state" edge \
+    set lines [list [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" cell "arc state" edge \
         "fresh ps" "aged ps" ratio alpha "Vth0 V" "dVth mV" bound "resid ps" "held ps" "/bound"]]
     foreach row $rows {
-        lappend lines [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %8s %8s %9s %6s" {*}$row]
+        lappend lines [format "%-16s %-28s %-4s %10s %10s %7s %8s %8s %8s %5s %8s %9s %6s" {*}$row]
     }
     return [join $lines \n]
 }
@@ -1232,12 +1215,11 @@ proc tidemark::aged::Comment {shift entries cornerName variant} {
 proc tidemark::aged::Worst {cell worst fit} {
     set bounds [Sides [dict get $fit states]]
     return [format "%s: worst held-out %s %s at %.4g ns, %.4g pF: aged table %.2f ps, direct %.2f ps (%+.2f ps, %+.2f%%,\
-        %.2f of the bound); worst fit residual %.3f ps; fits on the near bound %d, on the far %d, with alpha on a\
-        bound %d, with the shift turned %d; sub-grid passes %d" \
+        %.2f of the bound); worst fit residual %.3f ps; fits on the near bound %d, on the far %d; sub-grid passes %d" \
         $cell [tidemark::tables::state_name [dict get $worst key]] [dict get $worst table] [dict get $worst point slew] \
         [dict get $worst point load] [dict get $worst predicted] [dict get $worst direct] [dict get $worst error] \
         [dict get $worst percent] [dict get $worst over] [dict get $fit residual] [dict get $bounds near] \
-        [dict get $bounds far] [dict get $bounds alpha] [dict get $bounds turned] [dict get $fit passes]]
+        [dict get $bounds far] [dict get $fit passes]]
 }
 
 # Runs the new sub-grid points of the states that missed, fits them and

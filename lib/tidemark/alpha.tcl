@@ -1,8 +1,7 @@
 namespace eval tidemark::alpha {
     variable iterationLimit 10000    ;# of each descent
+    variable topMaximum 10.0         ;# V, largest VDD - Vth0
     variable poleMargin 0.25         ;# least (VDD - Vth0) / largest x - 1
-    variable alphaMin 0.01
-    variable alphaMax 10.0
     variable pressedShare 0.1        ;# of the held-out bound, a pressed fit's largest residual
     variable boundReach 1e-3         ;# of a bound, counted as on it
     variable costFloor 1e-18         ;# ps^2, an exact fit
@@ -10,10 +9,11 @@ namespace eval tidemark::alpha {
     variable stepTolerance 1e-6
     variable valueTolerance 1e-8     ;# ps, move of every fitted value
 
-    # Scan for the start: the room from the largest x to the pole as a
-    # share of VDD less the largest x (1 puts Vth0 at 0), and alpha
-    variable gaps {0.01 0.05 0.2 0.5 1.0}
-    variable alphas {0.05 0.25 0.5 1.0 1.5 2.5 4.0 7.0}
+    # Scan for the starts: VDD - Vth0 - largest x as a fraction of VDD,
+    # and alpha. The scan skips alpha = -1 and -1/2, where the curvature of
+    # the power term is zero or folds back.
+    variable gaps {0.01 0.05 0.2 0.5 1.0 3.0}
+    variable alphas {-2.5 -1.5 -0.75 -0.25 0.5 1.0 1.5 2.5 4.0}
 
     variable fitScales {0.5 1.5 2.0 2.5}
     variable spacing 0.18            ;# of the largest scale
@@ -53,30 +53,24 @@ proc tidemark::alpha::Count {what value} {
 }
 
 # FIT
-# d = K * VDD / (VDD - Vth0 - x)^alpha. With u = VDD - Vth0 this is
-# F * VDD * (1 - w * x)^(-c / w), where w = 1 / u, c = alpha / u and
-# F = K / u^alpha. F comes from a linear least-squares solve at each (c, w)
-# (variable projection), and Levenberg-Marquardt moves c and w. The valley
-# of equal curvature, which bends sharply in (Vth0, alpha), is nearly
-# straight in (c, w).
-#
-# The box keeps the law's meaning: u from a quarter past the largest x (the
-# near side, the pole) to VDD (the far side, Vth0 = 0), and alpha from
-# alphaMin to alphaMax, which in (c, w) is c from alphaMin * w to
-# alphaMax * w. With alpha above zero the law rises with x. An edge that
-# speeds up with age (the fall delay of sg13g2_inv_1 at 2.5074 ns and 1 fF,
-# where the weaker PMOS lets the output fall sooner on a slow ramp) moves its
-# effective threshold down, so where the value at the largest shift lies
-# below the fresh one the shifts enter with their sign turned, and the fit
-# keeps that sign. The law bends upward in x, so data that grow about
-# straight end on the far side and are kept and marked, as are fits with
-# alpha on a side of its box. Some arcs bend both ways as S grows
-# (sg13g2_inv_1 at 2.5074 ns and 0.0648 pF, the output fall slew, whose slope
-# in S rises and then falls), and their least squares presses the pole
-# against the near side. Such a fit is kept and marked when its residuals
-# stay within a tenth of the held-out bound, and otherwise fails on its pole.
+# d = K * VDD / (VDD - Vth0 - x)^alpha + b * x. With u = VDD - Vth0 the
+# power term is F * VDD * (1 - w * x)^(-c / w), where w = 1 / u,
+# c = alpha / u and F = K / u^alpha. F and b come from a linear least-squares
+# solve at each (c, w) (variable projection), and Levenberg-Marquardt moves
+# c and w. The valley of equal curvature, which bends sharply in
+# (Vth0, alpha), is nearly straight in (c, w), and the box on w keeps the
+# pole past the largest x. An optimum on the far side of the box (VDD - Vth0
+# at topMaximum) is kept and marked, because nearly straight data fit there
+# as well as anywhere, where the power term tends to an exponential in x.
+# The near side holds the pole a quarter of the fitted range past its end.
+# Some arcs bend both ways as S grows (sg13g2_inv_1 at 2.5074 ns and
+# 0.0648 pF, the output fall slew, whose slope in S rises and then falls),
+# which the law cannot follow, and their least squares presses the pole
+# against that side. Such a fit is kept and marked when its residuals stay
+# within a tenth of the held-out bound, and otherwise fails on its pole.
 proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
     variable iterationLimit
+    variable topMaximum
     variable poleMargin
     if {$limit eq ""} {
         set limit $iterationLimit
@@ -91,7 +85,7 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
         tidemark::fail "[llength $xs] shifts against [llength $values] values"
     }
     if {[llength $xs] < 4} {
-        tidemark::fail "[llength $xs] points leave no residual over the three parameters K, Vth0 and alpha; the fit needs four"
+        tidemark::fail "[llength $xs] points cannot fit the four parameters K, Vth0, alpha and b"
     }
     foreach x $xs {
         if {$x < 0} {
@@ -99,47 +93,57 @@ proc tidemark::alpha::fit {xs values vdd {limit {}} {offset 0.0}} {
         }
     }
     set distinct [llength [lsort -unique -real $xs]]
-    if {$distinct < 3} {
-        tidemark::fail "the points hold $distinct distinct shifts, fewer than the three parameters"
+    if {$distinct < 4} {
+        tidemark::fail "the points hold $distinct distinct shifts, fewer than the four parameters"
     }
     set xs [lmap x $xs {expr {double($x)}}]
     set values [lmap value $values {expr {double($value)}}]
     set vdd [expr {double($vdd)}]
     set xmax [tcl::mathfunc::max {*}$xs]
-    set near [expr {(1.0 + $poleMargin) * $xmax}]
-    if {$near >= $vdd} {
-        tidemark::fail [format "the largest shift, %.4f mV, leaves no room for the pole: %g times it is not below VDD (%.4f mV)" \
-            [expr {$xmax * 1e3}] [expr {1.0 + $poleMargin}] [expr {$vdd * 1e3}]]
+    if {$xmax >= $topMaximum} {
+        tidemark::fail "largest shift $xmax V is not below $topMaximum V"
     }
-    set bounds [list [expr {1.0 / $vdd}] [expr {1.0 / $near}]]
+    set bounds [list [expr {1.0 / $topMaximum}] [expr {1.0 / ($xmax * (1.0 + $poleMargin))}]]
 
-    # sign of the shift
-    set order [lsort -real -indices $xs]
-    set sign [expr {[lindex $values [lindex $order end]] >= [lindex $values [lindex $order 0]] ? 1 : -1}]
-    set signed [lmap x $xs {expr {$sign * $x}}]
-
-    set run [Descend $signed $values $vdd {*}[Start $signed $values $vdd $xmax $bounds] $bounds $limit]
-    if {[dict get $run end] eq "limit"} {
-        tidemark::fail "the fit did not converge within $limit iterations"
-    }
-    set residual 0.0
-    foreach r [dict get $run residuals] {
-        set residual [expr {max($residual, abs($r))}]
-    }
-    set top [expr {min(1.0 / [dict get $run w], $vdd)}]
-    if {[dict get $run bound] eq "near" && $sign > 0} {
-        set allowed [pressed_limit $values $offset]
-        if {$residual > $allowed} {
-            tidemark::fail [format "the fit's pole lies in the fitted range: its least squares presses VDD - Vth0\
-                (%.4f mV) against %g times the largest x (%.4f mV), where its largest residual is %.4f ps,\
-                past %.4f ps" [expr {$top * 1e3}] [expr {1.0 + $poleMargin}] [expr {$xmax * 1e3}] $residual $allowed]
+    # Every start runs, and the least cost is kept
+    set best {}
+    foreach start [Starts $xs $values $vdd $xmax] {
+        lassign $start c w
+        set w [expr {min(max($w, [lindex $bounds 0]), [lindex $bounds 1])}]
+        set run [Descend $xs $values $vdd $c $w $bounds $limit]
+        if {$best eq "" || [dict get $run cost] < [dict get $best cost]
+                || ([dict get $run cost] == [dict get $best cost] && [dict get $run end] eq "converged")} {
+            set best $run
         }
     }
-    set alpha [expr {[dict get $run c] * $top}]
-    set k [expr {[dict get $run F] * $top ** $alpha}]
-    return [dict create K $k Vth0 [expr {$vdd - $top}] alpha $alpha sign $sign vdd $vdd residual $residual \
-        cost [dict get $run cost] iterations [dict get $run iterations] bound [dict get $run bound] \
-        alpha_bound [dict get $run alpha_bound]]
+
+    set w [dict get $best w]
+    set top [expr {1.0 / $w}]
+    set residual 0.0
+    foreach r [dict get $best residuals] {
+        set residual [expr {max($residual, abs($r))}]
+    }
+    switch -- [dict get $best end] {
+        limit {
+            tidemark::fail "the fit did not converge within $limit iterations"
+        }
+        pole {
+            set allowed [pressed_limit $values $offset]
+            if {$residual > $allowed} {
+                tidemark::fail [format "the fit's pole lies in the fitted range: its least squares presses VDD - Vth0\
+                    (%.4f mV) against %g times the largest x (%.4f mV), where its largest residual is %.4f ps,\
+                    past %.4f ps" [expr {$top * 1e3}] [expr {1.0 + $poleMargin}] [expr {$xmax * 1e3}] $residual $allowed]
+            }
+        }
+    }
+    set alpha [expr {[dict get $best c] * $top}]
+    if {$alpha * log($top) > 700} {
+        tidemark::fail [format "the fit's K overflows a double (VDD - Vth0 = %.4g V, alpha = %.4g)" $top $alpha]
+    }
+    set k [expr {[dict get $best F] * exp($alpha * log($top))}]
+    set bound [dict get {converged {} far far pole near} [dict get $best end]]
+    return [dict create K $k Vth0 [expr {$vdd - $top}] alpha $alpha b [dict get $best b] \
+        vdd $vdd residual $residual cost [dict get $best cost] iterations [dict get $best iterations] bound $bound]
 }
 
 # The largest residual that a fit pressed against the near bound may keep: a
@@ -158,41 +162,39 @@ proc tidemark::alpha::pressed_limit {values {offset 0.0}} {
     return [expr {$pressedShare * max(0.05 * $least, 2.0)}]
 }
 
-# The least-cost point of the scan, as {c w}
-proc tidemark::alpha::Start {xs values vdd xmax bounds} {
+# The best point of the scan for each sign of alpha, because a descent
+# seldom crosses from one sign to the other
+proc tidemark::alpha::Starts {xs values vdd xmax} {
     variable gaps
     variable alphas
-    lassign $bounds low high
     set best {}
     foreach gap $gaps {
-        set w [expr {min(max(1.0 / ($xmax + $gap * ($vdd - $xmax)), $low), $high)}]
+        set w [expr {1.0 / ($xmax + $gap * $vdd)}]
         foreach alpha $alphas {
             set c [expr {$alpha * $w}]
-            set cost [lindex [Project $xs $values $vdd $c $w] 0]
-            if {$best eq "" || $cost < [lindex $best 0]} {
-                set best [list $cost $c $w]
+            set sign [expr {$alpha > 0}]
+            set here [Project $xs $values $vdd $c $w]
+            if {$here ne "" && (![dict exists $best $sign] || [lindex $here 0] < [lindex [dict get $best $sign] 0])} {
+                dict set best $sign [list [lindex $here 0] $c $w]
             }
         }
     }
-    return [lrange $best 1 2]
+    return [lmap {sign start} $best {lrange $start 1 2}]
 }
 
 # One Levenberg-Marquardt descent, with Nielsen's update of the damping.
-# An iteration is one Jacobian. Each trial step is clamped into the box, w
-# first and then c into [alphaMin * w, alphaMax * w]. The descent has
-# converged when an accepted step moves no fitted value by more than
-# valueTolerance, or changes the cost by at most costTolerance of itself (or
-# leaves it below costFloor) and moves c by at most stepTolerance of
-# (1 + |c|) and w by at most stepTolerance of its distance to the nearer
-# bound. Where the data hold little curvature, c and w drift along a valley
-# of equal fits, so the fitted values decide. A descent that creeps toward a
-# bound with its fitted values still moving runs on until it lies on it. A
-# point from which no damped step lowers the cost is stationary and counts
-# as converged. A converged descent within boundReach of a side of the box
-# is marked with it: bound near or far for w, alpha_bound low or high.
+# An iteration is one Jacobian. The descent has converged when an accepted
+# step moves no fitted value by more than valueTolerance, or changes the
+# cost by at most costTolerance of itself (or leaves it below costFloor)
+# and moves c by at most stepTolerance of (1 + |c|) and w by at most
+# stepTolerance of its distance to the nearer bound. Where the data hold
+# little curvature, c and w drift along a valley of equal fits, so the
+# fitted values decide. A descent that creeps toward a bound with its fitted
+# values still moving runs on until it lies on it. It ends
+# on the pole when it converges within boundReach of the upper bound of w,
+# and far when within boundReach of the lower. A point from which no damped
+# step lowers the cost is stationary and counts as converged.
 proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
-    variable alphaMin
-    variable alphaMax
     variable costFloor
     variable costTolerance
     variable stepTolerance
@@ -226,42 +228,9 @@ proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
                 set det [expr {$d1 * $d2 - $a12 * $a12}]
                 set dc [expr {-($d2 * $g1 - $a12 * $g2) / $det}]
                 set dw [expr {-($d1 * $g2 - $a12 * $g1) / $det}]
-
-                # Near a side of the box that the step heads for, the step
-                # is solved again on that side. Clamped alone it keeps the
-                # coupled move of c, and the descent crawls up to the side
-                # without reaching it, short of the best point along it.
-                set wSide {}
-                if {$w <= $low * (1.0 + $boundReach) && $dw < 0} {
-                    set wSide $low
-                } elseif {$w >= $high * (1.0 - $boundReach) && $dw > 0} {
-                    set wSide $high
-                }
-                if {$wSide ne ""} {
-                    set dw [expr {$wSide - $w}]
-                    set dc [expr {-($g1 + $a12 * $dw) / $d1}]
-                }
-                set alpha [expr {$c / $w}]
-                set alphaNext [expr {($c + $dc) / min(max($w + $dw, $low), $high)}]
-                set side {}
-                if {$alpha <= $alphaMin * (1.0 + $boundReach) && $alphaNext < $alpha} {
-                    set side $alphaMin
-                } elseif {$alpha >= $alphaMax * (1.0 - $boundReach) && $alphaNext > $alpha} {
-                    set side $alphaMax
-                }
-                if {$side ne "" && $wSide ne ""} {
-                    set dc [expr {$side * ($w + $dw) - $c}]
-                } elseif {$side ne ""} {
-                    set gap [expr {$side * $w - $c}]
-                    set dw [expr {-($side * ($g1 + $d1 * $gap) + $g2 + $a12 * $gap)
-                        / ($side * $side * $d1 + 2.0 * $side * $a12 + $d2)}]
-                    set dc [expr {$side * $dw + $gap}]
-                }
-
                 set wNext [expr {min(max($w + $dw, $low), $high)}]
-                set cNext [expr {min(max($c + $dc, $alphaMin * $wNext), $alphaMax * $wNext)}]
-                set dc [expr {$cNext - $c}]
                 set dw [expr {$wNext - $w}]
+                set cNext [expr {$c + $dc}]
                 set predicted [expr {-2.0 * ($g1 * $dc + $g2 * $dw)
                     - ($a11 * $dc * $dc + 2.0 * $a12 * $dc * $dw + $a22 * $dw * $dw)}]
                 set next {}
@@ -284,7 +253,7 @@ proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
         }
         set before $cost
         set moved 0.0
-        foreach old [lindex $here 2] new [lindex $next 2] {
+        foreach old [lindex $here 3] new [lindex $next 3] {
             set moved [expr {max($moved, abs($new - $old))}]
         }
         set c $cNext
@@ -298,57 +267,65 @@ proc tidemark::alpha::Descend {xs values vdd c w bounds limit} {
             break
         }
     }
-    set bound {}
-    set alphaBound {}
     if {$end eq "converged"} {
         if {$w >= $high * (1.0 - $boundReach)} {
-            set bound near
+            set end pole
         } elseif {$w <= $low * (1.0 + $boundReach)} {
-            set bound far
-        }
-        set alpha [expr {$c / $w}]
-        if {$alpha <= $alphaMin * (1.0 + $boundReach)} {
-            set alphaBound low
-        } elseif {$alpha >= $alphaMax * (1.0 - $boundReach)} {
-            set alphaBound high
+            set end far
         }
     }
-    lassign $here cost F residuals
-    return [dict create c $c w $w F $F cost $cost residuals $residuals end $end bound $bound \
-        alpha_bound $alphaBound iterations [expr {min($iteration, $limit)}]]
+    lassign $here cost F b residuals
+    return [dict create c $c w $w F $F b $b cost $cost residuals $residuals end $end \
+        iterations [expr {min($iteration, $limit)}]]
 }
 
-# F at fixed (c, w), as {cost F residuals column s11}. Inside the box
-# 1 - w * x is at least 1/5, so the power term cannot overflow.
+# F and b at fixed (c, w), as {cost F b residuals columns s11 s12 s22 det},
+# or {} where the power term overflows or its column is too near parallel
+# to x to separate them
 proc tidemark::alpha::Project {xs values vdd c w} {
     set power [expr {$c / $w}]
     set s11 0.0
+    set s12 0.0
+    set s22 0.0
     set r1 0.0
-    set column {}
+    set r2 0.0
+    set columns {}
     foreach x $xs value $values {
-        set term [expr {$vdd * exp(-$power * log(1.0 - $w * $x))}]
-        lappend column $term
+        set exponent [expr {-$power * log(1.0 - $w * $x)}]
+        if {$exponent > 300} {
+            return {}
+        }
+        set term [expr {$vdd * exp($exponent)}]
+        lappend columns $term
         set s11 [expr {$s11 + $term * $term}]
+        set s12 [expr {$s12 + $term * $x}]
+        set s22 [expr {$s22 + $x * $x}]
         set r1 [expr {$r1 + $term * $value}]
+        set r2 [expr {$r2 + $x * $value}]
     }
-    set scale [expr {$r1 / $s11}]
+    set det [expr {$s11 * $s22 - $s12 * $s12}]
+    if {$det <= 1e-12 * $s11 * $s22} {
+        return {}
+    }
+    set scale [expr {($r1 * $s22 - $r2 * $s12) / $det}]
+    set b [expr {($s11 * $r2 - $s12 * $r1) / $det}]
     set residuals {}
     set cost 0.0
-    foreach value $values term $column {
-        set r [expr {$value - $scale * $term}]
+    foreach x $xs value $values term $columns {
+        set r [expr {$value - $scale * $term - $b * $x}]
         lappend residuals $r
         set cost [expr {$cost + $r * $r}]
     }
-    return [list $cost $scale $residuals $column $s11]
+    return [list $cost $scale $b $residuals $columns $s11 $s12 $s22 $det]
 }
 
 # Normal equations of the projected residual with Kaufman's Jacobian: the
-# derivative of the power column, less its part along the column
+# derivative of the power column, less its part in the span of both columns
 proc tidemark::alpha::Normal {xs c w here} {
-    lassign $here cost scale residuals column s11
+    lassign $here cost scale b residuals columns s11 s12 s22 det
     set byC {}
     set byW {}
-    foreach x $xs term $column {
+    foreach x $xs term $columns {
         set log [expr {log(1.0 - $w * $x)}]
         lappend byC [expr {-$scale * $term * $log / $w}]
         lappend byW [expr {$scale * $term * $c / $w * ($log / $w + $x / (1.0 - $w * $x))}]
@@ -356,12 +333,15 @@ proc tidemark::alpha::Normal {xs c w here} {
     set jacobian {}
     foreach derivative [list $byC $byW] {
         set t1 0.0
-        foreach term $column v $derivative {
+        set t2 0.0
+        foreach x $xs term $columns v $derivative {
             set t1 [expr {$t1 + $term * $v}]
+            set t2 [expr {$t2 + $x * $v}]
         }
-        set k1 [expr {$t1 / $s11}]
-        lappend jacobian [lmap term $column v $derivative {
-            expr {$k1 * $term - $v}
+        set k1 [expr {($t1 * $s22 - $t2 * $s12) / $det}]
+        set k2 [expr {($s11 * $t2 - $s12 * $t1) / $det}]
+        lappend jacobian [lmap x $xs term $columns v $derivative {
+            expr {$k1 * $term + $k2 * $x - $v}
         }]
     }
     lassign $jacobian j1 j2
@@ -382,23 +362,20 @@ proc tidemark::alpha::Normal {xs c w here} {
 
 # PREDICTION
 proc tidemark::alpha::predict {fit x} {
-    foreach key {K Vth0 alpha sign vdd} {
+    foreach key {K Vth0 alpha b vdd} {
         if {![dict exists $fit $key] || ![tidemark::Decimal [dict get $fit $key]]} {
             tidemark::fail "fit has no number for $key"
         }
-    }
-    if {[dict get $fit sign] ni {1 -1}} {
-        tidemark::fail "fit's sign '[dict get $fit sign]' is neither 1 nor -1"
     }
     if {![tidemark::Decimal $x]} {
         tidemark::fail "shift '$x' is not a number"
     }
     dict with fit {}
-    set base [expr {$vdd - $Vth0 - $sign * $x}]
+    set base [expr {$vdd - $Vth0 - $x}]
     if {$base <= 0} {
         tidemark::fail [format "shift %.4f mV lies at or past the fit's pole at %.4f mV" [expr {$x * 1e3}] [expr {($vdd - $Vth0) * 1e3}]]
     }
-    return [expr {$K * $vdd * exp(-$alpha * log($base))}]
+    return [expr {$K * $vdd * exp(-$alpha * log($base)) + $b * $x}]
 }
 
 proc tidemark::alpha::difference {fit x} {
