@@ -330,8 +330,8 @@ Findings 15, 16 and 17 of "Review of step 6, whole paths and the next release" c
    * - 15
      - ``sg13g2_buf_8``'s rising output at typ_1p20V_25C, 2.5074 ns and 1 fF, first dips and then grows with S (332.03 to 352.98 ps at S = 0 to 2.5), which an alpha-power law alone cannot follow, so its least squares puts a pole just past the largest fitted shift.
      - high
-     - A linear term of either sign beside the alpha-power term (since replaced by the law alone with a signed shift, finding 29), four fitted scales plus the fresh point, and a fit whose pole lies in the fitted range fails.
-     - ``alpha-fit-5`` in ``tests/alpha.test``, where the law alone now fails these points on their pole. The held-out check of ``sg13g2_buf_8`` at typ_1p20V_125C in CI. How a pole is judged changed with finding 21 below.
+     - A linear term of either sign beside the alpha-power term, four fitted scales plus the fresh point, and a fit whose pole lies in the fitted range fails.
+     - ``alpha-fit-5`` in ``tests/alpha.test`` fits the five points within 0.03 ps and predicts S = 1 within 0.02 ps. The held-out check of ``sg13g2_buf_8`` at typ_1p20V_125C passes in CI. How a pole is judged changed with finding 21 below.
    * - 16
      - CI with aged libraries at both typical corners would cost 4,250 to 7,180 s of CPU before signoff's re-simulation.
      - high
@@ -364,7 +364,7 @@ Four parts of step 6 as built differ from the plan. Each was shown by our own ru
    * - 21
      - Some arcs bend both ways in S, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF grows by 3.30, 3.36, 3.40, 3.42, 3.40 and on down to 3.10 ps for steps of 0.25 S, and with a pole allowed up to the largest shift its least squares presses the pole there. 19 of 2,624 fits failed so, spread over seven cells.
      - high
-     - VDD - Vth0 is held from 1.25 times the largest fitted shift to 10 V, and to VDD since finding 29. A fit pressed against the near side is kept when its residuals stay within a tenth of the held-out bound, and otherwise fails on its pole. A fit on the far side, where nearly straight data end, is kept. Both are marked and counted in the step's output and the held-out report.
+     - VDD - Vth0 is held from 1.25 times the largest fitted shift to 10 V. A fit pressed against the near side is kept when its residuals stay within a tenth of the held-out bound, and otherwise fails on its pole. A fit at 10 V, where nearly straight data fit as well as anywhere, is kept. Both are marked and counted in the step's output and the held-out report.
      - ``alpha-fit-8`` (a pressed fit with 30 ps residual fails on its pole), ``-14`` (the case above is kept), ``-15`` (the far side), ``-16`` and ``-18`` (the residual limit) in ``tests/alpha.test``.
    * - 22
      - Interpolating the difference in log slew and log load misses direct aged runs at 286 of 22,204 grid points of seven cells (typ_1p20V_125C, 10 years), because at slow inputs the difference grows about in proportion to the slew. signoff's arcs check failed ``sg13g2_xor2_1`` B to X with A high at 1.263 ns and 1 fF (168.1 ps against 159.8 ps) and ``sg13g2_nand3b_1``'s A_N to Y rise slew at 0.1353 ns and 6.6 fF (52.75 ps against 48.86 ps).
@@ -393,7 +393,7 @@ Four parts of step 6 as built differ from the plan. Each was shown by our own ru
    * - 25
      - The plan did not name the damping, and the reviewer's descent in VDD - Vth0 and alpha with Marquardt's damping took 78,568 iterations to its stop on ``sg13g2_inv_1``'s output rise slew at 0.6408 ns and 0.0234 pF (228.272 to 237.978 ps), so the iteration limit would fail a good fit.
      - low
-     - The method notes name the descent: variable projection for K (and b, until finding 29), Levenberg-Marquardt in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0) with Nielsen's update of the damping. It converges on that case within 200 iterations and predicts the 10-year move within 0.05 ps of the reviewer's direct 4.28 ps.
+     - The method notes name the descent: variable projection for K and b, Levenberg-Marquardt in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0) with Nielsen's update of the damping. It converges on that case within 200 iterations and predicts the 10-year move within 0.05 ps of the reviewer's direct 4.28 ps.
      - ``alpha-fit-19`` in ``tests/alpha.test``.
    * - 26
      - A fit on either bound reports a Vth0 of -8.8 V or an alpha near 0 or above 10, which a reader of the derate report would take for device values.
@@ -439,7 +439,7 @@ First intervals and listed held-out points
      - First-interval refinement pass, four held-out points there, listed points.
      - ``config/heldout.tcl``, held-out reports.
 
-One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The one-off comparison of every grid-cell centre and first-interval midpoint in the method notes found the reviewer's point (1.5741 ns, 9.5875 fF) of ``sg13g2_mux2_2`` within the bound at both typical corners and ages, where that cell's worst point was 0.77 of the bound. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.
+One reviewer, given the requirements and this change, reproduced the 4.99% of ``sg13g2_mux2_2``'s fall slew at 0.0381 ns and 6.725 fF. With 40 mV on every PMOS and 13 mV on every NMOS, more than our shifts, it showed the aged fall slew at 1.5741 ns and 9.5875 fF at 1.002 of the bound, from the difference interpolated across one sub-grid cell, where no held-out point lies. It showed that the greatest-over-states reading of a listed point can hide a state that misses, that the pass moves a listed point onto the grid (the fresh interpolation it caught is then tested by the first-interval held-out points instead), and that the pass leaves centres above the target (2.74%) though within the bound. Every listed point also joins the held-out points of each of its arc's states, which are judged one by one, so no state is hidden. The reviewer did not check ``sg13g2_nand2_1`` on its own grid, the 1-year ages, shifts weighted by duty, the slow and fast corners or side midpoints beyond the first load column.
 
 The alpha-power law alone
 -------------------------
@@ -453,9 +453,7 @@ The alpha-power law alone
      - Fix
      - Covered by
    * - 29
-     - The fit carried a free linear term b x, and 1,269 of 2,568 slowing fits at typ_1p20V_125C had alpha at or below zero (5d0370a build).
-     - medium
-     - The law alone, Vth0 from 0 V, alpha from 0.01 to 10, the shift's sign turned for speed-ups.
-     - ``tests/built/fitlaw.test``, held-out check.
-
-One reviewer, given the requirements and this change, refitted the 5,428 stored sub-grid points of both typical corners by a bounded search of its own. It showed that at slow inputs the three-state arcs of ``sg13g2_ebufn_2`` move in a straight line with x, at about the input ramp's rate (the enable rise at 125 C by 2,073 ps/V), which a law that bends upward for every alpha above zero cannot follow: 23 points miss, all of that cell, and holding Vth0 at 0 V alone adds one. A miss of the law is a miss of the arc, so the cell is left out of its aged libraries (``signoff/pending``). It showed that a pole test read on the least value of a whole table, or applied to a fit whose sign is turned, where the law has no pole in the fitted range, would refuse 33 fits that meet the bound. Ours takes the least value of the point's own five values and tests only fits whose sign is positive, under which reading it found nothing refused. On data that fall and then rise the sign follows the largest shift, and 34 point-ages predict a change of the wrong sign, the worst at 0.29 of the bound. It also noted that only 6% of the fits have alpha between 1 and 2 and Vth0 between 0.2 and 0.6 V, and that a turned sign is a threshold of the arc, not of a device, so the derate report keeps calling alpha and Vth0 fit parameters. It did not run the product's descent, the fast and slow corners or direct runs at the library ages.
+     - The law alone lost ``sg13g2_ebufn_2``'s aged tables at typ_1p20V_25C (5.04 of the bound) and worsened ``aged-case-2``.
+     - high
+     - Linear term b restored; the law alone listed unmet.
+     - ``tests/built/threestate_aged.test``, ``fitlaw.test`` (listed).

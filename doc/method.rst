@@ -259,33 +259,29 @@ Aged delay
 
 Every shift at one corner is the cell's pattern scaled by one number, S, the largest shift of any device, because the time and temperature factor is common to all devices. One fit per cell and corner therefore serves every age written there. ``bin/tidemark fit --corner C --years 1 --years 10`` reads the shift records of the ages given, checks that they carry one pattern (each device's shift over S equal within 1e-9, with the same probabilities, parameters and temperature), and fits each arc state and edge at the four scales 0.5, 1.5, 2.0 and 2.5 times the largest S. Each written age must lie at least 0.18 of the largest S from every fit scale and from the fresh point, and the step fails naming the age otherwise (1 year lies at 0.681).
 
-The law fitted at each point is the alpha-power law::
+The form fitted at each point is the alpha-power law with a linear term::
 
-    d = K VDD / (VDD - Vth0 - x)^alpha
+    d = K VDD / (VDD - Vth0 - x)^alpha + b x
 
-with x the effective shift of the arc state, which is S times the largest weight of the devices in its switching components. These are the channel-connected components that hold the output pin or a net that swings by more than VDD/2 between the related input's two DC states, both networks included. In ``sg13g2_nand3b_1`` B to Y with A_N low the A_N inverter does not switch and its devices are left out (``fit-switching-1``). Because every device scales with S, the choice of x moves the fitted Vth0 and K but not the prediction. An edge that speeds up with age moves its effective threshold down, and its x enters the law negative. The fall delay of ``sg13g2_inv_1`` at 2.5074 ns and 1 fF at typ_1p20V_125C drops by 68 ps over the fitted range, because the weaker PMOS lets the output fall sooner on a slow ramp, and with x taken positive the law, which then only rises, missed its held-out point by 29.2 ps (6.28 of the bound, ``derate.test`` on the unsigned law at commit cc62dbe). So the sign of x at each point follows its measured values: negative where the value at the largest fitted shift lies below the fresh one. The fit keeps the sign, and alpha stays above zero for every edge.
+with x the effective shift of the arc state, which is S times the largest weight of the devices in its switching components. These are the channel-connected components that hold the output pin or a net that swings by more than VDD/2 between the related input's two DC states, both networks included. In ``sg13g2_nand3b_1`` B to Y with A_N low the A_N inverter does not switch and its devices are left out (``fit-switching-1``). Because every device scales with S, the choice of x moves the fitted Vth0, K and b but not the prediction.
 
 The sub-grid takes on each axis the first and last index and the two whose positions lie nearest one third and two thirds along, every index where an axis has four or fewer. At each sub-grid point one ngspice session runs the fresh netlist and the four scales in turn by altering the gate sources of a fit netlist written at the largest age's shifts (``build/netlists/CORNER_fit/CELL.sp``). A disable is run at the lightest load and serves every load. Delays are fitted from the start of the input ramp (the 50% delay plus the fixed time from the ramp's start to the input threshold) and slews as they stand, each table with its own fit.
 
 The fresh point is the session's own fresh run and not the fresh table. Each transient takes the largest time step that the tables step took at that point, and the fit netlist carries a source whose breakpoints, set before each point, place a time point every fortieth of the output slew over the output edge (at most 300). With the table's time grid alone the ``.meas`` interpolation moves by up to 0.1 ps as the edge slides over the grid with S. On ``sg13g2_inv_1`` at 0.6408 ns and 0.0234 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) the output fall slew then steps by 0.817, 0.794, 0.765, 0.732, 0.706 and 0.806 ps for equal steps of S, and the step from the fresh table value to the first aged run was about twice the others, which put a pole into most fits. With the breakpoints and the fresh run in the session the same steps run 0.791 to 0.671 ps and fall steadily.
 
-Each fit is least squares over K, Vth0 and alpha (``lib/tidemark/alpha.tcl``), held where the law keeps its meaning: Vth0 from 0 V to VDD less 1.25 times the largest x, so the pole lies a quarter of the fitted range past its end, and alpha from 0.01 to 10. K follows from a linear solve at each (Vth0, alpha), and Levenberg-Marquardt moves the other two, in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0), where the valley of equal fits is nearly straight. Each trial step is clamped into the box, w first and then c, and a step heading into a side that the descent already lies on is solved again along that side. A descent has converged when no fitted value moves by more than 1e-8 ps, and it fails its arc when it has not converged within 10,000 iterations. Some arcs bend both ways as S grows, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) grows by 3.30, 3.36, 3.40, 3.42, 3.40, 3.39, 3.34, 3.27, 3.21 and 3.10 ps for steps of 0.25 S, and with the law alone its least squares ends on the far side (``alpha-fit-14``). A fit that presses the pole against the near side is kept and marked ``near`` when its largest residual is within a tenth of the held-out bound at its smallest value (``alpha-box-4`` and ``-9``), and otherwise fails with the pole named (``alpha-fit-8``). Data that grow more nearly straight than the law can with Vth0 at 0 V end there and are marked ``far`` (``alpha-box-2``), and a fit with alpha on a side is marked ``low`` or ``high`` (``alpha-box-5`` and ``-6``). Both are kept for the held-out check to judge. A failed fit fails its cell with the reason, the fit file keeps the reasons and the measured values, and the cell is left out of every aged library of the corner.
+Each fit is least squares over K, Vth0, alpha and b with VDD - Vth0 held between 1.25 times the largest x and 10 V (``lib/tidemark/alpha.tcl``). K and b follow from a linear solve at each (Vth0, alpha), and Levenberg-Marquardt moves the other two, in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0), where the valley of equal fits is nearly straight, from the best point of a scan for each sign of alpha. A descent has converged when no fitted value moves by more than 1e-8 ps, and it fails its arc when it has not converged within 10,000 iterations. Some arcs bend both ways as S grows, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) grows by 3.30, 3.36, 3.40, 3.42, 3.40, 3.39, 3.34, 3.27, 3.21 and 3.10 ps for steps of 0.25 S, and its least squares presses the pole against the near bound. Such a fit is kept and marked ``near`` when its largest residual is within a tenth of the held-out bound at its smallest value (``alpha-fit-14``), and otherwise fails with the pole named (``alpha-fit-8``). Nearly straight data fit as well at the far bound, where the power term tends to an exponential in x, and such a fit is kept and marked ``far`` (``alpha-fit-15``). A failed fit fails its cell with the reason, the fit file keeps the reasons and the measured values, and the cell is left out of every aged library of the corner.
 
 At a library's age each sub-grid point gives its aged-minus-fresh difference in ps, fit(x) - fit(0) at the age's own x. The difference is interpolated over the whole grid bilinearly in slew and load, as the tables themselves are read, and added to the fresh table. Weights in log slew and log load put 286 of 22,204 grid points of seven cells past 5% or 2 ps against direct aged runs of the whole grid at typ_1p20V_125C and 10 years (a one-off run of the tables step on the aged netlists before commit 7d8de91), because at slow inputs the difference grows about in proportion to the slew. Linear weights missed none, and the worst point came to 0.67 of the bound.
 
-``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position), two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid, and four points at arithmetic midpoints, where linear interpolation misses a bent table the most: the first load interval at the fastest slew, in the first slew interval and in the last, and the first slew interval at the lightest load. The first intervals hold the smallest values against the 2 ps floor. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. The four corners are sub-grid points, and a denser sub-grid can take in a held-out grid point, but every held-out run is at the library's own scale, which the fit never ran, because each written age lies at least 0.18 S from every fit scale. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too. ``sg13g2_ebufn_2`` misses there as well: at slow TE_B its three-state arcs move about straight with the shift, at the input ramp's own rate, which a law that bends upward for every alpha above zero cannot follow, and its disable fall slew at 2.507 ns and 1 fF comes to 2.72 of the bound at typ_1p20V_125C and 10 years and 5.04 at typ_1p20V_25C (``reports/heldout_typ_1p20V_125C_10y.txt`` of the CI run and the held-out report of ``make``'s steps at 25 C, both at commit 925450b). It therefore stays out of the left-out aged libraries, and the path step times ``designs/chain_ebufn.v`` on an aged library without it.
+``bin/tidemark library --corner C --years Y`` writes the aged library ``tidemark_sg13g2_C_Yy`` from each cell's fit. Per arc state and edge it runs the held-out points directly on the aged netlist at the library's own shifts: the four table corners, two grid points off the sub-grid (nearest the middle and nearest a quarter along the slews and three quarters along the loads, in index position), two off-grid points at geometric midpoints (the last interval of both axes and the middle interval), with further off-grid points where fewer than two grid points lie off the sub-grid, and four points at arithmetic midpoints, where linear interpolation misses a bent table the most: the first load interval at the fastest slew, in the first slew interval and in the last, and the first slew interval at the lightest load. The first intervals hold the smallest values against the 2 ps floor. The aged table, read bilinearly there, must lie within 5% or 2 ps of the direct run. The four corners are sub-grid points, and a denser sub-grid can take in a held-out grid point, but every held-out run is at the library's own scale, which the fit never ran, because each written age lies at least 0.18 S from every fit scale. A state that misses gets the grid indices on either side of each missed point added to its sub-grid, at most twice, is fitted again there and judged on the same points. A cell that still misses is left out of the library with its worst error and stands in ``signoff/pending``. A cell left out of the fresh library at the corner is checked and reported and left out too.
 
-A one-off comparison, not committed, read every table of the libraries of the run at commit 925450b bilinearly at the centre of every grid cell, at the midpoint of the first load interval at every grid slew and at the midpoint of the first slew interval at every grid load, against direct runs on each library's own netlists, a default arc against the slowest of its states. None of the points lay past 5% or 2 ps:
+A one-off comparison, not committed, read every table of the fresh libraries of the run at commit 925450b bilinearly at the centre of every grid cell, at the midpoint of the first load interval at every grid slew and at the midpoint of the first slew interval at every grid load, against direct runs on each library's own netlists, a default arc against the slowest of its states. None of the points lay past 5% or 2 ps. It has not been run on aged libraries of the present fit, which the held-out check judges at its first-interval points:
 
 ===================  =====  ======  =========================================================================
 Library              Cells  Points  Worst, of the bound
 ===================  =====  ======  =========================================================================
 typ_1p20V_25C        7      27,208  0.57, ``sg13g2_xor2_1`` B to X fall slew at 0.0381 ns and 1 fF
-typ_1p20V_25C_1y     7      27,208  0.62, ``sg13g2_mux2_2`` A1 to X fall slew at 0.796 ns and 3.86 fF
-typ_1p20V_25C_10y    7      27,208  0.69, the same point
 typ_1p20V_125C       7      27,208  0.66, ``sg13g2_xor2_1`` B to X fall slew at 0.0381 ns and 1 fF
-typ_1p20V_125C_1y    7      27,208  0.70, ``sg13g2_nand2_1`` A to Y rise delay at 1.5741 ns and 2.4 fF
-typ_1p20V_125C_10y   7      27,208  0.81, ``sg13g2_nand2_1`` A to Y rise slew at 0.0771 ns and 5.2 fF
 slow_1p08V_125C      5      8,284   0.54, ``sg13g2_xor2_1`` B to X rise slew at 0.213 ns and 2.4 fF
 fast_1p65V_m40C      5      9,604   0.77, ``sg13g2_xor2_1`` B to X rise delay at 1.5741 ns and 9.4 fF
 ===================  =====  ======  =========================================================================
@@ -296,9 +292,9 @@ Leakage is measured again with the DC session of step 1 on the aged netlist, and
 
 An aged library keeps the fresh header, grids and operating conditions under its own library and condition name, and its comment states the model, A, T0 and R as assumed values, the age, the temperature, the input probabilities and the extrapolation flag. The step writes ``reports/heldout_LIBRARY.txt`` with each cell's worst held-out point and fit residual.
 
-``aged-case-2`` checks the product's fit on the aged arc case's one grid point, read at the case's age, against the deck written apart. It is a listed miss (``signoff/pending``), because at the case's test parameters, which take the largest fitted shift to 375.5 mV, the rise slew's fit presses its pole with a residual past its limit and the product refuses the arc.
+``aged-case-2`` checks the product's fit on the aged arc case's one grid point, read at the case's age, against the deck written apart. It is a listed miss (``signoff/pending``), because at the case's test parameters the fit presses its pole with a residual just past its limit and the product refuses the arc.
 
-The library step also writes the derate report ``reports/derate_LIBRARY.txt``, one line per arc state and output edge: the delay at the grid centre (the middle index of each axis, the lower of two) fresh and aged and their ratio, alpha, Vth0 and the sides of its box that the fit at the sub-grid point nearest the centre lies on, the effective shift at the library's age (negative where the edge speeds up), the state's worst fit residual over that edge's delay and slew, and its worst held-out point. Alpha and Vth0 are fit parameters, and on a side of the fit's box they are no device values, which the report says. ``derate-ratio-1`` in ``tests/derate.test`` compares the ratio of ``sg13g2_inv_1`` at the centre of its grid (0.3294 ns and 0.039 pF, typ_1p20V_125C, 10 years) with direct fresh and aged runs: 1.0722 against 1.0676 for the rising output and 1.0214 against 1.0219 for the falling one (``env PDK=ihp-sg13g2 tclsh tests/all.tcl -file derate.test`` at commit 68f7ff0). The two edges differ by more than three times the test's tolerance of 0.01, so a swapped edge fails.
+The library step also writes the derate report ``reports/derate_LIBRARY.txt``, one line per arc state and output edge: the delay at the grid centre (the middle index of each axis, the lower of two) fresh and aged and their ratio, alpha, Vth0 and the bound of the fit of d = K VDD / (VDD - Vth0 - x)^alpha + b x at the sub-grid point nearest the centre, the effective shift at the library's age, the state's worst fit residual over that edge's delay and slew, and its worst held-out point. Alpha and Vth0 are fit parameters, and on a bound of the fit's box they are no device values, which the report says. ``derate-ratio-1`` in ``tests/derate.test`` compares the ratio of ``sg13g2_inv_1`` at the centre of its grid (0.3294 ns and 0.039 pF, typ_1p20V_125C, 10 years) with direct fresh and aged runs: 1.0729 against 1.0676 for the rising output and 1.0214 against 1.0219 for the falling one (the unit step of a CI run at commit 34ac559). The two edges differ by more than three times the test's tolerance of 0.01, so a swapped edge fails.
 
 Any age of a fitted corner is written from the fit alone: ``bin/tidemark age --years 3`` writes its shift records and aged netlists, and ``bin/tidemark library --years 3`` the library, with its own held-out check (``derate-age-1``). An age whose largest shift lies past 2.5 times the largest fitted age's fails, naming the fitted range, and writes no library (``derate-age-2``, 5000 years). A corner without a fit fails the library step of its aged libraries, naming the corner (``derate-fit-1``). A cell whose grid leaves it out of the fresh library has no tables and no fit, and is left out of the corner's aged libraries with the same reason.
 

@@ -62,8 +62,21 @@ if {[catch {tidemark::report::pending $pending} rows]} {
     exit 1
 }
 # A run narrowed by options (a fault's command runs one test) judges only the
-# listed tests it ran.
-set outcome [tidemark::report::test_misses $rows $failedNames $ran [expr {[llength $argv] == 0}]]
+# listed tests it ran. The tests under tests/built read the build and run in
+# a step of their own, so each of the two folders leaves the listed tests of
+# the other to that run.
+set testdir [file normalize [configure -testdir]]
+set elsewhere {}
+foreach folder [list [file join $root tests] [file join $root tests built]] {
+    if {$folder eq $testdir} continue
+    foreach file [glob -nocomplain -directory $folder *.test] {
+        foreach {- name} [regexp -all -inline -line {^test\s+(\S+)} [tidemark::read_file $file]] {
+            lappend elsewhere $name
+        }
+    }
+}
+set whole [expr {[llength $argv] == 0 || ([llength $argv] == 2 && [lindex $argv 0] eq "-testdir")}]
+set outcome [tidemark::report::test_misses $rows $failedNames $ran $whole $elsewhere]
 foreach name [dict get $outcome misses] {
     puts "listed miss: $name ([dict get $rows todo:test:$name])"
 }

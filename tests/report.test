@@ -70,6 +70,13 @@ test report-misses-4 {a part of the suite judges only the listed tests it ran} -
         [dict get [tidemark::report::test_misses {todo:test:a-1 open todo:test:d-1 open} {} {a-1 b-1} 0] stale]
 } -result {{} {{a-1 is listed in the pending list but passed}}}
 
+test report-misses-5 {a listed test of another folder is left to its run, one of no folder fails} -body {
+    set rows {todo:test:a-1 open todo:test:d-1 open}
+    list [dict get [tidemark::report::test_misses $rows {} {b-1} 1 {d-1}] stale] \
+        [dict get [tidemark::report::test_misses $rows {d-1} {b-1 d-1} 1 {a-1}] misses] \
+        [dict get [tidemark::report::test_misses $rows {} {b-1} 1 {}] stale]
+} -result {{{a-1 is listed in the pending list but did not run}} d-1 {{a-1 is listed in the pending list but did not run} {d-1 is listed in the pending list but did not run}}}
+
 # AGED LIBRARY ROWS
 test report-aged-1 {an aged library's row of the corner report, open on a listed miss} -body {
     set summary {corner typ_1p20V_125C_10y misses {{liberty sg13g2_ebufn_2/typ_1p20V_125C_10y/present fail {} 1}} items 700

@@ -1201,8 +1201,8 @@ proc tidemark::aged::Comment {shift entries cornerName variant} {
     set text [format "Aged by tide-mark at %s: BTI reaction-diffusion model, dVth = A (C t)^n exp(-R (1 - duty) / duty),\
         C = exp(-Ea / kT) / T0, n = %s, Ea = %s eV; A_nbti = %s V, A_pbti = %s V, T0 = %s s and R = %s are assumed values,\
         because the kit carries no ageing data; age %s years at %s C; input probability %s;\
-        extrapolated: %s. Delays and slews are the fresh tables plus the difference of an alpha-power fit per arc,\
-        checked against direct runs on the aged netlist at held-out points." \
+        extrapolated: %s. Delays and slews are the fresh tables plus the difference of a fit per arc of the\
+        alpha-power law with a linear term, checked against direct runs on the aged netlist at held-out points." \
         $cornerName [format %.6g [dict get $model n]] [dict get $model Ea] [dict get $parameters A_nbti] [dict get $parameters A_pbti] \
         [dict get $parameters T0] [dict get $parameters R] [dict get $shift age] [dict get $shift temperature] \
         [expr {[llength $probabilities] ? "0.5 except [join $probabilities {, }]" : "0.5 on every input"}] \

@@ -39,11 +39,12 @@ proc tidemark::report::pending {path} {
 # A failing test named by a todo:test:NAME row is a listed miss and does not
 # fail the suite. A listed test that passed or never ran fails it, so the row
 # goes once the case is mended. A run of part of the suite (whole 0) judges
-# only the listed tests that it ran.
-proc tidemark::report::test_misses {rows failed ran {whole 1}} {
+# only the listed tests that it ran. A listed test named in elsewhere, the
+# tests of another folder, is left to that folder's run.
+proc tidemark::report::test_misses {rows failed ran {whole 1} {elsewhere {}}} {
     set listed {}
     foreach key [dict keys $rows] {
-        if {[regexp {^todo:test:(.+)$} $key -> name]} {
+        if {[regexp {^todo:test:(.+)$} $key -> name] && $name ni $elsewhere} {
             lappend listed $name
         }
     }

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | The main job on the default corner (typ_1p20V_25C): netlists, DC function, arcs with the kit agreement check, and the delay and slew tables of all eight cells, written to `build/lib/typ_1p20V_25C.lib`, then steps 4 to 6 there: the stress map, aged netlists at 1 and 10 years with their Vth check, one alpha-power fit, and the aged libraries `build/lib/typ_1p20V_25C_1y.lib` and `_10y.lib` with their held-out check (`reports/heldout_LIBRARY.txt`) and derate report (`reports/derate_LIBRARY.txt`), and the whole path on all three libraries (`reports/paths_LIBRARY.txt`) |
-| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), steps 4 and 5 at both typical corners, the step 6 fit and the aged libraries of each aged entry of `ci_sample` (typ_1p20V_125C at 1 and 10 years), the tests under `tests/built`, which read those fits, the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the error histograms against the kit and their plots, and the pending list |
+| `make test` | Every test, starting from an empty `build/`: the tcltest suite, a fresh build of the CI sample (each corner of `ci_sample` in `config/corners.tcl` with its cells), steps 4 and 5 at both typical corners, the step 6 fit and the aged libraries of each aged entry of `ci_sample` (typ_1p20V_125C at 1 and 10 years), step 6 at typ_1p20V_25C for `sg13g2_ebufn_2`, which goes to that corner's left-out aged libraries, with the other cells of `designs/chain_ebufn.v` and those that abc needs, the tests under `tests/built`, which read those fits and libraries, the mapping of `designs/small.v` onto the typ_1p20V_25C library, `signoff run` on each CI configuration in full, the whole paths on each of those fresh and aged libraries, the error histograms against the kit and their plots, and the pending list |
 | `make -j N all` | Every corner of `config/corners.tcl` and every cell, as one target per corner and cell (`cell/CORNER/CELL`: netlist, function, arcs with the kit check, tables) and one per corner's library (`lib/CORNER`), steps 4 to 6 at every corner after its library (`aged/CORNER`: stress, ages 1 and 10 years, Vth check, fit and both aged libraries), then `signoff run` on `signoff/tide-mark-full.toml` and `signoff/tide-mark-full-aged.toml` and `reports/corners.md` (`make signoff-all`; `make signoff-full` judges the fresh libraries alone). Each cell target runs `JOBS` ngspice processes at once (default 1), so make's `-j` sets the load. `JOBS` applies to `make all` only. Plain `make`, `make test` and the other targets run as many ngspice processes at once as the machine has cores (`nproc`), unless `TIDEMARK_JOBS` gives another count |
 | `make ageing` | Steps 4 and 5 on the default corner: the stress map of every device (`bin/tidemark stress`, `reports/stress_CORNER.txt`), aged netlists at 1 and 10 years (`bin/tidemark age --years 1 --years 10`) and the constant-current Vth check of every applied shift (`bin/tidemark vth --years Y`, `reports/vth_CORNER_AGE.txt`). CI runs them at typ_1p20V_25C and typ_1p20V_125C. The BTI parameters in `config/bti.tcl` are assumed values |
 | `make bench` | The tables step of `sg13g2_buf_8` and `sg13g2_xor2_1` at typ_1p20V_25C on 1, 2, 4 and all workers, and on all workers in three rounds beside the earlier session orders, with transients, CPU per transient, wall speed-up, busy workers and the share of CPU outside the transients (each session's own CPU clock read around every transient), written to `reports/bench.txt`. A benchmark, not a test |
@@ -59,6 +59,6 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 | `make -j N all` | all eight cells at all seven corners aged 1 and 10 years | `signoff/tide-mark-full-aged.toml` |
 | `make` | all eight cells at typ_1p20V_25C aged 1 and 10 years, held-out check and derate report only | none |
 
-`sg13g2_ebufn_2` is left out of every corner's library and stands in `signoff/pending` with its measured error. Its A to Z and enable tables are indexed at the load outside the pin plus Z's own rise or fall capacitance, the load at which OpenSTA reads a driver's table, while signoff's decks place a capacitor of the whole index value outside the pin and read them slower (`doc/method.rst`, three-state arcs). That leaves it out at typ_1p20V_25C and fast_1p65V_m40C. At four other corners signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of those corners too, although its fit and held-out check run there, and its aged model misses that check at both typical corners, because the alpha-power law alone cannot follow its three-state arcs at slow TE_B (`signoff/pending`). Wherever its tables stand, the library step writes it to the corner's left-out library (`build/lib/left_out/LIBRARY.lib`), which our own checks read and signoff never judges. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C are built by `make` and `make all`, and those of every other corner by `make all` only. The last `make all` (commit 9564db2, `reports/corners.md`) ended `SIGNOFF FAIL` on `tide-mark-full-aged.toml`, on five items of `sg13g2_ebufn_2`'s enable rise at slow TE_B in the 1-year libraries of typ_1p20V_25C and fast_1p65V_m40C, which `signoff/pending` describes.
+`sg13g2_ebufn_2` is left out of every corner's library and stands in `signoff/pending` with its measured error. Its A to Z and enable tables are indexed at the load outside the pin plus Z's own rise or fall capacitance, the load at which OpenSTA reads a driver's table, while signoff's decks place a capacitor of the whole index value outside the pin and read them slower (`doc/method.rst`, three-state arcs). That leaves it out at typ_1p20V_25C and fast_1p65V_m40C. At four other corners signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of those corners too, although its fit and held-out check run there. Wherever its tables stand, the library step writes it to the corner's left-out library (`build/lib/left_out/LIBRARY.lib`), which our own checks read and signoff never judges. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C are built by `make` and `make all`, and those of every other corner by `make all` only. The last `make all` (commit 9564db2, `reports/corners.md`) ended `SIGNOFF FAIL` on `tide-mark-full-aged.toml`, on five items of `sg13g2_ebufn_2`'s enable rise at slow TE_B in the 1-year libraries of typ_1p20V_25C and fast_1p65V_m40C, which `signoff/pending` describes.
 
 CI took 1804 s on 8 cores here (clean clone at commit 925450b, empty HOME), of which the tests took 308 s, the fresh tables of both typical corners 663 s, the step 6 fit at typ_1p20V_125C 410 s (6,440 transients, 3,177 s of CPU) and its two aged libraries 87 s, while a review's scripts shared two cores. That run failed only signoff's rebuilt check of the committed samples, which it wrote anew. CPU a transient varies between runs on this machine. CI has not been run on 2 cores. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
