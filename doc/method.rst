@@ -269,7 +269,7 @@ The sub-grid takes on each axis the first and last index and the two whose posit
 
 The fresh point is the session's own fresh run and not the fresh table. Each transient takes the largest time step that the tables step took at that point, and the fit netlist carries a source whose breakpoints, set before each point, place a time point every fortieth of the output slew over the output edge (at most 300). With the table's time grid alone the ``.meas`` interpolation moves by up to 0.1 ps as the edge slides over the grid with S. On ``sg13g2_inv_1`` at 0.6408 ns and 0.0234 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) the output fall slew then steps by 0.817, 0.794, 0.765, 0.732, 0.706 and 0.806 ps for equal steps of S, and the step from the fresh table value to the first aged run was about twice the others, which put a pole into most fits. With the breakpoints and the fresh run in the session the same steps run 0.791 to 0.671 ps and fall steadily.
 
-Each fit is least squares over K, Vth0, alpha and b with VDD - Vth0 held between 1.25 times the largest x and 10 V (``lib/tidemark/alpha.tcl``). K and b follow from a linear solve at each (Vth0, alpha), and Levenberg-Marquardt moves the other two, in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0), where the valley of equal fits is nearly straight, from the best point of a scan for each sign of alpha. A descent has converged when no fitted value moves by more than 1e-8 ps, and it fails its arc when it has not converged within 10,000 iterations. Some arcs bend both ways as S grows, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) grows by 3.30, 3.36, 3.40, 3.42, 3.40, 3.39, 3.34, 3.27, 3.21 and 3.10 ps for steps of 0.25 S, and its least squares presses the pole against the near bound. Such a fit is kept and marked ``near`` when its largest residual is within a tenth of the held-out bound at its smallest value (``alpha-fit-14``), and otherwise fails with the pole named (``alpha-fit-8``). Nearly straight data fit as well at the far bound, where the power term tends to an exponential in x, and such a fit is kept and marked ``far`` (``alpha-fit-15``). A failed fit fails its cell with the reason, the fit file keeps the reasons and the measured values, and the cell is left out of every aged library of the corner.
+Each fit is least squares over K, Vth0, alpha and b with VDD - Vth0 held between 1.25 times the largest x and 10 V (``lib/tidemark/alpha.tcl``). K and b follow from a linear solve at each (Vth0, alpha), and Levenberg-Marquardt moves the other two, in c = alpha / (VDD - Vth0) and w = 1 / (VDD - Vth0), where the valley of equal fits is nearly straight, from the best point of a scan for each sign of alpha, and the descent of least cost is kept. A descent has converged when no fitted value moves by more than 1e-8 ps, and it fails its arc when it has not converged within 10,000 iterations. Some arcs bend both ways as S grows, which the law cannot follow. The output fall slew of ``sg13g2_inv_1`` at 2.5074 ns and 0.0648 pF (one-off runs of its fit deck at eleven scales, before commit 7d8de91) grows by 3.30, 3.36, 3.40, 3.42, 3.40, 3.39, 3.34, 3.27, 3.21 and 3.10 ps for steps of 0.25 S, and its least squares presses the pole against the near bound. Such a fit is kept and marked ``near`` when its largest residual is within a tenth of the held-out bound at its smallest value (``alpha-fit-14``), and otherwise fails with the pole named (``alpha-fit-8``). Nearly straight data fit as well at the far bound, where the power term tends to an exponential in x, and such a fit is kept and marked ``far`` (``alpha-fit-15``). A failed fit fails its cell with the reason, the fit file keeps the reasons and the measured values, and the cell is left out of every aged library of the corner.
 
 At a library's age each sub-grid point gives its aged-minus-fresh difference in ps, fit(x) - fit(0) at the age's own x. The difference is interpolated over the whole grid bilinearly in slew and load, as the tables themselves are read, and added to the fresh table. Weights in log slew and log load put 286 of 22,204 grid points of seven cells past 5% or 2 ps against direct aged runs of the whole grid at typ_1p20V_125C and 10 years (a one-off run of the tables step on the aged netlists before commit 7d8de91), because at slow inputs the difference grows about in proportion to the slew. Linear weights missed none, and the worst point came to 0.67 of the bound.
 

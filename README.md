@@ -19,7 +19,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make histograms` writes the error against the kit's tables per arc class to `reports/reference_CORNER.txt`, with the worst grid and between item of signoff's arcs check in each class, and `make plots` draws each class's histogram to `build/plots/`. Both read the outputs of the last `make test`.
 
-`make paths` times `designs/chain.v`, one path through the six brief cells and an inverter, and `designs/chain_ebufn.v`, a short path through `sg13g2_ebufn_2` between two inverters, on every library under `build/lib/`, with OpenSTA against ngspice on the library's own netlists, and writes `reports/paths_LIBRARY.txt`. A cell that the corner table leaves out is timed from the corner's left-out library under `build/lib/left_out/`. A path more than 10% off ngspice fails. It also links each chain with Yosys, maps `designs/small.v` onto each library and writes and reads back each chain's SDF. `make test` runs it on every library of the CI sample.
+`make paths` times `designs/chain.v`, one path through the six brief cells and an inverter, and `designs/chain_ebufn.v`, a short path through `sg13g2_ebufn_2` between two inverters, on every library under `build/lib/`, with OpenSTA against ngspice on the library's own netlists, and writes `reports/paths_LIBRARY.txt`. A cell that the corner table leaves out is timed from the corner's left-out library under `build/lib/left_out/`. A path more than 10% off ngspice fails. It also links each chain with Yosys, maps `designs/small.v` onto each library and writes and reads back each chain's SDF. `make test` runs it on every library of the CI sample and on the aged libraries of typ_1p20V_25C that it writes.
 
 `make map` synthesises `designs/small.v`, a 4-bit comparator, onto the library of the last library step with Yosys and abc, and writes the mapped netlist to `build/map/small.v`. The step fails on any Yosys error or warning, on a cell in the netlist that the library lacks or a generic Yosys cell left in it, and on any output that Yosys cannot prove equal to the RTL, with each library cell read as its Liberty function. It prints one line per check and the count of each cell. `bin/tidemark map --corner NAME ?--top MODULE? DESIGN.v` maps another design, whose top module is named after its file unless `--top` is given. The library must hold a buffer, an inverter and a 2-input NAND, because abc aborts without them, and its three-state cells are kept out of abc.
 
@@ -61,4 +61,4 @@ A step that fails exits non-zero and leaves none of its own output behind for th
 
 `sg13g2_ebufn_2` is left out of every corner's library and stands in `signoff/pending` with its measured error. Its A to Z and enable tables are indexed at the load outside the pin plus Z's own rise or fall capacitance, the load at which OpenSTA reads a driver's table, while signoff's decks place a capacitor of the whole index value outside the pin and read them slower (`doc/method.rst`, three-state arcs). That leaves it out at typ_1p20V_25C and fast_1p65V_m40C. At four other corners signoff's enable deck, which takes its DC point with Z floating and holds Z at the other rail for a few nanoseconds before the enable, reads a faster enable than our tables, which start from the settled state of a bus held for a long time. At typ_1p50V_25C its enable grid could not be refined to 5% or 2 ps. It is left out of the aged libraries of those corners too, although its fit and held-out check run there. Wherever its tables stand, the library step writes it to the corner's left-out library (`build/lib/left_out/LIBRARY.lib`), which our own checks read and signoff never judges. CI's `tide-mark.toml` and `tide-mark-aged.toml` therefore end `SIGNOFF OPEN`, and `tide-mark-extremes.toml` ends `SIGNOFF PASS`. The aged libraries of typ_1p20V_25C are built by `make` and `make all`, and those of every other corner by `make all` only. The last `make all` (commit 9564db2, `reports/corners.md`) ended `SIGNOFF FAIL` on `tide-mark-full-aged.toml`, on five items of `sg13g2_ebufn_2`'s enable rise at slow TE_B in the 1-year libraries of typ_1p20V_25C and fast_1p65V_m40C, which `signoff/pending` describes.
 
-CI took 1804 s on 8 cores here (clean clone at commit 925450b, empty HOME), of which the tests took 308 s, the fresh tables of both typical corners 663 s, the step 6 fit at typ_1p20V_125C 410 s (6,440 transients, 3,177 s of CPU) and its two aged libraries 87 s, while a review's scripts shared two cores. That run failed only signoff's rebuilt check of the committed samples, which it wrote anew. CPU a transient varies between runs on this machine. CI has not been run on 2 cores. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
+CI took 1939 s on 8 cores here (clean clone at commit 34ac559, empty HOME), of which the tests took 265 s, the fresh tables of both typical corners 695 s, the step 6 fit at typ_1p20V_125C 463 s (6,440 transients, 3,154 s of CPU) and its two aged libraries 86 s, and step 6 at typ_1p20V_25C for its four cells 68 s (1,000 fit transients, 293 s of CPU) with their paths 15 s. That run failed signoff's rebuilt check of the committed aged sample, which it wrote anew, and the unit step, which judged a pending row for a test of `tests/built`, added in the clone, as never run; the unit run no longer judges those rows. CPU a transient varies between runs on this machine. CI has not been run on 2 cores. `make -j 8 all` took 32 minutes for six corners while grid refinement shared the machine (commit ce80da6), and 18 minutes for typ_1p50V_25C, whose `sg13g2_a221oi_1` ran on one worker (commit 8e44334). The full signoff that `reports/corners.md` reads ran at commit d8b7125. Its tables took 10420 s of CPU, and each corner's verdict, kit median error, worst items, transients and CPU are in `reports/corners.md`.
