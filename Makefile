@@ -137,7 +137,8 @@ ci_fit = $(STEP) fit-$(1) $(TIDEMARK) fit --corner $(1) $(foreach year,$(2),--ye
 THREESTATE_CORNER := typ_1p20V_25C
 THREESTATE_CELLS := sg13g2_ebufn_2 sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_1
 
-# Whole paths on every library of the CI sample, fresh and aged
+# Whole paths on every library of the CI sample, fresh and aged, and on the
+# aged libraries of THREESTATE_CORNER
 ci_paths = $(foreach corner,$(CI_CORNERS),$(STEP) paths-$(corner) $(TIDEMARK) paths --corner $(corner) $(call ci_cells,$(corner)) || status=1;) \
 	$(foreach corner,$(AGED_CORNERS),$(foreach year,$(call aged_years,$(corner)),\
 	$(STEP) paths-$(corner)-$(year)y $(TIDEMARK) paths --corner $(corner) --years $(year) $(call aged_cells,$(corner)) || status=1;)) \

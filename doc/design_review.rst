@@ -453,7 +453,7 @@ The alpha-power law alone
      - Fix
      - Covered by
    * - 29
-     - The law alone lost ``sg13g2_ebufn_2``'s aged tables at typ_1p20V_25C (5.04 of the bound) and worsened ``aged-case-2``.
+     - The law alone lost ``sg13g2_ebufn_2``'s aged tables at typ_1p20V_25C (5.04 of the bound, ``make`` at 925450b) and worsened ``aged-case-2``.
      - high
      - Linear term b restored; the law alone listed unmet.
      - ``tests/built/threestate_aged.test``, ``fitlaw.test`` (listed).

@@ -492,8 +492,9 @@ proc tidemark::AgedLibrary {cornerName variant cells} {
         append text "Per arc state and output edge: the delay at the grid centre (the middle index of each axis),\
             fresh and aged, and their ratio; alpha, Vth0 and the bound of the fit of d = K VDD / (VDD - Vth0 - x)^alpha\
             + b x at the sub-grid point nearest the centre, which are fit parameters and not device values (near:\
-            VDD - Vth0 held at 1.25 times the largest fitted shift, far: at 10 V); the effective shift x at this age; the state's worst fit residual over its\
-            delay and slew of that edge; and its worst held-out error with its share of the bound (5% or 2 ps).\n\n"
+            VDD - Vth0 held at 1.25 times the largest fitted shift, far: at 10 V); the effective shift x at this age;\
+            the state's worst fit residual over its delay and slew of that edge; and its worst held-out error with\
+            its share of the bound (5% or 2 ps).\n\n"
         append text [aged::derate_text $derate]\n
         ProjectReport derate_$name.txt $text
     }
